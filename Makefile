@@ -1,0 +1,38 @@
+# dhasar
+
+CONFIG := signoff/dhasar.toml
+JOBS ?= $(shell nproc)
+CORNER ?= typical
+BUILD := build
+
+.PHONY: all rtl test conversion pump offset signoff lock clean
+
+all: rtl test signoff
+
+# Compile the controller and its d_cosim wrapper
+rtl: $(BUILD)/rtl/sar_control.vvp
+
+$(BUILD)/rtl/sar_control.vvp: rtl/sar_control.sv benches/cosim/sar_control_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Run the project's own tests
+test: rtl
+	python3 -m pytest -q tests
+
+# Run one bench at one corner while designing
+conversion pump offset:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
+
+# Sign off every configuration
+signoff:
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# Compare the project's copy of the locked files
+lock:
+	signoff lock
+
+clean:
+	rm -rf $(BUILD)

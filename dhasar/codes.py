@@ -1,0 +1,109 @@
+"""Code-centre inputs and their results."""
+
+import math
+import re
+
+import numpy as np
+
+from . import rawfile
+
+
+class CodeError(ValueError):
+    pass
+
+
+def centre_voltage(code, vdd):
+    """Input at the centre of a code: the range is 0 to 2*VDD in 256 codes, thresholds at whole LSB."""
+    if not 0 <= code <= 255 or int(code) != code:
+        raise CodeError(f"code {code!r} is outside 0..255")
+    if not vdd > 0:
+        raise CodeError(f"supply {vdd!r} is not positive")
+    return (code + 0.5) * 2 * vdd / 256
+
+
+def first_edge(after, period, clock_delay=50e-9):
+    """The first rising clock edge at or after a time."""
+    edges = math.ceil((after - clock_delay) / period - 1e-9)
+    return clock_delay + edges * period
+
+
+def read_vcd(path):
+    """Return the samples of DATA at every rising edge of DONE, as [(time in s, code or None)]."""
+    text = open(path).read()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise CodeError(f"{path}: no timescale")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    names = dict(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)(?:\s+\[\d+\])?\s+\$end", text))
+    wanted = [f"data{bit}" for bit in range(7, -1, -1)] + ["done"]
+    codes = {name.lower(): symbol for symbol, name in names.items()}
+    if missing := [name for name in wanted if name not in codes]:
+        raise CodeError(f"{path}: no signal {', '.join(missing)}")
+    symbol_of = {codes[name]: name for name in wanted}
+
+    state = dict.fromkeys(wanted, "x")
+    found, time = [], 0.0
+    body = text[text.index("$enddefinitions"):].split("\n")[1:]
+    for line in body:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line[0] == "#":
+            time = int(line[1:]) * unit
+            continue
+        match = re.fullmatch(r"([01xXzZ])(\S+)", line) or re.fullmatch(r"[bB]([01xXzZ]+)\s+(\S+)", line)
+        if not match:
+            raise CodeError(f"{path}: unread line {line!r}")
+        value, symbol = match[1].lower(), match[2]
+        name = symbol_of.get(symbol)
+        if name is None:
+            continue
+        if name == "done" and value == "1" and state["done"] != "1":
+            bits = "".join(state[f"data{bit}"] for bit in range(7, -1, -1))
+            found.append((time, int(bits, 2) if set(bits) <= {"0", "1"} else None))
+        state[name] = value
+    return found
+
+
+def judge(plan, results, waves, vdd, period):
+    """Figures of a run: worst code error, analog power over the 1 MS/s part, review voltages."""
+    lines = []
+    time = waves["time"]
+    sample = waves["v(phi_s)"] > vdd / 2
+    rises = time[1:][sample[1:] & ~sample[:-1]]
+    falls = time[1:][~sample[1:] & sample[:-1]]
+    worst = 0
+    for index, entry in enumerate(plan):
+        # Sampling window of this conversion
+        start, end = entry["start"] + period, entry["start"] + (1 + (8 if entry["slow"] else 1)) * period
+        inside = [rise for rise in rises if abs(rise - start) < period / 2]
+        closing = [fall for fall in falls if abs(fall - end) < period / 2]
+        if not inside or not closing:
+            raise CodeError(f"conversion {index + 1} did not sample where planned (near {start * 1e9:.0f} ns)")
+        after = plan[index + 1]["apply"] if index + 1 < len(plan) else math.inf
+        if not (entry["apply"] < inside[0] and closing[0] < after):
+            raise CodeError(f"conversion {index + 1} sampled outside its input's plateau")
+
+        # Result loaded at the edge that ends the last bit clock
+        due = entry["start"] + entry["clocks"] * period
+        got = [code for when, code in results if abs(when - due) < period / 2]
+        if not got or got[0] is None:
+            error = 256
+            lines.append(f"input {index + 1}: code {entry['code']} gave no result at {due * 1e9:.0f} ns")
+        else:
+            error = abs(got[0] - entry["code"])
+            lines.append(f"input {index + 1}: code {entry['code']} through {entry['ohms'] / 1e3:g} kOhm "
+                         f"{'588.2 kS/s' if entry['slow'] else '1 MS/s'}: read {got[0]}")
+        worst = max(worst, error)
+
+    fast = [entry for entry in plan if not entry["slow"]]
+    window = (fast[0]["start"], fast[-1]["start"] + fast[-1]["clocks"] * period)
+    current = rawfile.average(time, -waves["i(vvdd)"], *window)
+    running = time >= plan[0]["start"]
+    lowest = float(min(waves["v(xtop.t1)"][running].min(), waves["v(xtop.t2)"][running].min()))
+    return {"lines": lines, "figures": {
+        "code_error_lsb": float(worst),
+        "analog_power_uw": current * vdd * 1e6,
+        "lowest_top_plate_v": lowest,
+        "lowest_rail_v": float(np.min(waves["v(xtop.vdd2x)"][running])),
+    }}

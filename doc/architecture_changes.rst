@@ -1,0 +1,35 @@
+Changes to the architecture
+===========================
+
+Sampling bus with VIN-referenced off-gates
+------------------------------------------
+
+The architecture gives every plate of DAC1 its own input transmission gate to VIN and holds
+the off-gate and well of every hv PMOS that faces VIN at the higher of VDD2X and VIN, through
+selectors. A cross-coupled selector of VIN and VDD2X conducts only while the two differ by
+more than a PMOS threshold (0.65 to 0.9 V). In normal operation VDD2X lies within 0.1 VDD of
+full-scale VIN, so a selector that also has to recharge gate lines droops by the gate charge
+of every conversion, and the off-gate then sinks below VIN - 0.3 V. A selector output that
+drives gates is therefore replaced.
+
+DAC1 now samples through one input gate and a sampling bus (SB):
+
+* One hv input transmission gate joins VIN to SB. Its PMOS gate (GS) is driven by an
+  inverter whose PMOS source and well are VIN itself, so GS is exactly VIN while the gate is
+  open. Its PMOS well is VIN.
+* SB is held at VSS by an hv NMOS whenever PHC is high (zero phase, bit cycles, reset), and
+  is released only for sampling. Because the far side of the input gate is then at 0 V, an
+  off-gate of VIN keeps the input PMOS off at every VIN and every rail level, including
+  while VDD2X starts.
+* Each of the twelve DAC1 plates has its own sample gate between SB and the plate (hv NMOS
+  gate PHS_H, hv PMOS gate PHSB_H from the level shifter on VDD2X, well on the selector
+  output VMAX). Outside sampling both of its terminals stay within 0 to VDD, so VDD2X is a
+  sufficient off-gate there.
+* The reference gate PMOS takes its gate (GC) from a second VIN-rail inverter. During
+  sampling the plate inverters behind the reference gates are held at VSS (the controller
+  drives dac1 = 0 in the sample phase), so GC = VIN keeps the reference gate off at any VIN.
+* The cross-coupled selector (VMAX) now feeds only PMOS wells, which draw no charge from it
+  but junction leakage.
+
+The order at the end of sampling is PHSER open, then PHS open, then the plate levels, then
+PHC high, which also grounds SB. The controller keeps dac1 at 0 through the sample phase.

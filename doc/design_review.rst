@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the specification and
+the plan, and who reported only faults that they could show with a failing case. Each
+finding below is kept with the fix that the design carries and the test or run that covers
+it. Later changes to the architecture were reviewed the same way, and their findings follow
+the plan's.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DAC2's plate levels change through one inverter while PHSER still waits on its level
+       shifter, so the top plates are still joined when DAC2 moves. The code-0 centre then
+       reads 38 to 64 and inputs above code 191 read 255. At the start of sampling, DAC2
+       rising against a closed zero switch pulls the bit-cycle common mode towards 0 V.
+     - serious
+     - The phase driver delays every plate change behind PHSER as seen after its level
+       shifter, and opens PHZ and PHC before PHS closes and DAC2 rises.
+     - ``conversion`` row at every corner (codes 0 and 255)
+   * - R2
+     - At the start of zero with T1 and T2 apart, dropping DAC1's plates at code 255 and
+       fast_hot takes T1 to -0.62 V, which puts 1.94 V across the comparator's input gate
+       and forward-biases the switch junctions on T1.
+     - serious
+     - PHSER closes first in the zero clock, so the joined plates fall from g VDD/2 to 0 V,
+       and PHZ closes after the plates have fallen.
+     - ``conversion`` bench prints ``lowest_top_plate_v``
+   * - R3
+     - A trim capacitor on the comparator's integrating nodes is worth (dC/C) I/gm at the
+       input, which moves by a factor of three between slow_cold and fast_hot. A 6 mV seed
+       trimmed at typical keeps 3 to 6 mV at the outer corners.
+     - serious
+     - The trim acts at the inputs by charge: binary ``cap_cmim`` units on a trim node
+       coupled to each input move from VSS to VDD at hold, so the step is a capacitor ratio
+       times VDD.
+     - ``offset_trimmed`` row at three corners over 40 seeds, with ``trim_step_mv`` printed
+   * - R4
+     - The bridge wiring to sixteen units spread over the array is 10 to 21 fF, which puts
+       the sub-DAC gain at 0.95 to 0.98 and fails the 0.5 LSB DNL row at every 16th code.
+     - serious
+     - Cc = (16 Cu + Cb)/15 with Cb from the estimated bridge load (9 fF in the schematic),
+       and the sub-DAC is kept compact beside its switches. Cb is taken from extraction once
+       the array is drawn.
+     - ``model_dnl`` row (the model is not built yet, so this row is pending)
+   * - R5
+     - Each sampling edge moves 0.15 to 0.31 pC of hv gate charge on the doubled rail, so a
+       pump of the reference design's size dips 190 mV, to 1.79 VDD at slow_cold.
+     - serious
+     - Reservoir of at least 8 pF and flying capacitors of at least 2 pF, with the gate
+       charge per rail edge kept under 0.2 pC.
+     - ``rail`` row at every corner under the real switch load, with ``dip_mv`` printed
+   * - R6
+     - With VIN at the code-255 centre from power-up, the input and reference PMOS conduct
+       while VDD2X is below VIN - 0.65 V, and about 0.1 mA flows from VIN into VDD through
+       DAC1's plate inverters.
+     - moderate
+     - The input gate's PMOS takes VIN itself as its off-gate and well, and the sampling bus
+       behind it is grounded outside sampling (see the change below).
+     - ``pump`` bench with VIN at 2 VDD through 5 kOhm, printing ``vin_current_ua``
+   * - R7
+     - Counting samples, corners and fault reruns gives 20 to 29 minutes of CI on 8 cores
+       with no margin on the longest run.
+     - moderate
+     - The model's linearity and spectrum share one bench, and the whole-circuit run is
+       budgeted at 15 minutes a corner.
+     - CI time, printed by ``.ci/run``
+   * - R8
+     - Read as DAC1's rule applied to -f, DAC2's fine level sits 1/16 Cu low, which shifts
+       bits 3 to 0 by half an LSB.
+     - moderate
+     - DAC2's rule is the complement of DAC1's: mt = 1 and s-code = -f for f <= 0, mt = 0
+       and s-code = 16 - f for f > 0.
+     - controller test over every code with ideal weights (``tests/test_sar_control.py``)
+   * - R9
+     - With the bit taken as 1 when T1 > T2 the code-0 centre reads 255, and with the
+       comparator clocked from CLK itself it decides while the DAC settles.
+     - moderate
+     - T2 drives the non-inverting input, a bit is 1 when V(T2) > V(T1), and the comparator
+       clock is CLK inverted and gated.
+     - ``conversion`` row (codes 0 and 255), controller test
+   * - R10
+     - A thermistor held at the centre of code 128 gives no DONE after its first conversion
+       when DONE marks only a change of DATA.
+     - moderate
+     - DONE is high for one clock each time DATA is loaded.
+     - controller test with a constant input
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rail rows are measured with VIN at 2 VDD, where the sampling NMOS gates form no
+       channel and the selectors can take the wells from VIN. At VIN = 0 the same gates
+       take their full channel charge from the rail, so a pump that passes at 2 VDD can
+       miss 1.9 VDD or start late at low inputs.
+     - moderate
+     - The ``pump`` bench runs at VIN = 0, VDD and 2 VDD and prints ``rail_ratio`` and
+       ``startup_us`` for each, so every one is judged.
+     - ``rail`` and ``pump_startup`` rows
+   * - S2
+     - The offset row has only a maximum, so a signed residual of -5 mV would pass it.
+     - serious
+     - ``trimmed_offset_mv`` is the magnitude of the residual. ``untrimmed_offset_mv``
+       keeps its sign for the spread.
+     - ``offset_trimmed`` row, trim procedure tests
