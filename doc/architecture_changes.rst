@@ -31,5 +31,16 @@ DAC1 now samples through one input gate and a sampling bus (SB):
 * The cross-coupled selector (VMAX) now feeds only PMOS wells, which draw no charge from it
   but junction leakage.
 
-The order at the end of sampling is PHSER open, then PHS open, then the plate levels, then
-PHC high, which also grounds SB. The controller keeps dac1 at 0 through the sample phase.
+Both VIN-rail inverters are made of ``sg13_hv`` devices and are driven from the level-shifted
+PHS_H and PHC_H, so their PMOS sees at most VIN - VDD2X (0.13 V) of gate drive while it is
+meant to be off. The NMOS of the GC inverter is long, because with VIN at full scale and the
+controller in reset it conducts together with the PMOS while VDD2X ramps through 0.6 V to
+VIN - 0.65 V, and its length limits the current that the sensor then supplies.
+
+The order at the end of sampling stays as planned: PHSER open, then PHS open, then the plate
+levels, then PHC high (which closes the reference gates and grounds SB). Each plate therefore
+moves from VIN straight to its hold level, so T1 stays between 0 and g VDD at every input.
+A plate at full scale lands on an inverter output that already sits at VDD, and lifts it by
+(VIN - VDD) times the ratio of the inverter PMOS resistance to the reference gate's. The
+inverter PMOS is made strong (2 um) to keep that lift to a few tens of mV. The controller
+keeps dac1 at 0 through the sample phase.

@@ -123,3 +123,50 @@ Second review of the plan
      - ``trimmed_offset_mv`` is the magnitude of the residual. ``untrimmed_offset_mv``
        keeps its sign for the spread.
      - ``offset_trimmed`` row, trim procedure tests
+
+Sampling bus with VIN-referenced off-gates
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold with VIN near mid-scale (1.0 V) and VDD2X at 2.05 V, the per-plate
+       sample gates and the reference gates see about 1 V of source-bulk bias from their
+       VMAX wells and keep 0.1 to 0.2 V of overdrive, so a plate may not settle in one
+       sampling clock or one bit cycle.
+     - moderate
+     - No change yet. The ``conversion`` row at slow_cold includes the mid-scale inputs
+       (codes 102, 128 and 153), and a transistor-level settling run of the array at
+       slow_cold read a mid-scale sample within 0.05 mV of the input.
+     - ``conversion`` row at slow_cold
+   * - C2
+     - The VIN-rail inverters were not specified. Made of lv devices or driven from VDD
+       levels, the GS inverter would conduct from VIN through every sample phase and
+       would pull the sensor by 50 mV through 5 kOhm.
+     - moderate
+     - Both are ``sg13_hv`` inverters driven from PHS_H and PHC_H (VDD2X levels).
+     - ``conversion`` row, ``pump`` bench ``vin_current_ua``
+   * - C3
+     - With plate levels applied before PHC closes the reference gates, a plate at
+       2.64 V joins an inverter output already at 1.32 V and lifts it to about 1.98 V,
+       forward-biasing its PMOS drain and overstressing the lv inverter.
+     - moderate
+     - The plate inverters' PMOS is 2 um wide, several times stronger than the reference
+       gate, so the output lifts by 23 mV at fast_hot and full scale in a transistor-level
+       run of the array. Closing the reference gates first was tried and rejected, because
+       every DAC1 plate then falls from VIN to VSS at once and takes T1 to -0.55 V.
+     - ``conversion`` row at fast_hot (codes 250 and 255)
+   * - C4
+     - With VIN held at 2.64 V in reset, both devices of the GC inverter conduct while
+       VDD2X ramps, drawing 10 to 50 uA from the sensor.
+     - minor
+     - The GC inverter's NMOS is long, which limits that current.
+     - ``pump`` bench ``vin_current_ua`` (after start-up only, so the start-up current is
+       not yet measured)

@@ -3,17 +3,20 @@
 * DAC1 plate: sample gate from the sampling bus, reference gate, plate inverter
 .subckt dac1_plate PLATE SB PB PHS_H PHSB_H PHC_H GC VMAX VDD VSS
 * sample gate, hv: plate and bus reach VIN
-XNS PLATE PHS_H SB VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* hv lengths 0.6 um (NMOS) and 0.5 um (PMOS) are where the kit rates thick oxide for 3.3 V
+XNS PLATE PHS_H SB VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 * PMOS carries the top of the range, where the NMOS runs out of overdrive
-XPS PLATE PHSB_H SB VMAX sg13_hv_pmos w=2u l=0.45u ng=1
+XPS PLATE PHSB_H SB VMAX sg13_hv_pmos w=2.2u l=0.5u ng=1
 
 * reference gate, hv: plate sits at VIN while the gate is open
-XNR PLATE PHC_H REF VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPR PLATE GC REF VMAX sg13_hv_pmos w=2u l=0.45u ng=1
+XNR PLATE PHC_H REF VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
+XPR PLATE GC REF VMAX sg13_hv_pmos w=2.2u l=0.5u ng=1
 
-* plate inverter, lv: its output never leaves 0..VDD behind the reference gate
-XNI REF PB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPI REF PB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* plate inverter, lv
+* The reference gate closes while this NMOS holds REF at VSS, so it must be well over twice as
+* strong as the gate to keep REF below VDD when a plate at full scale lands on it.
+XNI REF PB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPI REF PB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 Xwire PLATE VSS cparasitic c=4f
 .ends dac1_plate
 
@@ -28,14 +31,14 @@ Xwire PLATE VSS cparasitic c=4f
 * Its output is the off-gate of a PMOS facing VIN, so it rises to VIN itself and never to a rail that can
 * sit below VIN while VDD2X starts.
 .subckt vin_inverter OUT IN VIN VSS
-XN OUT IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XP OUT IN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XN OUT IN VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
+XP OUT IN VIN VIN sg13_hv_pmos w=1.1u l=0.5u ng=1
 .ends vin_inverter
 
 * Well selector, higher of VIN and VDD2X
 .subckt well_selector VMAX VIN VDD2X
-XPA VMAX VIN VDD2X VMAX sg13_hv_pmos w=1u l=0.45u ng=1
-XPB VMAX VDD2X VIN VMAX sg13_hv_pmos w=1u l=0.45u ng=1
+XPA VMAX VIN VDD2X VMAX sg13_hv_pmos w=1.1u l=0.5u ng=1
+XPB VMAX VDD2X VIN VMAX sg13_hv_pmos w=1.1u l=0.5u ng=1
 .ends well_selector
 
 * Unit capacitor, cap_cmim 4 x 4 um
@@ -94,13 +97,15 @@ XDAC2 T2 B2 D2_11 D2_10 D2_9 D2_8 D2_7 D2_6 D2_5 D2_4 D2_3 D2_2 D2_1 D2_0 hybrid
 
 * Input gate, VIN to the sampling bus
 * The bus is held at VSS outside sampling, so this PMOS can take VIN itself as its off-gate and well.
-XNIN SB PHS_H VIN VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XPIN SB GS VIN VIN sg13_hv_pmos w=8u l=0.45u ng=2
+XNIN SB PHS_H VIN VSS sg13_hv_nmos w=5.4u l=0.6u ng=2
+XPIN SB GS VIN VIN sg13_hv_pmos w=9u l=0.5u ng=2
 XGS GS PHS_H VIN VSS vin_inverter
-XNSB SB PHC VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNSB SB PHC VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 
 * Reference-gate PMOS off-gate, VIN when open
-XGC GC PHC_H VIN VSS vin_inverter
+* The NMOS is long because both devices conduct while VDD2X ramps with VIN at full scale.
+XNGC GC PHC_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XPGC GC PHC_H VIN VIN sg13_hv_pmos w=1.1u l=0.5u ng=1
 
 * Well of the PMOS that face the plates
 XSEL VMAX VIN VDD2X well_selector
@@ -135,14 +140,14 @@ XP2_0 D2_0 P2B_0 VDD VSS dac2_plate
 
 * Series switch, T1 to T2
 * Top plates stay below 1.9 V, under the rail, so the PMOS well sits on VDD2X.
-XNSER T1 PHSER_H T2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPSER T1 PHSERB_H T2 VDD2X sg13_hv_pmos w=2u l=0.45u ng=1
+XNSER T1 PHSER_H T2 VSS sg13_hv_nmos w=2.7u l=0.6u ng=1
+XPSER T1 PHSERB_H T2 VDD2X sg13_hv_pmos w=2.2u l=0.5u ng=1
 
 * Zero switches
-XZT1 T1 PHZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XZT2 T2 PHZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XZB1 B1 PHZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XZB2 B2 PHZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XZT1 T1 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
+XZT2 T2 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
+XZB1 B1 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
+XZB2 B2 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 
 * Estimated wire loads
 * Top plates run to 15 units spread over the common-centroid core.
