@@ -2,6 +2,7 @@
 """Whole-circuit conversion bench"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dhasar import codes, offset, rawfile  # noqa: E402
+from dhasar import codes, corners, offset, rawfile, trim  # noqa: E402
 
 PERIOD = 100e-9
 RESET_RELEASE = 520e-9
 WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I)
 CONTROL_OUTPUTS = (["phi_z", "phi_s", "phi_c", "phi_ser", "comp_en", "trim_en"]
                    + [f"c1_{bit}" for bit in range(11, -1, -1)] + [f"c2_{bit}" for bit in range(11, -1, -1)])
 
@@ -79,7 +81,7 @@ VVDD VDD 0 {vdd}
 VCLK CLK 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 VRST RSTN 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-9:.6e} {vdd})
 VEN EN 0 {vdd}
-VSLOW SLOW {slow}
+VSLOW SLOW 0 {slow}
 {chr(10).join(f"VTRIM{4 - index} TRIM{4 - index} 0 {bit * vdd}" for index, bit in enumerate(trim_bits))}
 
 * Sensor: 5 kOhm, or 40 kOhm for the slow-sampling inputs
@@ -93,7 +95,7 @@ VBYPASS BYPASS 0 {bypass}
 * Controller in Icarus
 .model sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=0.3n t_fall=0.3n)
-.model control d_cosim simulation="ivlng" sim_args=["./{vvp.name}"]
+.model control d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay=0.3n
 asense [CLK RSTN EN SLOW DEC] [clk_d rstn_d en_d slow_d dec_d] sense
 acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 {bridges}
@@ -103,12 +105,20 @@ XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog
 
 .control
 save i(vvdd) v(xtop.t1) v(xtop.t2) v(phi_s) v(xtop.vdd2x) v(vin)
-tran 0.1n {stop:.6e}
+tran 1n {stop:.6e} 0 2n uic
 write conversion.raw i(vvdd) v(xtop.t1) v(xtop.t2) v(phi_s) v(xtop.vdd2x) v(vin)
 eprvcd {data} done > conversion.vcd
 .endc
 .end
 """
+
+
+def write_spiceinit(folder):
+    """One thread and the kit's compiled models, whatever start-up file lies in the folder."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(models.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -119,8 +129,12 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} at {vdd} V in {folder}")
 
     # Find the trim code at the typical corner
-    trim = offset.typical_trim_code(header.read_text(), netlist, folder / "trim")
-    log(f"trim code {trim} from the typical corner")
+    typical, sections = corners.typical_header(header.read_text())
+    for library, section in sections:
+        log(f"typical header loads {library} {section}")
+    offsets, step = offset.measure(typical, str(netlist), str(folder), "typical", searches=(0,))
+    code = trim.trim_code(offsets[0], step)
+    log(f"offset {offsets[0]:.3f} mV, step {step:.3f} mV at typical, trim code {code}")
 
     # Compile the controller
     vvp = folder / "control.vvp"
@@ -130,12 +144,14 @@ def main():
     # Run the whole circuit
     # The zero clock of the first conversion is the last of the wait after reset
     plan = schedule(codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD)
-    (folder / "conversion.sp").write_text(deck(header, netlist, vdd, trim, plan, vvp))
+    (folder / "conversion.sp").write_text(deck(header, netlist, vdd, code, plan, vvp))
+    write_spiceinit(folder)
     log(f"simulating {len(plan)} conversions, {plan[-1]['start'] * 1e6 + 2:.1f} us")
-    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "conversion.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower().replace("reltol", ""):
-        log("ngspice failed, see conversion.log")
+    with open(folder / "conversion.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    failures = [line for line in (folder / "conversion.log").read_text().splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        log(f"ngspice failed ({failures[0].strip() if failures else f'exit code {done.returncode}'}), see conversion.log")
         return 1
 
     # Read codes and waveforms

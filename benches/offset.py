@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Comparator offset bench."""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from dhasar import corners, offset, trim  # noqa: E402
+
+
+def main():
+    start = time.monotonic()
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"offset: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    print(f"offset: corner {corner}, seed {seed}")
+
+    try:
+        # read both inputs
+        with open(header_path) as handle:
+            header = handle.read()
+        with open(netlist_path) as handle:
+            if ".subckt comparator " not in handle.read().lower():
+                raise offset.MeasurementError(f"{netlist_path} has no comparator")
+
+        # derive the typical header of this sample
+        typical, sections = corners.typical_header(header)
+        for library, section in sections:
+            print(f"offset: typical header loads {library} {section}")
+        if corners.header_seed(typical) != corners.header_seed(header):
+            raise offset.MeasurementError("typical header lost the mismatch seed")
+
+        # set the code at typical
+        offsets, typical_step = offset.measure(typical, netlist_path, workdir, "typical", searches=(0,))
+        untrimmed = offsets[0]
+        code = trim.trim_code(untrimmed, typical_step)
+        print(f"offset: untrimmed {untrimmed:.4f} mV, step {typical_step:.4f} mV at typical, code {code}")
+
+        # measure what is left at this corner
+        offsets, corner_step = offset.measure(header, netlist_path, workdir, "corner", searches=(code,))
+        residual = offsets[code]
+        print(f"offset: left {residual:.4f} mV, step {corner_step:.4f} mV at {corner}")
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"offset: failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"untrimmed_offset_mv = {untrimmed:.4f}")
+    print(f"trimmed_offset_mv = {abs(residual):.4f}")
+    print(f"trim_code = {code}")
+    print(f"trim_step_mv = {corner_step:.4f}")
+    print(f"offset: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+Conversion control and phase driver
+===================================
+
+The conversion is sequenced by ``sar_control``, a synthesisable SystemVerilog
+controller, and its outputs reach the analog blocks through ``phase_driver``.
+The phase driver buffers every signal at VDD level and sets the order in which
+the signals of one clock edge take effect.
+
+Controller
+----------
+
+Every output is a register that changes on the rising edge of CLK. ``rst_n`` is
+asynchronous and active low, and it clears every register. A conversion is one
+zero clock, one or eight sample clocks, and eight bit clocks.
+
+=========== ===== ================================================
+Port        Width Function
+=========== ===== ================================================
+clk         1     10 MHz clock
+rst_n       1     asynchronous reset, active low
+en          1     converts continuously while high
+slow_sample 1     0 samples for 1 clock, 1 for 8 clocks
+decision    1     comparator result, 1 when V(T2) > V(T1)
+phi_z       1     zero switches
+phi_s       1     sampling gates
+phi_c       1     DAC1 reference gates
+phi_ser     1     series switch
+comp_en     1     comparator clock enable
+trim_en     1     comparator trim applied
+dac1        12    DAC1 plate levels, 1 is VDD
+dac2        12    DAC2 plate levels, 1 is VDD
+data        8     last result, straight binary
+done        1     high for one clock each time ``data`` is loaded
+=========== ===== ================================================
+
+The outputs in each phase are listed below. Plate bits are ordered m4 m2 m1 mt
+a4 a2 a1 s8 s4 s2 s1 sd, most significant first.
+
+========== ===== ===== ===== ======= ======= ======= ================ ================
+Phase      phi_z phi_s phi_c phi_ser comp_en trim_en dac1             dac2
+========== ===== ===== ===== ======= ======= ======= ================ ================
+zero       1     0     1     1       0       0       000000000000     000000000000
+sample     0     1     0     1       0       0       000000000000     111111111111
+hold, bits 0     0     1     0       1       1       000011111111     111100000000
+========== ===== ===== ===== ======= ======= ======= ================ ================
+
+The hold pattern is applied on the edge that ends sampling. The comparator
+evaluates while CLK is low, and the next rising edge registers ``decision``.
+The first three decisions after the MSB each move one split capacitor. When the
+decision is 0, a4 (then a2, a1) of DAC1 falls and the same capacitor of DAC2
+rises. When it is 1, m4 (then m2, m1) of DAC1 rises and that of DAC2 falls. The
+next four decisions move the fine level f by 8, 4, 2 and 1, down when the
+decision is 0. DAC1's {mt, s8, s4, s2, s1} is the 5-bit binary code of 15 + f,
+which is the rule mt = 0 and s = 15 + f for f <= 0, and mt = 1 and s = f - 1 for
+f > 0. Outside zero, DAC2 is the bitwise complement of DAC1, so its fine code is
+16 - f and the sum of both DACs' weights stays at 32 Cu.
+
+The edge that registers the eighth decision loads ``data``, raises ``done`` for
+one clock and starts the next zero clock. A conversion is 10 clocks (1 MS/s) or
+17 clocks (588.2 kS/s). ``slow_sample`` is read on the edge that starts
+sampling, so a change during a conversion takes effect at the next one.
+
+The controller stays in zero while ``rst_n`` is low, while ``en`` is low, and
+for the 50 clocks after ``rst_n`` rises, so the first sample starts on the 51st
+rising edge after the release. If ``en`` falls during a conversion, the
+controller returns to zero on the next edge and neither ``data`` nor ``done``
+changes. Only one register bit (the LSB of the start-up counter) changes on the
+first edge after the reset release, so a release close to an edge can only add
+one clock of waiting.
+
+Yosys (``read_slang``, ``synth``) maps the controller to 65 flip-flops with
+asynchronous reset and no latches. The kit's OpenROAD flow was not run on it
+here.
+
+Testbench
+---------
+
+``tests/test_sar_control.py`` runs the Icarus testbench in
+``tests/sar_control_tb.sv``. It fails when ``iverilog``, ``vvp`` or ``ngspice``
+is missing. The testbench drives the controller with an ideal comparator that
+computes the top-plate difference in the charge domain,
+
+    V(T2) - V(T1) = VIN - VDD + (W2 - W1) / 256 * VDD
+
+where W1 and W2 are the plate weights in Cu/16 (m4 m2 m1 mt a4 a2 a1 = 64 32 16
+16 64 32 16, s8 s4 s2 s1 sd = 8 4 2 1 1). The gain g = Cv/(Cv + Cp) scales every
+term alike and is left out. VIN is held from the falling edge of ``phi_s``.
+
+The testbench checks the following on every clock:
+
+* every output is one of the three phase patterns above;
+* the phases come in order, with sampling of exactly 1 or 8 clocks as
+  ``slow_sample`` was on the edge that started it, and exactly 8 bit clocks;
+* the hold pattern, a constant W1 + W2 = 256 through the bit clocks, DAC2 as the
+  complement of DAC1, sd held, and no split capacitor switched back;
+* ``done`` exactly on the first clock after each conversion, with ``data`` equal
+  to the ideal code of the held input.
+
+It then runs these cases:
+
+* no output is unknown right after ``rst_n`` falls with the clock stopped, nor
+  during reset with the clock running;
+* the first sample starts 51 edges after the reset release;
+* every code from 0 to 255 at its centre and 0.02 LSB on both sides of every
+  threshold, at 1 MS/s and at 588.2 kS/s (2,300 conversions, no miss);
+* 100 conversions of a constant input at the centre of code 128, with
+  ``done`` on each one;
+* ``slow_sample`` changed during sampling, in both directions;
+* ``en`` dropped during a conversion, and ``rst_n`` pulsed during a conversion.
+
+Two planted faults in ``tests/cases`` are applied to a copy of the controller by
+the same test, and the testbench must fail on each: the split step sent to the
+wrong array, and ``done`` raised only when ``data`` changes.
+
+d_cosim
+-------
+
+The wrapper ``benches/cosim/sar_control_cosim.sv`` has one input vector
+{clk, rst_n, en, slow_sample, decision}. The outputs {data[7:0], done, phi_z,
+phi_s, phi_c, phi_ser, comp_en, trim_en, dac1[11:0], dac2[11:0]} are 39 bits,
+which is more than the Icarus shim of d_cosim carries in one port. The wrapper
+therefore splits them into two ports (``phases``, 15 bits, and ``plates``, 24
+bits). In the netlist they still form one output vector in the order above,
+because the shim fills the ports in declaration order, each from its most
+significant bit.
+
+Compile the wrapper with the controller:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/sar_control.vvp benches/cosim/sar_control_cosim.sv rtl/sar_control.sv
+
+The lines below worked in ngspice 45 with Icarus 13. Give ``sim_args`` the
+path of the compiled file as seen from the run folder. The d_cosim output delay
+defaults to 1 ns and is set to 0.3 ns, about the clock-to-output delay of a
+flip-flop. The bridges' delays and edges are set explicitly.
+
+.. code-block:: spice
+
+   aclk [CLK RST_N EN SLOW_SAMPLE DEC] [clk_d rst_n_d en_d slow_d dec_d] to_digital
+   .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+   acontrol [clk_d rst_n_d en_d slow_d dec_d]
+   + [d7 d6 d5 d4 d3 d2 d1 d0 done phi_z phi_s phi_c phi_ser comp_en trim_en
+   +  c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
+   +  c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0] control
+   .model control d_cosim simulation="ivlng" sim_args=["sar_control.vvp"] delay=0.3n
+   aout [phi_z phi_s phi_c phi_ser comp_en trim_en c1_11 ... c2_0]
+   + [PHI_Z_V PHI_S_V PHI_C_V PHI_SER_V COMP_EN_V TRIM_EN_V C1_11_V ... C2_0_V] to_analog
+   .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
+   + t_rise=0.2n t_fall=0.2n
+   * one 2 kOhm resistor from each bridge output to its phase_driver input
+
+Write out every node in place of ``...``. ``{vdd}`` is the corner's supply as
+a ``.param``, and ngspice 45 takes the expressions in these ``.model`` lines. Hold
+``RST_N`` low over the first clocks, because the digital side can see an extra
+clock edge at time zero.
+
+``test_cosim_bit_order`` checks these lines without the PDK. An ideal
+comparator in the deck converts the centre of code 178 (10110010, which reads
+77 when the bit order is reversed), and the test checks the code, the first
+sample 51 edges after reset and ``done`` nine clocks later.
+
+The whole chain was run once at typical: the PULSE clock at 10 MHz through
+``adc_bridge``, the controller in d_cosim, ``dac_bridge`` and 2 kOhm into the
+phase driver with its loads, and an ideal comparator on the bridge levels in
+place of the real one (schematic, ngspice 45). The conversion of the centre of
+code 178 read 178, and its edges fell as below, in ns after the rising CLK edge.
+
+=========================== ===================================================
+Clock                       Events
+=========================== ===================================================
+first sample (5450 ns)      PHZ opens 0.9, PHC_H opens 2.8, PHS_H closes 4.7,
+                            DAC2 plate inputs 6.2
+hold (5550 ns)              PHSER_H opens 2.7, PHS_H opens 5.7, plate inputs
+                            5.8 to 6.2, TRIMEN 6.1, PHC_H closes 8.6
+bit clocks                  plate inputs 5.8 to 6.2, CLKC rises 0.33 after CLK
+                            falls and falls 0.36 after CLK rises
+zero (6350 ns)              ``done`` 0.5, PHSER_H closes 1.6, plate inputs 5.8,
+                            PHZ closes 7.7
+=========================== ===================================================
+
+Phase driver
+------------
+
+Each delay is made by a long-channel inverter (NMOS 0.15 um wide, PMOS 0.38 um
+wide, both of the same length) that charges the gate of a minimum inverter. Its
+delay grows as the square of the length and changes little over the corners,
+because the hot corner loses the mobility that the fast process gains. The
+PMOS width balances the rising and falling edges.
+
+========= ============================== ===================================
+Output    Path                           Delay
+========= ============================== ===================================
+PHSER     two inverters                  none, both edges
+PHS       L = 6.8 um stage, buffer       D1, both edges
+P1B, P2B  L = 9.5 um stage, one inverter D2, both edges, inverted
+TRIMEN    L = 9.5 um stage, buffer       D2, both edges
+PHZ, PHC  L = 11 um stage into a NAND    D3 on the rising edge, falling edge immediate
+CLKC      NOR of CLK and !COMP_EN        CLK low and enabled
+========= ============================== ===================================
+
+CLK reaches the NOR directly while COMP_EN passes an inverter first, so an
+enable that changes just after the rising CLK edge cannot make a clock pulse.
+The estimated wire loads (10 fF on each P1B and P2B, 20 fF on PHZ, 10 fF on PHC,
+TRIMEN and CLKC, 5 fF on PHS and PHSER) are inside the subcircuit.
+
+The delays below come from the schematic with those wire loads, in a transient
+run at each corner in which the phase driver drives the real level shifters
+(100 fF on each shifter output), one DAC1 or DAC2 plate inverter on each plate
+output, the four zero switches, two trim zero switches and 30 fF of comparator
+clock. The inputs switch 0.3 ns after the CLK edge with 0.2 ns edges. Times are
+in ns from the input's 50 % crossing to the output's 50 % crossing (VDD2X/2
+after a level shifter).
+
+================================== =========== =========== ===========
+Delay (ns)                         typical     slow_cold   fast_hot
+================================== =========== =========== ===========
+PHSER, rise / fall                 0.13 / 0.17 0.19 / 0.25 0.09 / 0.13
+D1 (PHS), rise / fall              2.96 / 2.90 3.58 / 3.62 2.78 / 2.63
+D2 (P1B, P2B), input rise / fall   5.25 / 4.92 6.30 / 6.11 4.96 / 4.48
+D2 (TRIMEN), rise / fall           5.14 / 4.87 6.12 / 5.95 4.88 / 4.47
+D3 (PHC / PHZ), rise               6.66 / 6.69 7.87 / 7.92 6.34 / 6.37
+PHZ / PHC, fall                    0.24 / 0.21 0.35 / 0.31 0.17 / 0.16
+CLKC after CLK, rise / fall        0.23 / 0.26 0.37 / 0.41 0.16 / 0.19
+Level shifter L, rise / fall       0.93 / 1.99 1.60 / 2.74 0.69 / 1.74
+================================== =========== =========== ===========
+
+The gaps that the sequence needs, taken between the switch gates after the
+level shifters and the plate inverter inputs, are these:
+
+================================================ ======= ========= ========
+Gap (ns)                                         typical slow_cold fast_hot
+================================================ ======= ========= ========
+sample start: PHS_H closes after PHC_H opens     1.68    2.11      1.57
+sample start: DAC2 plates after PHZ opens        5.01    5.93      4.78
+sample end: PHS_H opens after PHSER_H opens      2.73    3.38      2.50
+sample end: first plate after PHSER_H opens      2.75    3.11      2.60
+sample end: PHC_H closes after PHS_H opens       2.73    3.16      2.68
+zero start: first plate after PHSER_H closes     3.85    4.31      3.69
+zero start: PHZ closes after the last plate      1.77    1.81      1.89
+D2 - D1, worst edges                             1.91    2.33      1.69
+D3 - D2, worst edges                             1.41    1.57      1.37
+================================================ ======= ========= ========
+
+Every gap is at least 1.37 ns at every corner. D3 is at most 7.9 ns at
+slow_cold, and PHC_H closes 9.5 ns after the input edge there, which leaves
+about 40 ns of the 50 ns CLK-high time for DAC1 to settle at hold. CLKC stayed
+below 1 mV through zero, sampling and the first half of the hold clock at every
+corner.
+
+Note that the level shifter's falling edge is about 1 ns slower than its
+rising edge, and D1 is set by that. At the start of sampling, PHC opens through
+the slow falling edge while PHS closes through the fast rising edge. The DAC1
+plate inverters may move before PHS_H opens (by up to 0.27 ns at slow_cold),
+which is harmless because their reference gates are still open.
+
+In the d_cosim run at typical (ngspice through d_cosim into the phase driver
+with the loads above, schematic), one conversion of the centre of code 178 read
+178. The phase driver drew 2.0 uW from VDD over that 1 MS/s conversion,
+including the charge of its loads and wire estimates, against its share of
+2 uW in the power budget. It drew 0.012 uW while idle in zero. Most of the
+power goes into the loads (24 plate inputs with their wire, and 40 fF of
+comparator clock switching 8 times a conversion). Other codes switch a
+different number of plates, so the figure moves by some tenths of a uW with
+the code. Power was not run at the other corners.
+
+The first stage of each delay cell presents 40 to 50 fF of gate to the
+controller's output. That charge is drawn from the logic supply and belongs to
+the logic's power.
+
+What was not run
+----------------
+
+* No mismatch run of the delays. The long devices vary little, but no sample
+  was simulated.
+* No run at the crossings of the ranges (slow at 1.32 V, fast at 1.08 V, cold
+  and hot swapped).
+* The gaps were measured with lumped stand-ins for the comparator and DAC
+  loads, not in the whole circuit.
+
+Design notes
+------------
+
+Icarus ports wider than 32 bits
+   The first wrapper had one 39-bit output port. Every output read 0 in ngspice
+   and the run with the phase driver hung, because the Icarus shim of d_cosim
+   passes one 32-bit word a port. The outputs were split into ports of 15 and
+   24 bits, which keeps one output vector in the netlist.
+
+d_cosim output delay
+   The controller's outputs changed 1.2 ns after the CLK edge, because d_cosim
+   delays its outputs by 1 ns unless told otherwise. The model now sets
+   ``delay=0.3n``.
+
+``$isunknown`` in Icarus
+   ``$isunknown`` of a concatenation returned 1 for known values in Icarus 13,
+   so the reset check failed on a correct design. The testbench now checks each
+   output bit with ``!==``.
+
+Testbench hang on a missing ``done``
+   With the ``done``-on-change fault applied, the testbench waited for ``done``
+   forever. Each wait now gives up after 40 clocks, and a watchdog ends the
+   run.
+
+Sampling gate closed too early at fast_hot
+   The first phase driver (D1 about 1.7 ns) closed PHS_H only 0.55 ns after
+   PHC_H opened at fast_hot, because the level shifter falls about 1 ns slower
+   than it rises. D1 was raised to about 2.7 ns at fast_hot (L = 6.8 um), and D2 and D3
+   were raised with it to keep their 1 ns gaps.
+
+Unbalanced delay edges
+   With a PMOS 0.45 um wide, D2 was 1.3 ns longer for a rising input than for
+   a falling one. A width of 0.38 um brings the two within 0.5 ns.
+
+Series-starved delay stage
+   A current-starved stage with long devices in series with minimum switches
+   gave less than 1 ns, because the channel charge of the long device is dumped
+   onto the output when the switch turns on. The plain long-channel inverter is
+   used instead.

@@ -1,0 +1,138 @@
+* comparator
+
+.subckt comparator INP INN CLKC TRIMEN PHZ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VSS
+
+* tail and input pair
+* The pair runs near threshold at slow_cold (0.45 V common mode), so it is wide.
+XMtail TAIL CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ narrow: limits current, lengthens integration and its gain
+XM1 XP INP TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 for about 1.4 mV offset sigma
+XM2 XN INN TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ matches XM1
+
+* regenerative latch
+XM3 LP LN XP VSS sg13_lv_nmos w=4u l=1u ng=2 $ 4 um2: latch mismatch moves the offset between corners
+XM4 LN LP XN VSS sg13_lv_nmos w=4u l=1u ng=2 $ matches XM3
+XM5 LP LN VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ as XM3, smaller doubles the drift at fast_hot
+XM6 LN LP VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ matches XM5
+
+* precharge
+XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge within the 50 ns reset
+XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM7
+XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ keeps the pair's drains at VDD while inputs reach 1.9 V
+XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM9
+
+* set and reset inverters
+XM11 SP LP VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the latch node
+XM12 SP LP VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ small load on the latch node
+XM13 SN LN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ matches XM11
+XM14 SN LN VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ matches XM12
+
+* NOR latch, Q high when INP wins
+XM15 Q1 SN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ stacked pull-up, wider than the NMOS
+XM16 Q QB Q1 VDD sg13_lv_pmos w=0.8u l=0.13u $ stacked pull-up
+XM17 Q SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
+XM18 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
+XM19 QB1 SP VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ matches XM15
+XM20 QB Q QB1 VDD sg13_lv_pmos w=0.8u l=0.13u $ matches XM16
+XM21 QB SP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
+XM22 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
+
+* output buffer
+* The dummy on Q matches the load on QB to keep the latch symmetric.
+XM23 OUT QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives the controller's decision input
+XM24 OUT QB VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the controller's decision input
+XM25 QD Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ dummy, matches XM23
+XM26 QD Q VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ dummy, matches XM24
+
+* trim side select
+XM30 T4B TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static pin, minimum
+XM31 T4B TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static pin, minimum
+
+* trim drivers, INP side (TRIM4 high)
+Xap0 DP0 TRIMEN TRIM4 TRIM0 VDD VSS comparator_and3
+Xap1 DP1 TRIMEN TRIM4 TRIM1 VDD VSS comparator_and3
+Xap2 DP2 TRIMEN TRIM4 TRIM2 VDD VSS comparator_and3
+Xap3 DP3 TRIMEN TRIM4 TRIM3 VDD VSS comparator_and3
+
+* trim drivers, INN side (TRIM4 low)
+Xan0 DN0 TRIMEN T4B TRIM0 VDD VSS comparator_and3
+Xan1 DN1 TRIMEN T4B TRIM1 VDD VSS comparator_and3
+Xan2 DN2 TRIMEN T4B TRIM2 VDD VSS comparator_and3
+Xan3 DN3 TRIMEN T4B TRIM3 VDD VSS comparator_and3
+
+* trim node zero switches
+XM32 TP PHZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, TP stays below 0.9 V
+XM33 TN PHZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XM32
+
+* INP trim array
+* One step is VDD * Ct / 24 Ct * Ck / C(INP), about 0.7 mV with 16 Cu and its parasitic on INP.
+Xkp INP TP cap_cmim w=2u l=2u $ coupling Ck, one trim unit Ct of about 6.3 fF
+Xfp1 TP VSS cap_cmim w=2u l=2u $ eight fixed units bring TP to 24 Ct
+Xfp2 TP VSS cap_cmim w=2u l=2u
+Xfp3 TP VSS cap_cmim w=2u l=2u
+Xfp4 TP VSS cap_cmim w=2u l=2u
+Xfp5 TP VSS cap_cmim w=2u l=2u
+Xfp6 TP VSS cap_cmim w=2u l=2u
+Xfp7 TP VSS cap_cmim w=2u l=2u
+Xfp8 TP VSS cap_cmim w=2u l=2u
+Xp0a TP DP0 cap_cmim w=2u l=2u $ binary units of Ct, one per step
+Xp1a TP DP1 cap_cmim w=2u l=2u
+Xp1b TP DP1 cap_cmim w=2u l=2u
+Xp2a TP DP2 cap_cmim w=2u l=2u
+Xp2b TP DP2 cap_cmim w=2u l=2u
+Xp2c TP DP2 cap_cmim w=2u l=2u
+Xp2d TP DP2 cap_cmim w=2u l=2u
+Xp3a TP DP3 cap_cmim w=2u l=2u
+Xp3b TP DP3 cap_cmim w=2u l=2u
+Xp3c TP DP3 cap_cmim w=2u l=2u
+Xp3d TP DP3 cap_cmim w=2u l=2u
+Xp3e TP DP3 cap_cmim w=2u l=2u
+Xp3f TP DP3 cap_cmim w=2u l=2u
+Xp3g TP DP3 cap_cmim w=2u l=2u
+Xp3h TP DP3 cap_cmim w=2u l=2u
+
+* INN trim array
+Xkn INN TN cap_cmim w=2u l=2u $ coupling Ck, matches Xkp
+Xfn1 TN VSS cap_cmim w=2u l=2u $ eight fixed units bring TN to 24 Ct
+Xfn2 TN VSS cap_cmim w=2u l=2u
+Xfn3 TN VSS cap_cmim w=2u l=2u
+Xfn4 TN VSS cap_cmim w=2u l=2u
+Xfn5 TN VSS cap_cmim w=2u l=2u
+Xfn6 TN VSS cap_cmim w=2u l=2u
+Xfn7 TN VSS cap_cmim w=2u l=2u
+Xfn8 TN VSS cap_cmim w=2u l=2u
+Xn0a TN DN0 cap_cmim w=2u l=2u $ binary units of Ct, one per step
+Xn1a TN DN1 cap_cmim w=2u l=2u
+Xn1b TN DN1 cap_cmim w=2u l=2u
+Xn2a TN DN2 cap_cmim w=2u l=2u
+Xn2b TN DN2 cap_cmim w=2u l=2u
+Xn2c TN DN2 cap_cmim w=2u l=2u
+Xn2d TN DN2 cap_cmim w=2u l=2u
+Xn3a TN DN3 cap_cmim w=2u l=2u
+Xn3b TN DN3 cap_cmim w=2u l=2u
+Xn3c TN DN3 cap_cmim w=2u l=2u
+Xn3d TN DN3 cap_cmim w=2u l=2u
+Xn3e TN DN3 cap_cmim w=2u l=2u
+Xn3f TN DN3 cap_cmim w=2u l=2u
+Xn3g TN DN3 cap_cmim w=2u l=2u
+Xn3h TN DN3 cap_cmim w=2u l=2u
+
+* wire loads
+Xw1 XP VSS cparasitic c=1f
+Xw2 XN VSS cparasitic c=1f
+Xw3 LP VSS cparasitic c=1.5f
+Xw4 LN VSS cparasitic c=1.5f
+Xw5 TP VSS cparasitic c=2f
+Xw6 TN VSS cparasitic c=2f
+Xw7 TAIL VSS cparasitic c=1f
+.ends comparator
+
+.subckt comparator_and3 Y A B C VDD VSS
+XM1 YB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, switches once a conversion
+XM2 YB B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XM3 YB C VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XM4 YB A S1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XM5 S1 B S2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XM6 S2 C VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XM7 Y YB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XM8 Y YB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives up to 8 Ct
+.ends comparator_and3

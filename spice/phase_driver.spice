@@ -1,0 +1,142 @@
+* Phase driver
+
+* Minimum inverter
+.subckt pd_inv IN OUT VDD VSS
+XN OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ next gate only
+XP OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ twice the NMOS for a centred threshold
+.ends pd_inv
+
+* Output inverter for one plate inverter or level shifter with its wire
+.subckt pd_drive IN OUT VDD VSS
+XN OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ about 20 fF in 0.2 ns, sharp enough to keep the load's crowbar small
+XP OUT IN VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends pd_drive
+
+* Two-input NAND
+.subckt pd_nand A B OUT VDD VSS
+XNA OUT A MID VSS sg13_lv_nmos w=0.3u l=0.13u   $ stacked pair, twice the inverter NMOS
+XNB MID B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPA OUT A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB OUT B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends pd_nand
+
+* Two-input NOR
+.subckt pd_nor A B OUT VDD VSS
+XNA OUT A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB OUT B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPA MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ stacked pair, twice the inverter PMOS
+XPB OUT B MID VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends pd_nor
+
+* Delay cells, both edges, non-inverting
+* The first stage is a long-channel inverter that charges the next gate. Its
+* delay grows as L squared and moves less than 25 % from typical at the outer
+* corners, because the hot corner loses mobility where the fast process gains
+* it. The PMOS is wider than the NMOS to balance the two edges.
+.subckt pd_delay_short IN OUT VDD VSS
+XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=6.8u  $ D1, about 2.9 ns at typical
+XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=6.8u
+X1 SLOW OUT VDD VSS pd_inv
+.ends pd_delay_short
+
+.subckt pd_delay_mid IN OUT VDD VSS
+XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=9.5u  $ D2, about 5 ns at typical
+XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=9.5u
+X1 SLOW OUT VDD VSS pd_inv
+.ends pd_delay_mid
+
+.subckt pd_delay_long IN OUT VDD VSS
+XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=11u   $ D3, about 6.7 ns at typical
+XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=11u
+X1 SLOW OUT VDD VSS pd_inv
+.ends pd_delay_long
+
+* Plate level, delayed by D2 and inverted
+.subckt pd_plate C PB VDD VSS
+X1 C DELAYED VDD VSS pd_delay_mid
+X2 DELAYED PB VDD VSS pd_drive
+Xwire PB VSS cparasitic c=10f                   $ route to the plate inverter in dac_array
+.ends pd_plate
+
+* Rising edge delayed by D3, falling edge immediate
+.subckt pd_late_rise IN OUT VDD VSS
+X1 IN DELAYED VDD VSS pd_delay_long
+X2 IN DELAYED OUTB VDD VSS pd_nand
+X3 OUTB OUT VDD VSS pd_drive
+.ends pd_late_rise
+
+.subckt phase_driver CLK PHI_Z PHI_S PHI_C PHI_SER COMP_EN TRIM_EN
++ C1_11 C1_10 C1_9 C1_8 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
++ C2_11 C2_10 C2_9 C2_8 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
++ PHZ PHS PHC PHSER CLKC TRIMEN
++ P1B_11 P1B_10 P1B_9 P1B_8 P1B_7 P1B_6 P1B_5 P1B_4 P1B_3 P1B_2 P1B_1 P1B_0
++ P2B_11 P2B_10 P2B_9 P2B_8 P2B_7 P2B_6 P2B_5 P2B_4 P2B_3 P2B_2 P2B_1 P2B_0
++ VDD VSS
+
+* Series switch, undelayed
+XSER1 PHI_SER SERB VDD VSS pd_inv
+XSER2 SERB PHSER VDD VSS pd_drive
+XWSER PHSER VSS cparasitic c=5f
+
+* Sampling switch, D1
+XS1 PHI_S SDEL VDD VSS pd_delay_short
+XS2 SDEL SDELB VDD VSS pd_inv
+XS3 SDELB PHS VDD VSS pd_drive
+XWS PHS VSS cparasitic c=5f
+
+* Zero and reference switches, rising edge D3
+* PHZ drives the four zero switches and the comparator's trim zero switches
+* directly, so it gets a stronger output stage.
+XZ1 PHI_Z ZDEL VDD VSS pd_delay_long
+XZ2 PHI_Z ZDEL ZB VDD VSS pd_nand
+XZN PHZ ZB VSS VSS sg13_lv_nmos w=1u l=0.13u    $ about 60 fF of gates and wire in 0.2 ns
+XZP PHZ ZB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XWZ PHZ VSS cparasitic c=20f
+XC1 PHI_C PHC VDD VSS pd_late_rise
+XWC PHC VSS cparasitic c=10f                    $ level shifter and the sampling-bus clamp in dac_array
+
+* Comparator trim, D2
+XT1 TRIM_EN TDEL VDD VSS pd_delay_mid
+XT2 TDEL TDELB VDD VSS pd_inv
+XT3 TDELB TRIMEN VDD VSS pd_drive
+XWT TRIMEN VSS cparasitic c=10f
+
+* Comparator clock, CLK low and enabled
+* CLK forces CLKC low in one gate while the enable passes two, so an enable
+* that rises just after CLK cannot make a pulse.
+XK1 COMP_EN ENB VDD VSS pd_inv
+XK2 CLK ENB CLKN VDD VSS pd_nor
+XK3 CLKN CLKB VDD VSS pd_inv
+XKN CLKC CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ 30 fF of StrongARM clock in 0.15 ns
+XKP CLKC CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XWK CLKC VSS cparasitic c=10f
+
+* DAC1 plates, D2
+XA11 C1_11 P1B_11 VDD VSS pd_plate
+XA10 C1_10 P1B_10 VDD VSS pd_plate
+XA9 C1_9 P1B_9 VDD VSS pd_plate
+XA8 C1_8 P1B_8 VDD VSS pd_plate
+XA7 C1_7 P1B_7 VDD VSS pd_plate
+XA6 C1_6 P1B_6 VDD VSS pd_plate
+XA5 C1_5 P1B_5 VDD VSS pd_plate
+XA4 C1_4 P1B_4 VDD VSS pd_plate
+XA3 C1_3 P1B_3 VDD VSS pd_plate
+XA2 C1_2 P1B_2 VDD VSS pd_plate
+XA1 C1_1 P1B_1 VDD VSS pd_plate
+XA0 C1_0 P1B_0 VDD VSS pd_plate
+
+* DAC2 plates, D2
+XB11 C2_11 P2B_11 VDD VSS pd_plate
+XB10 C2_10 P2B_10 VDD VSS pd_plate
+XB9 C2_9 P2B_9 VDD VSS pd_plate
+XB8 C2_8 P2B_8 VDD VSS pd_plate
+XB7 C2_7 P2B_7 VDD VSS pd_plate
+XB6 C2_6 P2B_6 VDD VSS pd_plate
+XB5 C2_5 P2B_5 VDD VSS pd_plate
+XB4 C2_4 P2B_4 VDD VSS pd_plate
+XB3 C2_3 P2B_3 VDD VSS pd_plate
+XB2 C2_2 P2B_2 VDD VSS pd_plate
+XB1 C2_1 P2B_1 VDD VSS pd_plate
+XB0 C2_0 P2B_0 VDD VSS pd_plate
+
+.ends phase_driver
