@@ -17,6 +17,8 @@ RESET_RELEASE = 520e-9
 WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
+SAVED = ["i(vvdd)", "v(xtop.t1)", "v(xtop.t2)", "v(phi_s)", "v(xtop.vdd2x)", "v(vin)",
+         "v(xtop.xcmp.gp)", "v(xtop.xcmp.gn)", "v(xtop.xcmp.xp)", "v(xtop.xcmp.xn)"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I)
 CONTROL_OUTPUTS = (["phi_z", "phi_s", "phi_c", "phi_ser", "comp_en", "trim_en"]
                    + [f"c1_{bit}" for bit in range(11, -1, -1)] + [f"c2_{bit}" for bit in range(11, -1, -1)])
@@ -104,9 +106,9 @@ acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog
 
 .control
-save i(vvdd) v(xtop.t1) v(xtop.t2) v(phi_s) v(xtop.vdd2x) v(vin)
+save {" ".join(SAVED)}
 tran 1n {stop:.6e} 0 2n uic
-write conversion.raw i(vvdd) v(xtop.t1) v(xtop.t2) v(phi_s) v(xtop.vdd2x) v(vin)
+write conversion.raw {" ".join(SAVED)}
 eprvcd {data} done > conversion.vcd
 .endc
 .end

@@ -53,7 +53,7 @@ def main():
         return 1
 
     print(f"untrimmed_offset_mv = {untrimmed:.4f}")
-    print(f"trimmed_offset_mv = {abs(residual):.4f}")
+    print(f"trimmed_offset_mv = {trim.residual_figure(residual):.4f}")
     print(f"trim_code = {code}")
     print(f"trim_step_mv = {corner_step:.4f}")
     print(f"offset: {time.monotonic() - start:.1f} s")

@@ -106,4 +106,6 @@ def judge(plan, results, waves, vdd, period):
         "analog_power_uw": current * vdd * 1e6,
         "lowest_top_plate_v": lowest,
         "lowest_rail_v": float(np.min(waves["v(xtop.vdd2x)"][running])),
+        "input_pair_vgd_v": float(max(np.max(waves["v(xtop.xcmp.gp)"][running] - waves["v(xtop.xcmp.xp)"][running]),
+                                      np.max(waves["v(xtop.xcmp.gn)"][running] - waves["v(xtop.xcmp.xn)"][running]))),
     }}

@@ -49,3 +49,8 @@ def code_bits(code):
     """Return the pin levels TRIM4 ... TRIM0 of a code."""
     code_steps(code)
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def residual_figure(residual_mv):
+    """Return the offset left after trim as the offset row judges it, by magnitude."""
+    return abs(_real(residual_mv, "residual offset"))

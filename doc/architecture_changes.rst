@@ -44,3 +44,33 @@ A plate at full scale lands on an inverter output that already sits at VDD, and 
 (VIN - VDD) times the ratio of the inverter PMOS resistance to the reference gate's. The
 inverter PMOS is made strong (2 um) to keep that lift to a few tens of mV. The controller
 keeps dac1 at 0 through the sample phase.
+
+Matched plate switches on DAC2
+------------------------------
+
+The architecture drives DAC2's plates straight from lv inverters, while DAC1's plates sit
+behind hv reference gates. When the comparator starts to evaluate, its input pair draws
+its channel charge from T1 and T2 within about a nanosecond, and the plates then move with
+the top plates through their own switch resistance. With different plate drive on the two
+sides, a common kick of about 30 mV became a differential error of several mV. DAC2's plates
+now use the same plate circuit as DAC1's, with the sample gate held off and the reference
+gate held on, so the two top plates see the same plate network.
+
+Comparator input isolation
+--------------------------
+
+Matching the plate circuits was not enough, because a plate at VDD is driven through a
+reference gate several times weaker than a plate at VSS, and DAC1 and DAC2 hold opposite
+levels. The kick then still turned into a code-dependent differential error of up to 9 mV
+at the top plates. The comparator now takes its inputs through a pair of lv NMOS switches
+onto two matched 55 fF ``cap_cmim`` capacitors at the input pair's gates. The switches
+open on the rising edge of the comparator clock, and the tail turns on about half a
+nanosecond later, so the kick lands on the matched capacitors while the top plates are
+isolated. The switches close again for reset, and the gates then follow the top plates
+through the settling time of the next bit.
+
+The local capacitors add to the top-plate parasitic Cp, so g falls and the bit-cycle common
+mode with it. The trim still acts on the top plates, ahead of the switches. While the top
+plates rise to 1.9 V during sampling, the switches are closed with VDD on their gates, so the
+gate nodes stop at about VDD minus a threshold and no lv terminal pair sees more than about
+0.6 V.

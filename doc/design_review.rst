@@ -170,3 +170,49 @@ Sampling bus with VIN-referenced off-gates
      - The GC inverter's NMOS is long, which limits that current.
      - ``pump`` bench ``vin_current_ua`` (after start-up only, so the start-up current is
        not yet measured)
+
+Matched DAC2 plate switches and comparator input isolation
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The local capacitors raise Cp to about 0.32 Cv, so g falls from 0.87 to about 0.76
+       and the bit-cycle common mode at slow_cold from 0.47 V to 0.41 V, with a further
+       drop at full scale. The input pair runs below threshold there, so its current and
+       its decision time could change by an order of magnitude.
+     - serious
+     - No change yet. A run of the array and comparator with ideal phases decided every bit
+       of 23 code centres, full scale included, at slow_cold.
+     - ``conversion`` row at slow_cold
+   * - D2
+     - During sampling at full scale the gate nodes stop at about VDD minus a threshold
+       while the top plates reach 1.2 to 1.5 V. At hold they share charge with the top
+       plates, which gives an input-dependent offset of about 0.85 mV sigma from the
+       switches' threshold mismatch. The offset bench has no sample phase, so neither the
+       trim nor the offset row sees it.
+     - moderate
+     - Not fixed yet, and listed in the open items. The fix is to keep the switches open
+       through sampling with the gate nodes zeroed, or to make them hv gates on the doubled
+       rail, and to add a full-scale sample phase to the offset bench.
+     - open item ``isolation_sampling`` in the pending list
+   * - D3
+     - The trim step falls with 1/C(INP) to about 0.61 mV at typical, and Cp exceeds the
+       plan's budget of 0.2 Cv.
+     - minor
+     - No change. The step at each corner is printed, and the offset row is judged over 40
+       seeds at three corners.
+     - ``offset_trimmed`` row, ``trim_step_mv``
+   * - D4
+     - The delay from the comparator clock to the tail was about 0.05 ns longer than the
+       switches' turn-off at fast_hot, not the half nanosecond intended.
+     - minor
+     - The delay inverter is now 2 um long, for about 0.3 ns at fast_hot.
+     - ``conversion`` row at fast_hot

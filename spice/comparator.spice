@@ -4,9 +4,24 @@
 
 * tail and input pair
 * The pair runs near threshold at slow_cold (0.45 V common mode), so it is wide.
-XMtail TAIL CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ narrow: limits current, lengthens integration and its gain
-XM1 XP INP TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 for about 1.4 mV offset sigma
-XM2 XN INN TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ matches XM1
+XMtail TAIL CLKD VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ narrow: limits current, lengthens integration and its gain
+XM1 XP GP TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 for about 1.4 mV offset sigma
+XM2 XN GN TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ matches XM1
+
+* input isolation
+* The switches open before the tail turns on, so the pair's kickback lands on matched local
+* capacitors and not on the top plates, whose plate drive differs between DAC1 and DAC2
+* with the code. Without them, 12 of 19 code centres were misread by up to 2 LSB.
+XSWP INP SWG GP VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ settles the top-plate step within CLK high at slow_cold
+XSWN INN SWG GN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ matches XSWP
+XCLP GP VSS cap_cmim w=6u l=6u $ 55 fF: holds the gates up while the pair takes its channel charge
+XCLN GN VSS cap_cmim w=6u l=6u $ matches XCLP
+XSWGP SWG CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ opens the switches first
+XSWGN SWG CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=2u $ long channel: the tail waits about 0.3 ns at fast_hot for the switches
+XDLYN CLKB CLKC VSS VSS sg13_lv_nmos w=0.15u l=2u
+XTAILP CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail gate
+XTAILN CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * regenerative latch
 XM3 LP LN XP VSS sg13_lv_nmos w=4u l=1u ng=2 $ 4 um2: latch mismatch moves the offset between corners

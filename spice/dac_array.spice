@@ -1,7 +1,7 @@
 * dac_array
 
-* DAC1 plate: sample gate from the sampling bus, reference gate, plate inverter
-.subckt dac1_plate PLATE SB PB PHS_H PHSB_H PHC_H GC VMAX VDD VSS
+* Plate: sample gate from the sampling bus, reference gate, plate inverter
+.subckt plate_switch PLATE SB PB PHS_H PHSB_H PHC_H GC VMAX VDD VSS
 * sample gate, hv: plate and bus reach VIN
 * hv lengths 0.6 um (NMOS) and 0.5 um (PMOS) are where the kit rates thick oxide for 3.3 V
 XNS PLATE PHS_H SB VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
@@ -18,14 +18,8 @@ XPR PLATE GC REF VMAX sg13_hv_pmos w=2.2u l=0.5u ng=1
 XNI REF PB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPI REF PB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 Xwire PLATE VSS cparasitic c=4f
-.ends dac1_plate
+.ends plate_switch
 
-* DAC2 plate: lv inverter, plate stays inside 0..VDD
-.subckt dac2_plate PLATE PB VDD VSS
-XNI PLATE PB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPI PLATE PB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-Xwire PLATE VSS cparasitic c=4f
-.ends dac2_plate
 
 * Inverter on the VIN rail
 * Its output is the off-gate of a PMOS facing VIN, so it rises to VIN itself and never to a rail that can
@@ -103,40 +97,41 @@ XGS GS PHS_H VIN VSS vin_inverter
 XNSB SB PHC VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 
 * Reference-gate PMOS off-gate, VIN when open
-* The NMOS is long because both devices conduct while VDD2X ramps with VIN at full scale.
-XNGC GC PHC_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XPGC GC PHC_H VIN VIN sg13_hv_pmos w=1.1u l=0.5u ng=1
+* GC must hold VSS as firmly as DAC2's tied gates while the comparator kicks the plates back.
+XGC GC PHC_H VIN VSS vin_inverter
 
 * Well of the PMOS that face the plates
 XSEL VMAX VIN VDD2X well_selector
 
 * DAC1 plates
-XP1_11 D1_11 SB P1B_11 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_10 D1_10 SB P1B_10 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_9 D1_9 SB P1B_9 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_8 D1_8 SB P1B_8 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_7 D1_7 SB P1B_7 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_6 D1_6 SB P1B_6 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_5 D1_5 SB P1B_5 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_4 D1_4 SB P1B_4 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_3 D1_3 SB P1B_3 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_2 D1_2 SB P1B_2 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_1 D1_1 SB P1B_1 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
-XP1_0 D1_0 SB P1B_0 PHS_H PHSB_H PHC_H GC VMAX VDD VSS dac1_plate
+XP1_11 D1_11 SB P1B_11 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_10 D1_10 SB P1B_10 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_9 D1_9 SB P1B_9 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_8 D1_8 SB P1B_8 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_7 D1_7 SB P1B_7 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_6 D1_6 SB P1B_6 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_5 D1_5 SB P1B_5 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_4 D1_4 SB P1B_4 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_3 D1_3 SB P1B_3 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_2 D1_2 SB P1B_2 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_1 D1_1 SB P1B_1 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
+XP1_0 D1_0 SB P1B_0 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
 
 * DAC2 plates
-XP2_11 D2_11 P2B_11 VDD VSS dac2_plate
-XP2_10 D2_10 P2B_10 VDD VSS dac2_plate
-XP2_9 D2_9 P2B_9 VDD VSS dac2_plate
-XP2_8 D2_8 P2B_8 VDD VSS dac2_plate
-XP2_7 D2_7 P2B_7 VDD VSS dac2_plate
-XP2_6 D2_6 P2B_6 VDD VSS dac2_plate
-XP2_5 D2_5 P2B_5 VDD VSS dac2_plate
-XP2_4 D2_4 P2B_4 VDD VSS dac2_plate
-XP2_3 D2_3 P2B_3 VDD VSS dac2_plate
-XP2_2 D2_2 P2B_2 VDD VSS dac2_plate
-XP2_1 D2_1 P2B_1 VDD VSS dac2_plate
-XP2_0 D2_0 P2B_0 VDD VSS dac2_plate
+* They copy DAC1's plate circuit, with the sample gate held off and the reference gate held on,
+* so that both top plates see the same plate impedance when the comparator kicks them back.
+XP2_11 D2_11 VSS P2B_11 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_10 D2_10 VSS P2B_10 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_9 D2_9 VSS P2B_9 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_8 D2_8 VSS P2B_8 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_7 D2_7 VSS P2B_7 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_6 D2_6 VSS P2B_6 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_5 D2_5 VSS P2B_5 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_4 D2_4 VSS P2B_4 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_3 D2_3 VSS P2B_3 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_2 D2_2 VSS P2B_2 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_1 D2_1 VSS P2B_1 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
+XP2_0 D2_0 VSS P2B_0 VSS VDD2X VDD2X VSS VMAX VDD VSS plate_switch
 
 * Series switch, T1 to T2
 * Top plates stay below 1.9 V, under the rail, so the PMOS well sits on VDD2X.

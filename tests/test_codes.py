@@ -106,3 +106,57 @@ def test_raw_file_without_data_fails(tmp_path):
     (tmp_path / "empty.raw").write_text("Title: test\nNo. Variables: 2\n")
     with pytest.raises(rawfile.RawError):
         rawfile.read(tmp_path / "empty.raw")
+
+
+# Judging a run
+PERIOD = 100e-9
+
+
+def synthetic_run(codes_read, slow=(0, 0)):
+    """A plan of two conversions, a phi_s waveform that samples where planned, and flat supplies."""
+    plan, start = [], 1e-6
+    for index, slow_sample in enumerate(slow):
+        clocks = 17 if slow_sample else 10
+        plan.append({"code": 100 + index, "ohms": 5e3, "slow": slow_sample, "start": start, "clocks": clocks,
+                     "apply": 0.0 if index == 0 else start - 4 * PERIOD})
+        start += clocks * PERIOD
+    time = np.arange(0, start + 3 * PERIOD, 1e-9)
+    sampling = np.zeros_like(time)
+    for entry in plan:
+        length = 8 if entry["slow"] else 1
+        sampling[(time >= entry["start"] + PERIOD + 1e-9) & (time < entry["start"] + (1 + length) * PERIOD + 1e-9)] = 1.2
+    waves = {"time": time, "v(phi_s)": sampling, "i(vvdd)": np.full_like(time, -5e-6),
+             "v(xtop.t1)": np.full_like(time, 0.5), "v(xtop.t2)": np.full_like(time, 0.4),
+             "v(xtop.vdd2x)": np.full_like(time, 2.3), "v(xtop.xcmp.gp)": np.full_like(time, 0.5),
+             "v(xtop.xcmp.gn)": np.full_like(time, 0.6), "v(xtop.xcmp.xp)": np.full_like(time, 1.2),
+             "v(xtop.xcmp.xn)": np.full_like(time, 0.2)}
+    results = [(entry["start"] + entry["clocks"] * PERIOD, code) for entry, code in zip(plan, codes_read)]
+    return plan, results, waves
+
+
+def test_judge_takes_the_worst_error_in_either_order():
+    for codes_read, worst in (([100, 103], 2), ([98, 101], 2), ([101, 101], 1)):
+        plan, results, waves = synthetic_run(codes_read)
+        figures = codes.judge(plan, results, waves, 1.2, PERIOD)["figures"]
+        assert figures["code_error_lsb"] == worst
+
+
+def test_judge_power_and_review_voltages():
+    plan, results, waves = synthetic_run([100, 101])
+    figures = codes.judge(plan, results, waves, 1.2, PERIOD)["figures"]
+    assert figures["analog_power_uw"] == pytest.approx(6.0)
+    assert figures["lowest_top_plate_v"] == pytest.approx(0.4)
+    assert figures["input_pair_vgd_v"] == pytest.approx(0.4)
+
+
+def test_judge_counts_a_missing_result_as_a_full_scale_error():
+    plan, results, waves = synthetic_run([100, 101])
+    figures = codes.judge(plan, results[:1], waves, 1.2, PERIOD)["figures"]
+    assert figures["code_error_lsb"] == 256
+
+
+def test_judge_fails_when_sampling_is_off_plan():
+    plan, results, waves = synthetic_run([100, 101])
+    waves["v(phi_s)"] = np.zeros_like(waves["time"])
+    with pytest.raises(codes.CodeError):
+        codes.judge(plan, results, waves, 1.2, PERIOD)

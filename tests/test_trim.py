@@ -139,3 +139,21 @@ def test_header_vdd():
     assert offset.header_vdd(".temp 27\n.param vdd=1.32\n") == pytest.approx(1.32)
     with pytest.raises(offset.MeasurementError):
         offset.header_vdd(".temp 27\n")
+
+
+# Offset left after trim
+def test_negative_residual_fails_the_row():
+    # A -5 mV residual must be judged as 5 mV against the 2 mV maximum, never as -5 mV.
+    assert trim.residual_figure(-5.0) == pytest.approx(5.0)
+    assert trim.residual_figure(-5.0) > 2.0
+
+
+def test_residual_keeps_its_size():
+    assert trim.residual_figure(1.5) == pytest.approx(1.5)
+    assert trim.residual_figure(-0.25) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "1.2", float("inf")])
+def test_garbled_residual_fails(bad):
+    with pytest.raises(ValueError):
+        trim.residual_figure(bad)
