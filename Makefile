@@ -5,9 +5,13 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all rtl test conversion pump offset signoff lock clean
+.PHONY: all deps rtl test conversion pump offset signoff lock clean
 
 all: rtl test signoff
+
+# Install the Python packages that the project imports
+deps:
+	python3 -m pip install -q -r requirements.txt
 
 # Compile the controller and its d_cosim wrapper
 rtl: $(BUILD)/rtl/sar_control.vvp
@@ -17,11 +21,11 @@ $(BUILD)/rtl/sar_control.vvp: rtl/sar_control.sv benches/cosim/sar_control_cosim
 	iverilog -g2012 -o $@ $^
 
 # Run the project's own tests
-test: rtl
+test: deps rtl
 	python3 -m pytest -q tests
 
 # Run one bench at one corner while designing
-conversion pump offset:
+conversion pump offset: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
 
 # Sign off every configuration

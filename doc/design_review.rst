@@ -58,7 +58,11 @@ Plan
        pump of the reference design's size dips 190 mV, to 1.79 VDD at slow_cold.
      - serious
      - Reservoir of at least 8 pF and flying capacitors of at least 2 pF, with the gate
-       charge per rail edge kept under 0.2 pC.
+       charge per rail edge kept under 0.2 pC. The rail row is met (1.937 VDD at worst),
+       but the dip budget of 25 mV is not: the CI run of commit 7127cea (schematic) read
+       dips of 21 to 29 mV at slow_cold, 24 to 35 mV at typical and 30 to 43 mV at
+       fast_hot, deepest at VIN = 2 VDD. The budget is not a row of the specification;
+       a larger reservoir waits for the pump's area in the drawn macro.
      - ``rail`` row at every corner under the real switch load, with ``dip_mv`` printed
    * - R6
      - With VIN at the code-255 centre from power-up, the input and reference PMOS conduct
@@ -115,7 +119,11 @@ Second review of the plan
        miss 1.9 VDD or start late at low inputs.
      - moderate
      - The ``pump`` bench runs at VIN = 0, VDD and 2 VDD and prints ``rail_ratio`` and
-       ``startup_us`` for each, so every one is judged.
+       ``startup_us`` for each, so every one is judged. In the CI run of commit 7127cea
+       (schematic) the lowest rail came at VIN = 2 VDD, not at 0 (fast_hot: 1.941, 1.942
+       and 1.937 VDD at 0, VDD and 2 VDD), and start-up hardly moved with VIN (2.52 to
+       2.53 us at slow_cold), because the current that the input gate's PMOS and its
+       VIN-referenced selectors draw from the rail grows with VIN.
      - ``rail`` and ``pump_startup`` rows
    * - S2
      - The offset row has only a maximum, so a signed residual of -5 mV would pass it.

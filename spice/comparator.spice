@@ -79,7 +79,8 @@ XM32 TP PHZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, TP stays below 0.9 V
 XM33 TN PHZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XM32
 
 * INP trim array
-* One step is VDD * Ct / 24 Ct * Ck / C(INP), about 0.7 mV with 16 Cu and its parasitic on INP.
+* One step is VDD * Ct / 24 Ct * Ck / C(INP), about 0.59 mV at typical with 16 Cu, the isolation
+* capacitor and the parasitic on INP.
 Xkp INP TP cap_cmim w=2u l=2u $ coupling Ck, one trim unit Ct of about 6.3 fF
 Xfp1 TP VSS cap_cmim w=2u l=2u $ eight fixed units bring TP to 24 Ct
 Xfp2 TP VSS cap_cmim w=2u l=2u

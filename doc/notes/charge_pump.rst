@@ -14,6 +14,14 @@ target of 25 mV was missed. A 7.9 pF hv NMOS gate capacitor was added under the 
 which brought the dip at slow_cold to 19 mV (21 mV once the flying capacitors below were
 enlarged, since the pump's own ripple falls inside the measured window).
 
+Once the bench ran with VIN at 0, VDD and 2 VDD and the sampling bus, the matched DAC2 plate
+switches and the VIN-referenced selectors were in the load, the CI run of commit 7127cea
+read dips of 21 to 29 mV at slow_cold, 24 to 35 mV at typical and 30 to 43 mV at fast_hot,
+each deepest at VIN = 2 VDD. The 25 mV budget is missed away from slow_cold. The rail
+held 1.937 VDD at worst, so no row fails, and the dip is listed in the open items. Its
+cause is the hold edge's gate charge against the reservoir; the fix is a larger
+reservoir, to be sized against the pump's area once the macro is drawn.
+
 Droop with 2 pF flying capacitors
 ---------------------------------
 

@@ -6,10 +6,17 @@ followed by a NOR SR latch that holds the decision while the latch is in reset.
 ``CLKC`` high evaluates and ``CLKC`` low precharges every internal node to VDD.
 ``OUT`` is high when V(INP) > V(INN). ``INP`` is T2 and ``INN`` is T1 of the DACs.
 
-During zero and sample the comparator stays in reset while its inputs reach
-about 1.9 V. The pair's drains and sources then sit at VDD, so the gate-drain
-voltage of the input pair stays near 1.9 V minus VDD. The pair is wide because
-the bit-cycle common mode is only 0.45 V at slow_cold.
+The pair's gates GP and GN are not the top plates themselves. Each takes its top
+plate through an lv NMOS switch onto a local 55 fF ``cap_cmim``. The switches are
+closed while ``CLKC`` is low and open just before the tail turns on, so the pair's
+kickback lands on the matched local capacitors and not on the top plates (see the
+architecture changes, section Comparator input isolation).
+
+During zero and sample the comparator stays in reset while the top plates reach
+about 1.9 V. The switches carry VDD on their gates, so GP and GN stop at about
+VDD minus a threshold, and the pair's drains and sources sit at VDD. No lv
+terminal pair then sees more than about VDD/2. The pair is wide because the
+bit-cycle common mode is only 0.45 V at slow_cold.
 
 Ports
 -----
@@ -35,7 +42,8 @@ Each input has its own trim node, coupled to it by one unit Ct (``cap_cmim``
 binary groups of 1, 2, 4 and 8 units, 24 Ct in all. While ``PHZ`` is high the node
 is held at VSS. When ``TRIMEN`` rises, the groups that ``TRIM3..0`` select on the
 side that ``TRIM4`` selects move from VSS to VDD. One step is
-VDD x Ct/24 Ct x Ck/C(input), about 0.68 mV with 16 Cu and its parasitic on the input.
+VDD x Ct/24 Ct x Ck/C(input), about 0.59 mV at typical with 16 Cu, the isolation
+capacitor and the parasitic on the input.
 Both sides carry the same array, and the units of the side that is not selected
 stay at VSS.
 
@@ -82,29 +90,33 @@ trim_code           code set at typical
 trim_step_mv        trim step at the bench's corner
 =================== =====================================================
 
-A sample takes 27.5 s on average and at most 32 s on one core.
+In the CI run of commit 7127cea a sample took 37 s on average (two ngspice processes
+of 16 to 24 s each, eight samples running at once on 8 cores).
 
 Results
 -------
 
-These figures come from the schematic, by
-``signoff sim signoff/dhasar.toml offset --samples 20`` at the three corners
-(seeds 1 to 20). The 40 seeds of the locked row have not all been run yet.
+These figures come from the schematic, in the ``offset`` row of the CI run of commit
+7127cea: 40 mismatch seeds at each of the three corners.
 
 =============================== ========= ========== =========
 Figure                          typical   slow_cold  fast_hot
 =============================== ========= ========== =========
-Untrimmed offset sigma (mV)     2.03
-Untrimmed offset range (mV)     -2.01 to 4.83
-Trimmed offset, largest (mV)    0.34      1.20       1.55
-Trim step (mV)                  0.68      0.61       0.75
+Untrimmed offset sigma (mV)     2.02
+Untrimmed offset range (mV)     -3.55 to 3.99
+Trimmed offset, largest (mV)    0.29      0.91       0.97
+Trim step (mV)                  0.59      0.53       0.64 to 0.65
 =============================== ========= ========== =========
 
-The trimmed offset meets the row of 2 mV. The stretch row of 1 mV is missed
-in 4 of the 60 runs, all at slow_cold and fast_hot. Two effects add there. The
-step follows VDD (about 10 % smaller at slow_cold and larger at fast_hot), and
-the latch pair's share of the offset changes with the corner, which moved the
-offset by up to 0.9 mV between typical and fast_hot over 8 seeds.
+The trimmed offset meets the row of 2 mV and the stretch row of 1 mV in all 120 runs.
+The margin to the stretch row at fast_hot is small, for two reasons that add. The step
+follows VDD (about 10 % smaller at slow_cold and larger at fast_hot), and the latch
+pair's share of the offset changes with the corner. The step is smaller than the
+0.68 mV of the first comparator because the isolation capacitors add to the top-plate
+capacitance.
+
+An earlier comparator without the isolation switches gave a largest trimmed offset of
+1.55 mV at fast_hot over 20 seeds (``signoff sim ... offset --samples 20``).
 
 The following figures come from design runs on the schematic without mismatch
 that are not part of the project's benches, so CI does not repeat them.

@@ -38,3 +38,25 @@ wrong decision. Isolating the comparator's gates from the top plates during eval
 lv NMOS switches onto matched 55 fF capacitors, brought that run to 23 of 23 at typical,
 slow_cold and fast_hot. Without the local capacitors the gates sagged under the pair's own
 channel charge and 17 of 19 codes failed, and 38 fF already passed.
+
+Results
+-------
+
+These figures come from the schematic, in the ``conversion`` row of the CI run of commit
+7127cea. Each corner took about 14 minutes on one core, with the offset samples running
+beside it.
+
+=============================== ========= ========== =========
+Figure                          typical   slow_cold  fast_hot
+=============================== ========= ========== =========
+Codes read, nine inputs         all exact all exact  all exact
+Worst code error (LSB)          0         0          0
+Analog power at 1 MS/s (uW)     10.59     7.59       17.57
+Lowest top plate (V)            -0.148    -0.119     -0.164
+Lowest doubled rail (V)         2.335     2.108      2.556
+Input pair gate-drain, max (V)  0.56      0.51       0.50
+=============================== ========= ========== =========
+
+The trim code found at typical was 0 (offset 0.005 mV, step 0.591 mV), since the bench
+runs without mismatch. The specification sets the power row at typical alone; the other
+corners are printed for review.

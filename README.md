@@ -36,7 +36,51 @@ clock of the 10 MHz clock (1 MS/s) or eight (588.2 kS/s) for high-impedance sens
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. Rows that are not
 met yet are listed in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+Figures are from the schematic (no layout is drawn yet), from the whole `signoff run` of
+`.ci/run` on a clean clone of commit 7127cea (2026-12-24, 1460 s on 8 cores). The circuits,
+benches and controller have changed since that commit only in comments. Each figure is the
+worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot
+(ff, 1.32 V, 85 C) unless the row names one.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
+| The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
+| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 0.97 mV | fast_hot, seed 39 |
+| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.02 mV | typical |
+| Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.937 x VDD | fast_hot, VIN at 2 VDD |
+| Rail start-up to 1.9 x VDD | at most 5 us | 2.53 us | slow_cold |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 10.59 uW | typical |
+| Histogram DNL, INL and SNDR of the model, model agreement | see the specification | not measured, the model is not built | pending |
+| Logic bench, reset test, routed slack and routing of the controller | see the specification | not measured, not built | pending |
+
+For review, the same run read the lowest top-plate voltage at -0.164 V (fast_hot) and the
+largest gate-drain voltage of the comparator's input pair at 0.56 V (typical). The deepest
+dip of the doubled rail was 43 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget of the
+design review (finding R5), while the rail itself held its row.
+
+The real-number model, the measurement code, the logic bench and flow, the drawn array and the
+datasheet are not built yet. Their rows stand in `signoff/pending`, and `.ci/run` prints that
+list at its end.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V supply and reference, ground |
+| VIN | input | 0 to 2 VDD, single-ended, from up to 5 kOhm at 1 MS/s or 40 kOhm at 588.2 kS/s |
+| CLK | input | 10 MHz clock |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | converts continuously while high |
+| SLOW_SAMPLE | input | 0 samples for 1 clock (1 MS/s), 1 for 8 clocks (588.2 kS/s), read at the start of each conversion |
+| TRIM[4:0] | input | comparator offset trim, sign and magnitude, TRIM[4] high raises the non-inverting input |
+| DATA[7:0] | output | last result, straight binary, code k for inputs from k to k+1 LSB (1 LSB = 2 VDD/256) |
+| DONE | output | high for one clock each time DATA is loaded |
+
+A conversion is one zero clock, one or eight sample clocks and eight bit clocks. After
+RST_N rises, the controller waits 50 clocks for the doubled rail before the first sample.
+Set TRIM from the offset measured at the typical corner with `dhasar.trim.trim_code`, which
+takes the offset and the trim step in mV.
 
 ## Set-up
 
