@@ -2,7 +2,6 @@
 """Whole-circuit conversion bench"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dhasar import codes, corners, offset, rawfile, trim  # noqa: E402
+from dhasar import codes, corners, ngspice, offset, rawfile, trim  # noqa: E402
 
 PERIOD = 100e-9
 RESET_RELEASE = 520e-9
@@ -19,7 +18,6 @@ INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0)
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
 SAVED = ["i(vvdd)", "v(xtop.t1)", "v(xtop.t2)", "v(phi_s)", "v(xtop.vdd2x)", "v(vin)",
          "v(xtop.xcmp.gp)", "v(xtop.xcmp.gn)", "v(xtop.xcmp.xp)", "v(xtop.xcmp.xn)"]
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I)
 CONTROL_OUTPUTS = (["phi_z", "phi_s", "phi_c", "phi_ser", "comp_en", "trim_en"]
                    + [f"c1_{bit}" for bit in range(11, -1, -1)] + [f"c2_{bit}" for bit in range(11, -1, -1)])
 
@@ -115,14 +113,6 @@ eprvcd {data} done > conversion.vcd
 """
 
 
-def write_spiceinit(folder):
-    """One thread and the kit's compiled models, whatever start-up file lies in the folder."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(models.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -147,13 +137,14 @@ def main():
     # The zero clock of the first conversion is the last of the wait after reset
     plan = schedule(codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD)
     (folder / "conversion.sp").write_text(deck(header, netlist, vdd, code, plan, vvp))
-    write_spiceinit(folder)
+    ngspice.write_spiceinit(folder)
     log(f"simulating {len(plan)} conversions, {plan[-1]['start'] * 1e6 + 2:.1f} us")
     with open(folder / "conversion.log", "w") as output:
         done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    failures = [line for line in (folder / "conversion.log").read_text().splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        log(f"ngspice failed ({failures[0].strip() if failures else f'exit code {done.returncode}'}), see conversion.log")
+    try:
+        ngspice.check((folder / "conversion.log").read_text(), done.returncode)
+    except ngspice.SimulationError as error:
+        log(f"{error}, see conversion.log")
         return 1
 
     # Read codes and waveforms

@@ -3,6 +3,8 @@
 import os
 import re
 
+from dhasar import ngspice
+
 TYPICAL_TEMP = "27"
 TYPICAL_VDD = "1.2"
 
@@ -18,7 +20,6 @@ _INCLUDE = re.compile(r"^\.include\s+\S+\s*$", re.IGNORECASE)
 _OPTION = re.compile(r"^\.options?\s+\S.*$", re.IGNORECASE)
 _TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE)
 _PARAM = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
-_VDD = re.compile(r"(^|\s)vdd\s*=\s*[^\s]+", re.IGNORECASE)
 
 
 class HeaderError(ValueError):
@@ -73,7 +74,7 @@ def typical_header(text):
 
         match = _PARAM.match(stripped)
         if match:
-            body, count = _VDD.subn(lambda m: f"{m.group(1)}vdd={TYPICAL_VDD}", match.group(1))
+            body, count = ngspice.VDD_PARAM.subn(lambda m: f"{m.group(1)}vdd={TYPICAL_VDD}", match.group(1))
             seen["vdd"] += count
             lines.append(f".param {body}")
             continue

@@ -5,7 +5,7 @@ import os
 import subprocess
 import time
 
-from dhasar import trim
+from dhasar import ngspice, trim
 
 SEARCH_SPAN_V = 0.06
 SEARCH_STEPS = 13
@@ -216,36 +216,13 @@ def summarize(records, searches, step, vdd):
     return offsets, step_mv
 
 
-def header_vdd(text):
-    for line in text.splitlines():
-        fields = line.replace("=", " = ").split()
-        if fields and fields[0].lower() == ".param" and "vdd" in [field.lower() for field in fields]:
-            index = [field.lower() for field in fields].index("vdd")
-            return float(fields[index + 2])
-    raise MeasurementError("header sets no vdd")
-
-
-def _spiceinit(workdir):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set")
-    source = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(source):
-        raise MeasurementError(f"missing {source}")
-    # Add one thread, since the kit's file leaves ngspice on all cores
-    with open(source) as handle:
-        text = handle.read()
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(text + "\nset num_threads=1\n")
-
-
 def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print):
     """Run one ngspice process on a header and return (offsets in mV by code, step in mV)."""
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
     os.makedirs(workdir, exist_ok=True)
-    _spiceinit(workdir)
-    vdd = header_vdd(header_text)
+    ngspice.write_spiceinit(workdir)
+    vdd = ngspice.header_vdd(header_text)
 
     # write header and deck
     header_path = os.path.join(workdir, f"{name}_header.spice")
@@ -267,12 +244,10 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
     log(f"{name}: done in {time.monotonic() - start:.1f} s")
 
     # reject any simulator failure
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}, see {name}.log")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "failed" in lowered or "timestep too small" in lowered:
-            raise MeasurementError(f"ngspice reported: {line.strip()}")
+    try:
+        ngspice.check(output, result.returncode)
+    except ngspice.SimulationError as error:
+        raise MeasurementError(f"{error}, see {name}.log") from None
 
     return summarize(parse_results(output), searches, step, vdd)
 

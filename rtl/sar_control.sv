@@ -44,6 +44,15 @@ module sar_control (
   logic       [11:0] dac1_next;
   logic        [7:0] data_next;
   logic              done_next;
+  logic        [1:0] split_index;
+  logic        [6:0] decisions_shifted;
+  logic        [2:0] dac1_msb, dac1_main;
+
+  // Selects read outside the process, which Icarus can't narrow inside always_comb
+  assign split_index       = step[1:0];
+  assign decisions_shifted = {decisions[5:0], decision};
+  assign dac1_msb          = dac1[MArray-:3];
+  assign dac1_main         = dac1[AArray-:3];
 
   // Sequence the phases
   always_comb begin
@@ -55,7 +64,7 @@ module sar_control (
     dac1_next        = dac1;
     data_next        = data;
     done_next        = 1'b0;
-    split_mask       = 3'b100 >> step[1:0];
+    split_mask       = 3'b100 >> split_index;
 
     case (phase)
       Zero: begin
@@ -77,7 +86,7 @@ module sar_control (
       end
 
       Convert: begin
-        decisions_next = {decisions[5:0], decision};
+        decisions_next = decisions_shifted;
         step_next      = step + 3'd1;
 
         if (step == 3'd7) begin
@@ -86,8 +95,8 @@ module sar_control (
           done_next  = 1'b1;
         end else if (step < 3'd3) begin
           // Split step: raise an m-array cap or drop the matching a-array cap
-          if (decision) dac1_next[MArray-:3] = dac1[MArray-:3] | split_mask;
-          else dac1_next[AArray-:3] = dac1[AArray-:3] & ~split_mask;
+          if (decision) dac1_next[MArray-:3] = dac1_msb | split_mask;
+          else dac1_next[AArray-:3] = dac1_main & ~split_mask;
         end else begin
           // Fine step: DAC1's {mt, s8..s1} is the binary code of 15 + f
           if (decision) fine_next = fine + (5'd8 >> (step - 3'd3));

@@ -135,12 +135,6 @@ def test_garbled_results(line):
         offset.parse_results(line)
 
 
-def test_header_vdd():
-    assert offset.header_vdd(".temp 27\n.param vdd=1.32\n") == pytest.approx(1.32)
-    with pytest.raises(offset.MeasurementError):
-        offset.header_vdd(".temp 27\n")
-
-
 # Offset left after trim
 def test_negative_residual_fails_the_row():
     # A -5 mV residual must be judged as 5 mV against the 2 mV maximum, never as -5 mV.
