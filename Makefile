@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset signoff lock clean
+.PHONY: all deps rtl test conversion pump offset crossings mismatch signoff lock clean
 
 all: rtl test signoff
 
@@ -27,6 +27,14 @@ test: deps rtl
 # Run one bench at one corner while designing
 conversion pump offset: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
+
+# Run every block's shortest bench at each crossing of the ranges, outside CI
+crossings: deps rtl
+	python3 scripts/crossings.py --jobs $(JOBS)
+
+# Run the whole circuit at typical on four mismatch seeds, outside CI
+mismatch: deps rtl
+	python3 scripts/mismatch.py --jobs $(JOBS)
 
 # Sign off every configuration
 signoff:
