@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset crossings mismatch signoff lock clean
+.PHONY: all deps rtl test conversion pump offset crossings mismatch layout layout-png signoff lock clean
 
-all: rtl test signoff
+all: rtl test layout signoff
 
 # Install the Python packages that the project imports
 deps:
@@ -36,8 +36,16 @@ crossings: deps rtl
 mismatch: deps rtl
 	python3 scripts/mismatch.py --jobs $(JOBS)
 
+# Draw the DAC array into build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dac_array.py
+
+# Redraw the layout picture in doc/
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
 # Sign off every configuration
-signoff:
+signoff: layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done

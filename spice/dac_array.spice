@@ -17,7 +17,6 @@ XPR PLATE GC REF VMAX sg13_hv_pmos w=2.2u l=0.5u ng=1
 * strong as the gate to keep REF below VDD when a plate at full scale lands on it.
 XNI REF PB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPI REF PB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xwire PLATE VSS cparasitic c=4f
 .ends plate_switch
 
 
@@ -59,8 +58,10 @@ XA2a T A2 unit_cap
 XA2b T A2 unit_cap
 XA1 T A1 unit_cap
 
-* Coupling capacitor (16 Cu + Cb)/15 with Cb = 9 fF estimated (wire 8 fF, zero-switch drain 1 fF)
-XCC T B cap_cmim w=4.18u l=4.18u
+* Coupling capacitor (16 Cu + Cb)/15, sized on the extracted layout
+* B carries 7.9 fF of wiring to fixed nets and 13.3 fF to its own plates, which switch with them.
+* The layout draws this capacitor at the size given here.
+XCC T B cap_cmim w=4.145u l=4.145u
 
 XS8a B S8 unit_cap
 XS8b B S8 unit_cap
@@ -144,14 +145,4 @@ XZT2 T2 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 XZB1 B1 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 XZB2 B2 PHZ VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1
 
-* Estimated wire loads
-* Top plates run to 15 units spread over the common-centroid core.
-XWT1 T1 VSS cparasitic c=25f
-XWT2 T2 VSS cparasitic c=25f
-XWB1 B1 VSS cparasitic c=8f
-XWB2 B2 VSS cparasitic c=8f
-XWSB SB VSS cparasitic c=20f
-XWVIN VIN VSS cparasitic c=10f
-XWGS GS VSS cparasitic c=5f
-XWGC GC VSS cparasitic c=15f
 .ends dac_array
