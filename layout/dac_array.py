@@ -252,6 +252,18 @@ def reach(dac, bit, x):
     channel_span[(dac, bit)] = (min(low, x), max(high, x))
 
 
+def drop(dac, bit, x_track, y_site):
+    """Take a unit's bottom plate down its track to the bit's channel line."""
+    bottom_via(x_track, y_site)
+    y_line = channel_y[dac][SLOT[bit]]
+    if dac == 1:
+        box(top, "Metal4", x_track - 0.15, y_site + 3.0, x_track + 0.15, y_line + 0.19)
+    else:
+        box(top, "Metal4", x_track - 0.15, y_line - 0.19, x_track + 0.15, y_site + 3.0)
+    via(top, 3, x_track, y_line)
+    reach(dac, bit, x_track)
+
+
 # Main core and its ring of dummies
 for r in range(6):
     for c in range(6):
@@ -261,14 +273,7 @@ for r in range(6):
             continue
         dac, bit = core[(r, c)]
         x_track = track_x(column, r)
-        bottom_via(x_track, y_site)
-        y_line = channel_y[dac][SLOT[bit]]
-        if dac == 1:
-            box(top, "Metal4", x_track - 0.15, y_site + 3.0, x_track + 0.15, y_line + 0.19)
-        else:
-            box(top, "Metal4", x_track - 0.15, y_line - 0.19, x_track + 0.15, y_site + 3.0)
-        via(top, 3, x_track, y_line)
-        reach(dac, bit, x_track)
+        drop(dac, bit, x_track, y_site)
 
 for k in range(8):
     for m in range(8):
@@ -330,14 +335,7 @@ for (dac, column, m), what in sub_sites.items():
     capacitor(x_site, y_site)
     index = 7 - m if dac == 1 else m
     x_track = track_x(column, index)
-    bottom_via(x_track, y_site)
-    y_line = channel_y[dac][SLOT[what]]
-    if dac == 1:
-        box(top, "Metal4", x_track - 0.15, y_site + 3.0, x_track + 0.15, y_line + 0.19)
-    else:
-        box(top, "Metal4", x_track - 0.15, y_line - 0.19, x_track + 0.15, y_site + 3.0)
-    via(top, 3, x_track, y_line)
-    reach(dac, what, x_track)
+    drop(dac, what, x_track, y_site)
 
 # bridge sheet on the sub-DAC top plates, joined to the coupling capacitor's bottom plate
 for (dac, column, m), what in sub_sites.items():
