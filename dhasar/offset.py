@@ -60,7 +60,7 @@ Xzp inp phz vss vss sg13_hv_nmos w=1u l=0.45u
 Xzn inn phz vss vss sg13_hv_nmos w=1u l=0.45u
 
 * comparator and its load
-Xdut inp inn clkc trimen phz trim4 trim3 trim2 trim1 trim0 out vdd vss comparator
+Xdut inp inn clkc trimen phz vss trim4 trim3 trim2 trim1 trim0 out vdd vss comparator
 Xload1 out vss cparasitic c=5f
 Xload2 outb out vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xload3 outb out vdd vdd sg13_lv_pmos w=0.45u l=0.13u

@@ -1,6 +1,6 @@
 * comparator
 
-.subckt comparator INP INN CLKC TRIMEN PHZ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VSS
+.subckt comparator INP INN CLKC TRIMEN PHZ PHSER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VSS
 
 * tail and input pair
 * The pair runs near threshold at slow_cold (0.45 V common mode), so it is wide.
@@ -22,6 +22,14 @@ XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=2u $ long channel: the tail waits 
 XDLYN CLKB CLKC VSS VSS sg13_lv_nmos w=0.15u l=2u
 XTAILP CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail gate
 XTAILN CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gate join while the series switch is closed
+* With the top plates above VDD minus a threshold in sampling, each gate node stops where its own
+* switch's threshold puts it, and that charge reaches the top plate at hold. Joining GP and GN makes
+* both stop alike. The join is a PMOS because an NMOS with VDD on its gate is off at that level.
+XSERP SERB PHSER VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, one gate load
+XSERN SERB PHSER VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
+XSWJ GP SERB GN VDD sg13_lv_pmos w=1u l=0.13u $ GP - GN within 0.1 mV 50 ns into a sample at slow_cold
 
 * regenerative latch
 XM3 LP LN XP VSS sg13_lv_nmos w=4u l=1u ng=2 $ 4 um2: latch mismatch moves the offset between corners
