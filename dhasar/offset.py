@@ -65,6 +65,11 @@ Xload1 out vss cparasitic c=5f
 Xload2 outb out vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xload3 outb out vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
+* output latch state for the operating point
+* The operating point can leave the NOR latch balanced with Q and QB near VDD/2, and a run then
+* stops while the latch regenerates. The latch holds no decision before the first evaluation.
+.ic v(xdut.q)=0 v(xdut.qb)={{vdd}}
+
 .control
 set num_threads=1
 {control}

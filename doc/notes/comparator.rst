@@ -16,7 +16,8 @@ During zero and sample the comparator stays in reset while the top plates reach
 about 1.9 V. The switches carry VDD on their gates, so GP and GN stop at about
 VDD minus a threshold, and the pair's drains and sources sit at VDD. No lv
 terminal pair then sees more than about VDD/2. The pair is wide because the
-bit-cycle common mode is only 0.45 V at slow_cold.
+bit-cycle common mode is only 0.45 V at slow_cold. While ``PHSER`` is high, a PMOS
+joins GP and GN so that both stop at the same level (see Gate join in sampling).
 
 Ports
 -----
@@ -28,6 +29,7 @@ INP, INN   input     T2 and T1 of the DACs
 CLKC       input     high evaluates, low resets
 TRIMEN     input     rises at hold and moves the selected trim units from VSS to VDD
 PHZ        input     high zeroes both trim nodes, together with T1 and T2
+PHSER      input     series switch phase at VDD level, high joins GP and GN
 TRIM4      input     trim sign, high acts on INP
 TRIM3..0   input     trim magnitude in steps
 OUT        output    decision, held through reset
@@ -70,7 +72,8 @@ sits on 16 units of ``cap_cmim`` 4 x 4 um with 40 fF of estimated wire load and 
 DAC's own hv zero switch. After zero the bottom plates rise to VDD/2 plus or minus
 half the test difference, so the inputs settle at the ADC's common mode of about
 0.43 VDD. ``TRIMEN`` rises 10 ns later and ``CLKC`` rises 18 ns after that. The
-decision is read 48 ns into the evaluation, as the controller does.
+decision is read 48 ns into the evaluation, as the controller does. ``PHSER`` is held
+at VSS because the bench has no sample phase, so the gate join stays open.
 
 The bench first derives the typical header of the same sample
 (``dhasar.corners``) and prints the model sections it loaded. One ngspice process
@@ -97,16 +100,17 @@ Results
 -------
 
 These figures come from the schematic, in the ``offset`` row of the CI run of commit
-7127cea: 40 mismatch seeds at each of the three corners.
+7127cea: 40 mismatch seeds at each of the three corners. They predate the gate join, and
+the offset figures with the join are given in Gate join in sampling.
 
-=============================== ========= ========== =========
-Figure                          typical   slow_cold  fast_hot
-=============================== ========= ========== =========
+=============================== ============= ========== ============
+Figure                          typical       slow_cold  fast_hot
+=============================== ============= ========== ============
 Untrimmed offset sigma (mV)     2.02
 Untrimmed offset range (mV)     -3.55 to 3.99
-Trimmed offset, largest (mV)    0.29      0.91       0.97
-Trim step (mV)                  0.59      0.53       0.64 to 0.65
-=============================== ========= ========== =========
+Trimmed offset, largest (mV)    0.29          0.91       0.97
+Trim step (mV)                  0.59          0.53       0.64 to 0.65
+=============================== ============= ========== ============
 
 The trimmed offset meets the row of 2 mV and the stretch row of 1 mV in all 120 runs.
 The margin to the stretch row at fast_hot is small, for two reasons that add. The step
@@ -139,6 +143,140 @@ noise is left out.
 
 The power is 0.5 uW over the comparator's 2 uW share of the analog power budget. It is still
 well inside the specification's limit of 20 uW for the whole analog part.
+
+Gate join in sampling
+---------------------
+
+During sampling at high inputs the top plates reach 1.2 to 1.9 V, while GP and GN stop
+at about VDD minus the threshold of their own isolation switch. Each gate node would
+then hold a charge set by its own switch's threshold and share it with its top plate
+at hold, which gives an offset that depends on the input (design review, finding D2).
+The PMOS ``XSWJ`` joins GP and GN while ``PHSER`` is high, so that both stop at the same
+level. Its gate is ``PHSER`` inverted by ``XSERP`` and ``XSERN``. A PMOS is used because an
+NMOS with VDD on its gate is off at that level. ``PHSER`` falls ahead of the series
+switch's own gate, which follows it through a level shifter, so the gate nodes part
+before the top plates do.
+
+Isolation bench
+~~~~~~~~~~~~~~~
+
+The ``isolation`` bench runs once for each corner and mismatch sample, at trim code 0.
+Each input sits on 16 units of ``cap_cmim`` 4 x 4 um with 40 fF of wire load and the DAC's
+own hv zero switch, as in the offset bench. A copy of the DAC's hv series switch joins the
+two top plates, with its PMOS well on an ideal VDD2X. INP takes the place of DAC2 and
+samples VDD, and INN takes the place of DAC1 and samples VIN. Every run goes through the
+following sequence.
+
+=========== ==================================================================
+Time (ns)   Event
+=========== ==================================================================
+0           ``PHZ``, ``PHSER`` and the series switch are on, every plate is at VSS
+10          ``PHZ`` falls
+12 to 13    the bottom plates of INN rise to VIN and those of INP to VDD
+112         ``PHSER`` falls and the join opens
+113         the series switch opens
+118 to 119  both sides' bottom plates fall by VIN/2, plus or minus half the test difference
+128         ``TRIMEN`` rises
+146         ``CLKC`` rises
+194         the decision is read
+=========== ==================================================================
+
+Both sides fall by VIN/2 at hold because that is where the last bit cycles of a
+conversion of VIN leave the plates. The inputs then reach the bit-cycle common mode
+after either sample, with only the test difference between them.
+
+One ngspice process first searches the offset after a sample at VIN = 0, in 13 halvings
+of a bottom-plate difference of plus or minus 60 mV as in the offset bench. It then
+searches the offset after a sample at VIN = 2 VDD in 10 halvings of plus or minus 7.5 mV
+around the first flip point, which keeps the resolution of 15 uV. Each flip point is
+scaled by the plate-to-input gain of its own search, a least-squares fit of the held
+input difference at 127 ns to the bottom-plate difference. Charge that a sample leaves on
+the top plates therefore counts as offset. The bench exits non-zero when a simulation or
+a measure fails, when a gain lies outside 0.5 to 1, and when a flip point lies outside
+its search span.
+
+=============== ===========================================================
+Figure          Meaning
+=============== ===========================================================
+offset_low_mv   offset after the sample at VIN = 0, signed
+offset_high_mv  offset after the sample at VIN = 2 VDD, signed
+offset_shift_mv magnitude of the difference, judged by the ``isolation_shift`` row
+=============== ===========================================================
+
+You run it at one corner with
+``signoff sim signoff/dhasar.toml isolation --corner typical --samples 40 -j 3``.
+In the runs below a sample took 32 to 48 s on one core, 38 s on average, with three
+samples running at once.
+
+Results with the gate join
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the schematic, at commit 72bf157 with the isolation bench in the
+working tree. The shift comes from
+``signoff sim signoff/dhasar.toml isolation --corner CORNER --samples 40 -j 3`` at each
+corner. The offset rows come from the same command for the ``offset`` bench, at slow_cold
+and fast_hot in the same tree and at typical on the same comparator netlist.
+
+=============================================== ============= ============= =============
+Figure                                          typical       slow_cold     fast_hot
+=============================================== ============= ============= =============
+Offset shift, largest magnitude (mV)            0.69          0.55          0.83
+Offset shift, signed mean and sigma (mV)        -0.03, 0.26   -0.01, 0.19   -0.05, 0.34
+Trimmed offset, largest (mV)                    0.30          0.91          1.18
+Trimmed offset over 1 mV, seeds                 none          none          18, 21, 36
+Largest sum of trimmed offset and shift (mV)    0.98          0.97          1.49
+Untrimmed offset sigma at typical (mV)          2.05          2.07          2.05
+Trim step (mV)                                  0.58 to 0.60  0.53 to 0.54  0.64 to 0.65
+=============================================== ============= ============= =============
+
+The ``isolation_shift`` row of 1 mV is met at every corner. Seed 24 gives the largest
+shift at all three. The signed mean and sigma come from ``offset_high_mv`` less
+``offset_low_mv`` of each sample. The offset row of 2 mV is met at every corner, and so is
+the sum of the two magnitudes for every seed. The stretch row of 1 mV is missed at
+fast_hot in 3 of 40 seeds, where the CI run of commit 7127cea without the join read
+0.97 mV at worst. At slow_cold one sample of the offset run gave no value (see the failures
+below), so that column is 39 seeds. The rerun with the latch state set read 0.906 mV at worst
+over all 40.
+
+Almost all of the shift is already in the held difference of the top plates before
+evaluation. A fit of that difference at 127 ns against the drive, taken from the result
+lines of the same runs, leaves 0.03 mV sigma or less at each corner to the comparator
+itself. The margin at fast_hot is small, because three sigma of the signed shift is
+1.0 mV.
+
+Failures met
+~~~~~~~~~~~~
+
+Runs stopped near the flip point
+   A first cut of the bench let the transient step grow to 2 ns while nothing moves in
+   sampling. In its runs of 40 samples one sample failed at each corner (typical seed 20,
+   slow_cold seed 21, fast_hot seed 14) with ``meas tran decision find v(out) at=194n
+   failed``, because the transient had stopped 7 to 16 ns into the evaluation with a
+   timestep too small, trouble with node ``phz``. Each time it was the search step
+   nearest the flip point, where the latch stays near its balance for several
+   nanoseconds and ngspice had let the step grow to between 0.4 and 2 ns. A Newton
+   iteration then went to NaN (``set ngdebug`` prints ``non-convergence, node phz is
+   nan``), and because every retry with a smaller step starts from the last iterate, none
+   converged. The node ``phz`` is only the first free node in ngspice's list. Wire loads on
+   the phase nodes, which the first cut carried for the same message, only moved the step
+   sequence and were removed. Every run now keeps the offset bench's cap of 0.2 ns, and
+   the three samples give values. The cap makes a run about 1.5 times longer, so the bench
+   changes its sources with ``alter`` instead of ``alterparam`` and ``reset``, which saves
+   the circuit's re-parse of about 0.5 s a run, and narrows the second search, which
+   saves three runs. On the 39 seeds that both versions finished at each corner, the shift
+   moved by at most 0.017 mV.
+
+Output latch balanced at the operating point
+   In 12 (typical), 32 (slow_cold) and 15 (fast_hot) of the 40 samples, the operating
+   point put the NOR latch at its balance point, with Q and QB near 0.6 V. The latch then regenerates from there in
+   the first quiet nanoseconds of the run, which is the same hazard as above. The
+   isolation bench survived it, but the offset bench did not at slow_cold seed 8, code
+   19, where all 13 runs of the search stopped at 5.3 ns with a timestep too small at
+   ``phz``. The isolation bench now sets Q to VSS and QB to VDD with ``.ic`` for the
+   operating point. The latch holds no decision before the first evaluation, so its
+   shifts at all 120 samples stayed within 0.1 uV. The offset bench carries the same
+   line. Its rerun at slow_cold over 40 seeds (``signoff sim`` on the schematic, same tree)
+   gave a value at every seed, with the trimmed offset at most 0.906 mV (seed 36).
 
 Design notes
 ------------
