@@ -207,10 +207,10 @@ Matched DAC2 plate switches and comparator input isolation
        switches' threshold mismatch. The offset bench has no sample phase, so neither the
        trim nor the offset row sees it.
      - moderate
-     - Not fixed yet, and listed in the open items. The fix is to keep the switches open
-       through sampling with the gate nodes zeroed, or to make them hv gates on the doubled
-       rail, and to add a full-scale sample phase to the offset bench.
-     - open item ``isolation_sampling`` in the pending list
+     - A PMOS joins GP and GN while PHSER is high, so both gate nodes stop at the same
+       level. The shift of the offset between samples at 0 and 2 VDD is at most 0.83 mV
+       over 40 seeds at three corners (schematic, before the CI run).
+     - ``isolation_shift`` row (at most 1 mV, 40 seeds, three corners)
    * - D3
      - The trim step falls with 1/C(INP) to about 0.61 mV at typical, and Cp exceeds the
        plan's budget of 0.2 Cv.
