@@ -401,6 +401,33 @@ for dac in (1, 2):
     box(top, "Metal2", x - 0.15, min(edge, y_tab) - 0.19, x + 0.15, max(edge, y_tab) + 0.19)
     stack(top, 2, 5, x, y_tab)
 
+# Well decoupling over the main-array switches
+# Each row carries one MIM from VMAX to VSS, drawn at the size that the schematic gives it. Its
+# bottom plate is on VSS to screen the switches from the top plate, and the MIM starts 2 um past
+# the zero switch, where the bridge node comes down. The MIM also starts 1.2 um into the row, so
+# that its bottom plate takes in the via pads on the VSS rail.
+decoupling = re.findall(r"^XCV\d VMAX VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", schematic, re.M)
+assert len(decoupling) == 2, "expected one decoupling capacitor for each switch row"
+for dac, (width, length) in zip((1, 2), decoupling):
+    width, length = float(width), float(length)
+    x1 = cells[(dac, 11)] + 2.0
+    x2 = x1 + width
+    y1, y2 = sorted((row_y(dac, 1.2), row_y(dac, 1.2 + length)))
+    device(top, "cmim", x1, y1, w=f"{width:g}u", l=f"{length:g}u")
+
+    # drop the bottom plate onto the VSS rail in every switch cell below it
+    for bit in range(5, 12):
+        x = cells[(dac, bit)] + 3.2
+        if x1 - 0.4 < x < x2 + 0.4:
+            stack(top, 1, 5, x, row_y(dac, RAIL_Y["VSS"]))
+
+    # take the top plate past the bottom plate's east end and down to the VMAX bus
+    x_tie, y_tie = x2 + 1.8, row_y(dac, BUS_Y["VMAX"])
+    box(top, "TopMetal1", x2 - 2.0, y_tie - 1.0, x_tie + 1.0, y_tie + 1.0)
+    box(top, "TopVia1", x_tie - 0.21, y_tie - 0.21, x_tie + 0.21, y_tie + 0.21)
+    box(top, "Metal5", x_tie - 0.4, y_tie - 0.4, x_tie + 0.4, y_tie + 0.4)
+    stack(top, 3, 5, x_tie, y_tie)
+
 # East column
 # Each net runs down its own Metal4 column, and each device terminal reaches it on a Metal2 stub.
 NETS = ["VSS", "VDD", "VMAX", "VDD2X", "PHZ", "VIN", "SB", "PHS_H", "PHC_H", "GC", "GS", "PHC",

@@ -104,6 +104,14 @@ XGC GC PHC_H VIN VSS vin_inverter
 * Well of the PMOS that face the plates
 XSEL VMAX VIN VDD2X well_selector
 
+* Well decoupling, one MIM over each switch row
+* Near full scale VIN sits within a threshold of VDD2X, both selector devices are off, and only
+* this capacitance holds VMAX against the charge that the plate edges pull through the wells.
+* The pair gives 1.5 pF, or 1.35 pF at the bcs corner, which keeps VMAX less than 0.13 V above
+* max(VIN, VDD2X) at fast_hot on the extracted array. An ideal 1 pF left it 0.16 V above.
+XCV1 VMAX VSS cap_cmim w=34.5u l=14.5u
+XCV2 VMAX VSS cap_cmim w=34.5u l=14.5u
+
 * DAC1 plates
 XP1_11 D1_11 SB P1B_11 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch
 XP1_10 D1_10 SB P1B_10 PHS_H PHSB_H PHC_H GC VMAX VDD VSS plate_switch

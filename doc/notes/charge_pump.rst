@@ -43,3 +43,40 @@ Recharge switch near threshold
 At slow_cold the recharge NMOS ends each recharge with about 1.08 V of gate drive against a
 threshold near 1.03 V. The flying node still reached VDD within 0.1 mV before its clock edge,
 because the charge lost per cycle is small and the half period is 50 ns. No change was needed.
+
+Time-step collapse at fast_hot on the extracted array
+-----------------------------------------------------
+
+With the DAC array simulated as its extracted layout, the ``pump`` testbench at fast_hot stopped
+with "Timestep too small" at 2.31 us (node ``vp2b#branch``) in its run with VIN at 2 VDD, in the
+CI run of commit 59410c3 and again in a ``signoff sim`` run on commit 72bf157. Typical and
+slow_cold completed. The stop fell on a rising clock edge in start-up. The attempts below were
+made on copies of the deck that ``signoff sim`` wrote, outside the repository. Those copies
+ended at ``.control`` and so lost the supply that ``signoff`` sets after it, which means they ran
+the fast_hot models and temperature at VDD = 1.2 V. They stopped at the same instant and node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change to the deck
+     - Result
+   * - Maximum step 1 ns instead of 2 ns
+     - Stops at 2.41 us with VIN at VDD (node ``vcore#branch``) and at 5.41 us with VIN at 2 VDD
+   * - ``rshunt=1e12``, ``gmin=1e-11``, ``itl4=50`` or ``abstol=1e-10``
+     - Each stops at 2.31 us as before
+   * - 10 MOhm from VMAX to VDD2X, or 300 fF or 600 fF from VMAX to VSS
+     - Each stops at 2.31 us as before
+   * - 1 pF from VMAX to VSS
+     - Completes all three VIN levels with a 2 ns maximum step, and stops at 5.41 us with a
+       1 ns maximum step
+
+VMAX, the well of the array's hv PMOS switches, floats whenever VIN is within a threshold of
+VDD2X, which is the steady state at full-scale input, because neither device of the well
+selector conducts then. The runs that completed read it swinging by more than half a volt
+above the higher of VIN and VDD2X at the phase edges. The fix is in the array itself: 1.5 pF of
+MIM from VMAX to VSS over the switch rows (see the notes on the DAC array). With it drawn and
+extracted, ``signoff sim`` of the ``pump`` bench completed all three VIN levels at every corner,
+with the rail at 1.930 VDD (fast_hot), start-up at most 2.80 us (slow_cold) and the deepest dip
+47.2 mV (fast_hot). The capacitor lengthens start-up, from 1.66 to 1.80 us at typical and from
+2.56 to 2.80 us at slow_cold, because the pump charges it too.

@@ -20,26 +20,97 @@ sampling bus, which overshoots VIN by up to 0.44 V at fast_hot until PHC grounds
 hv devices touch the bus, and the overshoot comes after PHSER has opened, so the held charge
 is not affected. It is left as it is.
 
+Switch wells
+------------
+
+VMAX is the n-well of the hv PMOS that meet the plates and the sampling bus, which are the sample
+and reference gates XPS and XPR of every plate switch. The well selector XSEL holds it at the
+higher of VIN and VDD2X. At full-scale input VIN is 2 VDD and the rail about 1.94 VDD, so VIN sits
+within a threshold of VDD2X, neither XPA nor XPB conducts, and the well floats. The plate and bus
+edges then move it through the junctions and gate overlaps of the 48 PMOS. Extraction gives the
+well no capacitance to the substrate, so only its wiring and the device junctions hold it.
+
+Two MIM capacitors, XCV1 and XCV2, now tie VMAX to VSS. Each is 34.5 x 14.5 um, and the pair gives
+1.5 pF, or 1.35 pF at the bcs corner. They lie over the main-array switches (see Floorplan), so
+the cell keeps its size of 103.2 x 93.8 um (9682 um2). An hv NMOS gate capacitor would be about
+three times denser, but it needs diffusion of its own. The only free area at that level is under
+the core, below the T lines, or between the two sub-DAC blocks, beside B, so it would have grown
+the cell.
+
+The table gives VMAX against max(VIN, VDD2X) in the ``pump`` testbench with VIN at 2 VDD, on the
+extracted array with the pump and level shifters as schematics, from 5 us to the end of the run
+at 12 us. Each figure was read from a copy of the
+deck that ``signoff sim signoff/dhasar.toml pump --corner CORNER`` wrote, with ``v(xdac.vmax)``,
+``v(vin)`` and ``v(vdd2x)`` saved. The runs without the capacitors used the extracted netlist of
+the layout before they were added, and the ideal 1 pF was added to that netlist.
+
+==========  ===================  ============  ============  ==============
+Corner      Well capacitor       Above         Below         Highest VMAX
+==========  ===================  ============  ============  ==============
+fast_hot    none                 +0.63 V       -0.57 V       3.29 V
+fast_hot    ideal 1 pF           +0.157 V      -0.190 V      2.74 V
+fast_hot    XCV1 and XCV2        +0.129 V      -0.219 V      2.71 V
+typical     none                 +0.737 V      -0.282 V      3.17 V
+typical     XCV1 and XCV2        +0.117 V      -0.176 V      2.47 V
+slow_cold   none                 +0.796 V      -0.187 V      2.98 V
+slow_cold   XCV1 and XCV2        +0.107 V      -0.129 V      2.23 V
+==========  ===================  ============  ============  ==============
+
+Without the capacitors the fast_hot run stops at 2.31 us, so its row is read from 1.5 to 2.3 us.
+Note that the readings below max(VIN, VDD2X) come from VIN itself once the capacitors are in.
+When PHS falls and at the first edges of each conversion, the input gate kicks the pin up by as
+much as 0.29 V through the 5 kOhm source for about 1 ns, and the well does not follow. VMAX
+never falls more than 0.02 V below VDD2X, and at fast_hot it spends 3.9 ns of the 7 us more than
+0.15 V below VIN, against about 700 ns at typical without the capacitors. A larger capacitor
+lowers the upward swing further but deepens these short readings (an ideal 2 pF gave +0.102 V and
+-0.251 V at fast_hot), so the size was kept at 1.5 pF.
+
+The same ``signoff sim`` runs, on the extracted array, now complete all three VIN levels at every
+corner. The table gives the worst of the three levels.
+
+==========  =============  =============  ==========
+Corner      Rail ratio     Start-up       Deepest dip
+==========  =============  =============  ==========
+typical     1.939 VDD      1.80 us        38.8 mV
+slow_cold   1.944 VDD      2.80 us        32.9 mV
+fast_hot    1.930 VDD      1.56 us        47.2 mV
+==========  =============  =============  ==========
+
+The pump charges the capacitors along with its reservoir, so start-up is slower than without
+them (1.66 us at typical and 2.56 us at slow_cold on the earlier extracted array).
+
+Problems met
+~~~~~~~~~~~~
+
+- The ``pump`` testbench stopped at fast_hot with "Timestep too small" at 2.31 us (node
+  ``vp2b#branch``) for VIN at 2 VDD. That level alone stopped at the same point without the
+  capacitors and ran through with an ideal 1 pF, so the floating well was the cause. With
+  XCV1 and XCV2 drawn, all three levels complete.
+- A copy of the fast_hot deck that had been cut at ``.control`` ran at 1.2 V and read +0.61 V
+  and -0.41 V without the capacitors. signoff sets the corner's supply in a ``.param vdd`` after
+  ``.endc``, which overrides the testbench's own ``.param vdd=1.2``. When you copy a deck that
+  signoff wrote, keep every line after ``.endc``.
+
 Layout
 ------
 
 The array is drawn by one KLayout script with the kit's PCells. Run ``make layout`` to write
 ``build/layout/dac_array.gds`` and ``make layout-png`` to redraw the picture below. The script
-reads the coupling capacitor's size from the schematic, so both always agree.
+reads the sizes of the coupling and well capacitors from the schematic, so both always agree.
 
 .. image:: ../dac_array_layout.png
 
 Floorplan
 ~~~~~~~~~
 
-Every capacitor sits on a 6 um site with a 4 x 4 um MIM. The 30 units of the MSB and main arrays
-fill a 6 x 6 core inside a ring of 28 dummy units. Each half row of the core belongs to one DAC,
-and the halves alternate from row to row, so DAC1 holds the left half of rows 1, 3 and 5 and the
-right half of rows 2, 4 and 6 (rows counted from the top). Each DAC's sites are point-symmetric
-about the centre. The pairs m4, a4, m2 and a2 are placed in mirrored sites, a1 and m1 take the
-two sites next to the centre, and mt and the three spare sites of each DAC, which are dummies
-tied to the ring, take the outer ends of the rows. A single unit cannot be point-symmetric in
-an even grid, so m1, mt and a1 are not.
+Every capacitor of the two DACs sits on a 6 um site, and every unit is a 4 x 4 um MIM. The 30
+units of the MSB and main arrays fill a 6 x 6 core inside a ring of 28 dummy units. Each half row
+of the core belongs to one DAC, and the halves alternate from row to row, so DAC1 holds the left
+half of rows 1, 3 and 5 and the right half of rows 2, 4 and 6 (rows counted from the top). Each
+DAC's sites are point-symmetric about the centre. The pairs m4, a4, m2 and a2 are placed in
+mirrored sites, a1 and m1 take the two sites next to the centre, and mt and the three spare sites
+of each DAC, which are dummies tied to the ring, take the outer ends of the rows. A single unit
+cannot be point-symmetric in an even grid, so m1, mt and a1 are not.
 
 The top plates of a half row are joined by one TopMetal1 strip. T1 and T2 each run down two
 TopMetal2 lines over the core, drop onto the strips of their own DAC, and join above the core
@@ -60,6 +131,13 @@ construction, and no script of the project measures them yet. The input gate, th
 switch and the top-plate zero switches sit in a column east of the core, wired through one
 Metal4 line for each net. Wide metal is kept apart by construction: bottom plates are 0.8 um
 apart, top plates and strips at least 2.22 um apart, TopMetal2 lines 2 um or more apart.
+
+A well capacitor (XCV1 over DAC1's row, XCV2 over DAC2's) covers the main-array half of each
+switch row. Its Metal5 bottom plate is on VSS, so it screens the switches from the VMAX top
+plate, and it drops onto the VSS rail of every switch cell under it. The top plate reaches the
+row's VMAX bus on Metal3 past the east end of the bottom plate. Each capacitor keeps 2.5 um clear
+of B, which comes down into the zero switch beside it, and more than 8 um clear of the nearest
+TopMetal2 line. The sub-DAC half of each row is still free from Metal4 up.
 
 The ports are labelled on metal in the top cell, as in this table.
 
@@ -105,15 +183,16 @@ VDD, and compares the two top-plate steps. A sub-DAC weight error e moves the DN
 ==========  ===============  ===============  =============  ==================
 Corner      Ratio DAC1       Ratio DAC2       a1 step        Bridge error
 ==========  ===============  ===============  =============  ==================
-typical     0.99991          1.00012          71.3 mV        0.0019 LSB
-slow_cold   1.00037          1.00056          64.4 mV        0.0090 LSB
-fast_hot    0.99935          0.99958          78.0 mV        0.0103 LSB
+typical     0.99985          1.00006          71.3 mV        0.0023 LSB
+slow_cold   1.00032          1.00051          64.4 mV        0.0082 LSB
+fast_hot    0.99930          0.99953          78.0 mV        0.0113 LSB
 ==========  ===============  ===============  =============  ==================
 
-The same run passed DRC with no marker, matched LVS (223 devices, 37 ports), caught the planted
+The same run passed DRC with no marker, matched LVS (225 devices, 37 ports), caught the planted
 off-grid unit with DRC, and read an area of 9682 um2 (103.2 x 93.8 um). Mismatch was not
-simulated in this row. The area leaves about 2300 um2 of the 0.012 mm2 budget for the pump,
-unless its reservoir is placed over the switch rows.
+simulated in this row. The area leaves about 2300 um2 of the 0.012 mm2 budget for the pump. Its
+reservoir can use only the sub-DAC halves of the switch rows, because the well capacitors take
+the main-array halves.
 
 Problems met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
