@@ -2,34 +2,57 @@
 """Whole-circuit conversion bench"""
 
 import os
+import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dhasar import codes, corners, ngspice, offset, rawfile, trim  # noqa: E402
+from dhasar import codes, corners, drive, kickback, ngspice, offset, rawfile, stress, trim  # noqa: E402
 
 PERIOD = 100e-9
 RESET_RELEASE = 520e-9
 WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
+
+# Runs of 40, 37 and 34 clocks after the wait, in the order of INPUTS
+GROUPS = [INPUTS[0:4], INPUTS[4:7], INPUTS[7:9]]
+
+PIN_CAPACITANCE = 10e-15
+SENSE_RESISTANCE = 1e3
+SENSE_CAPACITANCE = 0.5e-12
+SENSE_EDGE = 1e-9
+PROGRESS_SECONDS = 60
+
+# Print step of the run, which also sets its first time step
+# With 1 ns, the run at fast_hot with 1.5 pF on the DAC array's well node VMAX stopped with
+# "timestep too small" at the first time point.
+FIRST_STEP = 10e-12
+
 SAVED = ["i(vvdd)", "v(xtop.t1)", "v(xtop.t2)", "v(phi_s)", "v(xtop.vdd2x)", "v(vin)",
          "v(xtop.xcmp.gp)", "v(xtop.xcmp.gn)", "v(xtop.xcmp.xp)", "v(xtop.xcmp.xn)"]
 CONTROL_OUTPUTS = (["phi_z", "phi_s", "phi_c", "phi_ser", "comp_en", "trim_en"]
                    + [f"c1_{bit}" for bit in range(11, -1, -1)] + [f"c2_{bit}" for bit in range(11, -1, -1)])
+
+# Edges around the end of sampling
+SAMPLE_END_EDGES = ["v(xtop.phser_h)", "v(xtop.phsb_h)", "v(xtop.phs_h)", "v(xtop.xdac.gs)", "v(xtop.p1b_7)",
+                    "v(xtop.p2b_7)", "v(xtop.phc_h)", "v(xtop.xdac.gc)"]
 
 
 def log(message):
     print(f"conversion: {message}", flush=True)
 
 
-def schedule(first_start):
+def schedule(inputs, first_start):
     """Start time and length of each conversion, with the time its input is applied."""
     plan, start = [], first_start
-    for code, ohms, slow in INPUTS:
+    for code, ohms, slow in inputs:
         clocks = 17 if slow else 10
         plan.append({"code": code, "ohms": ohms, "slow": slow, "start": start, "clocks": clocks})
         start += clocks * PERIOD
@@ -45,11 +68,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def steps(plan, key, vdd, width=2e-9):
+def steps(plan, key, width=2e-9):
     """PWL of a per-conversion value, stepping at each conversion's apply time."""
     points, level = [], None
     for entry in plan:
-        value = entry[key](vdd) if callable(entry[key]) else entry[key]
+        value = entry[key]
         if level is None:
             points.append((0.0, value))
         elif value != level:
@@ -58,45 +81,74 @@ def steps(plan, key, vdd, width=2e-9):
     return pwl(points)
 
 
-def deck(header, netlist, vdd, trim, plan, vvp):
+def pin(name, source, ohms):
+    return f"VPIN_{name} {name}_S 0 {source}\nRPIN_{name} {name}_S {name} {ohms:.4g}"
+
+
+def sensed(name):
+    """A pin as the controller's input stage sees it."""
+    return (f"ESENSE_{name} {name}_E 0 {name} 0 1\nRSENSE_{name} {name}_E {name}_C {SENSE_RESISTANCE:.4g}\n"
+            f"CSENSE_{name} {name}_C 0 {SENSE_CAPACITANCE:.4g}")
+
+
+def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved):
     stop = plan[-1]["start"] + (plan[-1]["clocks"] + 2) * PERIOD
+    rise, fall, ohms = cell["rise"], cell["fall"], cell["resistance"]
     for entry in plan:
         entry["vin"] = codes.centre_voltage(entry["code"], vdd)
-    vin = steps(plan, "vin", vdd)
-    slow = steps([dict(entry, level=entry["slow"] * vdd) for entry in plan], "level", vdd)
-    # The 35 kOhm part of the 40 kOhm source is shorted by a bench switch during the 1 MS/s part
-    bypass = steps([dict(entry, level=0.0 if entry["slow"] else vdd) for entry in plan], "level", vdd)
-    trim_bits = [(trim >> bit) & 1 for bit in range(4, -1, -1)]
+        entry["slow_level"] = entry["slow"] * vdd
+        entry["bypass_level"] = 0.0 if entry["slow"] else vdd
+    trim_bits = [(trim_code >> bit) & 1 for bit in range(4, -1, -1)]
+
+    # Pins
+    pins = [pin("CLK", f"pulse(0 {vdd} 50n {rise:.4e} {fall:.4e} {50e-9 - rise:.4e} 100n)", ohms),
+            pin("RSTN", pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + rise, vdd)]), ohms),
+            pin("EN", f"{vdd}", ohms),
+            pin("SLOW", steps(plan, "slow_level", width=rise), ohms)]
+    pins += [pin(f"TRIM{4 - index}", f"{bit * vdd}", ohms) for index, bit in enumerate(trim_bits)]
+    senses = "\n".join(sensed(name) for name in ("RSTN", "EN", "SLOW"))
+    start = 50e-9 + rise / 2 - SENSE_EDGE / 2
+    width = 50e-9 - SENSE_EDGE + (fall - rise) / 2
+    clock_copy = f"VSENSE_CLK CLK_C 0 pulse(0 {vdd} {start:.6e} {SENSE_EDGE:.4g} {SENSE_EDGE:.4g} {width:.6e} 100n)"
+
+    # Controller outputs
     outputs = " ".join(f"{name}_d" for name in CONTROL_OUTPUTS)
     analog = " ".join(CONTROL_OUTPUTS)
-    bridges = "\n".join(f"adrive_{name} [{name}_d] [{name}] drive" for name in CONTROL_OUTPUTS)
+    bridges = "\n".join(f"adrive_{name} [{name}_d] [{name}_b] drive\nRDRIVE_{name} {name}_b {name} {ohms:.4g}"
+                        for name in CONTROL_OUTPUTS)
     data = " ".join(f"data{bit}" for bit in range(7, -1, -1))
     return f"""* conversion at {os.environ.get('SIGNOFF_CORNER', 'unknown')}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/dhasar_analog.spice
 
-* Supply and clock
+* Supply
 VVDD VDD 0 {vdd}
-VCLK CLK 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-VRST RSTN 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-9:.6e} {vdd})
-VEN EN 0 {vdd}
-VSLOW SLOW 0 {slow}
-{chr(10).join(f"VTRIM{4 - index} TRIM{4 - index} 0 {bit * vdd}" for index, bit in enumerate(trim_bits))}
 
-* Sensor: 5 kOhm, or 40 kOhm for the slow-sampling inputs
-VSENSOR SENSOR 0 {vin}
+* Pins, each driven as by {drive.CELL}
+{chr(10).join(pins)}
+
+* Sensor, 5 kOhm or 40 kOhm, and the route to the pin
+VSENSOR SENSOR 0 {steps(plan, "vin")}
 RSOURCE SENSOR MID 5k
 RSLOW MID VIN 35k
 SBYPASS MID VIN BYPASS 0 bypass
-VBYPASS BYPASS 0 {bypass}
+VBYPASS BYPASS 0 {steps(plan, "bypass_level")}
 .model bypass sw(vt={vdd / 2} vh=0.1 ron=1m roff=1e12)
+XCPIN VIN 0 cparasitic c={PIN_CAPACITANCE:.4g}
 
-* Controller in Icarus
+* Controller input stage
+* The controller is clocked from a copy of the CLK source with 1 ns edges and the same mid-swing
+* times. Clocked from the pin, with or without the 0.5 ns filter that the other inputs pass, ngspice
+* stopped with "timestep too small" on a CLK edge.
+{clock_copy}
+{senses}
+
+* Controller in Icarus, each output through {drive.CELL}'s ramp and resistance
 .model sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=0.3n t_fall=0.3n)
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise={rise:.4e} t_fall={fall:.4e})
 .model control d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay=0.3n
-asense [CLK RSTN EN SLOW DEC] [clk_d rstn_d en_d slow_d dec_d] sense
+asense [CLK_C RSTN_C EN_C SLOW_C DEC] [clk_d rstn_d en_d slow_d dec_d] sense
 acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 {bridges}
 
@@ -104,16 +156,91 @@ acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog
 
 .control
-save {" ".join(SAVED)}
-tran 1n {stop:.6e} 0 2n uic
-write conversion.raw {" ".join(SAVED)}
+save {" ".join(saved)}
+tran {FIRST_STEP:.4g} {stop:.6e} 0 2n uic
+write conversion.raw {" ".join(saved)}
 eprvcd {data} done > conversion.vcd
 .endc
 .end
 """
 
 
+def reached(path):
+    """Simulated time that an ngspice log last reported, in us."""
+    try:
+        with open(path, "rb") as handle:
+            handle.seek(max(0, path.stat().st_size - 4096))
+            tail = handle.read().decode(errors="replace")
+    except OSError:
+        return 0.0
+    found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", tail)
+    return float(found[-1]) * 1e6 if found else 0.0
+
+
+def simulate(runs):
+    """Run every deck at once, one ngspice each, and stop the rest when one fails."""
+    started = clock.monotonic()
+    for run in runs:
+        run["output"] = open(run["folder"] / "conversion.log", "w")
+        run["process"] = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run["folder"],
+                                          stdout=run["output"], stderr=subprocess.STDOUT)
+        log(f"run {run['name']}: ngspice {run['process'].pid} on codes "
+            f"{', '.join(str(entry['code']) for entry in run['plan'])}, {run['stop'] * 1e6:.2f} us")
+
+    failed, report = None, clock.monotonic()
+    while failed is None and any("seconds" not in run for run in runs):
+        clock.sleep(2)
+        for run in runs:
+            if "seconds" in run or run["process"].poll() is None:
+                continue
+            run["seconds"] = clock.monotonic() - started
+            run["output"].close()
+            try:
+                ngspice.check((run["folder"] / "conversion.log").read_text(), run["process"].returncode)
+                log(f"run {run['name']}: done in {run['seconds'] / 60:.1f} min")
+            except ngspice.SimulationError as error:
+                failed = f"run {run['name']}: {error}, see {run['folder'].name}/conversion.log"
+                break
+        going = [run for run in runs if "seconds" not in run]
+        if failed is None and going and clock.monotonic() - report >= PROGRESS_SECONDS:
+            report = clock.monotonic()
+            log("at " + ", ".join(f"run {run['name']} {reached(run['folder'] / 'conversion.log'):.1f} of "
+                                  f"{run['stop'] * 1e6:.1f} us" for run in going))
+
+    # Stop the runs still going once one has failed
+    for run in runs:
+        if run["process"].poll() is None:
+            run["process"].terminate()
+            run["process"].wait()
+        run["output"].close()
+    log(f"simulations took {(clock.monotonic() - started) / 60:.1f} min")
+    return failed
+
+
+def explain(run, kick, side):
+    """Log one pin extreme after a sampling end with the edges around it."""
+    volts, when = kick[side]
+    waves, end = run["waves"], kick["sample_end"]
+    time = waves["time"]
+    before = end + codes.KICK_WINDOW[0]
+    vin = float(np.interp(before, time, waves["v(vin)"]))
+    transitions = {name[2:-1]: kickback.transition(time, waves[name], before, end + 20e-9)
+                   for name in SAMPLE_END_EDGES}
+    try:
+        start = kickback.onset(time, waves["v(vin)"], before, when)
+    except kickback.KickbackError:
+        start = when
+    edges = ", ".join(f"{name} {(span[0] - end) * 1e9:+.2f} to {(span[1] - end) * 1e9:+.2f}"
+                      for name, span in transitions.items() if span is not None)
+    edge = kickback.cause(start, transitions) or "no edge"
+    log(f"run {run['name']}: VIN {side}est {volts:.3f} V for code {kick['code']}, "
+        f"{(when - end) * 1e9:+.2f} ns from the fall of phi_s; it leaves {vin:.3f} V at "
+        f"{(start - end) * 1e9:+.2f} ns during {edge}; edges 10 to 90 % (ns): {edges}")
+    return volts, kick["code"], edge
+
+
 def main():
+    began = clock.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -128,33 +255,75 @@ def main():
     code = trim.trim_code(offsets[0], step)
     log(f"offset {offsets[0]:.3f} mV, step {step:.3f} mV at typical, trim code {code}")
 
-    # Compile the controller
-    vvp = folder / "control.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sar_control.sv"),
-                    str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
-
-    # Run the whole circuit
-    # The zero clock of the first conversion is the last of the wait after reset
-    plan = schedule(codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD)
-    (folder / "conversion.sp").write_text(deck(header, netlist, vdd, code, plan, vvp))
-    ngspice.write_spiceinit(folder)
-    log(f"simulating {len(plan)} conversions, {plan[-1]['start'] * 1e6 + 2:.1f} us")
-    with open(folder / "conversion.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    # Measure the standard-cell drive at this corner
     try:
-        ngspice.check((folder / "conversion.log").read_text(), done.returncode)
-    except ngspice.SimulationError as error:
-        log(f"{error}, see conversion.log")
+        cell = drive.measure(header, netlist, folder / "drive", vdd)
+    except drive.DriveError as error:
+        log(f"drive: {error}")
+        return 1
+    log(f"{drive.CELL}: ramps {cell['rise'] * 1e12:.0f} / {cell['fall'] * 1e12:.0f} ps, "
+        f"{cell['resistance'] / 1e3:.2f} kOhm (rise {cell['fits']['rise']['resistance'] / 1e3:.2f}, "
+        f"fall {cell['fits']['fall']['resistance'] / 1e3:.2f}), plate input {cell['fits']['rise']['load'] * 1e15:.1f} fF")
+    for edge in drive.EDGES:
+        log(f"{drive.CELL} {edge} into a plate input: cell {cell['cell'][edge][0] * 1e12:.0f} ps to half swing, "
+            f"edge {cell['cell'][edge][1] * 1e12:.0f} ps; model {cell['model'][edge][0] * 1e12:.0f} ps, "
+            f"{cell['model'][edge][1] * 1e12:.0f} ps")
+
+    # List the input path's devices and what to save
+    try:
+        devices = stress.input_path(netlist.read_text())
+    except stress.StressError as error:
+        log(f"input path: {error}")
+        return 1
+    saved = list(dict.fromkeys(SAVED + stress.vectors(devices) + SAMPLE_END_EDGES))
+    saved = [name for name in saved if name != "v(vdd)"]
+    log(f"input path: {len(devices)} devices, {len(saved)} vectors saved")
+
+    # Write one run per group of inputs, each from power-up
+    # The zero clock of the first conversion is the last of the wait after reset
+    first = codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD
+    runs = []
+    for index, group in enumerate(GROUPS):
+        run = {"name": str(index + 1), "folder": folder / f"run{index + 1}", "plan": schedule(group, first)}
+        run["folder"].mkdir(exist_ok=True)
+        run["stop"] = run["plan"][-1]["start"] + (run["plan"][-1]["clocks"] + 2) * PERIOD
+        vvp = run["folder"] / "control.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sar_control.sv"),
+                        str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
+        (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, run["plan"], vvp, cell, saved))
+        ngspice.write_spiceinit(run["folder"])
+        runs.append(run)
+
+    failed = simulate(runs)
+    if failed:
+        log(failed)
         return 1
 
-    # Read codes and waveforms
-    waves = rawfile.read(folder / "conversion.raw")
-    results = codes.read_vcd(folder / "conversion.vcd")
-    report = codes.judge(plan, results, waves, vdd, PERIOD)
-    for line in report["lines"]:
-        log(line)
-    for name, value in report["figures"].items():
+    # Read codes and waveforms of each run
+    reports, extremes = [], []
+    for run in runs:
+        run["waves"] = rawfile.read(run["folder"] / "conversion.raw")
+        results = codes.read_vcd(run["folder"] / "conversion.vcd")
+        report = codes.judge(run["plan"], results, run["waves"], vdd, PERIOD, devices)
+        for line in report["lines"]:
+            log(line)
+        volts, input_code, edge = explain(run, max(report["kicks"], key=lambda kick: kick["high"][0]), "high")
+        extremes.append((volts - 2 * vdd, f"{volts:.3f} V for code {input_code}, during {edge}"))
+        volts, input_code, edge = explain(run, min(report["kicks"], key=lambda kick: kick["low"][0]), "low")
+        extremes.append((-volts, f"{volts:.3f} V for code {input_code}, during {edge}"))
+        for window, found in report["stress"].items():
+            for (oxide, kind), (volts, device, node, other, when) in sorted(found.items()):
+                verdict = "within" if volts <= stress.RATING_V[oxide] else "over"
+                log(f"run {run['name']}: {oxide} {kind} pair, worst over the {window}, {volts:.3f} V on {device} "
+                    f"between {node} and {other} at {when * 1e9:.1f} ns, {verdict} {stress.RATING_V[oxide]:.2f} V")
+        reports.append(report)
+        del run["waves"]
+
+    beyond, where = max(extremes)
+    log(f"VIN pin furthest outside 0 to 2 VDD by {beyond:.3f} V at {where}")
+    for name, value in codes.merge(reports).items():
         print(f"{name} = {value:.6g}")
+    log(f"bench took {(clock.monotonic() - began) / 60:.1f} min")
     return 0
 
 

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import rawfile
+from . import kickback, rawfile, residue, stress
 
 
 class CodeError(ValueError):
@@ -65,17 +65,23 @@ def read_vcd(path):
     return found
 
 
-def judge(plan, results, waves, vdd, period):
-    """Figures of a run: worst code error, analog power over the 1 MS/s part, review voltages."""
-    lines = []
+# Window after each sampling end in which the VIN pin and the input path are checked
+KICK_WINDOW = (-2e-9, 30e-9)
+
+
+def judge(plan, results, waves, vdd, period, devices=None):
+    """Figures of one run: code and residue errors, analog power over its 1 MS/s part, review voltages."""
+    lines, kicks = [], []
     time = waves["time"]
     sample = waves["v(phi_s)"] > vdd / 2
     rises = time[1:][sample[1:] & ~sample[:-1]]
     falls = time[1:][~sample[1:] & sample[:-1]]
-    worst = 0
+    difference = waves["v(xtop.t2)"] - waves["v(xtop.t1)"]
+    worst, worst_residue = 0, 0.0
     for index, entry in enumerate(plan):
         # Sampling window of this conversion
-        start, end = entry["start"] + period, entry["start"] + (1 + (8 if entry["slow"] else 1)) * period
+        clocks = 8 if entry["slow"] else 1
+        start, end = entry["start"] + period, entry["start"] + (1 + clocks) * period
         inside = [rise for rise in rises if abs(rise - start) < period / 2]
         closing = [fall for fall in falls if abs(fall - end) < period / 2]
         if not inside or not closing:
@@ -83,29 +89,84 @@ def judge(plan, results, waves, vdd, period):
         after = plan[index + 1]["apply"] if index + 1 < len(plan) else math.inf
         if not (entry["apply"] < inside[0] and closing[0] < after):
             raise CodeError(f"conversion {index + 1} sampled outside its input's plateau")
+        entry["sample_end"] = closing[0]
 
         # Result loaded at the edge that ends the last bit clock
         due = entry["start"] + entry["clocks"] * period
         got = [code for when, code in results if abs(when - due) < period / 2]
+        label = f"input {index + 1}: code {entry['code']}"
         if not got or got[0] is None:
-            error = 256
-            lines.append(f"input {index + 1}: code {entry['code']} gave no result at {due * 1e9:.0f} ns")
+            error = residue_error = 256
+            lines.append(f"{label} gave no result at {due * 1e9:.0f} ns")
         else:
             error = abs(got[0] - entry["code"])
-            lines.append(f"input {index + 1}: code {entry['code']} through {entry['ohms'] / 1e3:g} kOhm "
-                         f"{'588.2 kS/s' if entry['slow'] else '1 MS/s'}: read {got[0]}")
+            residues = residue.sample(time, difference, residue.read_times(entry["start"], clocks, period))
+            steps = residue.steps(residues, got[0])
+            residue_error = residue.error(residues, got[0], entry["code"])
+            lines.append(f"{label} through {entry['ohms'] / 1e3:g} kOhm "
+                         f"{'588.2 kS/s' if entry['slow'] else '1 MS/s'}: read {got[0]}, "
+                         f"{residue_error:.3f} LSB from its centre, steps "
+                         + " ".join(f"{step:.2f}" for step in steps) + " of the last")
         worst = max(worst, error)
+        worst_residue = max(worst_residue, residue_error)
 
-    fast = [entry for entry in plan if not entry["slow"]]
-    window = (fast[0]["start"], fast[-1]["start"] + fast[-1]["clocks"] * period)
-    current = rawfile.average(time, -waves["i(vvdd)"], *window)
+        # Pin extremes after sampling
+        high, low = kickback.peaks(time, waves["v(vin)"], closing[0] + KICK_WINDOW[0], closing[0] + KICK_WINDOW[1])
+        kicks.append({"index": index, "code": entry["code"], "sample_end": closing[0], "high": high, "low": low})
+
     running = time >= plan[0]["start"]
-    lowest = float(min(waves["v(xtop.t1)"][running].min(), waves["v(xtop.t2)"][running].min()))
-    return {"lines": lines, "figures": {
+    figures = {
         "code_error_lsb": float(worst),
-        "analog_power_uw": current * vdd * 1e6,
-        "lowest_top_plate_v": lowest,
+        "residue_error_lsb": float(worst_residue),
+        "vin_excursion_v": kickback.excursion(waves["v(vin)"][running], 0.0, 2 * vdd),
+        "lowest_top_plate_v": float(min(waves["v(xtop.t1)"][running].min(), waves["v(xtop.t2)"][running].min())),
         "lowest_rail_v": float(np.min(waves["v(xtop.vdd2x)"][running])),
         "input_pair_vgd_v": float(max(np.max(waves["v(xtop.xcmp.gp)"][running] - waves["v(xtop.xcmp.xp)"][running]),
                                       np.max(waves["v(xtop.xcmp.gn)"][running] - waves["v(xtop.xcmp.xn)"][running]))),
-    }}
+    }
+    report = {"lines": lines, "figures": figures, "kicks": kicks}
+
+    # Input path over the run and after each sampling end
+    if devices:
+        windows = np.zeros_like(running)
+        for kick in kicks:
+            windows |= (time >= kick["sample_end"] + KICK_WINDOW[0]) & (time <= kick["sample_end"] + KICK_WINDOW[1])
+        report["stress"] = {"run": stress.worst(waves, devices, running, vdd),
+                            "sampling end": stress.worst(waves, devices, windows, vdd)}
+        for oxide, found in stress.by_class(report["stress"]["run"]).items():
+            figures[f"input_path_{oxide}_max_v"] = found[0]
+
+    # Analog supply over the 1 MS/s part
+    fast = [entry for entry in plan if not entry["slow"]]
+    if fast:
+        window = (fast[0]["start"], fast[-1]["start"] + fast[-1]["clocks"] * period)
+        if any(entry["slow"] for entry in plan if window[0] < entry["start"] < window[1]):
+            raise CodeError("the 1 MS/s conversions of a run are not contiguous")
+        current = rawfile.average(time, -waves["i(vvdd)"], *window)
+        figures["analog_power_uw"] = current * vdd * 1e6
+        report["power_window"] = window[1] - window[0]
+    return report
+
+
+# How the figures of several runs combine
+WORST = {"code_error_lsb": max, "residue_error_lsb": max, "vin_excursion_v": max, "lowest_top_plate_v": min,
+         "lowest_rail_v": min, "input_pair_vgd_v": max, "input_path_hv_max_v": max, "input_path_lv_max_v": max}
+
+
+def merge(reports):
+    """Figures of several runs: the worst of each, and power averaged over every 1 MS/s window."""
+    if not reports:
+        raise CodeError("no run to merge")
+    figures = {}
+    for name, pick in WORST.items():
+        values = [report["figures"][name] for report in reports if name in report["figures"]]
+        if values and len(values) != len(reports):
+            raise CodeError(f"{name} is missing from {len(reports) - len(values)} of {len(reports)} runs")
+        if values:
+            figures[name] = pick(values)
+    timed = [report for report in reports if "power_window" in report]
+    if not timed:
+        raise CodeError("no run has a 1 MS/s part, so the analog power is unmeasured")
+    figures["analog_power_uw"] = (sum(report["figures"]["analog_power_uw"] * report["power_window"]
+                                      for report in timed) / sum(report["power_window"] for report in timed))
+    return figures

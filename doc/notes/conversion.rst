@@ -1,62 +1,346 @@
 Whole-circuit conversion bench
 ==============================
 
-Operating point
----------------
+The ``conversion`` bench runs the whole macro at one corner with ``sar_control`` in d_cosim.
+It converts nine code-centre inputs: codes 0, 51, 102, 153, 204 and 255 through 5 kOhm at
+1 MS/s, and codes 5, 128 and 250 through 40 kOhm at 588.2 kS/s. The DAC array is simulated
+as its extracted layout and every other block as its schematic. Before the conversions, the
+bench finds the trim code at the typical corner and measures the drive of a standard cell at
+its own corner.
 
-The first whole-circuit run stopped at time zero, because neither gmin nor source stepping
-found an operating point for the charge pump, and the transient fallback then ran into
-"timestep too small" at the bench's source switch. The run now starts with every capacitor
-empty (``uic``), which is also the real power-up of the doubled rail from 0 V. The
-controller holds the zero state through reset, so the latches settle before the first
-conversion.
+Run it at one corner with
 
-Run time
+.. code-block:: sh
+
+   signoff sim signoff/dhasar.toml conversion --corner typical --out build/sim/conversion -j 3
+
+and replace ``typical`` with ``slow_cold`` or ``fast_hot`` for the other corners. Run
+``make layout`` once first if ``build/layout/dac_array.gds`` is missing.
+
+Runs
+----
+
+The nine inputs are split over three ngspice runs that run side by side, one thread each.
+Each run has its own folder under ``$SIGNOFF_DIR`` (``run1`` to ``run3``) with its own
+compiled controller and ``.spiceinit``, and each starts from power-up with the 50-clock wait
+after reset. The inputs keep their order and are cut into three parts of about the same
+length.
+
+===== =================================================================== =========
+Run   Inputs                                                              Simulated
+===== =================================================================== =========
+1     codes 0, 51, 102 and 153, 1 MS/s, 5 kOhm                            9.65 us
+2     codes 204 and 255, 1 MS/s, 5 kOhm, then code 5, 588.2 kS/s, 40 kOhm 9.35 us
+3     codes 128 and 250, 588.2 kS/s, 40 kOhm                              9.05 us
+===== =================================================================== =========
+
+The bench logs how far each run has got once a minute. When a run fails the ngspice check,
+the bench stops the other runs and exits with 1. The figures of the three runs are merged as
+listed below.
+
+======================== ==================================================== ==============================
+Figure                   Meaning                                              Merged as
+======================== ==================================================== ==============================
+``code_error_lsb``       worst code error of the nine inputs                  worst of the runs
+``residue_error_lsb``    worst distance of an input from its code centre,     worst of the runs
+                         read from the top-plate residue
+``analog_power_uw``      power drawn from VDD over the 1 MS/s conversions     average over the six 1 MS/s
+                                                                              conversions of runs 1 and 2
+``vin_excursion_v``      largest excursion of the VIN pin beyond 0 to 2 VDD,  worst of the runs
+                         0 when it stays inside
+``input_path_hv_max_v``  worst terminal pair of an hv device on the input     worst of the runs
+                         path
+``input_path_lv_max_v``  the same for the lv devices                          worst of the runs
+``lowest_top_plate_v``   lowest of T1 and T2                                  lowest of the runs
+``lowest_rail_v``        lowest VDD2X                                         lowest of the runs
+``input_pair_vgd_v``     largest gate-drain voltage of the comparator pair    worst of the runs
+======================== ==================================================== ==============================
+
+Only ``code_error_lsb`` and ``analog_power_uw`` are judged by a row of the specification. The
+other figures are printed for review. Every figure is taken from the first conversion on, so
+the power-up of each run is left out.
+
+Stimulus
 --------
 
-With a print step of 0.1 ns, ngspice capped its internal step at 0.1 ns, and the start-up
-file that the offset search copies from the kit left ngspice on two threads. The run
-reached only 7 us of 17 in 14 minutes. The bench now writes its own start-up file with one
-thread, and caps the step at 2 ns, which the clock and switch edges refine anyway. A
-typical run then takes about 17 minutes on one core.
+The hub's logic is taken to drive every input pin with ``sg13g2_buf_1``, and the controller to
+drive every input of the phase driver with the same cell. The bench simulates the buffer from
+the kit's transistor netlist at its own corner, alone and into one plate input of the phase
+driver with and without 20 fF more. From this it fits a ramp behind a resistor. The ramp is
+the unloaded buffer's edge, and the resistor follows from how much the extra 20 fF delays the
+half-swing point. One resistor, that of the weaker edge, serves both edges.
 
-Comparator kickback on the top plates
--------------------------------------
+=============================== ============ ============ ============
+Buffer fit                      typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+Ramp, rise / fall (ps)          34 / 32      33 / 33      31 / 29
+Resistance (kOhm)               4.05         6.81         2.55
+Half swing, buffer (ps)         64 / 53      84 / 71      48 / 45
+Half swing, model (ps)          59 / 58      88 / 88      38 / 40
+10 to 90 % edge, buffer (ps)    202 / 139    218 / 149    178 / 141
+10 to 90 % edge, model (ps)     324 / 287    411 / 319    243 / 226
+=============================== ============ ============ ============
 
-The first whole-circuit run at typical read codes 102, 153, 204 and 128 one code high and
-code 250 two codes high, while the held top-plate difference matched g (VIN - VDD) within
-0.1 LSB at every bit. The top plates showed the cause. At the start of each evaluation both
-fell by about 30 mV as the input pair took its channel charge, but by different amounts,
-and the difference jumped by up to 9 mV within the first nanosecond, in a direction that
-depended on the code. DAC1's plates are driven through hv reference gates and DAC2's were
-driven by bare inverters, and within each DAC a plate at VDD is driven through a weaker path
-than a plate at VSS.
+Times are into one plate input of the phase driver, rise / fall. The model puts the half-swing
+point within 17 ps of the buffer, and its edge is 1.4 to 2.1 times slower because of the tail
+of the RC.
 
-Copying DAC1's plate circuit onto DAC2 changed which codes failed but not how many. In a
-short run of the array and comparator with ideal phases, 12 of 19 code centres still gave a
-wrong decision. Isolating the comparator's gates from the top plates during evaluation, with
-lv NMOS switches onto matched 55 fF capacitors, brought that run to 23 of 23 at typical,
-slow_cold and fast_hot. Without the local capacitors the gates sagged under the pair's own
-channel charge and 17 of 19 codes failed, and 38 fF already passed.
+The model is used instead of instances of the buffer because it keeps the run short. It adds
+one resistor to each of the 30 controller outputs, while 30 buffers would add 120 transistors
+to the 510 of the analog part. The buffer itself was not simulated in the whole circuit, so
+its run time is not known.
+
+================= ==================================================================
+Input             Stimulus
+================= ==================================================================
+CLK               10 MHz, the buffer's ramp and resistance
+RST_N             low until 520 ns, then the buffer's ramp and resistance
+EN                high, through the buffer's resistance
+SLOW_SAMPLE       low for the 1 MS/s inputs and high for the others, changed in the
+                  middle of the bit clocks before, the buffer's ramp and resistance
+TRIM[4:0]         the trim code, through the buffer's resistance
+VIN               ideal source through 5 kOhm, or 40 kOhm for the 588.2 kS/s inputs,
+                  with 10 fF of route capacitance on the pin
+Controller output the buffer's ramp (``dac_bridge``) and resistance into the phase driver
+================= ==================================================================
+
+Each input changes in the middle of the previous conversion's bit clocks. A bench switch
+shorts 35 kOhm of the 40 kOhm source during the 1 MS/s part.
+
+The controller takes RST_N, EN and SLOW_SAMPLE from their pins through a 0.5 ns filter. Its
+clock, though, is a copy of the CLK source with 1 ns edges and the same mid-swing times,
+because ngspice stopped on a CLK edge whenever the controller was clocked from the pin (see
+the failures below). The controller's clock therefore leads the CLK pin by the delay of the
+pin resistor into the pin's load.
+
+Every run starts with all capacitors empty (``uic``) and the supply already on. Its print
+step is 10 ps, which also sets its first time step, and its time step is capped at 2 ns.
+
+Residue margin
+--------------
+
+The code alone shows only that every input was read within its code. The residue shows how
+far inside. ``V(T2) - V(T1)`` is read 1 ns before each falling CLK edge of the eight bit
+clocks, just before each decision. Each step between two reads must move the difference
+towards the threshold after its decision, otherwise the bench fails, because a step against
+its decision means a swapped sign or bit order. The last step is one LSB, so the residue
+before the last decision, in units of that step, is the input's distance past the last
+threshold. With the code read, this gives the input as the converter saw it, and
+``residue_error_lsb`` is its worst distance from the centre of the code that the input was
+placed at. An input read in its own code is less than 0.5 LSB from its centre.
+
+The largest residue errors are at full scale, 0.27 to 0.29 LSB for codes 250 and 255 at every
+corner, while the other inputs lie 0.04 to 0.26 LSB from their centres. In units of the last
+step, the first step ranges from 61.3 to 68.2 with the code and corner, against 64 for an
+ideal array.
+
+VIN kickback
+------------
+
+At the end of sampling the VIN pin is kicked twice, once up and once down. The edges below
+are from the conversion of code 255 at fast_hot, in ns from the fall of ``phi_s`` at the
+controller, from 10 to 90 % of each swing.
+
+=============== =================================================== ============
+Edge            Function                                            Time (ns)
+=============== =================================================== ============
+PHSER_H falls   series switch opens, the held charge is fixed       1.3 to 1.6
+PHSB_H rises    DAC1 sample gate PMOS turn off                      3.3 to 3.7
+PHS_H falls     input gate and DAC1 sample gate NMOS turn off       4.2 to 4.8
+GS rises        input gate PMOS turns off                           4.8 to 5.4
+P2B_7 rises     DAC2 plates move                                    4.8 to 5.0
+P1B_7 falls     DAC1 plate inverters move                           5.3 to 5.5
+PHC_H rises     DAC1 reference gates close                          7.3 to 7.9
+=============== =================================================== ============
+
+The pin rises while PHSB_H rises. The level shifter's rising edge is about 1 ns faster than
+its falling edge, so the twelve sample-gate PMOS turn off while the input gate and the sample
+gate NMOS are still on. Their channel charge reaches the pin through the sampling bus and the
+input gate. This kick is largest at the top of the range, where the PMOS carry the signal.
+The pin falls while PHS_H falls, when the input gate NMOS and the sample gate NMOS give up
+their channel charge. This kick is largest at the bottom of the range, and it sets
+``vin_excursion_v`` at every corner. The 40 kOhm inputs are kicked further than the 5 kOhm
+ones.
+
+=============================== ============ ============ ============
+Pin extreme (V)                 typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+Highest, code 250 (40 kOhm)     2.681        2.386        2.962
+Highest, code 255 (5 kOhm)      2.632        2.344        2.915
+Lowest, code 5 (40 kOhm)        -0.349       -0.291       -0.395
+Lowest, code 0 (5 kOhm)         -0.237       -0.194       -0.274
+``vin_excursion_v``             0.349        0.291        0.395
+=============================== ============ ============ ============
+
+The kick depends on what the bench assumes at the pin, an ideal source behind 5 kOhm or
+40 kOhm with 10 fF of route capacitance. A sensor with more capacitance at its output sees a
+smaller kick. The bench as committed, which has no capacitance on the pin, took the pin to
+-0.417 V at typical on the array of commit 72bf157. No code was wrong at any corner.
+
+Device voltages on the input path
+---------------------------------
+
+The bench checks every device from the VIN pin to the comparator's isolation switches: the
+input gate and its VIN-rail inverter, the bus clamp, the GC inverter and the well selector,
+all six devices of each DAC1 plate switch, the series and zero switches on T1 and T2, and the
+isolation switches. For every pair of terminals it takes the largest voltage, once over the
+whole run and once from 2 ns before to 30 ns after each fall of ``phi_s``. A pair is a gate
+pair when it includes the gate, a channel pair between drain and source, and a junction pair
+between drain or source and the bulk. The hv devices are held to 3.63 V and the lv devices to
+1.32 V, which is the class voltage of each oxide (3.3 V and 1.2 V) with the 10 % that the
+supply range of the specification gives the lv devices.
+
+=================================== ================ ================ ================
+Worst pair after sampling (V)       typical          slow_cold        fast_hot
+=================================== ================ ================ ================
+hv gate                             2.826            2.587            3.089
+hv channel                          2.742            2.446            3.010
+hv junction                         2.842            2.533            3.111
+lv gate                             1.246            1.135            1.353
+lv channel (plate inverter)         1.224            1.104            1.344
+lv junction (isolation switch)      1.709            1.560            1.850
+=================================== ================ ================ ================
+
+Every hv pair stays within 3.63 V, and also within 3.3 V, at every corner. Over the whole run
+the worst hv pair is 3.217 V at fast_hot, between the gate of a DAC1 reference PMOS (GC) and
+its well (VMAX) at the start of sampling.
+
+The lv devices go over 1.32 V at fast_hot. The largest is the drain junction of the
+comparator's isolation switch on T1, at 1.85 V, while the top plate carries the sampling
+common mode of a full-scale input. The gate and channel pairs exceed 1.32 V by up to 33 mV
+after sampling, on the isolation switches and the DAC1 plate inverters. Over the whole run the
+lv gate and channel pairs reach 1.455 V and 1.451 V at fast_hot (1.324 V at typical), at the
+start of the zero clock, when every plate falls and the top plates and the plate inverter
+outputs dip 0.13 V to 0.14 V below VSS.
+
+Well decoupling
+   The runs above include the 1.5 pF from VMAX to VSS that the DAC array notes describe under
+   Switch wells. Without it, on the extracted array of commit 72bf157, the rising PHSB_H edge
+   lifted VMAX up to 0.69 V above VDD2X in this bench, and the worst hv pair, between a DAC1
+   reference PMOS and its well, reached 3.288 V at fast_hot. With the decoupling, the worst hv
+   pair after sampling is 3.111 V, and the pin extremes are 0.01 V to 0.08 V smaller.
+
+The spice netlists are left as they are. These are the changes to consider:
+
+* To keep the sample gates' charge off the pin, open the input gate before PHSB_H rises, for
+  example from its own phase ahead of PHS. The bus then floats first, as the DAC array notes
+  already assume under Sampling bus overshoot, and only the input gate's own charge reaches
+  the pin.
+* To keep the isolation switches within the lv rating, their drains must stay below 1.32 V
+  while the top plates sample. That needs hv switches driven from the doubled rail, or
+  switches that open during sampling.
+* To keep the zero clock within the lv rating, let the plates fall more slowly at the start of
+  zero, for example through weaker plate inverter NMOS in DAC1 and DAC2 alike.
 
 Results
 -------
 
-These figures come from the schematic, in the ``conversion`` row of the CI run of commit
-7127cea. Each corner took about 14 minutes on one core, with the offset samples running
-beside it.
+These figures come from ``signoff sim signoff/dhasar.toml conversion --corner CORNER
+--out build/sim/... -j 3``, one corner at a time, on the extracted DAC array and the
+schematic for the other blocks, on the working tree on commit e8195ce. The run time is that
+of the whole bench, trim search and buffer fit included, on a machine shared with other
+work.
 
-=============================== ========= ========== =========
-Figure                          typical   slow_cold  fast_hot
-=============================== ========= ========== =========
-Codes read, nine inputs         all exact all exact  all exact
-Worst code error (LSB)          0         0          0
-Analog power at 1 MS/s (uW)     10.59     7.59       17.57
-Lowest top plate (V)            -0.148    -0.119     -0.164
-Lowest doubled rail (V)         2.335     2.108      2.556
-Input pair gate-drain, max (V)  0.56      0.51       0.50
-=============================== ========= ========== =========
+=============================== ============ ============ ============
+Figure                          typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+Codes read, nine inputs         all exact    all exact    all exact
+``code_error_lsb``              0            0            0
+``residue_error_lsb``           0.292        0.279        0.278
+``vin_excursion_v``             0.349        0.291        0.395
+Edge of the excursion           PHS_H falls  PHS_H falls  PHS_H falls
+``analog_power_uw``             11.05        8.23         17.07
+``input_path_hv_max_v``         2.975        2.714        3.217
+``input_path_lv_max_v``         1.709        1.560        1.850
+``lowest_top_plate_v``          -0.129       -0.104       -0.141
+``lowest_rail_v``               2.330        2.101        2.552
+``input_pair_vgd_v``            0.557        0.511        0.490
+Run time (min)                  7.1          7.6          8.1
+=============================== ============ ============ ============
 
-The trim code found at typical was 0 (offset 0.005 mV, step 0.591 mV), since the bench
-runs without mismatch. The specification sets the power row at typical alone; the other
-corners are printed for review.
+The trim code found at typical was 0 (offset 0.005 mV, step 0.591 mV), because the bench runs
+without mismatch. The specification sets the power row at typical alone, and the other corners
+are printed for review.
+
+The same bench with a 1 ns print step, on the working tree on commit 72bf157, whose DAC array
+has no well decoupling, gave the figures below in the same way.
+
+=============================== ============ ============ ============
+Figure                          typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+``code_error_lsb``              0            0            0
+``residue_error_lsb``           0.296        0.283        0.286
+``vin_excursion_v``             0.367        0.306        0.418
+``analog_power_uw``             10.92        8.04         17.04
+``input_path_hv_max_v``         3.047        2.804        3.288
+``input_path_lv_max_v``         1.728        1.566        1.883
+Run time (min)                  7.1          6.3          6.7
+=============================== ============ ============ ============
+
+Before the split, the bench as committed, with all nine inputs in one ngspice run, took
+13.9 min at typical on the extracted array of commit 72bf157, against 7.1 min for the split
+bench on the same array.
+
+Failures met
+------------
+
+Timestep too small on a CLK edge
+   The first split runs, with the buffer's edges on every pin, stopped with "timestep too
+   small" on a rising CLK edge: at 3.05 us on the schematic array, and at 2.45 us, 3.05 us
+   or 6.15 us on the extracted array, with a different node named each time. It happened
+   whenever the controller was clocked from a CLK edge of 100 ps or less: from the source
+   ahead of the pin resistor (five runs failed), or from the pin through the 0.5 ns filter
+   (three runs failed). A 200 Ohm pin resistor, a plain resistor in place of the bench
+   switch and a current source in place of the sensor's voltage source each failed the same
+   way. Runs with 1 ns CLK edges, or with the controller clocked from a separate copy of CLK
+   with 1 ns edges, finished. The bench now clocks the controller from that copy. The cause
+   inside ngspice was not found.
+
+Timestep too small at the first time point
+   With the well decoupling of commit e8195ce in the DAC array, run 1 at fast_hot stopped
+   with "timestep too small" at 10 ps, the first time point. The print step, which also sets the first time
+   step, was 1 ns. It is now 10 ps, and every run at every corner starts.
+
+Duplicate device name
+   The pin resistor of SLOW_SAMPLE was first called ``RSLOW``, which is also the sensor's
+   35 kOhm resistor, and ngspice stopped with "device already exists". The pin sources and
+   resistors are now named ``VPIN_`` and ``RPIN_`` with the pin.
+
+Earlier design notes
+--------------------
+
+Operating point
+   The first whole-circuit run stopped at time zero, because neither gmin nor source stepping
+   found an operating point for the charge pump, and the transient fallback then ran into
+   "timestep too small" at the bench's source switch. The run starts with every capacitor
+   empty (``uic``), which is also the real power-up of the doubled rail from 0 V. The
+   controller holds the zero state through reset, so the latches settle before the first
+   conversion.
+
+Time step
+   With a print step of 0.1 ns, ngspice capped its internal step at 0.1 ns, and the start-up
+   file that the offset search copies from the kit left ngspice on two threads. That run
+   reached only 7 us of 17 in 14 minutes. Every run writes its own start-up file with one
+   thread and caps the step at 2 ns, which the clock and switch edges refine anyway.
+
+Comparator kickback on the top plates
+   The first whole-circuit run at typical read codes 102, 153, 204 and 128 one code high and
+   code 250 two codes high, while the held top-plate difference matched g (VIN - VDD) within
+   0.1 LSB at every bit. At the start of each evaluation both top plates fell by about 30 mV
+   as the input pair took its channel charge, but by different amounts, and the difference
+   jumped by up to 9 mV within the first nanosecond, in a direction that depended on the
+   code. DAC1's plates are driven through hv reference gates and DAC2's were driven by bare
+   inverters, and within each DAC a plate at VDD is driven through a weaker path than a plate
+   at VSS.
+
+   Copying DAC1's plate circuit onto DAC2 changed which codes failed but not how many. In a
+   short run of the array and comparator with ideal phases, 12 of 19 code centres still gave
+   a wrong decision. Isolating the comparator's gates from the top plates during evaluation,
+   with lv NMOS switches onto matched 55 fF capacitors, brought that run to 23 of 23 at
+   typical, slow_cold and fast_hot. Without the local capacitors the gates sagged under the
+   pair's own channel charge and 17 of 19 codes failed, and 38 fF already passed.
+
+Results of commit 7127cea
+   The CI run of commit 7127cea, on the schematic array and as one run with ideal 1 ns pin
+   edges, read all nine codes exact at every corner, with 10.59 uW at typical (7.59 uW at
+   slow_cold, 17.57 uW at fast_hot). Each corner took about 14 minutes on one core.
