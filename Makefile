@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset crossings mismatch layout layout-png signoff lock clean
+.PHONY: all deps rtl test conversion pump offset isolation crossings mismatch layout layout-png signoff lock clean
 
 all: rtl test layout signoff
 
@@ -25,16 +25,16 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # Run one bench at one corner while designing
-conversion pump offset: deps
+conversion pump offset isolation: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
 
 # Run every block's shortest bench at each crossing of the ranges, outside CI
-crossings: deps rtl
+crossings: deps rtl layout
 	python3 scripts/crossings.py --jobs $(JOBS)
 
 # Run the whole circuit at typical on four mismatch seeds, outside CI
-mismatch: deps rtl
-	python3 scripts/mismatch.py --jobs $(JOBS)
+mismatch: deps rtl layout
+	python3 scripts/mismatch.py --jobs 2
 
 # Draw the DAC array into build/layout
 layout:

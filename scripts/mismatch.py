@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = 4
-READ = re.compile(r"conversion: input (\d+): code (\d+) .*?: read (\d+)")
-MISSING = re.compile(r"conversion: input (\d+): code (\d+) gave no result")
+READ = re.compile(r"conversion: input \d+: code (\d+) .*?: read (\d+)")
+MISSING = re.compile(r"conversion: input \d+: code (\d+) gave no result")
 TRIM = re.compile(r"conversion: offset (\S+) mV, step (\S+) mV at typical, trim code (\d+)")
 FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+|nan)$")
 
@@ -23,8 +23,9 @@ def sample(path):
     """Trim, codes and figures of one sample's log."""
     text = path.read_text(errors="replace")
     trim = TRIM.search(text)
-    codes = {int(index): (int(code), int(read)) for index, code, read in READ.findall(text)}
-    codes.update({int(index): (int(code), None) for index, code in MISSING.findall(text)})
+    # Key by code, since each of the bench's parallel runs numbers its own inputs
+    codes = {int(code): int(read) for code, read in READ.findall(text)}
+    codes.update({int(code): None for code in MISSING.findall(text)})
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -38,7 +39,7 @@ def main():
     parser.add_argument("--config", default="signoff/dhasar.toml")
     parser.add_argument("--out", default="build/mismatch")
     parser.add_argument("--table", default="doc/mismatch.md")
-    parser.add_argument("--jobs", type=int, default=SEEDS)
+    parser.add_argument("--jobs", type=int, default=2, help="samples at once, each three ngspice runs")
     parser.add_argument("--table-only", action="store_true")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
@@ -80,8 +81,8 @@ def main():
             continue
         trim, codes, figures = sample(path)
         offset, step, code = trim if trim else ("?", "?", "?")
-        read = ", ".join(f"{codes[key][1] if codes[key][1] is not None else 'none'}/{codes[key][0]}"
-                         for key in sorted(codes)) or "none"
+        read = ", ".join(f"{'none' if codes[code] is None else codes[code]}/{code}"
+                         for code in sorted(codes)) or "none"
         error = figures.get("code_error_lsb")
         residue = figures.get("residue_error_lsb")
         if error is None:
