@@ -224,3 +224,54 @@ Matched DAC2 plate switches and comparator input isolation
      - minor
      - The delay inverter is now 2 um long, for about 0.3 ns at fast_hot.
      - ``conversion`` row at fast_hot
+
+First whole circuit
+-------------------
+
+The first circuit that converted at every corner was read again on its waveforms, at typical
+and at the crossing of ff, 1.32 V and -20 C. These findings came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A code error of 0 LSB hides how much of the 1 LSB limit is left. Read from the
+       top-plate difference before each decision at typical (codes 17, 85, 170, 238 and
+       240), the last residue sat 0.43 to 0.52 of an LSB step from the threshold, so each
+       input was within 0.07 LSB of its code centre, but no figure said so.
+     - minor
+     - The ``conversion`` bench prints ``residue_error_lsb``, the worst distance of any of
+       its nine inputs from its ideal code centre, read from V(T2) - V(T1) 1 ns before
+       each decision. On the extracted array it read 0.292, 0.279 and 0.278 LSB at
+       typical, slow_cold and fast_hot, worst at full scale (``signoff sim`` runs on commit
+       e8195ce with the bench of commit 3f11f4d).
+     - ``residue_error_lsb`` in the ``conversion`` bench, with the tests of
+       ``dhasar.residue``
+   * - W2
+     - At ff, 1.32 V and -20 C the VIN pin went to 2.974 V and to -0.166 V, 3 to 5 ns
+       after sampling ends, with 10 fF on the pin through 5 kOhm. No code was wrong.
+     - moderate
+     - The ``conversion`` bench prints ``vin_excursion_v`` and names the edge behind each
+       pin extreme. The pin rises while PHSB_H rises, because the sample-gate PMOS turn
+       off before the input gate, and falls when PHS_H falls. With 10 fF at the pin and
+       5 or 40 kOhm of source, the excursion was 0.349, 0.291 and 0.395 V at typical,
+       slow_cold and fast_hot on the extracted array, set by the fall of PHS_H. Every hv
+       device on the input path stays within 3.3 V. The circuit is not changed yet. The
+       candidate is to open the input gate before PHSB_H rises.
+     - ``vin_excursion_v`` and ``input_path_hv_max_v`` in the ``conversion`` bench
+   * - W3
+     - The same device check finds lv terminal pairs over 1.32 V at fast_hot. The drain
+       junction of the comparator's isolation switch on T1 reaches 1.850 V while the top
+       plate samples a full-scale input, and gate and channel pairs reach 1.455 V at the
+       start of the zero clock, when every plate falls and the top plates dip below VSS.
+     - moderate
+     - Not fixed, and listed in the open items with its figure. Candidates are hv
+       isolation switches on the doubled rail, or switches that open during sampling, and a
+       slower plate fall at the start of zero.
+     - ``input_path_lv_max_v`` in the ``conversion`` bench, open item ``lv_rating``
