@@ -34,41 +34,43 @@ clock of the 10 MHz clock (1 MS/s) or eight (588.2 kS/s) for high-impedance sens
 ## Results
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. Rows that are not
-met yet are listed in `signoff/pending` with their best figure.
-
-Figures are from the schematic (no layout is drawn yet), from the whole `signoff run` of
-`.ci/run` on a clean clone of commit 7127cea (2026-12-24, 1460 s on 8 cores). The circuits,
-benches and controller have changed since that commit only in comments. Each figure is the
-worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C) unless the row names one.
-
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
-| The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 0.97 mV | fast_hot, seed 39 |
-| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.02 mV | typical |
-| Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.937 x VDD | fast_hot, VIN at 2 VDD |
-| Rail start-up to 1.9 x VDD | at most 5 us | 2.53 us | slow_cold |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 10.59 uW | typical |
-| Histogram DNL, INL and SNDR of the model, model agreement | see the specification | not measured, the model is not built | pending |
-| Logic bench, reset test, routed slack and routing of the controller | see the specification | not measured, not built | pending |
-
-For review, the same run read the lowest top-plate voltage at -0.164 V (fast_hot) and the
-largest gate-drain voltage of the comparator's input pair at 0.56 V (typical). The deepest
-dip of the doubled rail was 43 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget of the
-design review (finding R5), while the rail itself held its row.
-
-The real-number model, the measurement code, the logic bench and flow, the drawn array and the
-datasheet are not built yet. Their rows stand in `signoff/pending`, and `.ci/run` prints that
+met yet are listed in `signoff/pending` with their best figure, and `.ci/run` prints that
 list at its end.
+
+The DAC array (`dac_array`) is drawn and simulated as its extracted layout. The comparator,
+charge pump, level shifters and phase driver are simulated as schematics. Figures are from
+`signoff sim` runs of each bench on commits 6054ddc to 3f11f4d (2026-12-24), recorded in the
+design notes of each block. Each figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
+
+| Row | Limit | Result | Source | Where |
+|---|---|---|---|---|
+| Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | extracted array | typical |
+| The same nine inputs at every corner | at most 1 LSB | 0 LSB | extracted array | all three corners |
+| Worst distance of an input from its code centre (`residue_error_lsb`, reported) | none | 0.292 LSB | extracted array | typical, code 250 |
+| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.18 mV, stretch missed in 3 of 40 seeds | schematic | fast_hot, seed 36 |
+| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.05 mV | schematic | typical |
+| Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.83 mV | schematic | fast_hot, seed 24 |
+| Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.930 x VDD | extracted array | fast_hot |
+| Rail start-up to 1.9 x VDD | at most 5 us | 2.80 us | extracted array | slow_cold |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 17.07 uW | extracted array | fast_hot |
+| Bridge error of each sub-DAC (project row on the drawn array) | at most 0.1 LSB | 0.0113 LSB | extracted array | fast_hot |
+| Histogram DNL, INL and SNDR of the model, model agreement | see the specification | not measured, the model is not built | | pending |
+| Logic bench, reset test, routed slack and routing of the controller | see the specification | not measured, not built | | pending |
+
+For review, the same runs read the VIN pin at most 0.395 V outside 0 to 2 VDD
+(`vin_excursion_v`, fast_hot), the largest hv terminal pair on the input path at 3.217 V and
+the largest lv pair at 1.850 V (fast_hot), which is over the lv class voltage and stands in
+`signoff/pending` as `lv_rating`. The deepest dip of the doubled rail was 47.2 mV (fast_hot,
+VIN at 2 VDD), over the 25 mV budget of the design review (finding R5), while the rail itself
+held its row. The drawn array measures 103.2 x 93.8 um (9682 um2).
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V supply and reference, ground |
-| VIN | input | 0 to 2 VDD, single-ended, from up to 5 kOhm at 1 MS/s or 40 kOhm at 588.2 kS/s |
+| VIN | input | 0 to 2 VDD, single-ended, from up to 5 kOhm at 1 MS/s or 40 kOhm at 588.2 kS/s (see below) |
 | CLK | input | 10 MHz clock |
 | RST_N | input | asynchronous reset, active low |
 | EN | input | converts continuously while high |
@@ -76,6 +78,13 @@ list at its end.
 | TRIM[4:0] | input | comparator offset trim, sign and magnitude, TRIM[4] high raises the non-inverting input |
 | DATA[7:0] | output | last result, straight binary, code k for inputs from k to k+1 LSB (1 LSB = 2 VDD/256) |
 | DONE | output | high for one clock each time DATA is loaded |
+
+The benches assume 10 fF of route capacitance on VIN and an ideal source behind 5 kOhm
+(40 kOhm for the slow inputs). The end of sampling kicks the pin: it rises by up to 0.32 V
+above 2 VDD while PHSB_H rises and falls up to 0.40 V below VSS when PHS_H falls, for a few
+nanoseconds (``vin_excursion_v``, fast_hot, extracted array). A sensor with more capacitance
+at its output sees less. The codes are not affected. Every digital input is driven in the
+benches through the fitted drive of an sg13g2 ``buf_1`` standard cell.
 
 A conversion is one zero clock, one or eight sample clocks and eight bit clocks. After
 RST_N rises, the controller waits 50 clocks for the doubled rail before the first sample.
@@ -95,7 +104,11 @@ make test           # the project's own tests
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
-`.ci/run` installs what CI needs and runs both. Set `CORNER=slow_cold` or `CORNER=fast_hot`
+`.ci/run` installs what CI needs and runs both. `make layout` draws the DAC array into
+`build/layout/dac_array.gds` (every bench target draws it first), and `make layout-png`
+redraws `doc/dac_array_layout.png`. Two longer sweeps run outside CI and write tables in
+`doc/`: `make crossings` (every block's bench at the crossings of the ranges) and
+`make mismatch` (the whole circuit on four mismatch seeds). Set `CORNER=slow_cold` or `CORNER=fast_hot`
 to run `make conversion`, `make offset` or `make pump` at another corner.
 
 ## Layout of the repository
@@ -103,9 +116,21 @@ to run `make conversion`, `make offset` or `make pump` at another corner.
 | Folder | Contents |
 |---|---|
 | `spice/` | hand-written SPICE of every analog block, one block a file, and the top level |
+| `layout/` | the KLayout script that draws the DAC array, and its picture |
+| `scripts/` | the crossing and mismatch sweeps that run outside CI |
 | `rtl/` | the conversion controller in SystemVerilog |
-| `benches/` | the `conversion`, `offset` and `pump` benches, and the controller's d_cosim wrapper |
-| `dhasar/` | Python: trim procedure, typical-corner header, offset search, result readers |
+| `benches/` | the `conversion`, `offset`, `isolation`, `pump` and `bridge` benches, and the controller's d_cosim wrapper |
+| `dhasar/` | Python: trim procedure, corner headers, offset and isolation searches, pin drive, result, residue and device-voltage readers |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, changes to the architecture, design notes |
+
+## Not done yet
+
+The real-number model, the measurement code (histogram DNL and INL, SNDR), the logic bench,
+the reset test and the OpenROAD flow of the controller, and the datasheet are not built. Only
+the DAC array is drawn. The specification asks for a script of the project's own that
+measures LU.b and the wide-metal spacing rules; it is not written, because the sign-off DRC
+runs the kit's deck, which holds LU.b, M1.e, the Metal2 to Metal5 wide-line rules and TM2.bR,
+and the project writes no check that the sign-off command makes. Each of these stands in
+`signoff/pending`.
