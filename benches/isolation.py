@@ -7,32 +7,21 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from dhasar import isolation  # noqa: E402
+from dhasar import command, isolation  # noqa: E402
 
 
 def main():
     start = time.monotonic()
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"isolation: {missing.args[0]} is not set", file=sys.stderr)
+        bench = command.read("comparator")
+    except (OSError, command.BenchInputError) as error:
+        print(f"isolation: {error}", file=sys.stderr)
         return 2
-    seed = os.environ.get("SIGNOFF_SEED", "none")
-    print(f"isolation: corner {corner}, seed {seed}")
+    print(f"isolation: corner {bench.corner}, seed {bench.seed}")
 
     try:
-        # read both inputs
-        with open(header_path) as handle:
-            header = handle.read()
-        with open(netlist_path) as handle:
-            if ".subckt comparator " not in handle.read().lower():
-                raise isolation.MeasurementError(f"{netlist_path} has no comparator")
-
         # search the offset after a sample at 0 and at 2 VDD
-        offsets = isolation.measure(header, netlist_path, workdir)
+        offsets = isolation.measure(bench.header, bench.netlist_path, bench.workdir)
         figure = isolation.shift_figure(offsets)
         print(f"isolation: offset {offsets['low']:.4f} mV after 0, {offsets['high']:.4f} mV after 2 VDD")
     except (OSError, ValueError, RuntimeError, KeyError) as error:

@@ -7,30 +7,20 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from dhasar import corners, offset, trim  # noqa: E402
+from dhasar import command, corners, offset, trim  # noqa: E402
 
 
 def main():
     start = time.monotonic()
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"offset: {missing.args[0]} is not set", file=sys.stderr)
+        bench = command.read("comparator")
+    except (OSError, command.BenchInputError) as error:
+        print(f"offset: {error}", file=sys.stderr)
         return 2
-    seed = os.environ.get("SIGNOFF_SEED", "none")
-    print(f"offset: corner {corner}, seed {seed}")
+    print(f"offset: corner {bench.corner}, seed {bench.seed}")
+    corner, header, netlist_path, workdir = bench.corner, bench.header, bench.netlist_path, bench.workdir
 
     try:
-        # read both inputs
-        with open(header_path) as handle:
-            header = handle.read()
-        with open(netlist_path) as handle:
-            if ".subckt comparator " not in handle.read().lower():
-                raise offset.MeasurementError(f"{netlist_path} has no comparator")
-
         # derive the typical header of this sample
         typical, sections = corners.typical_header(header)
         for library, section in sections:
