@@ -281,6 +281,26 @@ Before the split, the bench as committed, with all nine inputs in one ngspice ru
 13.9 min at typical on the extracted array of commit 72bf157, against 7.1 min for the split
 bench on the same array.
 
+Mismatch
+--------
+
+``make mismatch`` ran this bench at typical on four mismatch samples, each trimmed by the
+bench itself, on commit 787c0eb (extracted DAC array, schematic for the other blocks). Its
+table is the generated document "Whole circuit under mismatch". Samples 1 to 3 read all nine codes
+exact, with residue errors of 0.19 to 0.26 LSB. Sample 4, whose comparator offset before trim
+was -2.957 mV (trim code 5), read code 128 as 129 and code 250 as 251. That is a code error of
+1 LSB, which still meets the conversion row of at most 1 LSB.
+
+The residue figure does not show these two errors. Read from the top-plate difference before
+the last decision, the input of code 128 sat 0.141 LSB from its centre and that of code 250
+0.108 LSB from its, so each last residue was more than a third of an LSB step on the side of
+the intended code, and the comparator decided against it. ``residue_error_lsb`` gives where
+the input lies on the array's own scale, and a decision against the residue shows only as a
+code error. The cause of the wrong decisions in sample 4 is not found yet. The trimmed offset
+of the same sample is small in the offset bench, so the error comes from something that bench
+does not contain, such as the kick of the input pair's channel charge onto top plates that
+differ with mismatch. The item stands in the open items as ``mismatch_decisions``.
+
 Failures met
 ------------
 
