@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -91,8 +92,13 @@ def sensed(name):
             f"CSENSE_{name} {name}_C 0 {SENSE_CAPACITANCE:.4g}")
 
 
+def stop_time(plan):
+    """End of a run, two clocks after its last conversion."""
+    return plan[-1]["start"] + (plan[-1]["clocks"] + 2) * PERIOD
+
+
 def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved):
-    stop = plan[-1]["start"] + (plan[-1]["clocks"] + 2) * PERIOD
+    stop = stop_time(plan)
     rise, fall, ohms = cell["rise"], cell["fall"], cell["resistance"]
     for entry in plan:
         entry["vin"] = codes.centre_voltage(entry["code"], vdd)
@@ -282,14 +288,15 @@ def main():
     # Write one run per group of inputs, each from power-up
     # The zero clock of the first conversion is the last of the wait after reset
     first = codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD
+    compiled = folder / "control.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_control.sv"),
+                    str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
     runs = []
     for index, group in enumerate(GROUPS):
         run = {"name": str(index + 1), "folder": folder / f"run{index + 1}", "plan": schedule(group, first)}
         run["folder"].mkdir(exist_ok=True)
-        run["stop"] = run["plan"][-1]["start"] + (run["plan"][-1]["clocks"] + 2) * PERIOD
-        vvp = run["folder"] / "control.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sar_control.sv"),
-                        str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
+        run["stop"] = stop_time(run["plan"])
+        vvp = Path(shutil.copy(compiled, run["folder"] / compiled.name))
         (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, run["plan"], vvp, cell, saved))
         ngspice.write_spiceinit(run["folder"])
         runs.append(run)
