@@ -65,15 +65,7 @@ Xserp inn serb inp rail sg13_hv_pmos w=2.2u l=0.5u
 
 * comparator at trim code 0, and its load
 Xdut inp inn clkc trimen phz phser vss vss vss vss vss out vdd vss comparator
-Xload1 out vss cparasitic c=5f
-Xload2 outb out vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xload3 outb out vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-
-* output latch state for the operating point
-* Left alone, the operating point often puts the NOR latch at its balance point, with Q and QB
-* near 0.6 V, and a run can then stop while the latch regenerates in the first quiet nanoseconds.
-* The latch holds no decision before the first evaluation, so its state is set here.
-.ic v(xdut.q)=0 v(xdut.qb)={vdd_level}
+{load}
 
 .control
 set num_threads=1
@@ -141,7 +133,7 @@ def build_deck(header_path, netlist_path, vdd):
                                       hold_n=_level(vin / 2), span=_span(label), steps=search_steps(label),
                                       step=TIME_STEP, threshold=0.5 * vdd))
     return _BENCH.format(header=header_path, netlist=netlist_path, dac=offset._dac_lines(),
-                         vdd_level=_level(vdd), control="".join(control))
+                         load=offset.load_lines(_level(vdd)), control="".join(control))
 
 
 def parse_results(log):

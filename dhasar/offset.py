@@ -61,14 +61,7 @@ Xzn inn phz vss vss sg13_hv_nmos w=1u l=0.45u
 
 * comparator and its load
 Xdut inp inn clkc trimen phz vss trim4 trim3 trim2 trim1 trim0 out vdd vss comparator
-Xload1 out vss cparasitic c=5f
-Xload2 outb out vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xload3 outb out vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-
-* output latch state for the operating point
-* The operating point can leave the NOR latch balanced with Q and QB near VDD/2, and a run then
-* stops while the latch regenerates. The latch holds no decision before the first evaluation.
-.ic v(xdut.q)=0 v(xdut.qb)={{vdd}}
+{load}
 
 .control
 set num_threads=1
@@ -93,6 +86,18 @@ let vpost = vpost_p - vpost_n
 
 class MeasurementError(RuntimeError):
     pass
+
+
+def load_lines(high):
+    """Comparator output load, and the output latch's state for the operating point.
+
+    The operating point can leave the NOR latch balanced with Q and QB near VDD/2, and a run then
+    stops while the latch regenerates. The latch holds no decision before the first evaluation.
+    """
+    return ("Xload1 out vss cparasitic c=5f\n"
+            "Xload2 outb out vss vss sg13_lv_nmos w=0.3u l=0.13u\n"
+            "Xload3 outb out vdd vdd sg13_lv_pmos w=0.45u l=0.13u\n"
+            f".ic v(xdut.q)=0 v(xdut.qb)={high}")
 
 
 def _dac_lines():
@@ -146,7 +151,7 @@ def build_deck(header_path, netlist_path, searches, step, vdd):
     if step:
         for code in STEP_CODES:
             control.append(_step(code))
-    return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(),
+    return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(), load=load_lines("{vdd}"),
                          control="".join(control))
 
 
