@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dhasar import codes, corners, drive, kickback, ngspice, offset, rawfile, stress, trim  # noqa: E402
+from dhasar import blocks, codes, corners, drive, kickback, model, ngspice, offset, rawfile, stress, trim  # noqa: E402
 
 PERIOD = 100e-9
 RESET_RELEASE = 520e-9
@@ -330,6 +330,23 @@ def main():
     log(f"VIN pin furthest outside 0 to 2 VDD by {beyond:.3f} V at {where}")
     for name, value in codes.merge(reports).items():
         print(f"{name} = {value:.6g}")
+
+    # Run the model at the same inputs with this corner's block parameters and trim code
+    try:
+        parameters, _, _ = blocks.measure(header.read_text(), None, str(netlist), str(folder / "model"),
+                                          float(os.environ["SIGNOFF_TEMP"]), 1, mismatch=False, trim_code=code,
+                                          log=log)
+        compiled = model.compile_model(str(folder / "model"))
+        inputs = [(codes.centre_voltage(input_code, vdd), slow) for input_code, _, slow in INPUTS]
+        model_codes = model.run(compiled, str(folder / "model"), "agreement", parameters, code, ("list", inputs),
+                                log=log)
+        transistor_codes = [read for report in reports for read in report["read"]]
+        for (input_code, _, _), model_code, transistor_code in zip(INPUTS, model_codes, transistor_codes):
+            log(f"code {input_code}: model {model_code}, transistors {transistor_code}")
+        print(f"model_disagreement_codes = {codes.disagreement(model_codes, transistor_codes)}")
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
+        log(f"model: {error}")
+        return 1
     log(f"bench took {(clock.monotonic() - began) / 60:.1f} min")
     return 0
 

@@ -78,6 +78,7 @@ def judge(plan, results, waves, vdd, period, devices=None):
     falls = time[1:][~sample[1:] & sample[:-1]]
     difference = waves["v(xtop.t2)"] - waves["v(xtop.t1)"]
     worst, worst_residue = 0, 0.0
+    read = []
     for index, entry in enumerate(plan):
         # Sampling window of this conversion
         clocks = 8 if entry["slow"] else 1
@@ -108,6 +109,7 @@ def judge(plan, results, waves, vdd, period, devices=None):
                          f"{residue_error:.3f} LSB from its centre, steps "
                          + " ".join(f"{step:.2f}" for step in steps) + " of the last")
         worst = max(worst, error)
+        read.append(got[0] if got else None)
         worst_residue = max(worst_residue, residue_error)
 
         # Pin extremes after sampling
@@ -124,7 +126,7 @@ def judge(plan, results, waves, vdd, period, devices=None):
         "input_pair_vgd_v": float(max(np.max(waves["v(xtop.xcmp.gp)"][running] - waves["v(xtop.xcmp.xp)"][running]),
                                       np.max(waves["v(xtop.xcmp.gn)"][running] - waves["v(xtop.xcmp.xn)"][running]))),
     }
-    report = {"lines": lines, "figures": figures, "kicks": kicks}
+    report = {"lines": lines, "figures": figures, "kicks": kicks, "read": read}
 
     # Input path over the run and after each sampling end
     if devices:
@@ -151,6 +153,15 @@ def judge(plan, results, waves, vdd, period, devices=None):
 # How the figures of several runs combine
 WORST = {"code_error_lsb": max, "residue_error_lsb": max, "vin_excursion_v": max, "lowest_top_plate_v": min,
          "lowest_rail_v": min, "input_pair_vgd_v": max, "input_path_hv_max_v": max, "input_path_lv_max_v": max}
+
+
+def disagreement(model_codes, transistor_codes):
+    """Largest difference between the model's code and the transistors' code for the same inputs."""
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise CodeError(f"{len(model_codes)} model codes against {len(transistor_codes)} transistor codes")
+    if None in transistor_codes:
+        raise CodeError("a transistor conversion gave no result, so the model has nothing to agree with")
+    return max(abs(int(model) - int(transistor)) for model, transistor in zip(model_codes, transistor_codes))
 
 
 def merge(reports):

@@ -113,14 +113,14 @@ def _set_code(code):
     return "\n".join(f"alterparam t{4 - index}={bit}" for index, bit in enumerate(bits))
 
 
-def _search(label, code, threshold):
+def _search(label, code, threshold, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS):
     return f"""\
 * search {label}
 {_set_code(code)}
-let lo = {-SEARCH_SPAN_V}
-let hi = {SEARCH_SPAN_V}
+let lo = {-span_v}
+let hi = {span_v}
 let k = 0
-while k < {SEARCH_STEPS}
+while k < {steps}
 let mid = (lo + hi) / 2
 alterparam vdiff = $&mid
 {_TRAN.format(tstep=TIME_STEP)}echo RESULT search {label} $&mid $&decision $&vpre $&vpost
@@ -143,11 +143,11 @@ alterparam vdiff = 0
 """
 
 
-def build_deck(header_path, netlist_path, searches, step, vdd):
+def build_deck(header_path, netlist_path, searches, step, vdd, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS):
     """Return a deck that searches the offset at each code and measures the trim step."""
     control = []
     for code in searches:
-        control.append(_search(code, code, 0.5 * vdd))
+        control.append(_search(code, code, 0.5 * vdd, span_v, steps))
     if step:
         for code in STEP_CODES:
             control.append(_step(code))
@@ -202,13 +202,13 @@ def flip_point(runs, vdd):
     return 0.5 * (below + above)
 
 
-def summarize(records, searches, step, vdd):
+def summarize(records, searches, step, vdd, steps=SEARCH_STEPS):
     """Return offsets in mV by code and the trim step in mV from parsed records."""
     offsets = {}
     for code in searches:
         runs = [(record[3], record[4]) for record in records if record[0] == "search" and record[1] == code]
-        if len(runs) != SEARCH_STEPS:
-            raise MeasurementError(f"search at code {code} gave {len(runs)} of {SEARCH_STEPS} runs")
+        if len(runs) != steps:
+            raise MeasurementError(f"search at code {code} gave {len(runs)} of {steps} runs")
         offsets[code] = 1e3 * flip_point(runs, vdd)
 
     step_mv = None
@@ -226,7 +226,8 @@ def summarize(records, searches, step, vdd):
     return offsets, step_mv
 
 
-def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print):
+def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, span_v=SEARCH_SPAN_V,
+            steps=SEARCH_STEPS):
     """Run one ngspice process on a header and return (offsets in mV by code, step in mV)."""
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
@@ -240,7 +241,8 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
         handle.write(header_text)
     deck_path = os.path.join(workdir, f"{name}.cir")
     with open(deck_path, "w") as handle:
-        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), searches, step, vdd))
+        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), searches, step, vdd,
+                                    span_v, steps))
 
     # run ngspice on one thread
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -259,5 +261,5 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
     except ngspice.SimulationError as error:
         raise MeasurementError(f"{error}, see {name}.log") from None
 
-    return summarize(parse_results(output), searches, step, vdd)
+    return summarize(parse_results(output), searches, step, vdd, steps)
 

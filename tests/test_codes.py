@@ -280,3 +280,20 @@ def test_merge_without_a_power_window_fails():
         codes.merge([report(0, 0.1)])
     with pytest.raises(codes.CodeError):
         codes.merge([])
+
+
+def test_disagreement_takes_the_largest_difference_either_way():
+    print("disagreement: the largest difference, model above or below")
+    assert codes.disagreement([10, 20, 30], [10, 22, 30]) == 2
+    assert codes.disagreement([10, 22, 30], [10, 20, 29]) == 2
+    assert codes.disagreement([5, 5], [5, 5]) == 0
+
+
+def test_disagreement_refuses_missing_results():
+    print("disagreement: a missing transistor code or a short list fails")
+    with pytest.raises(codes.CodeError):
+        codes.disagreement([1, 2], [1, None])
+    with pytest.raises(codes.CodeError):
+        codes.disagreement([1, 2], [1])
+    with pytest.raises(codes.CodeError):
+        codes.disagreement([], [])

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Model bench."""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from dhasar import blocks, command, corners, linearity, model, spectrum  # noqa: E402
+
+RAMP_HITS = 32
+RAMP_BEYOND_LSB = 2
+SINE_POINTS = 4096
+SINE_CYCLES = 2039
+SINE_AMPLITUDE = 0.9
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def main():
+    began = time.monotonic()
+    try:
+        bench = command.read("dac_array")
+        command.read("comparator")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (OSError, KeyError, ValueError, command.BenchInputError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    seed = corners.header_seed(bench.header) or 1
+    log(f"corner {bench.corner}, seed {bench.seed}")
+
+    try:
+        # measure the blocks
+        typical, _ = corners.typical_header(bench.header)
+        if corners.header_seed(typical) != corners.header_seed(bench.header):
+            raise RuntimeError("typical header lost the mismatch seed")
+        parameters, code, facts = blocks.measure(bench.header, typical, bench.netlist_path, bench.workdir, temp_c,
+                                                 seed, log=log)
+        log(f"1 Cu plates spread by {facts['unit_spread'] * 100:.3f} % of their mean")
+        for dac in (1, 2):
+            log(f"DAC{dac}: Cc {parameters[f'cc{dac}'] * 1e15:.2f} fF, Cp {parameters[f'cp{dac}'] * 1e15:.2f} fF, "
+                f"Cb {parameters[f'cb{dac}'] * 1e15:.2f} fF, plates "
+                + " ".join(f"{name} {parameters[f'c{dac}_{bit}'] * 1e15:.3f}"
+                           for bit, name in reversed(list(enumerate(model.PLATE_NAMES)))))
+        log(f"trim code {code}, offset left {facts['residual_mv']:.3f} mV, step {facts['trim_step_mv']:.3f} mV")
+        log(f"noise {parameters['noise_v'] * 1e3:.3f} mV rms over {facts['integration_ns']:.2f} ns (estimate)")
+
+        # run the model
+        vdd = parameters["vdd"]
+        lsb = 2 * vdd / 256
+        compiled = model.compile_model(bench.workdir)
+        conversions = (256 + 2 * RAMP_BEYOND_LSB) * RAMP_HITS
+        low = -RAMP_BEYOND_LSB * lsb + lsb / (2 * RAMP_HITS)
+        ramp = model.run(compiled, bench.workdir, "ramp", parameters, code,
+                         ("ramp", conversions, low, low + conversions * lsb / RAMP_HITS), log=log)
+        sine = model.run(compiled, bench.workdir, "sine", parameters, code,
+                         ("sine", SINE_POINTS, SINE_CYCLES, vdd, SINE_AMPLITUDE * vdd), log=log)
+
+        # judge the records
+        found = linearity.histogram_linearity(ramp)
+        sndr = spectrum.sndr_db(sine, SINE_CYCLES)
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"dnl_lsb = {found.worst_dnl:.4f}")
+    print(f"inl_lsb = {found.worst_inl:.4f}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"noise_mv = {parameters['noise_v'] * 1e3:.4f}")
+    print(f"unit_spread_percent = {facts['unit_spread'] * 100:.4f}")
+    log(f"{time.monotonic() - began:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+"""Comparator input-referred noise, estimated from .noise."""
+
+import math
+import os
+import subprocess
+import time
+
+from dhasar import ngspice
+
+COMMON_MODE = 0.45
+LATCH_DROP = 0.35
+LOW_FREQUENCY = "1k"
+
+# ngspice has no periodic noise analysis, so the noise is estimated. One copy is frozen as at
+# the start of evaluation (tail on, the pair's drains and the latch nodes held at VDD) and its
+# .noise, from the pair's gates to the difference of the drain currents, is integrated from
+# 1 kHz to 1/(2 T). T is the time that a free copy takes from its tail gate rising to a latch
+# node falling by 0.35 V in transient. The latch devices' own noise is left out.
+_BENCH = """\
+* comparator noise estimate
+.include {header}
+.include {netlist}
+
+* supplies
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vcm cm 0 {{{common_mode}*vdd}}
+
+* frozen copy
+Xdut inpn innn vdd vss vss vss vss vss vss vss vss outn vdd vss comparator
+Vinput drive cm DC 0 AC 1
+Vgp xdut.gp drive 0
+Vgn xdut.gn cm 0
+Vxp vdd xdut.xp 0
+Vxn vdd xdut.xn 0
+Vlp vdd xdut.lp 0
+Vln vdd xdut.ln 0
+Rinp inpn cm 1meg
+Rinn innn cm 1meg
+Hp sensep 0 Vxp 10k
+Hn sensen 0 Vxn 10k
+Xloadn outn vss cparasitic c=5f
+
+* free copy for the integration time
+Vclkc clkc_s 0 PWL(0 0 2n 0 2.1n {{vdd}})
+Rclkc clkc_s clkc 200
+Vinp inp cm 0.5m
+Vinn inn cm -0.5m
+Xtran inp inn clkc vss vss vss vss vss vss vss vss outt vdd vss comparator
+Xloadt outt vss cparasitic c=5f
+.ic v(xtran.q)=0 v(xtran.qb)={{vdd}}
+
+.control
+set num_threads=1
+tran 5p 6n
+meas tran tail_on when v(xtran.clkd)={{vdd/2}} rise=1
+meas tran latch_drop when v(xtran.lp)={{vdd-{latch_drop}}} fall=1
+let integration = latch_drop - tail_on
+let bandwidth = 1 / (2 * integration)
+echo RESULT integration_s $&integration
+noise v(sensep, sensen) Vinput dec 20 {low} $&bandwidth
+setplot noise2
+echo RESULT noise_v $&inoise_total
+quit
+.endc
+.end
+"""
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def build_deck(header_path, netlist_path):
+    return _BENCH.format(header=header_path, netlist=netlist_path, common_mode=COMMON_MODE,
+                         latch_drop=LATCH_DROP, low=LOW_FREQUENCY)
+
+
+def parse_results(log):
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise NoiseError(f"garbled result line: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise NoiseError(f"garbled result line: {line!r}") from None
+        if not math.isfinite(value) or not value > 0:
+            raise NoiseError(f"result is not a positive number: {line!r}")
+        values[fields[1]] = value
+    for name in ("integration_s", "noise_v"):
+        if name not in values:
+            raise NoiseError(f"no result {name}")
+    return values
+
+
+def measure(header_text, netlist_path, workdir, name="noise", log=print):
+    """Return (input-referred noise in V rms, integration time in s) for one header."""
+    if not os.path.isfile(netlist_path):
+        raise NoiseError(f"missing netlist {netlist_path}")
+    os.makedirs(workdir, exist_ok=True)
+    ngspice.write_spiceinit(workdir)
+
+    # write header and deck
+    header_path = os.path.join(workdir, f"{name}_header.spice")
+    with open(header_path, "w") as handle:
+        handle.write(header_text)
+    deck_path = os.path.join(workdir, f"{name}.cir")
+    with open(deck_path, "w") as handle:
+        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path)))
+
+    # run ngspice on one thread
+    log(f"{name}: ngspice on {os.path.basename(deck_path)}")
+    start = time.monotonic()
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    log(f"{name}: done in {time.monotonic() - start:.1f} s")
+    try:
+        ngspice.check(output, result.returncode)
+    except ngspice.SimulationError as error:
+        raise NoiseError(f"{error}, see {name}.log") from None
+
+    values = parse_results(output)
+    return values["noise_v"], values["integration_s"]

@@ -1,0 +1,256 @@
+"""DAC plate weights from ngspice and the capacitors behind them."""
+
+import math
+import os
+import subprocess
+import time
+
+from dhasar import model, ngspice, offset
+
+SETTLE = 20e-9
+START = 60e-9
+EDGE = "0.2n"
+TIME_STEP = "0.5n"
+DRIVE_OHMS = 200
+
+UNIT_SIDE = "4u"
+TEST_CHARGE = 1e-14
+NODES = {"t1": "v(t1)", "t2": "v(t2)", "b1": "v(xdac.b1)", "b2": "v(xdac.b2)"}
+
+# Each DAC holds its hold-phase levels while one plate at a time steps away and back.
+# DAC1 holds its MSB array low and the rest high, DAC2 the complement.
+_BENCH = """\
+* DAC plate weights
+.include {header}
+.include {netlist}
+
+* supplies
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vvdd2x vdd2x 0 {{2*vdd}}
+
+* phases: zero until 20 ns, reference gates closed, sample gates and series switch open
+Vin vin_s 0 {{vdd}}
+Rin vin_s vin 5k
+Vphz phz_s 0 PWL(0 {{vdd}} 20n {{vdd}} 20.2n 0)
+Rphz phz_s phz {ohms}
+Rphc vdd phc {ohms}
+Rphs vss phs_h {ohms}
+Rphsb vdd2x phsb_h {ohms}
+Rphch vdd2x phc_h {ohms}
+Rphser vss phser_h {ohms}
+Rphserb vdd2x phserb_h {ohms}
+
+* plate drives, a drive of 0 puts its plate at VDD
+{drives}
+
+Xdac vin t1 t2 phz phc phs_h phsb_h phc_h phser_h phserb_h
++ {dac1_pins}
++ {dac2_pins}
++ vdd vdd2x vss dac_array
+
+* comparator in reset as the top plates' load, T2 on INP
+Xdut t2 t1 vss vss phz vss vss vss vss vss vss out vdd vss comparator
+{load}
+
+* a unit alone, charged by a known charge
+Iunit 0 nunit PULSE(0 1u 1n 1p 1p 10n 1)
+Xunit nunit vss cap_cmim w={unit} l={unit}
+Runit nunit vss 1e12
+
+.control
+set num_threads=1
+save v(t1) v(t2) v(xdac.b1) v(xdac.b2) v(nunit)
+tran {step} {stop}
+{measures}
+quit
+.endc
+.end
+"""
+
+
+class WeightError(RuntimeError):
+    pass
+
+
+def hold_level(dac, bit):
+    """Plate level in hold: DAC1 has its MSB array (bits 11 to 8) low, DAC2 is the complement."""
+    high = bit < 8
+    return high if dac == 1 else not high
+
+
+def toggle_time(bit):
+    """Time at which a plate steps away from its hold level; it steps back SETTLE later."""
+    return START + (11 - bit) * 2 * SETTLE
+
+
+def stop_time():
+    return toggle_time(0) + 2 * SETTLE
+
+
+def _drive(dac, bit):
+    """PWL drive of one plate: low until 25 ns, then its hold level, one step away and back."""
+    def level(high):
+        return "0" if high else "{vdd}"
+
+    hold = hold_level(dac, bit)
+    away = toggle_time(bit) * 1e9
+    back = away + SETTLE * 1e9
+    points = [(0, False), (25, False), (25.2, hold), (away, hold), (away + 0.2, not hold), (back, not hold),
+              (back + 0.2, hold)]
+    pwl = " ".join(f"{time:g}n {level(high)}" for time, high in points)
+    return (f"Vp{dac}b{bit} p{dac}s{bit} 0 PWL({pwl})\n"
+            f"Rp{dac}b{bit} p{dac}s{bit} p{dac}b{bit} {DRIVE_OHMS}")
+
+
+def _measures():
+    lines = []
+    for bit in range(12):
+        away = toggle_time(bit)
+        for label, at in (("before", away - 1e-9), ("away", away + SETTLE - 2e-9), ("back", away + 2 * SETTLE - 2e-9)):
+            for node, vector in NODES.items():
+                lines.append(f"meas tran {node}_{label}_{bit} find {vector} at={at * 1e9:.1f}n")
+                lines.append(f"echo RESULT {node}_{label}_{bit} $&{node}_{label}_{bit}")
+    lines.append("meas tran unit_charged find v(nunit) at=15n")
+    lines.append("echo RESULT unit_charged $&unit_charged")
+    return "\n".join(lines)
+
+
+def build_deck(header_path, netlist_path):
+    drives = "\n".join(_drive(dac, bit) for dac in (1, 2) for bit in range(11, -1, -1))
+    pins = {dac: " ".join(f"p{dac}b{bit}" for bit in range(11, -1, -1)) for dac in (1, 2)}
+    return _BENCH.format(header=header_path, netlist=netlist_path, ohms=DRIVE_OHMS, drives=drives,
+                         dac1_pins=pins[1], dac2_pins=pins[2], unit=UNIT_SIDE,
+                         load=offset.load_lines("{vdd}"), step=TIME_STEP, stop=f"{stop_time() * 1e9:.1f}n", measures=_measures())
+
+
+def parse_results(log):
+    """Return the RESULT values of an ngspice log by name."""
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise WeightError(f"garbled result line: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise WeightError(f"garbled result line: {line!r}") from None
+        if not math.isfinite(value):
+            raise WeightError(f"non-finite value in result line: {line!r}")
+        if fields[1] in values:
+            raise WeightError(f"{fields[1]} given twice")
+        values[fields[1]] = value
+    return values
+
+
+def node_steps(values, vdd):
+    """Return each node's step over VDD for each plate's step, by DAC and bit.
+
+    The step away and the step back are averaged, so a slow leak adds nothing. A plate that
+    leaves its hold level low steps up, so its steps count positive.
+    """
+    steps = {}
+    for dac in (1, 2):
+        for node in (f"t{dac}", f"b{dac}"):
+            steps[node] = []
+            for bit in range(12):
+                try:
+                    before, away, back = (values[f"{node}_{label}_{bit}"] for label in ("before", "away", "back"))
+                except KeyError as missing:
+                    raise WeightError(f"no result {missing.args[0]}") from None
+                sign = -1.0 if hold_level(dac, bit) else 1.0
+                steps[node].append(sign * (2 * away - before - back) / 2 / vdd)
+    return steps
+
+
+def plate_weights(steps):
+    """Return each DAC's weights at T by bit, refusing a plate that moves T the wrong way."""
+    weights = {}
+    for dac in (1, 2):
+        weights[dac] = steps[f"t{dac}"]
+        for bit, weight in enumerate(weights[dac]):
+            if not weight > 0:
+                raise WeightError(f"DAC{dac} bit {bit} moved T the wrong way: {weight:.6g}")
+    return weights
+
+
+def fit_capacitors(top_steps, bridge_steps, unit):
+    """Return the capacitors of one DAC from the steps of T and B.
+
+    With C_T and C_B the totals on T and B and D = C_T * C_B - Cc^2, a plate C_i on T moves T by
+    C_i * C_B / D and B by C_i * Cc / D, and a plate S_j on B moves T by S_j * Cc / D and B by
+    S_j * C_T / D. The ratios give C_B / Cc and C_T / Cc, the steps of T give each plate, and the
+    units on T, which average to the measured unit, give the scale.
+    """
+    on_bridge = range(model.BRIDGE_BITS)
+    on_top = range(model.BRIDGE_BITS, len(model.PLATE_UNITS))
+    bridge_over_coupling = sum(top_steps[bit] for bit in on_top) / sum(bridge_steps[bit] for bit in on_top)
+    top_over_coupling = sum(bridge_steps[bit] for bit in on_bridge) / sum(top_steps[bit] for bit in on_bridge)
+    spread = bridge_over_coupling * top_over_coupling - 1
+    if not spread > 0:
+        raise WeightError("the steps of T and B leave no positive determinant")
+
+    units_on_top = sum(model.PLATE_UNITS[bit] for bit in on_top)
+    coupling = units_on_top * unit * bridge_over_coupling / (spread * sum(top_steps[bit] for bit in on_top))
+    plates = [top_steps[bit] * coupling * spread * (1 if bit in on_bridge else 1 / bridge_over_coupling)
+              for bit in range(len(model.PLATE_UNITS))]
+    bridge_parasitic = bridge_over_coupling * coupling - sum(plates[bit] for bit in on_bridge) - coupling
+    top_parasitic = top_over_coupling * coupling - sum(plates[bit] for bit in on_top) - coupling
+    if bridge_parasitic < 0 or top_parasitic < 0:
+        raise WeightError(f"parasitics came out negative: Cp {top_parasitic:.4g} F, Cb {bridge_parasitic:.4g} F")
+    return {"plates": plates, "cc": coupling, "cp": top_parasitic, "cb": bridge_parasitic}
+
+
+def check_mismatch(weights, unit_spread=2e-4):
+    """Refuse a sample whose 1 Cu plates are all alike: the kit's mismatch did not reach them."""
+    singles = [weights[dac][bit] for dac in (1, 2) for bit, units in enumerate(model.PLATE_UNITS)
+               if units == 1 and bit >= model.BRIDGE_BITS]
+    spread = (max(singles) - min(singles)) / (sum(singles) / len(singles))
+    if spread < unit_spread:
+        raise WeightError(f"the 1 Cu plates differ by only {spread:.2e} of their mean, so the sample has no mismatch")
+    return spread
+
+
+def measure(header_text, netlist_path, workdir, name="weights", mismatch=True, log=print):
+    """Run the deck on one header and return (model capacitors by DAC, weights by DAC, unit spread)."""
+    if not os.path.isfile(netlist_path):
+        raise WeightError(f"missing netlist {netlist_path}")
+    os.makedirs(workdir, exist_ok=True)
+    ngspice.write_spiceinit(workdir)
+    vdd = ngspice.header_vdd(header_text)
+
+    # write header and deck
+    header_path = os.path.join(workdir, f"{name}_header.spice")
+    with open(header_path, "w") as handle:
+        handle.write(header_text)
+    deck_path = os.path.join(workdir, f"{name}.cir")
+    with open(deck_path, "w") as handle:
+        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path)))
+
+    # run ngspice on one thread
+    log(f"{name}: ngspice on {os.path.basename(deck_path)}")
+    start = time.monotonic()
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
+                            capture_output=True, text=True, timeout=900)
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    log(f"{name}: done in {time.monotonic() - start:.1f} s")
+    try:
+        ngspice.check(output, result.returncode)
+    except ngspice.SimulationError as error:
+        raise WeightError(f"{error}, see {name}.log") from None
+
+    # turn steps into capacitors
+    values = parse_results(output)
+    steps = node_steps(values, vdd)
+    weights = plate_weights(steps)
+    spread = check_mismatch(weights) if mismatch else None
+    if "unit_charged" not in values or not values["unit_charged"] > 0:
+        raise WeightError("no charged voltage of the lone unit")
+    unit = TEST_CHARGE / values["unit_charged"]
+    capacitors = {dac: fit_capacitors(steps[f"t{dac}"], steps[f"b{dac}"], unit) for dac in (1, 2)}
+    return capacitors, weights, spread
