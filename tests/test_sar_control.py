@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sar_control.sv"
 WRAPPER = ROOT / "benches" / "cosim" / "sar_control_cosim.sv"
 TESTBENCH = ROOT / "tests" / "sar_control_tb.sv"
-CASES = ROOT / "tests" / "cases"
-PLANTED = ["sar_control_split_swap.patch", "sar_control_done_on_change.patch"]
+PLANTED = [ROOT / "tests" / "faults" / "sar_control_split_swap.patch",
+           ROOT / "tests" / "cases" / "sar_control_done_on_change.patch"]
 
 VDD = 1.2
 LSB = 2 * VDD / 256
@@ -45,20 +45,20 @@ def test_testbench_passes(tmp_path):
     assert any(line.endswith(" conversions checked, 0 errors") for line in lines)
 
 
-@pytest.mark.parametrize("patch_name", PLANTED)
-def test_planted_fault_is_caught(tmp_path, patch_name):
+@pytest.mark.parametrize("patch", PLANTED, ids=lambda path: path.name)
+def test_planted_fault_is_caught(tmp_path, patch):
     copy = tmp_path / "rtl" / "sar_control.sv"
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
 
     # Apply the deliberate bug to the copy only
-    applied = run([tool("patch"), "-p1", "-i", CASES / patch_name], tmp_path, 60)
-    assert applied.returncode == 0, f"{patch_name} no longer applies: {applied.stdout}"
+    applied = run([tool("patch"), "-p1", "-i", patch], tmp_path, 60)
+    assert applied.returncode == 0, f"{patch.name} no longer applies: {applied.stdout}"
     assert copy.read_text() != RTL.read_text()
 
     result = run_testbench(copy, tmp_path)
     print(result.stdout[-2000:])
-    assert result.returncode != 0, f"the testbench passed with {patch_name} applied"
+    assert result.returncode != 0, f"the testbench passed with {patch.name} applied"
     assert "ERROR" in result.stdout
 
 
