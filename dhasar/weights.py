@@ -17,6 +17,11 @@ UNIT_SIDE = "4u"
 TEST_CHARGE = 1e-14
 NODES = {"t1": "v(t1)", "t2": "v(t2)", "b1": "v(xdac.b1)", "b2": "v(xdac.b2)"}
 
+# Pairs of an MSB-array plate and a main-array plate of the same size, which leave their hold
+# levels in opposite directions. Stepped together they barely move T, so their difference is
+# read free of the top plate's nonlinear capacitance, which a single 4 Cu step of 0.2 V is not.
+PAIRS = ((11, 7), (10, 6), (9, 5), (8, 5))
+
 # Each DAC holds its hold-phase levels while one plate at a time steps away and back.
 # DAC1 holds its MSB array low and the rest high, DAC2 the complement.
 _BENCH = """\
@@ -79,38 +84,53 @@ def hold_level(dac, bit):
     return high if dac == 1 else not high
 
 
-def toggle_time(bit):
-    """Time at which a plate steps away from its hold level; it steps back SETTLE later."""
-    return START + (11 - bit) * 2 * SETTLE
+def toggle_time(event):
+    """Time at which a plate (event 0 to 11, its bit) or a pair (12 on) steps away; back SETTLE later."""
+    return START + event * 2 * SETTLE
+
+
+def single_event(bit):
+    return 11 - bit
+
+
+def pair_event(index):
+    return 12 + index
 
 
 def stop_time():
-    return toggle_time(0) + 2 * SETTLE
+    return toggle_time(pair_event(len(PAIRS) - 1)) + 2 * SETTLE
 
 
 def _drive(dac, bit):
-    """PWL drive of one plate: low until 25 ns, then its hold level, one step away and back."""
+    """PWL drive of one plate: low until 25 ns, then its hold level, stepping away and back for each event."""
     def level(high):
         return "0" if high else "{vdd}"
 
     hold = hold_level(dac, bit)
-    away = toggle_time(bit) * 1e9
-    back = away + SETTLE * 1e9
-    points = [(0, False), (25, False), (25.2, hold), (away, hold), (away + 0.2, not hold), (back, not hold),
-              (back + 0.2, hold)]
+    events = [single_event(bit)] + [pair_event(index) for index, pair in enumerate(PAIRS) if bit in pair]
+    points = [(0, False), (25, False), (25.2, hold)]
+    for event in sorted(events):
+        away = toggle_time(event) * 1e9
+        back = away + SETTLE * 1e9
+        points += [(away, hold), (away + 0.2, not hold), (back, not hold), (back + 0.2, hold)]
     pwl = " ".join(f"{time:g}n {level(high)}" for time, high in points)
     return (f"Vp{dac}b{bit} p{dac}s{bit} 0 PWL({pwl})\n"
             f"Rp{dac}b{bit} p{dac}s{bit} p{dac}b{bit} {DRIVE_OHMS}")
 
 
+def _label(event):
+    return str(11 - event) if event < 12 else f"pair{event - 12}"
+
+
 def _measures():
     lines = []
-    for bit in range(12):
-        away = toggle_time(bit)
+    for event in range(pair_event(len(PAIRS))):
+        away = toggle_time(event)
         for label, at in (("before", away - 1e-9), ("away", away + SETTLE - 2e-9), ("back", away + 2 * SETTLE - 2e-9)):
             for node, vector in NODES.items():
-                lines.append(f"meas tran {node}_{label}_{bit} find {vector} at={at * 1e9:.1f}n")
-                lines.append(f"echo RESULT {node}_{label}_{bit} $&{node}_{label}_{bit}")
+                name = f"{node}_{label}_{_label(event)}"
+                lines.append(f"meas tran {name} find {vector} at={at * 1e9:.1f}n")
+                lines.append(f"echo RESULT {name} $&{name}")
     lines.append("meas tran unit_charged find v(nunit) at=15n")
     lines.append("echo RESULT unit_charged $&unit_charged")
     return "\n".join(lines)
@@ -145,8 +165,16 @@ def parse_results(log):
     return values
 
 
+def _step(values, node, label, sign, vdd):
+    try:
+        before, away, back = (values[f"{node}_{edge}_{label}"] for edge in ("before", "away", "back"))
+    except KeyError as missing:
+        raise WeightError(f"no result {missing.args[0]}") from None
+    return sign * (2 * away - before - back) / 2 / vdd
+
+
 def node_steps(values, vdd):
-    """Return each node's step over VDD for each plate's step, by DAC and bit.
+    """Return each node's step over VDD for each plate's own step, by DAC and bit.
 
     The step away and the step back are averaged, so a slow leak adds nothing. A plate that
     leaves its hold level low steps up, so its steps count positive.
@@ -154,35 +182,52 @@ def node_steps(values, vdd):
     steps = {}
     for dac in (1, 2):
         for node in (f"t{dac}", f"b{dac}"):
-            steps[node] = []
-            for bit in range(12):
-                try:
-                    before, away, back = (values[f"{node}_{label}_{bit}"] for label in ("before", "away", "back"))
-                except KeyError as missing:
-                    raise WeightError(f"no result {missing.args[0]}") from None
-                sign = -1.0 if hold_level(dac, bit) else 1.0
-                steps[node].append(sign * (2 * away - before - back) / 2 / vdd)
+            steps[node] = [_step(values, node, str(bit), -1.0 if hold_level(dac, bit) else 1.0, vdd)
+                           for bit in range(12)]
     return steps
 
 
-def plate_weights(steps):
-    """Return each DAC's weights at T by bit, refusing a plate that moves T the wrong way."""
+def pair_differences(values, vdd):
+    """Return, by DAC, the weight of each pair's MSB-array plate less that of its main-array plate."""
+    differences = {}
+    for dac in (1, 2):
+        differences[dac] = [_step(values, f"t{dac}", f"pair{index}", -1.0 if hold_level(dac, first) else 1.0, vdd)
+                            for index, (first, _) in enumerate(PAIRS)]
+    return differences
+
+
+def plate_weights(steps, differences):
+    """Return each DAC's weights at T by bit.
+
+    The plates on B step T by a few tens of mV and keep their own steps. Each pair on T keeps the
+    mean of its two own steps, in which the nonlinear part cancels to first order, and takes its
+    difference from the pair step. mt is paired with a1 once a1 is known.
+    """
     weights = {}
     for dac in (1, 2):
-        weights[dac] = steps[f"t{dac}"]
-        for bit, weight in enumerate(weights[dac]):
+        own = steps[f"t{dac}"]
+        for bit, weight in enumerate(own):
             if not weight > 0:
                 raise WeightError(f"DAC{dac} bit {bit} moved T the wrong way: {weight:.6g}")
+        found = list(own)
+        for index, (first, second) in enumerate(PAIRS):
+            difference = differences[dac][index]
+            if second in [pair[1] for pair in PAIRS[:index]]:
+                found[first] = found[second] + difference
+            else:
+                mean = (own[first] + own[second]) / 2
+                found[first], found[second] = mean + difference / 2, mean - difference / 2
+        weights[dac] = found
     return weights
 
 
-def fit_capacitors(top_steps, bridge_steps, unit):
+def fit_capacitors(top_weights, top_steps, bridge_steps, unit):
     """Return the capacitors of one DAC from the steps of T and B.
 
     With C_T and C_B the totals on T and B and D = C_T * C_B - Cc^2, a plate C_i on T moves T by
     C_i * C_B / D and B by C_i * Cc / D, and a plate S_j on B moves T by S_j * Cc / D and B by
-    S_j * C_T / D. The ratios give C_B / Cc and C_T / Cc, the steps of T give each plate, and the
-    units on T, which average to the measured unit, give the scale.
+    S_j * C_T / D. The ratios of the plates' own steps give C_B / Cc and C_T / Cc, the weights
+    give each plate, and the units on T, which average to the measured unit, give the scale.
     """
     on_bridge = range(model.BRIDGE_BITS)
     on_top = range(model.BRIDGE_BITS, len(model.PLATE_UNITS))
@@ -193,8 +238,8 @@ def fit_capacitors(top_steps, bridge_steps, unit):
         raise WeightError("the steps of T and B leave no positive determinant")
 
     units_on_top = sum(model.PLATE_UNITS[bit] for bit in on_top)
-    coupling = units_on_top * unit * bridge_over_coupling / (spread * sum(top_steps[bit] for bit in on_top))
-    plates = [top_steps[bit] * coupling * spread * (1 if bit in on_bridge else 1 / bridge_over_coupling)
+    coupling = units_on_top * unit * bridge_over_coupling / (spread * sum(top_weights[bit] for bit in on_top))
+    plates = [top_weights[bit] * coupling * spread * (1 if bit in on_bridge else 1 / bridge_over_coupling)
               for bit in range(len(model.PLATE_UNITS))]
     bridge_parasitic = bridge_over_coupling * coupling - sum(plates[bit] for bit in on_bridge) - coupling
     top_parasitic = top_over_coupling * coupling - sum(plates[bit] for bit in on_top) - coupling
@@ -247,10 +292,10 @@ def measure(header_text, netlist_path, workdir, name="weights", mismatch=True, l
     # turn steps into capacitors
     values = parse_results(output)
     steps = node_steps(values, vdd)
-    weights = plate_weights(steps)
+    weights = plate_weights(steps, pair_differences(values, vdd))
     spread = check_mismatch(weights) if mismatch else None
     if "unit_charged" not in values or not values["unit_charged"] > 0:
         raise WeightError("no charged voltage of the lone unit")
     unit = TEST_CHARGE / values["unit_charged"]
-    capacitors = {dac: fit_capacitors(steps[f"t{dac}"], steps[f"b{dac}"], unit) for dac in (1, 2)}
+    capacitors = {dac: fit_capacitors(weights[dac], steps[f"t{dac}"], steps[f"b{dac}"], unit) for dac in (1, 2)}
     return capacitors, weights, spread

@@ -37,7 +37,7 @@ def test_fit_recovers_the_network():
     print("fit: a network with uneven plates comes back")
     plates = uneven_plates()
     top_steps, bridge_steps = network(plates, 27e-15, 150e-15, 8e-15)
-    found = weights.fit_capacitors(top_steps, bridge_steps, UNIT)
+    found = weights.fit_capacitors(top_steps, top_steps, bridge_steps, UNIT)
     assert found["cc"] == pytest.approx(27e-15, rel=1e-9)
     assert found["cp"] == pytest.approx(150e-15, rel=1e-9)
     assert found["cb"] == pytest.approx(8e-15, rel=1e-9)
@@ -48,8 +48,10 @@ def test_fit_recovers_the_network():
 def test_fit_tells_top_from_bridge_parasitic():
     print("fit: moving parasitic from T to B changes the answer")
     plates = [units * UNIT for units in model.PLATE_UNITS]
-    first = weights.fit_capacitors(*network(plates, 27e-15, 150e-15, 8e-15), UNIT)
-    second = weights.fit_capacitors(*network(plates, 27e-15, 100e-15, 20e-15), UNIT)
+    first_steps = network(plates, 27e-15, 150e-15, 8e-15)
+    second_steps = network(plates, 27e-15, 100e-15, 20e-15)
+    first = weights.fit_capacitors(first_steps[0], *first_steps, UNIT)
+    second = weights.fit_capacitors(second_steps[0], *second_steps, UNIT)
     assert first["cp"] == pytest.approx(150e-15, rel=1e-9) and second["cp"] == pytest.approx(100e-15, rel=1e-9)
     assert second["cb"] == pytest.approx(20e-15, rel=1e-9)
 
@@ -60,18 +62,19 @@ def test_fit_refuses_a_negative_parasitic():
     top_steps, bridge_steps = network(plates, 27e-15, 150e-15, 8e-15)
     bridge_steps = [step * 3 if bit >= model.BRIDGE_BITS else step for bit, step in enumerate(bridge_steps)]
     with pytest.raises(weights.WeightError):
-        weights.fit_capacitors(top_steps, bridge_steps, UNIT)
+        weights.fit_capacitors(top_steps, top_steps, bridge_steps, UNIT)
 
 
 def results(before, away, back):
     values = {}
-    for bit in range(12):
+    labels = [(str(bit), bit) for bit in range(12)] + [(f"pair{index}", pair[0]) for index, pair in enumerate(weights.PAIRS)]
+    for label, bit in labels:
         for dac in (1, 2):
             for node in (f"t{dac}", f"b{dac}"):
                 sign = -1 if weights.hold_level(dac, bit) else 1
-                values[f"{node}_before_{bit}"] = before
-                values[f"{node}_away_{bit}"] = before + sign * away + (back - before) / 2
-                values[f"{node}_back_{bit}"] = back
+                values[f"{node}_before_{label}"] = before
+                values[f"{node}_away_{label}"] = before + sign * away + (back - before) / 2
+                values[f"{node}_back_{label}"] = back
     return values
 
 
@@ -93,10 +96,31 @@ def test_steps_need_every_result():
 
 def test_weight_the_wrong_way_fails():
     print("weights: a plate that moves T the wrong way fails")
-    steps = weights.node_steps(results(0.5, 0.012, 0.5), 1.2)
+    values = results(0.5, 0.012, 0.5)
+    steps = weights.node_steps(values, 1.2)
     steps["t2"][3] = -steps["t2"][3]
     with pytest.raises(weights.WeightError, match="DAC2 bit 3"):
-        weights.plate_weights(steps)
+        weights.plate_weights(steps, weights.pair_differences(values, 1.2))
+
+
+def test_pairs_take_out_the_direction_of_a_step():
+    print("pairs: a T that moves 1 % less upward and 1 % more downward gives the true weights back")
+    true = [units * 0.011 for units in model.PLATE_UNITS]
+    true[11] *= 1.004
+    true[5] *= 0.997
+    steps, differences = {}, {}
+    for dac in (1, 2):
+        steps[f"t{dac}"] = [weight * (1.01 if weights.hold_level(dac, bit) else 0.99) if bit >= model.BRIDGE_BITS
+                            else weight for bit, weight in enumerate(true)]
+        differences[dac] = [true[first] - true[second] for first, second in weights.PAIRS]
+    found = weights.plate_weights(steps, differences)
+    for dac in (1, 2):
+        for bit in range(12):
+            tolerance = 2e-4 if bit >= model.BRIDGE_BITS else 1e-12
+            assert found[dac][bit] == pytest.approx(true[bit], rel=tolerance)
+
+    # without the pairs, m4 and a4 would differ by 2 %
+    assert steps["t1"][11] / steps["t1"][7] == pytest.approx(0.99 * 1.004 / 1.01, rel=1e-9)
 
 
 def test_mismatch_check():
