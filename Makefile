@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset isolation crossings mismatch layout layout-png signoff lock clean
+.PHONY: all deps rtl test conversion pump offset isolation flow crossings mismatch layout layout-png signoff lock clean
 
 all: rtl test layout signoff
 
@@ -27,6 +27,10 @@ test: deps rtl
 # Run one bench at one corner while designing
 conversion pump offset isolation: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
+
+# Run the controller through the OpenROAD flow and time, check and power it
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/sim/flow
 
 # Run every block's shortest bench at each crossing of the ranges, outside CI
 crossings: deps rtl layout
