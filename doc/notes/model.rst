@@ -1,0 +1,127 @@
+Real-number model
+=================
+
+The model converts like the macro with the controller's own RTL. ``model/dhasar_model.sv``
+joins ``rtl/sar_control.sv``, unchanged, to ``dhasar_analog_model`` in
+``model/dhasar_analog_model.sv``, which stands for the DAC array, the comparator and the
+sampling switches. Use it where a record is too long for the transistors: histogram
+linearity, the output spectrum, and the logic testbench.
+
+Equations
+---------
+
+Each DAC is a top plate T and a bridge node B. The plates m4, m2, m1, mt, a4, a2 and a1 sit
+on T, the sub-DAC plates s8, s4, s2, s1 and sd sit on B, and Cc joins T and B. Cp is the
+rest of the capacitance on T (the comparator's input, the switches' junctions and the
+wiring) and Cb is the rest on B. Every one of them is a separate value in the model.
+
+With plate voltages V\ :sub:`i` the node charges are
+
+.. math::
+
+   q_T = C_T V_T - C_c V_B - \sum_{i \in T} C_i V_i, \qquad
+   q_B = C_B V_B - C_c V_T - \sum_{j \in B} C_j V_j
+
+where C\ :sub:`T` and C\ :sub:`B` are the totals on each node including Cc. The model holds
+q\ :sub:`T` and q\ :sub:`B` and solves these two equations for V\ :sub:`T` whenever the
+comparator decides.
+
+============================ =====================================================================
+Event                        Model
+============================ =====================================================================
+``phi_z`` rises              every charge is zero
+``phi_z`` falls              each B keeps a kT/C charge, with C the capacitance that B sees
+``phi_ser`` falls            T1 and T2 are one node with no net charge, DAC1's plates at VIN and
+                             DAC2's at their sampling levels; each T keeps its share and a kT/C
+                             charge
+falling CLK with ``comp_en`` decision is 1 when V(T2) - V(T1) - offset + noise > 0
+============================ =====================================================================
+
+The offset is the comparator's untrimmed offset less the trim code's signed count of
+steps, applied while ``trim_en`` is high. The noise is a normal draw with the comparator's
+input-referred rms for each decision. The random draws come from the sample's seed, so a
+run repeats.
+
+The model leaves out settling, the comparator's kickback and its dependence on the common
+mode, charge injection and the tracking of the input switches. A sample is the input's
+value on the edge that opens the series switch.
+
+Parameters from the blocks
+--------------------------
+
+The ``model`` bench takes every parameter from block runs through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, at its own corner and mismatch sample. The DAC array is the extracted
+layout.
+
+DAC capacitors
+   The deck in ``dhasar/weights.py`` holds both DACs in their hold pattern with the
+   comparator in reset as the load, then steps each plate away from its level and back.
+   The steps of T give each plate's weight and the steps of B give C\ :sub:`B`/Cc and
+   C\ :sub:`T`/Cc. A lone ``cap_cmim`` 4 x 4 um unit, charged by 10 fC, sets the scale,
+   with the units on T averaging to it. A 4 Cu step moves T by about 0.2 V, over which the
+   comparator's input capacitance changes, and a single step up reads about 1.5 % larger
+   than one down. Each plate of the MSB array is therefore also stepped together with the
+   main-array plate of the same size, which leaves its level the other way, so that T barely
+   moves and their difference is read directly. The bench fails when the 1 Cu plates of a
+   sample differ by less than 0.02 % of their mean, because the kit's mismatch then did not
+   reach them.
+
+Comparator offset and trim
+   The trim code is found at typical and the offset left and the step are measured at the
+   bench's corner, with the deck of the ``offset`` bench. The search spans +-20 mV in 7
+   steps (0.31 mV) in place of the ``offset`` bench's 13, because an offset moves every
+   threshold alike and so changes no linearity figure.
+
+Comparator noise
+   ngspice has no periodic noise analysis, so the noise is an estimate. A copy of the
+   comparator is held as at the start of evaluation (tail on, the pair's drains and the
+   latch nodes forced to VDD) and ``.noise`` from the pair's gates to the difference of the
+   drain currents is integrated from 1 kHz to 1/(2 T). T is the time that a free copy
+   takes from its tail gate rising to a latch node falling by 0.35 V. The latch devices'
+   own noise is left out.
+
+A sample takes about 40 s on one core: 10 s for the DAC deck, 20 s for the two offset
+searches, 4 s for the noise and 8 s for the model.
+
+Linearity and spectrum
+----------------------
+
+The ramp spans 2 LSB beyond each end of the range with 32 conversions an LSB (8320 in
+all). The histogram DNL and the end-point INL exclude codes 0 and 255 (``dhasar/linearity.py``).
+The spectrum is 4096 conversions at 1 MS/s of a sine of 2039 cycles (497.8 kHz) at 90 % of
+the range about VDD, with no window (``dhasar/spectrum.py``). An ideal 8-bit quantizer gives
+49.0 dB there.
+
+Run one corner with
+
+.. code-block:: sh
+
+   signoff sim signoff/dhasar.toml model --corner slow_cold --samples 20 --out build/sim/model -j 4
+
+Agreement with the transistors
+------------------------------
+
+The ``conversion`` bench measures the same parameters at its own corner, without mismatch and
+with its own trim code, and runs the model at its nine inputs. It prints
+``model_disagreement_codes``, the largest difference between the two codes.
+
+Mid-scale DNL at slow_cold
+--------------------------
+
+The widest codes sit next to mid-scale. Code 127 is as wide as a4 + s1 less m2, m1 and mt,
+summed over both DACs, so it shows any difference between the 4 Cu plate a4 and the three
+plates of the MSB array that add to 4 Cu. On the extracted array a4 reads about 0.6 %
+larger than m2, m1 and mt together, and more so at slow_cold, which puts the DNL of codes 127
+and 128 at up to 0.47 LSB there (design run ``signoff sim ... model --corner slow_cold
+--samples 20`` on commit 4084447, extracted array, largest DNL 0.469 LSB at sample 4). The
+row holds, with little margin. The same plates read in single steps gave 0.561 LSB at
+sample 5, which is why the pairs are read.
+
+Planted fault
+-------------
+
+``tests/faults/dac_array_s8_unit_on_s2.patch`` draws one unit of s8 on the bottom plate of
+s2, in the schematic and the layout alike, so s8 holds seven units and s2 three. The model
+reads the extracted array, and the ``model_dnl`` row fails. In a design run on a patched copy
+(``signoff sim ... model --corner typical --samples 2``) the DNL was 1.19 LSB, the INL 1.24 LSB
+and the SNDR 41.2 dB.
