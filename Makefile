@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset isolation flow crossings mismatch layout layout-png signoff lock clean
+.PHONY: all deps rtl test conversion pump offset isolation flow crossings mismatch layout layout-png plots signoff lock clean
 
 all: rtl test layout signoff
 
@@ -47,6 +47,10 @@ layout:
 # Redraw the layout picture in doc/
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
+# Redraw the model and residue plots in doc/ from the sign-off runs
+plots: deps
+	python3 scripts/plots.py
 
 # Sign off every configuration
 signoff: layout

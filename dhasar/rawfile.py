@@ -49,7 +49,9 @@ def read(path):
 
     # Read the values
     if kind == "binary":
-        values = np.frombuffer(body, dtype="<f8", count=count * points if len(body) >= 8 * count * points else -1)
+        if len(body) < 8 * count * points:
+            raise RawError(f"{path}: {len(body)} bytes of values, {8 * count * points} announced")
+        values = np.frombuffer(body, dtype="<f8", count=count * points)
         if values.size != count * points:
             raise RawError(f"{path}: {values.size} values, {count * points} announced")
         table = values.reshape(points, count)

@@ -297,3 +297,13 @@ def test_disagreement_refuses_missing_results():
         codes.disagreement([1, 2], [1])
     with pytest.raises(codes.CodeError):
         codes.disagreement([], [])
+
+
+def test_raw_file_cut_inside_a_value_fails(tmp_path):
+    print("raw: a binary file cut in the middle of a value fails with a raw-file error")
+    time = np.array([0.0, 1e-6, 2e-6])
+    write_raw(tmp_path / "run.raw", time, [1.0, 2.0, 3.0])
+    data = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-3])
+    with pytest.raises(rawfile.RawError, match="bytes of values"):
+        rawfile.read(tmp_path / "cut.raw")
