@@ -296,10 +296,26 @@ the last decision, the input of code 128 sat 0.141 LSB from its centre and that 
 0.108 LSB from its, so each last residue was more than a third of an LSB step on the side of
 the intended code, and the comparator decided against it. ``residue_error_lsb`` gives where
 the input lies on the array's own scale, and a decision against the residue shows only as a
-code error. The cause of the wrong decisions in sample 4 is not found yet. The trimmed offset
-of the same sample is small in the offset bench, so the error comes from something that bench
-does not contain, such as the kick of the input pair's channel charge onto top plates that
-differ with mismatch. The item stands in the open items as ``mismatch_decisions``.
+code error.
+
+The cause lies in the bench under mismatch, not in the converter. The kit draws each device's
+mismatch in the order that ngspice expands the netlist, so the comparator of the whole circuit
+and the comparator of the offset deck, in which the bench sets the trim code, get different
+draws for the same seed. The bench therefore trims sample 4 for another comparator. The
+comparator's offset in the whole circuit can be read back from its own decisions: with the
+gate difference just before each evaluation (``v(xtop.xcmp.gp) - v(xtop.xcmp.gn)``, which
+already holds the trim) and the bit that each evaluation gave, sample 4 decided as a comparator
+with an offset between -4.67 and -4.31 mV, against -2.96 mV in the offset deck. Samples 1 to 3
+gave ranges that hold their offset-deck figures. A rerun of sample 4's third run (codes 128 and
+250, same netlist and seed) with trim code 8, which suits -4.5 mV, read both codes right.
+The real-number model with the block parameters of the model bench's typical sample 4 reads all
+nine inputs right with its own trim code, and reads codes 128 and 250 one high with the trim left
+off, which is the same pattern.
+
+A part on silicon is trimmed from its own measured offset, so this applies only to the bench.
+Under mismatch, treat a code error of the conversion bench whose last residues lie on the side
+of the intended code as a trim set for another draw. The ``offset`` and ``isolation`` benches
+each keep one deck for every corner, so their typical and corner runs share their draws.
 
 Failures met
 ------------
