@@ -4,6 +4,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -54,10 +55,12 @@ def main():
         compiled = model.compile_model(bench.workdir)
         conversions = (256 + 2 * RAMP_BEYOND_LSB) * RAMP_HITS
         low = -RAMP_BEYOND_LSB * lsb + lsb / (2 * RAMP_HITS)
-        ramp = model.run(compiled, bench.workdir, "ramp", parameters, code,
-                         ("ramp", conversions, low, low + conversions * lsb / RAMP_HITS), log=log)
-        sine = model.run(compiled, bench.workdir, "sine", parameters, code,
-                         ("sine", SINE_POINTS, SINE_CYCLES, vdd, SINE_AMPLITUDE * vdd), log=log)
+        stimuli = {"ramp": ("ramp", conversions, low, low + conversions * lsb / RAMP_HITS),
+                   "sine": ("sine", SINE_POINTS, SINE_CYCLES, vdd, SINE_AMPLITUDE * vdd)}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = {name: pool.submit(model.run, compiled, bench.workdir, name, parameters, code, stimulus, log)
+                    for name, stimulus in stimuli.items()}
+            ramp, sine = runs["ramp"].result(), runs["sine"].result()
 
         # judge the records
         found = linearity.histogram_linearity(ramp)

@@ -1,6 +1,7 @@
 """Model parameters from block runs at one corner and sample."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from dhasar import ngspice, noise, offset, trim, weights
 
@@ -16,22 +17,26 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
     """
     vdd = ngspice.header_vdd(header)
 
-    # DAC capacitors at this corner and sample
-    capacitors, plate_weights, spread = weights.measure(header, netlist_path, os.path.join(workdir, "weights"),
-                                                        mismatch=mismatch, log=log)
+    def comparator_offset():
+        code = trim_code
+        if code is None:
+            offsets, typical_step = offset.measure(typical_header, netlist_path, os.path.join(workdir, "offset"),
+                                                   "typical", searches=(0,), log=log, span_v=SEARCH_SPAN_V,
+                                                   steps=SEARCH_STEPS)
+            code = trim.trim_code(offsets[0], typical_step)
+        offsets, step_mv = offset.measure(header, netlist_path, os.path.join(workdir, "offset"), "corner",
+                                          searches=(code,), log=log, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS)
+        return code, offsets[code], step_mv
 
-    # trim code at typical, offset and step here
-    if trim_code is None:
-        offsets, typical_step = offset.measure(typical_header, netlist_path, os.path.join(workdir, "offset"),
-                                               "typical", searches=(0,), log=log, span_v=SEARCH_SPAN_V,
-                                               steps=SEARCH_STEPS)
-        trim_code = trim.trim_code(offsets[0], typical_step)
-    offsets, step_mv = offset.measure(header, netlist_path, os.path.join(workdir, "offset"), "corner",
-                                      searches=(trim_code,), log=log, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS)
-    residual_mv = offsets[trim_code]
-
-    # comparator noise estimate
-    noise_v, integration_s = noise.measure(header, netlist_path, os.path.join(workdir, "noise"), log=log)
+    # Run the DAC deck, the offset searches and the noise deck side by side, one folder each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        dac = pool.submit(weights.measure, header, netlist_path, os.path.join(workdir, "weights"), "weights", mismatch,
+                          log)
+        comparator = pool.submit(comparator_offset)
+        estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)
+        capacitors, plate_weights, spread = dac.result()
+        trim_code, residual_mv, step_mv = comparator.result()
+        noise_v, integration_s = estimate.result()
 
     # the model trims by whole steps, so its untrimmed offset is the residual less the code's steps
     parameters = {"vdd": vdd, "temp_c": float(temp_c), "seed": int(seed),

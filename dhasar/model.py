@@ -78,8 +78,7 @@ def compile_model(workdir):
     os.makedirs(workdir, exist_ok=True)
     compiled = os.path.join(workdir, "model.vvp")
     sources = [os.path.join(ROOT, source) for source in SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", compiled, *sources], capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["iverilog", "-g2012", "-o", compiled, *sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
     return compiled
@@ -119,8 +118,7 @@ def run(compiled, workdir, name, parameters, trim_code, stimulus, log=print):
     if os.path.exists(codes_path):
         os.remove(codes_path)
     start = time.monotonic()
-    result = subprocess.run(["vvp", "-n", compiled, *arguments], cwd=workdir, capture_output=True, text=True,
-                            timeout=1800)
+    result = subprocess.run(["vvp", "-n", compiled, *arguments], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

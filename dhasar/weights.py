@@ -279,7 +279,7 @@ def measure(header_text, netlist_path, workdir, name="weights", mismatch=True, l
     start = time.monotonic()
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(output)
