@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset isolation flow crossings mismatch layout layout-png plots signoff lock clean
+.PHONY: all deps rtl test conversion pump offset isolation model logic flow crossings mismatch layout layout-png plots signoff lock clean
 
 all: rtl test layout signoff
 
@@ -27,6 +27,14 @@ test: deps rtl
 # Run one bench at one corner while designing
 conversion pump offset isolation: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
+
+# Run the model bench at one corner on two mismatch seeds
+model: deps rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 2 --out $(BUILD)/sim/model -j $(JOBS)
+
+# Run the logic bench and the reset test
+logic: deps
+	signoff sim $(CONFIG) logic --out $(BUILD)/sim/logic
 
 # Run the controller through the OpenROAD flow and time, check and power it
 flow:

@@ -35,44 +35,52 @@ clock of the 10 MHz clock (1 MS/s) or eight (588.2 kS/s) for high-impedance sens
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. Rows that are not
 met yet are listed in `signoff/pending` with their best figure, and `.ci/run` prints that
-list at its end.
+list at its end. The datasheet, "dhasar datasheet" in `doc/`, gives the same figures with
+the timing, integration notes, area and plots.
 
 The DAC array (`dac_array`) is drawn and simulated as its extracted layout. The comparator,
 charge pump, level shifters and phase driver are simulated as schematics (the sign-off
-table calls a row "met on the schematic" while any of its blocks is a schematic). Figures are
-from the whole `signoff run` of `.ci/run` on a clean clone of commit 7c3b104 (2026-12-24,
-2783 s on 8 cores, of which the first 35 minutes shared the cores with `make mismatch`).
-Later commits changed only documents and the project's own rows of `signoff/pending`. Each
-figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
+table calls a row "met on the schematic" while any of its blocks is a schematic). The model
+rows run the real-number model with its capacitors, comparator offset and noise taken from
+those blocks at the same corner and mismatch seed. Figures are from the whole `signoff run`
+of `.ci/run` on a clean clone of commit 9aade5c (2026-12-24), which gave SIGNOFF PASS for
+`dac_array` and SIGNOFF OPEN for `dhasar`. Later commits changed documents, plots, the
+project's own rows of `signoff/pending`, the plot and area scripts and one error message of
+the raw-file reader. Each figure is the worst over the corners typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
 | The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Worst distance of an input from its code centre (`residue_error_lsb`, reported) | none | 0.292 LSB | typical, code 250 |
 | Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.18 mV, stretch missed in 3 of 120 runs | fast_hot, seed 36 |
 | Untrimmed comparator offset, sigma of 40 seeds | reported | 2.05 mV | typical |
-| Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.83 mV | fast_hot, seed 24 |
 | Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.930 x VDD | fast_hot, VIN at 2 VDD |
 | Rail start-up to 1.9 x VDD | at most 5 us | 2.80 us | slow_cold |
+| Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.469 LSB | slow_cold, seed 4 |
+| Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.517 LSB | slow_cold, seed 4 |
+| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 47.0 dB | slow_cold, seed 4 |
 | Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.05 uW | typical |
+| Model against transistors, nine inputs | at most 1 code | 0 codes | all three corners |
+| Logic bench around the model, failed checks | 0 | 0 | |
+| Unknown outputs after reset, Icarus | 0 | 0 | |
+| Routed controller, setup and hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 8.47 ns, 0.116 ns | slow, fast |
+| Routed controller, routing, antenna and open-net violations | 0 | 0 | |
+| Logic power at 1 MS/s, OpenSTA | reported | 67.6 uW | typical Liberty |
+| Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.83 mV | fast_hot, seed 24 |
 | Sub-DAC weight error on the drawn array (project row, `signoff/dac_array.toml`) | at most 0.1 LSB | 0.011 LSB | fast_hot |
-| Histogram DNL, INL and SNDR of the model, model agreement | see the specification | not measured, the model is not built | pending |
-| Logic bench, reset test, routed slack and routing of the controller | see the specification | not measured, not built | pending |
 
-For review, the same run read the VIN pin at most 0.395 V outside 0 to 2 VDD
-(`vin_excursion_v`, fast_hot), the analog power at 17.07 uW at fast_hot, the largest hv
+For review, the same run read the worst distance of an input from its code centre at
+0.292 LSB (`residue_error_lsb`, typical, code 250), the VIN pin at most 0.395 V outside 0 to
+2 VDD (`vin_excursion_v`, fast_hot), the analog power at 17.07 uW at fast_hot, the largest hv
 terminal pair on the input path at 3.217 V and the largest lv pair at 1.850 V (fast_hot),
 which is over the lv class voltage and stands in `signoff/pending` as `lv_rating`. The
 deepest dip of the doubled rail was 47.2 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget
 of the design review (finding R5), while the rail itself held its row. The drawn array
 measures 103.2 x 93.8 um (9682 um2), and `signoff run signoff/dac_array.toml` gives
-SIGNOFF PASS with DRC clean, LVS matched and its planted layout fault caught.
-
-On four mismatch seeds at typical (`make mismatch`, commit 787c0eb, extracted array), three
-seeds read all nine codes exact and one read codes 128 and 250 one code high, which still
-meets the 1 LSB row. Its cause is not found yet and stands in `signoff/pending`.
+SIGNOFF PASS with DRC clean, LVS matched and its planted layout fault caught. The four
+planted faults (pump well on VDD, a unit drawn off its grid, one s8 unit on s2's plate and a
+split step sent to the wrong array) were each caught.
 
 ## Ports
 
@@ -103,9 +111,10 @@ takes the offset and the trim step in mV.
 ## Set-up
 
 dhasar needs the tools of this machine kind: ngspice 45 with d_cosim and Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
-sign-off command that judges every row of the specification. On a fresh machine these two
-commands do all the set-up and run:
+the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD
+and Yosys, KLayout, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the sign-off
+command that judges every row of the specification. On a fresh machine these two commands do
+all the set-up and run:
 
 ```
 make conversion     # the whole circuit at the typical corner, prints its nine codes
@@ -113,12 +122,15 @@ make test           # the project's own tests
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
-`.ci/run` installs what CI needs and runs both. `make layout` draws the DAC array into
-`build/layout/dac_array.gds` (every bench target draws it first), and `make layout-png`
-redraws `doc/dac_array_layout.png`. Two longer sweeps run outside CI and write tables in
-`doc/`: `make crossings` (every block's bench at the crossings of the ranges) and
-`make mismatch` (the whole circuit on four mismatch seeds). Set `CORNER=slow_cold` or `CORNER=fast_hot`
-to run `make conversion`, `make offset` or `make pump` at another corner.
+`.ci/run` installs what CI needs and runs both. `make model`, `make logic` and `make flow`
+run the model bench (2 seeds), the logic bench and the controller's OpenROAD flow. `make
+layout` draws the DAC array into `build/layout/dac_array.gds` (every bench target draws it
+first), `make layout-png` redraws `doc/dac_array_layout.png`, and `make plots` redraws the
+model and residue plots from a sign-off run. Two longer sweeps run outside CI and write
+tables in `doc/`: `make crossings` (every block's bench at the crossings of the ranges) and
+`make mismatch` (the whole circuit on four mismatch seeds). Set `CORNER=slow_cold` or
+`CORNER=fast_hot` to run `make conversion`, `make offset`, `make model` or `make pump` at
+another corner.
 
 ## Layout of the repository
 
@@ -126,20 +138,22 @@ to run `make conversion`, `make offset` or `make pump` at another corner.
 |---|---|
 | `spice/` | hand-written SPICE of every analog block, one block a file, and the top level |
 | `layout/` | the KLayout script that draws the DAC array, and its picture |
-| `scripts/` | the crossing and mismatch sweeps that run outside CI |
 | `rtl/` | the conversion controller in SystemVerilog |
-| `benches/` | the `conversion`, `offset`, `isolation`, `pump` and `bridge` benches, and the controller's d_cosim wrapper |
-| `dhasar/` | Python: trim procedure, corner headers, offset and isolation searches, pin drive, result, residue and device-voltage readers |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `model/` | the real-number model of the converter in SystemVerilog |
+| `flow/` | the controller's OpenROAD flow settings and constraints |
+| `benches/` | the `conversion`, `offset`, `isolation`, `model`, `logic`, `flow`, `pump` and `bridge` benches, their testbenches and the controller's d_cosim wrapper |
+| `dhasar/` | Python: trim procedure, corner headers, offset, isolation, DAC weight and noise runs, model runs, histogram linearity, spectrum, pin drive, result, residue and device-voltage readers |
+| `scripts/` | the crossing and mismatch sweeps, the plots and the area table |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review, changes to the architecture, design notes |
+| `doc/` | datasheet, design review, changes to the architecture, design notes |
 
 ## Not done yet
 
-The real-number model, the measurement code (histogram DNL and INL, SNDR), the logic bench,
-the reset test and the OpenROAD flow of the controller, and the datasheet are not built. Only
-the DAC array is drawn. The specification asks for a script of the project's own that
-measures LU.b and the wide-metal spacing rules; it is not written, because the sign-off DRC
-runs the kit's deck, which holds LU.b, M1.e, the Metal2 to Metal5 wide-line rules and TM2.bR,
-and the project writes no check that the sign-off command makes. Each of these stands in
-`signoff/pending`.
+Only the DAC array is drawn; the other blocks are simulated as schematics, and their area
+is an estimate from their devices. The four-input analog mux is later work. The
+specification asks for a script of the project's own that measures LU.b and the wide-metal
+spacing rules; it is not written, because the sign-off DRC runs the kit's deck, which holds
+LU.b, M1.e, the Metal2 to Metal5 wide-line rules and TM2.bR, and the project writes no check
+that the sign-off command makes. The lv rating on the input path and the rail's dip budget
+are not met. Each of these stands in `signoff/pending`.
