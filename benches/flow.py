@@ -5,10 +5,8 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -19,8 +17,6 @@ TESTBENCH = ROOT / "benches" / "flow_activity_tb.sv"
 CORNERS = ("slow", "fast")
 CONVERSIONS = 100
 NUM_CORES = 2
-FLOW_TIMEOUT_S = 1800
-TOOL_TIMEOUT_S = 300
 
 
 class FlowError(Exception):
@@ -31,25 +27,18 @@ def log(message):
     print(f"flow: {message}", flush=True)
 
 
-def run(command, log_path, timeout=TOOL_TIMEOUT_S, env=None, progress=None):
-    """Run a command into a log file, kill its process group on time-out."""
+def run(command, log_path, env=None, progress=None):
+    """Run a command into a log file.
+
+    The bench's own time limit in the sign-off configuration bounds the run.
+    """
     with open(log_path, "w") as log_file:
-        process = subprocess.Popen(
-            command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            env=env, start_new_session=True)
-        timer = threading.Timer(timeout, os.killpg, (process.pid, signal.SIGKILL))
-        timer.start()
-        try:
-            for line in process.stdout:
-                log_file.write(line)
-                if progress:
-                    progress(line)
-            process.wait()
-        finally:
-            timed_out = not timer.is_alive()
-            timer.cancel()
-    if timed_out:
-        raise FlowError(f"{command[0]} timed out after {timeout} s, see {log_path}")
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        for line in process.stdout:
+            log_file.write(line)
+            if progress:
+                progress(line)
+        process.wait()
     if process.returncode != 0:
         raise FlowError(f"{command[0]} failed with exit code {process.returncode}, see {log_path}")
     return Path(log_path).read_text()
@@ -78,7 +67,7 @@ def number(pattern, text, source, last=False):
 def make_variables(base_command, names, env):
     output = subprocess.run(
         base_command + [f"print-{name}" for name in names], capture_output=True, text=True,
-        env=env, timeout=TOOL_TIMEOUT_S).stdout
+        env=env).stdout
     values = {}
     for name in names:
         match = re.search(rf"^{name}: (.*)$", output, re.MULTILINE)
@@ -128,7 +117,7 @@ def main():
 
     # Run the stock flow once, from RTL to the final layout
     log(f"ORFS in {work_home}")
-    run(base, work_home / "flow.log", FLOW_TIMEOUT_S, flow_env, flow_progress)
+    run(base, work_home / "flow.log", flow_env, flow_progress)
     for name in ("1_2_yosys.v", "6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {name}")

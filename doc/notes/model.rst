@@ -80,8 +80,10 @@ Comparator noise
    takes from its tail gate rising to a latch node falling by 0.35 V. The latch devices'
    own noise is left out.
 
-A sample takes about 40 s on one core: 10 s for the DAC deck, 20 s for the two offset
-searches, 4 s for the noise and 8 s for the model.
+The DAC deck, the two offset searches and the noise deck run side by side, each in its own
+folder with one thread, and the ramp and the sine then run side by side too. A sample takes
+about 28 s: 10 s for the DAC deck, 20 s for the offset searches, 4 s for the noise and 5 s for
+the model, on up to three cores.
 
 Linearity and spectrum
 ----------------------
@@ -123,5 +125,5 @@ Planted fault
 ``tests/faults/dac_array_s8_unit_on_s2.patch`` draws one unit of s8 on the bottom plate of
 s2, in the schematic and the layout alike, so s8 holds seven units and s2 three. The model
 reads the extracted array, and the ``model_dnl`` row fails. In a design run on a patched copy
-(``signoff sim ... model --corner typical --samples 2``) the DNL was 1.19 LSB, the INL 1.24 LSB
-and the SNDR 41.2 dB.
+(``signoff sim ... model --corner typical --samples 2``, single-step weights) the DNL was
+1.19 LSB, the INL 1.24 LSB and the SNDR 41.2 dB.

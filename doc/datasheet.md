@@ -194,9 +194,11 @@ Every item that is not met or not built stands in `signoff/pending`, which CI pr
 end:
 
 - The four-input analog mux is later work.
-- Thin-oxide devices on the input path see up to 1.85 V at fast_hot (the drain junction of
-  the comparator's isolation switch while the top plate samples full scale), over the 1.32 V
-  of their class. The fix changes the architecture and needs a design review first.
+- Thin-oxide devices on the input path see up to 1.85 V at fast_hot, over the 1.32 V of
+  their class: the drain junction of the comparator's isolation switch while the top plate
+  samples full scale, and about 1.45 V on the same switch's gate and on DAC1's plate
+  inverters when the plates fall at the start of zero. The fix changes the architecture and
+  the drawn array, and needs a design review first.
 - The doubled rail dips 47.2 mV on the hold edge at fast_hot against the design review's
   25 mV budget. The rail row itself holds at 1.930 VDD. A larger reservoir would fix it at
   the cost of area.
