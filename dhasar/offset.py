@@ -249,7 +249,7 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
     log(f"{name}: ngspice on {os.path.basename(deck_path)}, codes {list(searches)}")
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(output)
