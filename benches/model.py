@@ -46,7 +46,7 @@ def main():
                 f"Cb {parameters[f'cb{dac}'] * 1e15:.2f} fF, plates "
                 + " ".join(f"{name} {parameters[f'c{dac}_{bit}'] * 1e15:.3f}"
                            for bit, name in reversed(list(enumerate(model.PLATE_NAMES)))))
-        log(f"trim code {code}, offset left {facts['residual_mv']:.3f} mV, step {facts['trim_step_mv']:.3f} mV")
+        log(f"trim code {code}, offset left {facts['residual_mv']:.3f} mV (from the untrimmed offset), step {facts['trim_step_mv']:.3f} mV")
         log(f"noise {parameters['noise_v'] * 1e3:.3f} mV rms over {facts['integration_ns']:.2f} ns (estimate)")
 
         # run the model

@@ -13,34 +13,36 @@ SEARCH_STEPS = 7
 def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatch=True, trim_code=None, log=print):
     """Return (model parameters, trim code, facts) for one corner and sample.
 
-    The trim code is set at typical unless one is given, as the conversion bench does with its own.
+    Without a trim code, the code is set from the offset at typical and the model takes the
+    untrimmed offset and the step at this corner, which is how it applies the trim itself.
+    With a code, as the conversion bench gives its own, the offset is searched at that code.
     """
     vdd = ngspice.header_vdd(header)
-
-    def comparator_offset():
-        code = trim_code
-        if code is None:
-            offsets, typical_step = offset.measure(typical_header, netlist_path, os.path.join(workdir, "offset"),
-                                                   "typical", searches=(0,), log=log, span_v=SEARCH_SPAN_V,
-                                                   steps=SEARCH_STEPS)
-            code = trim.trim_code(offsets[0], typical_step)
-        offsets, step_mv = offset.measure(header, netlist_path, os.path.join(workdir, "offset"), "corner",
-                                          searches=(code,), log=log, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS)
-        return code, offsets[code], step_mv
+    def search(name, text, code):
+        folder = os.path.join(workdir, f"offset_{name}")
+        offsets, step_mv = offset.measure(text, netlist_path, folder, name, searches=(code,), log=log,
+                                          span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS)
+        return offsets[code], step_mv
 
     # Run the DAC deck, the offset searches and the noise deck side by side, one folder each
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         dac = pool.submit(weights.measure, header, netlist_path, os.path.join(workdir, "weights"), "weights", mismatch,
                           log)
-        comparator = pool.submit(comparator_offset)
         estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)
+        if trim_code is None:
+            typical = pool.submit(search, "typical", typical_header, 0)
+            here = typical if typical_header == header else pool.submit(search, "corner", header, 0)
+            typical_mv, typical_step_mv = typical.result()
+            trim_code = trim.trim_code(typical_mv, typical_step_mv)
+            untrimmed_mv, step_mv = here.result()
+            residual_mv = untrimmed_mv - trim.code_steps(trim_code) * step_mv
+        else:
+            residual_mv, step_mv = pool.submit(search, "corner", header, trim_code).result()
+            untrimmed_mv = residual_mv + trim.code_steps(trim_code) * step_mv
         capacitors, plate_weights, spread = dac.result()
-        trim_code, residual_mv, step_mv = comparator.result()
         noise_v, integration_s = estimate.result()
 
-    # the model trims by whole steps, so its untrimmed offset is the residual less the code's steps
-    parameters = {"vdd": vdd, "temp_c": float(temp_c), "seed": int(seed),
-                  "offset_v": (residual_mv + trim.code_steps(trim_code) * step_mv) * 1e-3,
+    parameters = {"vdd": vdd, "temp_c": float(temp_c), "seed": int(seed), "offset_v": untrimmed_mv * 1e-3,
                   "trim_step_v": step_mv * 1e-3, "noise_v": noise_v}
     for dac in (1, 2):
         for bit, value in enumerate(capacitors[dac]["plates"]):

@@ -67,10 +67,12 @@ DAC capacitors
    reach them.
 
 Comparator offset and trim
-   The trim code is found at typical and the offset left and the step are measured at the
-   bench's corner, with the deck of the ``offset`` bench. The search spans +-20 mV in 7
-   steps (0.31 mV) in place of the ``offset`` bench's 13, because an offset moves every
-   threshold alike and so changes no linearity figure.
+   The trim code is found from the offset at typical, and the untrimmed offset and the trim
+   step are measured at the bench's corner, both with the deck of the ``offset`` bench. The
+   model applies the trim itself, by whole steps. The searches span +-20 mV in 7 steps
+   (0.31 mV) in place of the ``offset`` bench's 13, because an offset moves every threshold
+   alike and so changes no linearity figure. The conversion bench gives its own trim code,
+   and the offset is then searched at that code.
 
 Comparator noise
    ngspice has no periodic noise analysis, so the noise is an estimate. A copy of the
@@ -82,8 +84,8 @@ Comparator noise
 
 The DAC deck, the two offset searches and the noise deck run side by side, each in its own
 folder with one thread, and the ramp and the sine then run side by side too. A sample takes
-about 28 s: 10 s for the DAC deck, 20 s for the offset searches, 4 s for the noise and 5 s for
-the model, on up to three cores.
+about 15 s on up to four idle cores: 10 s for the DAC deck and for each offset search, 4 s for
+the noise and 5 s for the model.
 
 Linearity and spectrum
 ----------------------
