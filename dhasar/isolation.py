@@ -1,8 +1,6 @@
 """Comparator offset after a sample phase."""
 
 import os
-import subprocess
-import time
 
 from dhasar import ngspice, offset
 from dhasar.offset import SEARCH_SPAN_V, SEARCH_STEPS, TIME_STEP, MeasurementError, flip_point
@@ -197,33 +195,12 @@ def measure(header_text, netlist_path, workdir, log=print):
     """Run one ngspice process on a header and return the offsets in mV by label."""
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
-    os.makedirs(workdir, exist_ok=True)
-    ngspice.write_spiceinit(workdir)
     vdd = ngspice.header_vdd(header_text)
-
-    # write header and deck
-    header_path = os.path.join(workdir, "isolation_header.spice")
-    with open(header_path, "w") as handle:
-        handle.write(header_text)
-    deck_path = os.path.join(workdir, "isolation.cir")
-    with open(deck_path, "w") as handle:
-        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), vdd))
-
-    # run ngspice on one thread
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log(f"isolation: ngspice on {os.path.basename(deck_path)}, inputs {[label for label, _ in INPUTS]}")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, "isolation.log"), "w") as handle:
-        handle.write(output)
-    log(f"isolation: done in {time.monotonic() - start:.1f} s")
-
-    # reject any simulator failure
     try:
-        ngspice.check(output, result.returncode)
+        output = ngspice.run_deck(workdir, "isolation", header_text,
+                                  lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd),
+                                  note=f", inputs {[label for label, _ in INPUTS]}", log=log)
     except ngspice.SimulationError as error:
-        raise MeasurementError(f"{error}, see isolation.log") from None
+        raise MeasurementError(str(error)) from None
 
     return summarize(parse_results(output), vdd)

@@ -2,6 +2,8 @@
 
 import os
 import re
+import subprocess
+import time
 from pathlib import Path
 
 # Lines of an ngspice log that void a run
@@ -59,3 +61,38 @@ def header_vdd(text):
             except ValueError:
                 raise SimulationError(f"unreadable supply in {stripped!r}") from None
     raise SimulationError("header sets no vdd")
+
+
+def run_deck(workdir, name, header_text, build, note="", log=print):
+    """Run one deck on one thread in workdir and return ngspice's output.
+
+    The header is written beside the deck, and build(header_path) returns the deck's text.
+    The output is kept in NAME.log. A failed run raises SimulationError.
+    """
+    os.makedirs(workdir, exist_ok=True)
+    write_spiceinit(workdir)
+
+    # write header and deck
+    header_path = os.path.join(workdir, f"{name}_header.spice")
+    with open(header_path, "w") as handle:
+        handle.write(header_text)
+    deck_path = os.path.join(workdir, f"{name}.cir")
+    with open(deck_path, "w") as handle:
+        handle.write(build(os.path.abspath(header_path)))
+
+    # run ngspice on one thread
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log(f"{name}: ngspice on {os.path.basename(deck_path)}{note}")
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    log(f"{name}: done in {time.monotonic() - start:.1f} s")
+
+    try:
+        check(output, result.returncode)
+    except SimulationError as error:
+        raise SimulationError(f"{error}, see {name}.log") from None
+    return output

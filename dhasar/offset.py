@@ -2,8 +2,6 @@
 
 import math
 import os
-import subprocess
-import time
 
 from dhasar import ngspice, trim
 
@@ -231,35 +229,14 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
     """Run one ngspice process on a header and return (offsets in mV by code, step in mV)."""
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
-    os.makedirs(workdir, exist_ok=True)
-    ngspice.write_spiceinit(workdir)
     vdd = ngspice.header_vdd(header_text)
-
-    # write header and deck
-    header_path = os.path.join(workdir, f"{name}_header.spice")
-    with open(header_path, "w") as handle:
-        handle.write(header_text)
-    deck_path = os.path.join(workdir, f"{name}.cir")
-    with open(deck_path, "w") as handle:
-        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), searches, step, vdd,
-                                    span_v, steps))
-
-    # run ngspice on one thread
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log(f"{name}: ngspice on {os.path.basename(deck_path)}, codes {list(searches)}")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    log(f"{name}: done in {time.monotonic() - start:.1f} s")
-
-    # reject any simulator failure
     try:
-        ngspice.check(output, result.returncode)
+        output = ngspice.run_deck(workdir, name, header_text,
+                                  lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), searches,
+                                                                 step, vdd, span_v, steps),
+                                  note=f", codes {list(searches)}", log=log)
     except ngspice.SimulationError as error:
-        raise MeasurementError(f"{error}, see {name}.log") from None
+        raise MeasurementError(str(error)) from None
 
     return summarize(parse_results(output), searches, step, vdd, steps)
 

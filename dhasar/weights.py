@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import time
 
 from dhasar import model, ngspice, offset
@@ -262,32 +261,12 @@ def measure(header_text, netlist_path, workdir, name="weights", mismatch=True, l
     """Run the deck on one header and return (model capacitors by DAC, weights by DAC, unit spread)."""
     if not os.path.isfile(netlist_path):
         raise WeightError(f"missing netlist {netlist_path}")
-    os.makedirs(workdir, exist_ok=True)
-    ngspice.write_spiceinit(workdir)
     vdd = ngspice.header_vdd(header_text)
-
-    # write header and deck
-    header_path = os.path.join(workdir, f"{name}_header.spice")
-    with open(header_path, "w") as handle:
-        handle.write(header_text)
-    deck_path = os.path.join(workdir, f"{name}.cir")
-    with open(deck_path, "w") as handle:
-        handle.write(build_deck(os.path.abspath(header_path), os.path.abspath(netlist_path)))
-
-    # run ngspice on one thread
-    log(f"{name}: ngspice on {os.path.basename(deck_path)}")
-    start = time.monotonic()
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    log(f"{name}: done in {time.monotonic() - start:.1f} s")
     try:
-        ngspice.check(output, result.returncode)
+        output = ngspice.run_deck(workdir, name, header_text,
+                                  lambda header_path: build_deck(header_path, os.path.abspath(netlist_path)), log=log)
     except ngspice.SimulationError as error:
-        raise WeightError(f"{error}, see {name}.log") from None
+        raise WeightError(str(error)) from None
 
     # turn steps into capacitors
     values = parse_results(output)
