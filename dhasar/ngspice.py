@@ -1,5 +1,6 @@
 """ngspice run support"""
 
+import math
 import os
 import re
 import subprocess
@@ -61,6 +62,30 @@ def header_vdd(text):
             except ValueError:
                 raise SimulationError(f"unreadable supply in {stripped!r}") from None
     raise SimulationError("header sets no vdd")
+
+
+def named_results(log):
+    """Return the values of an ngspice log's "RESULT name value" lines by name.
+
+    A garbled, repeated or non-finite result raises SimulationError.
+    """
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            value = float(fields[2])
+        except ValueError:
+            raise SimulationError(f"garbled result line: {line!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"non-finite value in result line: {line!r}")
+        if fields[1] in values:
+            raise SimulationError(f"{fields[1]} given twice")
+        values[fields[1]] = value
+    return values
 
 
 def run_deck(workdir, name, header_text, build, note="", log=print):

@@ -1,6 +1,5 @@
 """Comparator input-referred noise, estimated from .noise."""
 
-import math
 import os
 
 from dhasar import ngspice
@@ -75,23 +74,15 @@ def build_deck(header_path, netlist_path):
 
 
 def parse_results(log):
-    values = {}
-    for line in log.splitlines():
-        if not line.startswith("RESULT"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise NoiseError(f"garbled result line: {line!r}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise NoiseError(f"garbled result line: {line!r}") from None
-        if not math.isfinite(value) or not value > 0:
-            raise NoiseError(f"result is not a positive number: {line!r}")
-        values[fields[1]] = value
+    try:
+        values = ngspice.named_results(log)
+    except ngspice.SimulationError as error:
+        raise NoiseError(str(error)) from None
     for name in ("integration_s", "noise_v"):
         if name not in values:
             raise NoiseError(f"no result {name}")
+        if not values[name] > 0:
+            raise NoiseError(f"{name} is not positive: {values[name]}")
     return values
 
 

@@ -1,6 +1,5 @@
 """DAC plate weights from ngspice and the capacitors behind them."""
 
-import math
 import os
 import time
 
@@ -145,23 +144,10 @@ def build_deck(header_path, netlist_path):
 
 def parse_results(log):
     """Return the RESULT values of an ngspice log by name."""
-    values = {}
-    for line in log.splitlines():
-        if not line.startswith("RESULT"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise WeightError(f"garbled result line: {line!r}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise WeightError(f"garbled result line: {line!r}") from None
-        if not math.isfinite(value):
-            raise WeightError(f"non-finite value in result line: {line!r}")
-        if fields[1] in values:
-            raise WeightError(f"{fields[1]} given twice")
-        values[fields[1]] = value
-    return values
+    try:
+        return ngspice.named_results(log)
+    except ngspice.SimulationError as error:
+        raise WeightError(str(error)) from None
 
 
 def _step(values, node, label, sign, vdd):
