@@ -69,8 +69,7 @@ first edge after the reset release, so a release close to an edge can only add
 one clock of waiting.
 
 Yosys (``read_slang``, ``synth``) maps the controller to 65 flip-flops with
-asynchronous reset and no latches. The kit's OpenROAD flow was not run on it
-here.
+asynchronous reset and no latches.
 
 Testbench
 ---------
@@ -108,9 +107,69 @@ It then runs these cases:
 * ``slow_sample`` changed during sampling, in both directions;
 * ``en`` dropped during a conversion, and ``rst_n`` pulsed during a conversion.
 
-Two planted faults in ``tests/cases`` are applied to a copy of the controller by
-the same test, and the testbench must fail on each: the split step sent to the
-wrong array, and ``done`` raised only when ``data`` changes.
+Two planted faults are applied to a copy of the controller by the same test,
+and the testbench must fail on each: the split step sent to the wrong array
+(``tests/faults``, also a sign-off fault) and ``done`` raised only when ``data``
+changes (``tests/cases``).
+
+Logic bench and reset test
+--------------------------
+
+The ``logic`` bench (``benches/logic.py``) runs the controller around the
+real-number model in Icarus, with ideal block parameters (exact units, no
+offset, no comparator noise, kT/C noise on). ``benches/logic_tb.sv`` predicts
+the phase of every clock and checks every output in the middle of each clock:
+the phase sequence and the rules between the phases, the hold pattern, unknown
+outputs, ``done`` one clock long and exactly 10 or 17 clocks apart, ``data``
+loaded on ``done`` and held between, and each code against the input held when
+``phi_ser`` falls. It converts every code centre at 1 MS/s and 14 codes at
+588.2 kS/s, a constant input at both rates, changes of ``slow_sample`` during
+sampling and during the bit clocks, ``en`` dropped during the bit clocks, during
+slow sampling and for one clock, and ``rst_n`` asserted during the bit clocks
+and for less than a clock. Every wait gives up after 40 clocks and counts a
+failure, and the run stops with ``$fatal`` after 30,000 clocks. It prints
+``failures``.
+
+``benches/reset_tb.sv`` asserts ``rst_n`` with every other input unknown, then
+toggles the clock and inputs through 0, 1 and X during reset, releases it with
+``en`` low and asserts it again in a conversion on an unknown decision. It
+counts each of the 39 output bits that is ever X or Z after reset and prints
+``unknown_outputs``. A planted case in ``tests/cases`` that leaves ``trim_en``
+out of the reset must give exactly 1.
+
+OpenROAD flow
+-------------
+
+``benches/flow.py`` runs the kit's stock OpenROAD flow on ``sar_control`` with
+the settings in ``flow/sar_control``, repairs and times it at the slow and fast
+Liberty corners (1.08 V 125 C and 1.32 V -40 C) with a 5 % derate on cells and
+wires, and reads from the routed layout the worst setup and hold slack, the
+route, antenna and unrouted-net violations, and the power at the typical
+corner. The activity for the power comes from a gate-level run of the
+synthesised netlist through 100 conversions at 1 MS/s with pseudo-random
+decisions.
+
+====================================== ======= ==================================================================
+Port                                   Budget  Reason
+====================================== ======= ==================================================================
+``decision``                           55 ns   the comparator decides after CLK falls and holds while CLK is high
+``en``, ``slow_sample``, ``rst_n``     50 ns   from registers of the chip's logic on the same clock
+phase outputs                          10 ns   valid 10 ns after the edge, so the phase driver and DAC settle
+``data``, ``done``                     50 ns   taken by the chip's registers at the next edge
+====================================== ======= ==================================================================
+
+The outputs are budgeted from the CLK pin, not from the clock tree, because the
+comparator and the phase driver take CLK at the pin. The assertion of ``rst_n``
+is a false path, and its release keeps recovery and removal timed.
+
+In the CI run of commit 9aade5c the routed controller had 8.469 ns of setup
+slack (slow corner, a phase output), 0.116 ns of hold slack (fast corner, ``en``
+into the phase register), no violation, and drew 67.6 uW at 1 MS/s. Most of that
+power is the clock: the 65 flip-flops take 43 uW and the clock tree 14 uW,
+because the clock runs at 10 MHz whatever the conversion rate. The clock buffers
+were limited to ``buf_1`` to ``buf_4``, which took the power from 76 uW to
+68 uW, and ``CTS_BUF_DISTANCE`` of 50 um gives the root a level of its own under
+the Liberty fanout limit of 8.
 
 d_cosim
 -------
