@@ -15,10 +15,12 @@ UNIT_SIDE = "4u"
 TEST_CHARGE = 1e-14
 NODES = {"t1": "v(t1)", "t2": "v(t2)", "b1": "v(xdac.b1)", "b2": "v(xdac.b2)"}
 
-# Pairs of an MSB-array plate and a main-array plate of the same size, which leave their hold
-# levels in opposite directions. Stepped together they barely move T, so their difference is
-# read free of the top plate's nonlinear capacitance, which a single 4 Cu step of 0.2 V is not.
-PAIRS = ((11, 7), (10, 6), (9, 5), (8, 5))
+# Balanced groups: MSB-array plates and main-array plates of the same total size, which leave
+# their hold levels in opposite directions. Stepped together they barely move T, so their
+# difference is read free of the top plate's nonlinear capacitance. A single 4 Cu step moves T
+# by 0.2 V, over which that capacitance bends enough to misread a4 against m2, m1 and mt by 2 %
+# of a unit at slow_cold. Only the 1 Cu plates m1 and a1 are read from their own steps.
+BALANCED = (((9,), (5,)), ((8,), (5,)), ((9, 8), (6,)), ((10,), (6,)), ((10, 9, 8), (7,)), ((11,), (7,)))
 
 # Each DAC holds its hold-phase levels while one plate at a time steps away and back.
 # DAC1 holds its MSB array low and the rest high, DAC2 the complement.
@@ -83,7 +85,7 @@ def hold_level(dac, bit):
 
 
 def toggle_time(event):
-    """Time at which a plate (event 0 to 11, its bit) or a pair (12 on) steps away; back SETTLE later."""
+    """Time at which a plate (event 0 to 11) or a balanced group (12 on) steps away; back SETTLE later."""
     return START + event * 2 * SETTLE
 
 
@@ -91,12 +93,12 @@ def single_event(bit):
     return 11 - bit
 
 
-def pair_event(index):
+def group_event(index):
     return 12 + index
 
 
 def stop_time():
-    return toggle_time(pair_event(len(PAIRS) - 1)) + 2 * SETTLE
+    return toggle_time(group_event(len(BALANCED) - 1)) + 2 * SETTLE
 
 
 def _drive(dac, bit):
@@ -105,7 +107,8 @@ def _drive(dac, bit):
         return "0" if high else "{vdd}"
 
     hold = hold_level(dac, bit)
-    events = [single_event(bit)] + [pair_event(index) for index, pair in enumerate(PAIRS) if bit in pair]
+    events = [single_event(bit)] + [group_event(index) for index, (up, down) in enumerate(BALANCED)
+                                     if bit in up + down]
     points = [(0, False), (25, False), (25.2, hold)]
     for event in sorted(events):
         away = toggle_time(event) * 1e9
@@ -117,12 +120,12 @@ def _drive(dac, bit):
 
 
 def _label(event):
-    return str(11 - event) if event < 12 else f"pair{event - 12}"
+    return str(11 - event) if event < 12 else f"group{event - 12}"
 
 
 def _measures():
     lines = []
-    for event in range(pair_event(len(PAIRS))):
+    for event in range(group_event(len(BALANCED))):
         away = toggle_time(event)
         for label, at in (("before", away - 1e-9), ("away", away + SETTLE - 2e-9), ("back", away + 2 * SETTLE - 2e-9)):
             for node, vector in NODES.items():
@@ -172,21 +175,22 @@ def node_steps(values, vdd):
     return steps
 
 
-def pair_differences(values, vdd):
-    """Return, by DAC, the weight of each pair's MSB-array plate less that of its main-array plate."""
+def group_differences(values, vdd):
+    """Return, by DAC, the weight of each balanced group's MSB-array plates less its main-array plates."""
     differences = {}
     for dac in (1, 2):
-        differences[dac] = [_step(values, f"t{dac}", f"pair{index}", -1.0 if hold_level(dac, first) else 1.0, vdd)
-                            for index, (first, _) in enumerate(PAIRS)]
+        differences[dac] = [_step(values, f"t{dac}", f"group{index}", -1.0 if hold_level(dac, up[0]) else 1.0, vdd)
+                            for index, (up, _) in enumerate(BALANCED)]
     return differences
 
 
 def plate_weights(steps, differences):
     """Return each DAC's weights at T by bit.
 
-    The plates on B step T by a few tens of mV and keep their own steps. Each pair on T keeps the
-    mean of its two own steps, in which the nonlinear part cancels to first order, and takes its
-    difference from the pair step. mt is paired with a1 once a1 is known.
+    The plates on B step T by a few tens of mV and keep their own steps. m1 and a1 keep the mean
+    of their own steps, in which the nonlinear part cancels to first order, and take their
+    difference from their group. Each later group then adds one unknown plate: mt from a1, a2
+    from m1 and mt, m2 from a2, a4 from m2, m1 and mt, and m4 from a4.
     """
     weights = {}
     for dac in (1, 2):
@@ -195,13 +199,24 @@ def plate_weights(steps, differences):
             if not weight > 0:
                 raise WeightError(f"DAC{dac} bit {bit} moved T the wrong way: {weight:.6g}")
         found = list(own)
-        for index, (first, second) in enumerate(PAIRS):
+        known = set(range(model.BRIDGE_BITS))
+        for index, (up, down) in enumerate(BALANCED):
             difference = differences[dac][index]
-            if second in [pair[1] for pair in PAIRS[:index]]:
-                found[first] = found[second] + difference
+            unknown = [bit for bit in up + down if bit not in known]
+            if index == 0:
+                mean = (own[up[0]] + own[down[0]]) / 2
+                found[up[0]], found[down[0]] = mean + difference / 2, mean - difference / 2
+            elif len(unknown) == 1 and unknown[0] in up:
+                found[unknown[0]] = difference + sum(found[bit] for bit in down) - sum(
+                    found[bit] for bit in up if bit != unknown[0])
+            elif len(unknown) == 1:
+                found[unknown[0]] = sum(found[bit] for bit in up) - difference - sum(
+                    found[bit] for bit in down if bit != unknown[0])
             else:
-                mean = (own[first] + own[second]) / 2
-                found[first], found[second] = mean + difference / 2, mean - difference / 2
+                raise WeightError(f"balanced group {index} leaves {len(unknown)} plates unknown")
+            known.update(up + down)
+        if known != set(range(len(model.PLATE_UNITS))):
+            raise WeightError("the balanced groups leave a plate on T unread")
         weights[dac] = found
     return weights
 
@@ -257,7 +272,7 @@ def measure(header_text, netlist_path, workdir, name="weights", mismatch=True, l
     # turn steps into capacitors
     values = parse_results(output)
     steps = node_steps(values, vdd)
-    weights = plate_weights(steps, pair_differences(values, vdd))
+    weights = plate_weights(steps, group_differences(values, vdd))
     spread = check_mismatch(weights) if mismatch else None
     if "unit_charged" not in values or not values["unit_charged"] > 0:
         raise WeightError("no charged voltage of the lone unit")

@@ -67,7 +67,8 @@ def test_fit_refuses_a_negative_parasitic():
 
 def results(before, away, back):
     values = {}
-    labels = [(str(bit), bit) for bit in range(12)] + [(f"pair{index}", pair[0]) for index, pair in enumerate(weights.PAIRS)]
+    labels = [(str(bit), bit) for bit in range(12)] + [(f"group{index}", up[0])
+                                                        for index, (up, _) in enumerate(weights.BALANCED)]
     for label, bit in labels:
         for dac in (1, 2):
             for node in (f"t{dac}", f"b{dac}"):
@@ -100,27 +101,40 @@ def test_weight_the_wrong_way_fails():
     steps = weights.node_steps(values, 1.2)
     steps["t2"][3] = -steps["t2"][3]
     with pytest.raises(weights.WeightError, match="DAC2 bit 3"):
-        weights.plate_weights(steps, weights.pair_differences(values, 1.2))
+        weights.plate_weights(steps, weights.group_differences(values, 1.2))
 
 
-def test_pairs_take_out_the_direction_of_a_step():
-    print("pairs: a T that moves 1 % less upward and 1 % more downward gives the true weights back")
+def test_groups_take_out_the_bend_of_the_top_plate():
+    print("groups: steps that read 1 % low upward and high downward, and 2 % off on 4 Cu, give the true weights")
     true = [units * 0.011 for units in model.PLATE_UNITS]
     true[11] *= 1.004
+    true[7] *= 0.995
     true[5] *= 0.997
     steps, differences = {}, {}
     for dac in (1, 2):
-        steps[f"t{dac}"] = [weight * (1.01 if weights.hold_level(dac, bit) else 0.99) if bit >= model.BRIDGE_BITS
+        steps[f"t{dac}"] = [weight * (1.01 if weights.hold_level(dac, bit) else 0.99)
+                            * (1.02 if model.PLATE_UNITS[bit] == 4 else 1.0) if bit >= model.BRIDGE_BITS
                             else weight for bit, weight in enumerate(true)]
-        differences[dac] = [true[first] - true[second] for first, second in weights.PAIRS]
+        differences[dac] = [sum(true[bit] for bit in up) - sum(true[bit] for bit in down)
+                            for up, down in weights.BALANCED]
     found = weights.plate_weights(steps, differences)
     for dac in (1, 2):
         for bit in range(12):
             tolerance = 2e-4 if bit >= model.BRIDGE_BITS else 1e-12
             assert found[dac][bit] == pytest.approx(true[bit], rel=tolerance)
 
-    # without the pairs, m4 and a4 would differ by 2 %
-    assert steps["t1"][11] / steps["t1"][7] == pytest.approx(0.99 * 1.004 / 1.01, rel=1e-9)
+    # the own steps alone would put a4 2 % of a unit off m2, m1 and mt
+    own = steps["t1"]
+    assert (own[7] - own[10] - own[9] - own[8]) / true[5] == pytest.approx(
+        (true[7] * 1.01 * 1.02 - (true[10] + true[9] + true[8]) * 0.99) / true[5], rel=1e-9)
+
+
+def test_groups_read_every_plate_on_top():
+    print("groups: every plate on T is read once its group comes")
+    up_and_down = {bit for up, down in weights.BALANCED for bit in up + down}
+    assert up_and_down == set(range(model.BRIDGE_BITS, len(model.PLATE_UNITS)))
+    for up, down in weights.BALANCED:
+        assert sum(model.PLATE_UNITS[bit] for bit in up) == sum(model.PLATE_UNITS[bit] for bit in down)
 
 
 def test_mismatch_check():
