@@ -59,12 +59,15 @@ DAC capacitors
    The steps of T give each plate's weight and the steps of B give C\ :sub:`B`/Cc and
    C\ :sub:`T`/Cc. A lone ``cap_cmim`` 4 x 4 um unit, charged by 10 fC, sets the scale,
    with the units on T averaging to it. A 4 Cu step moves T by about 0.2 V, over which the
-   comparator's input capacitance changes, and a single step up reads about 1.5 % larger
-   than one down. Each plate of the MSB array is therefore also stepped together with the
-   main-array plate of the same size, which leaves its level the other way, so that T barely
-   moves and their difference is read directly. The bench fails when the 1 Cu plates of a
-   sample differ by less than 0.02 % of their mean, because the kit's mismatch then did not
-   reach them.
+   capacitance on T bends, and a single step up reads about 1.5 % larger than one down.
+   Only the 1 Cu plates m1 and a1 are therefore read from their own steps. Every larger
+   plate is read from a balanced group: plates of the MSB array and of the main array of
+   the same total size, which leave their levels in opposite directions, are stepped
+   together so that T barely moves and their difference is read directly: m1 and mt
+   each against a1, m1 and mt together and m2 against a2, and m2, m1 and mt together and
+   m4 against a4 (``BALANCED`` in ``dhasar/weights.py``).
+   The bench fails when the 1 Cu plates of a sample differ by less than 0.02 % of their
+   mean, because the kit's mismatch then did not reach them.
 
 Comparator offset and trim
    The trim code is found from the offset at typical, and the untrimmed offset and the trim
@@ -113,13 +116,20 @@ Mid-scale DNL at slow_cold
 --------------------------
 
 The widest codes sit next to mid-scale. Code 127 is as wide as a4 + s1 less m2, m1 and mt,
-summed over both DACs, so it shows any difference between the 4 Cu plate a4 and the three
-plates of the MSB array that add to 4 Cu. On the extracted array a4 reads about 0.6 %
-larger than m2, m1 and mt together, and more so at slow_cold, which puts the DNL of codes 127
-and 128 at up to 0.47 LSB there (design run ``signoff sim ... model --corner slow_cold
---samples 20`` on commit 4084447, extracted array, largest DNL 0.469 LSB at sample 4). The
-row holds, with little margin. The same plates read in single steps gave 0.561 LSB at
-sample 5, which is why the pairs are read.
+summed over both DACs, so it shows any error in reading the 4 Cu plate a4 against the three
+plates of the MSB array that add to 4 Cu. Three ways of reading the plates were tried, each
+with ``signoff sim signoff/dhasar.toml model --corner slow_cold --samples 20`` on the
+extracted array:
+
+1. Each plate from its own single step: largest DNL 0.561 LSB (sample 5), over the row.
+   A 4 Cu step moves T by 0.2 V, and the capacitance on T bends over it.
+2. Each MSB plate stepped together with the main-array plate of the same size (commit
+   4084447): 0.469 LSB (sample 4); the CI run of commit 2cd6030 read 0.500 LSB at sample
+   20. The larger plates were still read from their own steps, and a4 still read about
+   2 % of a unit larger than m2, m1 and mt.
+3. Every plate above 1 Cu read from a balanced group (commit 2c64d3e): 0.281 LSB. The same
+   run at typical gave 0.281 LSB and at fast_hot 0.312 LSB, INL at most 0.362 LSB and SNDR
+   at least 48.05 dB over the three corners.
 
 Planted fault
 -------------
@@ -127,5 +137,6 @@ Planted fault
 ``tests/faults/dac_array_s8_unit_on_s2.patch`` draws one unit of s8 on the bottom plate of
 s2, in the schematic and the layout alike, so s8 holds seven units and s2 three. The model
 reads the extracted array, and the ``model_dnl`` row fails. In a design run on a patched copy
-(``signoff sim ... model --corner typical --samples 2``, single-step weights) the DNL was
+(``signoff sim ... model --corner typical --samples 2``, single-step weights, before the
+balanced groups) the DNL was
 1.19 LSB, the INL 1.24 LSB and the SNDR 41.2 dB.
