@@ -35,7 +35,8 @@ def main():
         print(f"offset: untrimmed {untrimmed:.4f} mV, step {typical_step:.4f} mV at typical, code {code}")
 
         # measure what is left at this corner
-        offsets, corner_step = offset.measure(header, netlist_path, workdir, "corner", searches=(code,))
+        offsets, corner_step = offset.measure(header, netlist_path, workdir, "corner", searches=(code,),
+                                                spans=offset.TRIMMED_SPANS)
         residual = offsets[code]
         print(f"offset: left {residual:.4f} mV, step {corner_step:.4f} mV at {corner}")
     except (OSError, ValueError, RuntimeError, KeyError) as error:

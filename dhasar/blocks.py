@@ -9,6 +9,10 @@ from dhasar import ngspice, noise, offset, trim, weights
 SEARCH_SPAN_V = 0.02
 SEARCH_STEPS = 7
 
+# +-5 mV first, on the grid of +-20 mV and ending on the same 0.31 mV interval, and +-20 mV
+# only when the flip lies outside (the untrimmed sigma is about 1.4 mV)
+SPANS = ((SEARCH_SPAN_V / 4, SEARCH_STEPS - 2), (SEARCH_SPAN_V, SEARCH_STEPS))
+
 
 def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatch=True, trim_code=None, log=print):
     """Return (model parameters, trim code, facts) for one corner and sample.
@@ -21,7 +25,7 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
     def search(name, text, code):
         folder = os.path.join(workdir, f"offset_{name}")
         offsets, step_mv = offset.measure(text, netlist_path, folder, name, searches=(code,), log=log,
-                                          span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS)
+                                          spans=SPANS)
         return offsets[code], step_mv
 
     # Run the DAC deck, the offset searches and the noise deck side by side, one folder each

@@ -3,7 +3,7 @@
 import os
 
 from dhasar import ngspice, offset
-from dhasar.offset import SEARCH_SPAN_V, SEARCH_STEPS, TIME_STEP, MeasurementError, flip_point
+from dhasar.offset import SEARCH_SPAN_V, SEARCH_STEPS, TIME_STEP, MeasurementError, OutsideSpan, flip_point
 
 # Input of each search, as a multiple of VDD
 INPUTS = (("low", 0), ("high", 2))
@@ -12,6 +12,11 @@ INPUTS = (("low", 0), ("high", 2))
 # row's limit, and its step count keeps the resolution of the low search.
 SHIFT_SPAN_V = SEARCH_SPAN_V / 8
 SHIFT_STEPS = SEARCH_STEPS - 3
+
+# Spans of each search, as (half span in V, runs), tried in turn as in the offset bench: the
+# next only when that search's flip lies outside, each on the grid of the one after it.
+SPANS = {"low": offset.UNTRIMMED_SPANS,
+         "high": ((SHIFT_SPAN_V / 4, SHIFT_STEPS - 2), (SHIFT_SPAN_V, SHIFT_STEPS))}
 
 # Plausible plate-to-input gain, 16 Cu over 16 Cu and the parasitic
 GAIN_RANGE = (0.5, 1.0)
@@ -111,24 +116,26 @@ def _level(value):
     return f"{value:.6g}"
 
 
-def _span(label):
+def first_spans():
+    """Return the first span of each search, by label."""
+    return {label: SPANS[label][0] for label, _ in INPUTS}
+
+
+def _span(label, span_v):
     if label == "high":
-        return f"let centre = (lo + hi) / 2\nlet lo = centre - {SHIFT_SPAN_V}\nlet hi = centre + {SHIFT_SPAN_V}"
-    return f"let lo = {-SEARCH_SPAN_V}\nlet hi = {SEARCH_SPAN_V}"
+        return f"let centre = (lo + hi) / 2\nlet lo = centre - {span_v}\nlet hi = centre + {span_v}"
+    return f"let lo = {-span_v}\nlet hi = {span_v}"
 
 
-def search_steps(label):
-    """Return the number of runs in the search after the sample of that label."""
-    return SHIFT_STEPS if label == "high" else SEARCH_STEPS
-
-
-def build_deck(header_path, netlist_path, vdd):
-    """Return a deck that searches the offset after a sample at each input."""
+def build_deck(header_path, netlist_path, vdd, spans=None):
+    """Return a deck that searches the offset after a sample at each input, over spans by label."""
+    spans = spans or first_spans()
     control = []
     for label, multiple in INPUTS:
         vin = multiple * vdd
+        span_v, steps = spans[label]
         control.append(_SEARCH.format(label=label, vdd=_level(vdd), vin=_level(vin), hold_p=_level(vdd - vin / 2),
-                                      hold_n=_level(vin / 2), span=_span(label), steps=search_steps(label),
+                                      hold_n=_level(vin / 2), span=_span(label, span_v), steps=steps,
                                       step=TIME_STEP, threshold=0.5 * vdd))
     return _BENCH.format(header=header_path, netlist=netlist_path, dac=offset._dac_lines(),
                          load=offset.load_lines(_level(vdd)), control="".join(control))
@@ -159,22 +166,36 @@ def plate_gain(runs):
     return sum((drive - mean_drive) * (held - mean_held) for drive, held in runs) / spread
 
 
-def summarize(records, vdd):
+class SearchOutsideSpan(OutsideSpan):
+    """A search's flip lies outside its span; label names the search."""
+
+    def __init__(self, label, message):
+        super().__init__(f"search {label}: {message}")
+        self.label = label
+
+
+def summarize(records, vdd, spans=None):
     """Return the offset in mV after each input's sample, by label.
 
     The flip point is taken in the bottom-plate difference and scaled by the plate-to-input
     gain of its own search. Charge that the sample leaves on a top plate then counts as
     offset, where reading the flip from the plates themselves would hide it.
     """
+    spans = spans or first_spans()
     offsets = {}
     for label, _ in INPUTS:
+        steps = spans[label][1]
         rows = [record for record in records if record[0] == label]
-        if len(rows) != search_steps(label):
-            raise MeasurementError(f"search {label} gave {len(rows)} of {search_steps(label)} runs")
+        if len(rows) != steps:
+            raise MeasurementError(f"search {label} gave {len(rows)} of {steps} runs")
         gain = plate_gain([(row[1], row[3]) for row in rows])
         if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
             raise MeasurementError(f"plate-to-input gain {gain:.4f} of search {label} is implausible")
-        offsets[label] = 1e3 * gain * flip_point([(row[2], row[1]) for row in rows], vdd)
+        try:
+            flip = flip_point([(row[2], row[1]) for row in rows], vdd)
+        except OutsideSpan as error:
+            raise SearchOutsideSpan(label, str(error)) from None
+        offsets[label] = 1e3 * gain * flip
     return offsets
 
 
@@ -192,15 +213,31 @@ def shift_figure(offsets):
 
 
 def measure(header_text, netlist_path, workdir, log=print):
-    """Run one ngspice process on a header and return the offsets in mV by label."""
+    """Run ngspice on a header and return the offsets in mV by label.
+
+    Each search starts on its first span; a search whose flip lies outside moves to its next
+    span and the deck runs again. A miss on a search's last span is an error.
+    """
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
     vdd = ngspice.header_vdd(header_text)
-    try:
-        output = ngspice.run_deck(workdir, "isolation", header_text,
-                                  lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd),
-                                  note=f", inputs {[label for label, _ in INPUTS]}", log=log)
-    except ngspice.SimulationError as error:
-        raise MeasurementError(str(error)) from None
-
-    return summarize(parse_results(output), vdd)
+    chosen = {label: 0 for label, _ in INPUTS}
+    for attempt in range(1 + sum(len(SPANS[label]) - 1 for label in chosen)):
+        spans = {label: SPANS[label][index] for label, index in chosen.items()}
+        name = "isolation" if attempt == 0 else f"isolation_span{attempt + 1}"
+        note = ", ".join(f"{label} +-{span_v * 1e3:g} mV in {steps} runs" for label, (span_v, steps) in spans.items())
+        try:
+            output = ngspice.run_deck(workdir, name, header_text,
+                                      lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd,
+                                                                     spans),
+                                      note=f", {note}", log=log)
+        except ngspice.SimulationError as error:
+            raise MeasurementError(str(error)) from None
+        try:
+            return summarize(parse_results(output), vdd, spans)
+        except SearchOutsideSpan as error:
+            if chosen[error.label] == len(SPANS[error.label]) - 1:
+                raise
+            chosen[error.label] += 1
+            log(f"{name}: {error}, searching again over its next span")
+    raise MeasurementError("no span left to search")

@@ -7,6 +7,13 @@ from dhasar import ngspice, trim
 
 SEARCH_SPAN_V = 0.06
 SEARCH_STEPS = 13
+
+# Spans tried in turn, each as (half span in V, runs), the next only when the flip lies outside.
+# The narrow spans sit on the bisection grid of the wide one and end on the same 14.6 uV
+# interval, so a flip inside them gives the same figure from fewer runs: +-7.5 mV holds an
+# untrimmed offset (sigma about 1.4 mV), +-1.875 mV what is left after trim.
+UNTRIMMED_SPANS = ((SEARCH_SPAN_V / 8, SEARCH_STEPS - 3), (SEARCH_SPAN_V, SEARCH_STEPS))
+TRIMMED_SPANS = ((SEARCH_SPAN_V / 32, SEARCH_STEPS - 5), (SEARCH_SPAN_V, SEARCH_STEPS))
 TIME_STEP = "0.2n"
 STEP_CODES = (31, 15)
 
@@ -84,6 +91,10 @@ let vpost = vpost_p - vpost_n
 
 class MeasurementError(RuntimeError):
     pass
+
+
+class OutsideSpan(MeasurementError):
+    """Every run of a search decided the same way."""
 
 
 def load_lines(high):
@@ -192,7 +203,7 @@ def flip_point(runs, vdd):
     high = [difference for level, difference in runs if level >= 0.5 * vdd]
     if not low or not high:
         side = "1" if not low else "0"
-        raise MeasurementError(f"every run decided {side}, so the offset lies outside the search span")
+        raise OutsideSpan(f"every run decided {side}, so the offset lies outside the search span")
     below = max(low)
     above = min(high)
     if below > above:
@@ -224,19 +235,30 @@ def summarize(records, searches, step, vdd, steps=SEARCH_STEPS):
     return offsets, step_mv
 
 
-def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, span_v=SEARCH_SPAN_V,
-            steps=SEARCH_STEPS):
-    """Run one ngspice process on a header and return (offsets in mV by code, step in mV)."""
+def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, spans=UNTRIMMED_SPANS):
+    """Run ngspice on a header and return (offsets in mV by code, step in mV).
+
+    The searches run over the first span of spans, and again over the next one only when a
+    flip lies outside it. The last span's miss is an error.
+    """
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
+    if not spans:
+        raise MeasurementError("no search span given")
     vdd = ngspice.header_vdd(header_text)
-    try:
-        output = ngspice.run_deck(workdir, name, header_text,
-                                  lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), searches,
-                                                                 step, vdd, span_v, steps),
-                                  note=f", codes {list(searches)}", log=log)
-    except ngspice.SimulationError as error:
-        raise MeasurementError(str(error)) from None
-
-    return summarize(parse_results(output), searches, step, vdd, steps)
-
+    for attempt, (span_v, steps) in enumerate(spans):
+        label = name if attempt == 0 else f"{name}_span{attempt + 1}"
+        try:
+            output = ngspice.run_deck(workdir, label, header_text,
+                                      lambda header_path: build_deck(header_path, os.path.abspath(netlist_path),
+                                                                     searches, step, vdd, span_v, steps),
+                                      note=f", codes {list(searches)}, +-{span_v * 1e3:g} mV in {steps} runs",
+                                      log=log)
+        except ngspice.SimulationError as error:
+            raise MeasurementError(str(error)) from None
+        try:
+            return summarize(parse_results(output), searches, step, vdd, steps)
+        except OutsideSpan as error:
+            if attempt == len(spans) - 1:
+                raise
+            log(f"{label}: {error}, searching again over the next span")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from dhasar import offset, trim
+from dhasar import blocks, offset, trim
 
 
 # code from offset and step
@@ -151,3 +151,83 @@ def test_residual_keeps_its_size():
 def test_garbled_residual_fails(bad):
     with pytest.raises(ValueError):
         trim.residual_figure(bad)
+
+
+# Offset searches over narrow spans first
+def _bisect_log(flip, span_v, steps, code=0, vdd=1.2):
+    """Return the RESULT lines of a search as the deck bisects it, and the two step runs."""
+    lines, low, high = [], -span_v, span_v
+    for _ in range(steps):
+        middle = (low + high) / 2
+        level = vdd if middle > flip else 8e-08
+        lines.append(f"RESULT search {code} {middle:.9g} {level} {middle:.9g} {middle:.9g}")
+        if level > 0.5 * vdd:
+            high = middle
+        else:
+            low = middle
+    lines.append("RESULT step 31 0 1.2 -1.1E-06 0.010499")
+    lines.append("RESULT step 15 0 8E-08 -1.1E-06 -0.010501")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("spans", [offset.UNTRIMMED_SPANS, offset.TRIMMED_SPANS, blocks.SPANS])
+@pytest.mark.parametrize("flip", [0.00131, -0.00097, 0.00002, -0.0017])
+def test_narrow_span_gives_the_wide_figure(spans, flip):
+    figures = []
+    for span_v, steps in spans:
+        offsets, _ = offset.summarize(offset.parse_results(_bisect_log(flip, span_v, steps)), (0,), True, 1.2, steps)
+        figures.append(offsets[0])
+    print(f"flip {flip * 1e3} mV: {figures} mV over spans {spans}")
+    assert figures[0] == pytest.approx(figures[-1], abs=1e-6)
+    span_v, steps = spans[-1]
+    assert figures[0] == pytest.approx(flip * 1e3, abs=1e3 * span_v / 2 ** steps)
+
+
+def _fake_decks(monkeypatch, flip):
+    runs = []
+
+    def run_deck(workdir, name, header_text, build, note="", log=print):
+        deck = build("/models/header.spice")
+        span_v = float(deck.split("let hi = ")[1].split("\n")[0])
+        steps = int(deck.split("while k < ")[1].split("\n")[0])
+        runs.append((name, span_v, steps))
+        return _bisect_log(flip, span_v, steps)
+
+    monkeypatch.setattr(offset.ngspice, "run_deck", run_deck)
+    monkeypatch.setattr(offset.ngspice, "header_vdd", lambda text: 1.2)
+    monkeypatch.setattr(offset.os.path, "isfile", lambda path: True)
+    return runs
+
+
+def test_measure_in_span_runs_once(monkeypatch, tmp_path):
+    runs = _fake_decks(monkeypatch, 0.0004)
+    offsets, step = offset.measure("header", "comparator.spice", str(tmp_path), "corner", spans=offset.TRIMMED_SPANS,
+                                   log=lambda text: None)
+    print(f"runs {runs}, offset {offsets[0]:.4f} mV")
+    assert [(span_v, steps) for _, span_v, steps in runs] == [offset.TRIMMED_SPANS[0]]
+    assert offsets[0] == pytest.approx(0.4, abs=0.015)
+    assert step == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("flip", [0.009, -0.0123])
+def test_measure_widens_the_span(monkeypatch, tmp_path, flip):
+    # an offset of 9 or -12.3 mV lies outside the first span, so the search runs again wide
+    runs = _fake_decks(monkeypatch, flip)
+    offsets, _ = offset.measure("header", "comparator.spice", str(tmp_path), "typical", log=lambda text: None)
+    print(f"runs {runs}, offset {offsets[0]:.4f} mV")
+    assert [name for name, _, _ in runs] == ["typical", "typical_span2"]
+    assert [(span_v, steps) for _, span_v, steps in runs] == list(offset.UNTRIMMED_SPANS)
+    assert offsets[0] == pytest.approx(flip * 1e3, abs=0.015)
+
+
+def test_measure_fails_beyond_the_last_span(monkeypatch, tmp_path):
+    runs = _fake_decks(monkeypatch, 0.07)
+    with pytest.raises(offset.OutsideSpan):
+        offset.measure("header", "comparator.spice", str(tmp_path), "typical", log=lambda text: None)
+    assert len(runs) == len(offset.UNTRIMMED_SPANS)
+
+
+def test_measure_needs_a_span(monkeypatch, tmp_path):
+    _fake_decks(monkeypatch, 0.0)
+    with pytest.raises(offset.MeasurementError):
+        offset.measure("header", "comparator.spice", str(tmp_path), "typical", spans=(), log=lambda text: None)

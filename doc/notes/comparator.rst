@@ -77,12 +77,17 @@ at VSS because the bench has no sample phase, so the gate join stays open.
 
 The bench first derives the typical header of the same sample
 (``dhasar.corners``) and prints the model sections it loaded. One ngspice process
-at typical searches the untrimmed offset in 13 halvings of a bottom-plate difference of plus or minus 60 mV and
-measures the trim step from the input shift at codes 31 and 15. The code comes
+at typical searches the untrimmed offset in 10 halvings of a bottom-plate difference of plus or
+minus 7.5 mV and measures the trim step from the input shift at codes 31 and 15. The code comes
 from ``trim_code``. A second process at the bench's own corner searches the
-offset that is left with that code and measures the step again. The bench exits
+offset that is left with that code in 8 halvings of plus or minus 1.875 mV and measures the
+step again. Both spans lie on the grid of 13 halvings of plus or minus 60 mV and end on the
+same 14.6 uV interval, so a flip inside them gives the figure of the wide search in fewer
+runs. A flip outside its span sends that search once more over plus or minus 60 mV in 13
+halvings, in a process of its own (``*_span2.log``). The bench exits
 non-zero when a simulation, a measure or the search fails, including an
-offset that lies outside the search span.
+offset that lies outside the wide span (``UNTRIMMED_SPANS`` and ``TRIMMED_SPANS`` in
+``dhasar/offset.py``).
 
 =================== =====================================================
 Figure              Meaning
@@ -185,10 +190,16 @@ Both sides fall by VIN/2 at hold because that is where the last bit cycles of a
 conversion of VIN leave the plates. The inputs then reach the bit-cycle common mode
 after either sample, with only the test difference between them.
 
-One ngspice process first searches the offset after a sample at VIN = 0, in 13 halvings
-of a bottom-plate difference of plus or minus 60 mV as in the offset bench. It then
-searches the offset after a sample at VIN = 2 VDD in 10 halvings of plus or minus 7.5 mV
-around the first flip point, which keeps the resolution of 15 uV. Each flip point is
+One ngspice process first searches the offset after a sample at VIN = 0, in 10 halvings
+of a bottom-plate difference of plus or minus 7.5 mV as the offset bench's untrimmed search. It
+then searches the offset after a sample at VIN = 2 VDD in 8 halvings of plus or minus 1.875 mV
+around the first flip point, which keeps the resolution of 15 uV. A search whose flip lies
+outside its span moves to its next span, 13 halvings of plus or minus 60 mV for the first
+and 10 halvings of plus or minus 7.5 mV for the second, and the process runs again
+(``SPANS`` in ``dhasar/isolation.py``). The flip points are those of the wide spans, but each
+gain is fitted over the runs of the narrower span: in design runs of four samples at typical
+(``signoff sim ... isolation --corner typical --samples 4``, schematic) the shifts moved by
+0.0001 mV, and the offset bench's figures were the same to the last digit. Each flip point is
 scaled by the plate-to-input gain of its own search, a least-squares fit of the held
 input difference at 127 ns to the bottom-plate difference. Charge that a sample leaves on
 the top plates therefore counts as offset. The bench exits non-zero when a simulation or
