@@ -76,10 +76,8 @@ quit
 .end
 """
 
-_TRAN = """\
-reset
-tran {tstep} 90n
-meas tran decision find v(out) at=88n
+# The input difference before trim (21 ns) and after it (39 ns), read before CLKC rises at 40 ns
+_HELD = """\
 meas tran vpre_p find v(inp) at=21n
 meas tran vpre_n find v(inn) at=21n
 meas tran vpost_p find v(inp) at=39n
@@ -87,6 +85,19 @@ meas tran vpost_n find v(inn) at=39n
 let vpre = vpre_p - vpre_n
 let vpost = vpost_p - vpost_n
 """
+
+# A search run goes on to the decision. A step run needs only the held difference, so it stops
+# at 40 ns; its time steps up to 39 ns are those of a search run, whose step cap is the same.
+_TRAN = """\
+reset
+tran {tstep} 90n
+meas tran decision find v(out) at=88n
+""" + _HELD
+
+_STEP_TRAN = """\
+reset
+tran {tstep} 40n
+""" + _HELD
 
 
 class MeasurementError(RuntimeError):
@@ -148,7 +159,7 @@ def _step(code):
 * step {code}
 {_set_code(code)}
 alterparam vdiff = 0
-{_TRAN.format(tstep=TIME_STEP)}echo RESULT step {code} 0 $&decision $&vpre $&vpost
+{_STEP_TRAN.format(tstep=TIME_STEP)}echo RESULT step {code} $&vpre $&vpost
 """
 
 
@@ -174,21 +185,29 @@ def _number(text, line):
     return value
 
 
+# Fields of a RESULT line after its kind and code
+_FIELDS = {"search": ("vdiff", "decision", "vpre", "vpost"), "step": ("vpre", "vpost")}
+
+
 def parse_results(log):
-    """Return the RESULT records of an ngspice log as (kind, code, vdiff, decision, vpre, vpost)."""
+    """Return the RESULT records of an ngspice log as (kind, code, vdiff, decision, vpre, vpost).
+
+    A step run has no test difference and reads no decision, so those two are None.
+    """
     records = []
     for line in log.splitlines():
         if not line.startswith("RESULT"):
             continue
         fields = line.split()
-        if len(fields) != 7 or fields[1] not in ("search", "step"):
+        if len(fields) < 2 or fields[1] not in _FIELDS or len(fields) != 3 + len(_FIELDS[fields[1]]):
             raise MeasurementError(f"garbled result line: {line!r}")
         try:
             code = int(fields[2])
         except ValueError:
             raise MeasurementError(f"garbled result line: {line!r}") from None
-        values = [_number(text, line) for text in fields[3:]]
-        records.append((fields[1], code, *values))
+        values = dict(zip(_FIELDS[fields[1]], (_number(text, line) for text in fields[3:])))
+        records.append((fields[1], code, values.get("vdiff"), values.get("decision"), values["vpre"],
+                        values["vpost"]))
     return records
 
 

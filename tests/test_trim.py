@@ -96,8 +96,8 @@ def _log(step_lines=True):
         level = 1.2 if node > flip else 8e-08
         lines.append(f"RESULT search 0 {difference} {level} {node:.7g} {node:.7g}")
     if step_lines:
-        lines.append("RESULT step 31 0 1.2 -1.1E-06 0.010499")
-        lines.append("RESULT step 15 0 8E-08 -1.1E-06 -0.010501")
+        lines.append("RESULT step 31 -1.1E-06 0.010499")
+        lines.append("RESULT step 15 -1.1E-06 -0.010501")
     return "\n".join(lines)
 
 
@@ -110,7 +110,7 @@ def test_summarize():
 
 def test_summarize_step_sign():
     # steps measured with the arrays swapped must not pass as positive
-    log = _log(False) + "\nRESULT step 31 0 1.2 0 -0.0105\nRESULT step 15 0 0 0 0.0105"
+    log = _log(False) + "\nRESULT step 31 0 -0.0105\nRESULT step 15 0 0.0105"
     with pytest.raises(offset.MeasurementError):
         offset.summarize(offset.parse_results(log), (0,), True, 1.2)
 
@@ -129,6 +129,12 @@ def test_missing_runs():
     "RESULT search 0 0.001 high 0.0009 0.0009",
     "RESULT search 0 0.001 1.2 nan 0.0009",
     "RESULT sweep 0 0.001 1.2 0.0009 0.0009",
+    "RESULT search 0 0.0009 0.0009",
+    "RESULT step 31 0 1.2 -1.1E-06 0.010499",
+    "RESULT step 31 0.010499",
+    "RESULT step 31 -1.1E-06 inf",
+    "RESULT step",
+    "RESULT",
 ])
 def test_garbled_results(line):
     with pytest.raises(offset.MeasurementError):
@@ -165,8 +171,8 @@ def _bisect_log(flip, span_v, steps, code=0, vdd=1.2):
             high = middle
         else:
             low = middle
-    lines.append("RESULT step 31 0 1.2 -1.1E-06 0.010499")
-    lines.append("RESULT step 15 0 8E-08 -1.1E-06 -0.010501")
+    lines.append("RESULT step 31 -1.1E-06 0.010499")
+    lines.append("RESULT step 15 -1.1E-06 -0.010501")
     return "\n".join(lines)
 
 
@@ -231,3 +237,24 @@ def test_measure_needs_a_span(monkeypatch, tmp_path):
     _fake_decks(monkeypatch, 0.0)
     with pytest.raises(offset.MeasurementError):
         offset.measure("header", "comparator.spice", str(tmp_path), "typical", spans=(), log=lambda text: None)
+
+
+def test_step_records_carry_no_decision():
+    records = offset.parse_results("RESULT step 31 -1.1E-06 0.010499\nRESULT search 0 0.001 1.2 0.0009 0.00091")
+    print(f"records {records}")
+    assert records[0] == ("step", 31, None, None, -1.1e-06, 0.010499)
+    assert records[1] == ("search", 0, 0.001, 1.2, 0.0009, 0.00091)
+
+
+def test_step_runs_stop_before_the_clock():
+    # a step run reads only the held difference, before CLKC rises at 40 ns; a search run
+    # goes on to the decision at 88 ns
+    deck = offset.build_deck("/models/header.spice", "/cells/comparator.spice", (0,), True, 1.2)
+    steps = deck.split("* step ")[1:]
+    search = deck.split("* search ")[1].split("* step ")[0]
+    print(steps[0])
+    assert len(steps) == len(offset.STEP_CODES)
+    for text in steps:
+        assert "tran 0.2n 40n" in text and "decision" not in text
+        assert "at=39n" in text and "at=21n" in text
+    assert "tran 0.2n 90n" in search and "meas tran decision find v(out) at=88n" in search

@@ -84,7 +84,10 @@ offset that is left with that code in 8 halvings of plus or minus 1.875 mV and m
 step again. Both spans lie on the grid of 13 halvings of plus or minus 60 mV and end on the
 same 14.6 uV interval, so a flip inside them gives the figure of the wide search in fewer
 runs. A flip outside its span sends that search once more over plus or minus 60 mV in 13
-halvings, in a process of its own (``*_span2.log``). The bench exits
+halvings, in a process of its own (``*_span2.log``). The two runs of the trim step read
+only the input difference before and after trim, at 21 and 39 ns, and stop at 40 ns, before
+CLKC rises. Up to 39 ns their time steps are those of a search run, whose step cap is the
+same, and in a design run of four samples at typical the step read the same to the last digit. The bench exits
 non-zero when a simulation, a measure or the search fails, including an
 offset that lies outside the wide span (``UNTRIMMED_SPANS`` and ``TRIMMED_SPANS`` in
 ``dhasar/offset.py``).
