@@ -22,8 +22,10 @@ WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
 
-# Runs of 40, 37 and 34 clocks after the wait, in the order of INPUTS
-GROUPS = [INPUTS[0:4], INPUTS[4:7], INPUTS[7:9]]
+# Runs of 60 and 51 clocks after the wait, in the order of INPUTS. Every run simulates the
+# 5.5 us of power-up and wait again, so two runs cost less than three in all and still run
+# side by side.
+GROUPS = [INPUTS[0:6], INPUTS[6:9]]
 
 PIN_CAPACITANCE = 10e-15
 SENSE_RESISTANCE = 1e3

@@ -39,7 +39,7 @@ def main():
     parser.add_argument("--config", default="signoff/dhasar.toml")
     parser.add_argument("--out", default="build/mismatch")
     parser.add_argument("--table", default="doc/mismatch.md")
-    parser.add_argument("--jobs", type=int, default=2, help="samples at once, each three ngspice runs")
+    parser.add_argument("--jobs", type=int, default=2, help="samples at once, each with its ngspice runs side by side")
     parser.add_argument("--table-only", action="store_true")
     arguments = parser.parse_args()
     out = ROOT / arguments.out

@@ -139,7 +139,8 @@ def read_conversion(folder):
     conversion_bench = bench("conversion")
     period = conversion_bench.PERIOD
     title, vdd = header(folder)
-    run = {"folder": folder, "title": title, "netlist": simulated_as(folder), "lines": []}
+    run = {"folder": folder, "title": title, "netlist": simulated_as(folder), "lines": [],
+           "runs": len(conversion_bench.GROUPS)}
 
     # Rebuild the plan of each run as the bench does
     first = codes.first_edge(conversion_bench.RESET_RELEASE, period) + (conversion_bench.WAIT_CLOCKS - 1) * period
@@ -245,7 +246,7 @@ def plot_residue(run, png):
     caption(figure, f"Whole circuit on transistors, {run['netlist']}.",
             f"Run {shown(run['folder'])}, read 1 ns before each falling CLK edge.",
             f"1 LSB at the comparator is the mean last step, {run['lsb'] * 1e3:.2f} mV.")
-    save(figure, png, shown(run["folder"]) + "/run1..run3/conversion.raw")
+    save(figure, png, shown(run["folder"]) + f"/run1..run{run['runs']}/conversion.raw")
 
 
 def main():

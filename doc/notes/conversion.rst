@@ -20,22 +20,30 @@ and replace ``typical`` with ``slow_cold`` or ``fast_hot`` for the other corners
 Runs
 ----
 
-The nine inputs are split over three ngspice runs that run side by side, one thread each.
-Each run has its own folder under ``$SIGNOFF_DIR`` (``run1`` to ``run3``) with its own
-compiled controller and ``.spiceinit``, and each starts from power-up with the 50-clock wait
-after reset. The inputs keep their order and are cut into three parts of about the same
-length.
+The nine inputs are split over two ngspice runs that run side by side, one thread each.
+Each run has its own folder under ``$SIGNOFF_DIR`` (``run1`` and ``run2``) with its own
+copy of the compiled controller and ``.spiceinit``, and each starts from power-up with the
+50-clock wait after reset. The inputs keep their order: the six at 1 MS/s in one run and the
+three at 588.2 kS/s in the other.
 
 ===== =================================================================== =========
 Run   Inputs                                                              Simulated
 ===== =================================================================== =========
-1     codes 0, 51, 102 and 153, 1 MS/s, 5 kOhm                            9.65 us
-2     codes 204 and 255, 1 MS/s, 5 kOhm, then code 5, 588.2 kS/s, 40 kOhm 9.35 us
-3     codes 128 and 250, 588.2 kS/s, 40 kOhm                              9.05 us
+1     codes 0, 51, 102, 153, 204 and 255, 1 MS/s, 5 kOhm                  11.65 us
+2     codes 5, 128 and 250, 588.2 kS/s, 40 kOhm                           10.75 us
 ===== =================================================================== =========
 
+Every run simulates the 5.5 us of power-up and wait again, which took about 4 minutes of a
+run's 10 in the CI run of commit cfa57c7, when the inputs were split over three runs of
+9.65, 9.35 and 9.05 us. Two runs do the same work with one power-up less. In design runs
+on the extracted array (``signoff sim ... conversion --corner C``, the three corners at once,
+nothing else running) a corner then took 7.3 to 7.9 minutes and about 800 s of processor
+time, every code was exact, and the figures other than the power matched the three-run
+bench within 0.009 V and 0.0003 LSB; the power moved by 0.06 to 0.49 uW, because its window
+changed.
+
 The bench logs how far each run has got once a minute. When a run fails the ngspice check,
-the bench stops the other runs and exits with 1. The figures of the three runs are merged as
+the bench stops the other run and exits with 1. The figures of the runs are merged as
 listed below.
 
 ======================== ==================================================== ==============================
@@ -45,7 +53,7 @@ Figure                   Meaning                                              Me
 ``residue_error_lsb``    worst distance of an input from its code centre,     worst of the runs
                          read from the top-plate residue
 ``analog_power_uw``      power drawn from VDD over the 1 MS/s conversions     average over the six 1 MS/s
-                                                                              conversions of runs 1 and 2
+                                                                              conversions of run 1
 ``vin_excursion_v``      largest excursion of the VIN pin beyond 0 to 2 VDD,  worst of the runs
                          0 when it stays inside
 ``input_path_hv_max_v``  worst terminal pair of an hv device on the input     worst of the runs
