@@ -52,8 +52,8 @@ Plan
      - Cc = (16 Cu + Cb)/15 with Cb from the estimated bridge load (9 fF in the schematic),
        and the sub-DAC is kept compact beside its switches. Cb is taken from extraction once
        the array is drawn.
-     - ``model_dnl`` row on the extracted array (largest DNL 0.469 LSB at slow_cold, CI run
-       of commit 9aade5c) and the ``bridge`` row of the drawn array (0.011 LSB)
+     - ``model_dnl`` row on the extracted array (largest DNL 0.312 LSB at fast_hot, CI run
+       of commit c49d792) and the ``bridge`` row of the drawn array (0.011 LSB)
    * - R5
      - Each sampling edge moves 0.15 to 0.31 pC of hv gate charge on the doubled rail, so a
        pump of the reference design's size dips 190 mV, to 1.79 VDD at slow_cold.

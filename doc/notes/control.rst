@@ -162,7 +162,7 @@ The outputs are budgeted from the CLK pin, not from the clock tree, because the
 comparator and the phase driver take CLK at the pin. The assertion of ``rst_n``
 is a false path, and its release keeps recovery and removal timed.
 
-In the CI run of commit 9aade5c the routed controller had 8.469 ns of setup
+In the CI run of commit c49d792 the routed controller had 8.469 ns of setup
 slack (slow corner, a phase output), 0.116 ns of hold slack (fast corner, ``en``
 into the phase register), no violation, and drew 67.6 uW at 1 MS/s. Most of that
 power is the clock: the 65 flip-flops take 43 uW and the clock tree 14 uW,

@@ -129,7 +129,9 @@ extracted array:
    2 % of a unit larger than m2, m1 and mt.
 3. Every plate above 1 Cu read from a balanced group (commit 2c64d3e): 0.281 LSB. The same
    run at typical gave 0.281 LSB and at fast_hot 0.312 LSB, INL at most 0.362 LSB and SNDR
-   at least 48.05 dB over the three corners.
+   at least 48.05 dB over the three corners. The CI run of commit c49d792 read the same
+   worst figures: DNL 0.312 LSB (fast_hot, seed 6), INL 0.362 LSB and SNDR 48.05 dB
+   (fast_hot, seed 13).
 
 Planted fault
 -------------

@@ -43,24 +43,24 @@ charge pump, level shifters and phase driver are simulated as schematics (the si
 table calls a row "met on the schematic" while any of its blocks is a schematic). The model
 rows run the real-number model with its capacitors, comparator offset and noise taken from
 those blocks at the same corner and mismatch seed. Figures are from the whole `signoff run`
-of `.ci/run` on a clean clone of commit 9aade5c (2026-12-24), which gave SIGNOFF PASS for
-`dac_array` and SIGNOFF OPEN for `dhasar`. Later commits changed documents, plots, the
-project's own rows of `signoff/pending`, the plot and area scripts and one error message of
-the raw-file reader. Each figure is the worst over the corners typical (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
+of `.ci/run` on a clean clone of commit c49d792 (2026-12-25), which gave SIGNOFF PASS for
+`dac_array` and for `dhasar` and took 1757 s on 8 cores, within the 30-minute aim of the
+specification by 43 s. Later commits changed only documents and plots. Each figure is the
+worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
+fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
 | The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.18 mV, stretch missed in 3 of 120 runs | fast_hot, seed 36 |
+| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.18 mV; stretch missed in 3 of 120 runs, open item `offset_stretch` | fast_hot, seed 36 |
 | Untrimmed comparator offset, sigma of 40 seeds | reported | 2.05 mV | typical |
 | Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.930 x VDD | fast_hot, VIN at 2 VDD |
 | Rail start-up to 1.9 x VDD | at most 5 us | 2.80 us | slow_cold |
-| Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.469 LSB | slow_cold, seed 4 |
-| Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.517 LSB | slow_cold, seed 4 |
-| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 47.0 dB | slow_cold, seed 4 |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.05 uW | typical |
+| Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.312 LSB | fast_hot, seed 6 |
+| Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.362 LSB | fast_hot, seed 13 |
+| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 48.05 dB | fast_hot, seed 13 |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.26 uW | typical |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all three corners |
 | Logic bench around the model, failed checks | 0 | 0 | |
 | Unknown outputs after reset, Icarus | 0 | 0 | |
@@ -72,7 +72,7 @@ slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row nam
 
 For review, the same run read the worst distance of an input from its code centre at
 0.292 LSB (`residue_error_lsb`, typical, code 250), the VIN pin at most 0.395 V outside 0 to
-2 VDD (`vin_excursion_v`, fast_hot), the analog power at 17.07 uW at fast_hot, the largest hv
+2 VDD (`vin_excursion_v`, fast_hot), the analog power at 17.55 uW at fast_hot, the largest hv
 terminal pair on the input path at 3.217 V and the largest lv pair at 1.850 V (fast_hot),
 which is over the lv class voltage and stands in `signoff/pending` as `lv_rating`. The
 deepest dip of the doubled rail was 47.2 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget

@@ -80,7 +80,7 @@ last result. CLK must run during the wait, because it also runs the charge pump.
 Drive VIN from a source of at most 5 kOhm at 1 MS/s, or 40 kOhm with SLOW_SAMPLE high.
 The benches assume 10 fF of route capacitance on VIN. The end of sampling kicks the pin by
 up to 0.39 V outside 0 to 2 VDD for a few nanoseconds (`vin_excursion_v`, 0.395 V at
-fast_hot, transistors with the extracted array, CI run of commit 9aade5c). The
+fast_hot, transistors with the extracted array, CI run of commit c49d792). The
 codes are not affected, and a source with more capacitance sees less.
 
 The comparator offset is trimmed once, at the typical corner. Measure the offset (the
@@ -96,9 +96,9 @@ within 10 ns of the rising edge at the macro's boundary.
 ## Results
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. The figures below come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit 9aade5c
-(2026-12-24), which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, with
-every failing item on the open list. The DAC array is simulated as its extracted layout; the comparator, charge pump,
+from the whole `signoff run` of `.ci/run` on a clean clone of commit c49d792
+(2026-12-25), which gave SIGNOFF PASS for `dac_array` and for `dhasar` and took 1757 s on
+8 cores. The DAC array is simulated as its extracted layout; the comparator, charge pump,
 level shifters and phase driver as schematics. Model figures come from the real-number model
 with its parameters taken from those blocks at the same corner and mismatch sample. Each
 figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
@@ -111,14 +111,14 @@ figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1
 | Code error of nine code-centre inputs after trim, typical corner | at most 1 LSB | 0 LSB | typical | transistors, extracted array |
 | The same nine inputs at every corner (six through 5 kOhm at 1 MS/s, three through 40 kOhm at 588.2 kS/s) | at most 1 LSB | 0 LSB | all corners, including full scale at fast_hot | transistors, extracted array |
 | Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.18 mV | fast_hot, seed 36 | transistors, schematic |
-| Comparator offset after trim, stretch | at most 1 mV | 1.18 mV, missed in 3 of 120 runs | fast_hot, seed 36 | transistors, schematic |
+| Comparator offset after trim, stretch | at most 1 mV | 1.18 mV, missed in 3 of 120 runs (open item) | fast_hot, seed 36 | transistors, schematic |
 | Doubled rail under full switch load | at least 1.9 VDD | 1.930 VDD | fast_hot, VIN at 2 VDD | transistors, extracted array |
 | Rail start-up to 1.9 VDD | at most 5 us | 2.80 us | slow_cold | transistors, extracted array |
-| Histogram DNL | at most 0.5 LSB | 0.469 LSB | slow_cold, seed 4 | model, extracted array |
-| Histogram INL (end-point) | at most 0.75 LSB | 0.517 LSB | slow_cold, seed 4 | model, extracted array |
-| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 47.0 dB | slow_cold, seed 4 | model, extracted array |
-| SNDR, stretch | at least 47 dB | 47.0 dB, met | slow_cold, seed 4 | model, extracted array |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.05 uW | typical | transistors, extracted array |
+| Histogram DNL | at most 0.5 LSB | 0.312 LSB | fast_hot, seed 6 | model, extracted array |
+| Histogram INL (end-point) | at most 0.75 LSB | 0.362 LSB | fast_hot, seed 13 | model, extracted array |
+| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 48.05 dB | fast_hot, seed 13 | model, extracted array |
+| SNDR, stretch | at least 47 dB | 48.05 dB, met | fast_hot, seed 13 | model, extracted array |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.26 uW | typical | transistors, extracted array |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all corners | model and transistors |
 | Logic bench failures | 0 | 0 | | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
@@ -138,7 +138,7 @@ blocks as schematics. Model figures are the worst of 20 mismatch seeds at each c
 | Untrimmed comparator offset, sigma of 40 seeds | 2.05 mV | typical | transistors, schematic |
 | Trim step | 0.53 to 0.65 mV | slow_cold to fast_hot | transistors, schematic |
 | Comparator noise, input-referred, estimate from `.noise` | 0.12 to 0.23 mV rms | slow_cold to fast_hot | transistors, schematic |
-| Analog supply power at 1 MS/s | 8.23 / 11.05 / 17.07 uW | slow_cold / typical / fast_hot | transistors, extracted array |
+| Analog supply power at 1 MS/s | 8.29 / 11.26 / 17.55 uW | slow_cold / typical / fast_hot | transistors, extracted array |
 | Logic power at 1 MS/s, OpenSTA, typical Liberty | 67.6 uW | | routed layout, gate-level activity |
 | Largest distance of an input from its code centre (`residue_error_lsb`) | 0.292 LSB | typical, code 250 | transistors, extracted array |
 | Deepest dip of the doubled rail | 47.2 mV | fast_hot, VIN at 2 VDD | transistors, extracted array |
@@ -154,7 +154,7 @@ continuously, with the activity of 100 conversions at 1 MS/s on the synthesised 
 ## Area
 
 The DAC array is drawn: 103.2 x 93.8 um, 9682 um2 (`dac_array.area_um2` of
-`signoff run signoff/dac_array.toml`, CI run of commit 9aade5c), with the 1.5 pF well
+`signoff run signoff/dac_array.toml`, CI run of commit c49d792), with the 1.5 pF well
 capacitor over its switch rows. The comparator, charge pump, level shifters and phase driver
 are not drawn yet, and only the area of their devices is known. The table below comes from
 their schematics (`scripts/area.py`, written to `doc/area.md`). It is an estimate of the least
@@ -183,9 +183,9 @@ most of the difference is the pump's storage.
 
 ![Layout of the DAC array](dac_array_layout.png)
 
-The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.187 LSB, INL 0.273
-LSB, SNDR 48.55 dB), and the residue from the conversion bench at typical, both in the CI run
-of commit 9aade5c. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
+The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.156 LSB, INL 0.241
+LSB, SNDR 48.48 dB), and the residue from the conversion bench at typical, both in the CI run
+of commit c49d792. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
 `make layout-png` redraws the layout with `layout/plot.py`.
 
 ## Open items
@@ -194,6 +194,9 @@ Every item that is not met or not built stands in `signoff/pending`, which CI pr
 end:
 
 - The four-input analog mux is later work.
+- The 1 mV stretch of the trimmed offset is missed at fast_hot in 3 of 40 seeds (at worst
+  1.18 mV, seed 36); the 2 mV row is met at every corner. The stretch was met before the
+  gate join that the offset shift row needed, and no fix has been tried since.
 - Thin-oxide devices on the input path see up to 1.85 V at fast_hot, over the 1.32 V of
   their class: the drain junction of the comparator's isolation switch while the top plate
   samples full scale, and about 1.45 V on the same switch's gate and on DAC1's plate
