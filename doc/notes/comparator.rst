@@ -311,6 +311,34 @@ Offset drift between corners
    4 x 1 um, a 1.5 um tail that lengthens the integration, and an input pair of
    8 x 1 um brought the largest trimmed offset to 1.55 mV.
 
+Offset stretch at fast_hot after the gate join
+   In the CI runs of commits cfa57c7 and c49d792 the trimmed offset missed the 1 mV stretch
+   at fast_hot in 3 of 40 seeds: 1.057, 1.147 and 1.182 mV at seeds 18, 21 and 36. Over the
+   40 seeds the offset left at fast_hot has a mean of -0.04 mV and a sigma of 0.49 mV, and
+   it does not follow the trim code (slope -0.05 against the untrimmed offset), so the trim
+   step's 10 % rise with VDD is not the cause: the offset of each seed moves between corners.
+   The design runs below were made on the schematic with the offset deck of
+   ``dhasar/offset.py`` and are not part of the project's benches.
+
+   Attempt 1: latch devices of 8 x 1 um (ng=4) in place of 4 x 1 um, all four. The offset
+   bench at fast_hot over 40 seeds (``signoff sim ... offset --corner fast_hot --samples
+   40``) read 1.356 mV at seed 36, worse, with 3 seeds still over 1 mV. Not kept.
+
+   Analysis, for seeds 36, 21 and 18, untrimmed offset at code 0: moving from typical to
+   85 C alone, to 1.32 V alone and to the ff models alone moved the offset by -0.28, -0.26
+   and -0.25 mV (seed 36), -0.48, -0.20 and -0.32 mV (seed 21) and -0.20, -0.11 and
+   -0.14 mV (seed 18), and the whole fast_hot corner by -0.85, -0.95 and -0.48 mV, so the
+   three parts add. The kit's mismatch draws of a seed are the same at every corner (the
+   instance values of delvto, factuo and l read alike under both headers). Linear
+   sensitivities taken without mismatch, a gate shift of 10 mV or a width change of 1 % on
+   one side of each pair (input pair, latch, isolation switches, precharge, set and reset
+   inverters), predict drifts of 0.02, 0.23 and 0.01 mV in size for the same three seeds'
+   draws, far from what the seeds show, and runs with the mismatch left on only one group of
+   devices (``mm_ok=0`` on the rest, which also changes the later draws) moved the offset
+   by at most 0.1 mV. The source of the drift is not found; the small lv devices at
+   0.13 um, whose threshold draws reach 15 to 26 mV, act outside the linear range of such a
+   sensitivity and are the next suspects. The stretch stays an open item with its figure.
+
 Rejected changes
    Turning the tail on after the precharge devices, through two inverters,
    raised the untrimmed sigma to 3.1 mV. A PMOS latch pair of 2 x 0.5 um, tried to save
