@@ -324,6 +324,16 @@ Offset stretch at fast_hot after the gate join
    bench at fast_hot over 40 seeds (``signoff sim ... offset --corner fast_hot --samples
    40``) read 1.356 mV at seed 36, worse, with 3 seeds still over 1 mV. Not kept.
 
+   Attempt 2: the precharge PMOS (XM7 to XM10) at 1 x 0.26 um and the set and reset
+   inverters (XM11 to XM14) at twice the width and twice the length, four times the area
+   each, to cut their threshold draws by half. The same run read 1.145 mV at worst (seed
+   29; seed 36 1.127 mV), 2 seeds over 1 mV, and one seed's typical search stopped with
+   "timestep too small" while the latch sat near its balance. Not kept.
+
+   Attempt 3: the tail at 0.75 um, half the width, to double the integration and its gain
+   over the latch. The same run read 1.084 mV at worst (seed 36), 3 seeds over 1 mV, and one
+   seed's search stopped as in attempt 2. Not kept.
+
    Analysis, for seeds 36, 21 and 18, untrimmed offset at code 0: moving from typical to
    85 C alone, to 1.32 V alone and to the ff models alone moved the offset by -0.28, -0.26
    and -0.25 mV (seed 36), -0.48, -0.20 and -0.32 mV (seed 21) and -0.20, -0.11 and
@@ -336,8 +346,9 @@ Offset stretch at fast_hot after the gate join
    draws, far from what the seeds show, and runs with the mismatch left on only one group of
    devices (``mm_ok=0`` on the rest, which also changes the later draws) moved the offset
    by at most 0.1 mV. The source of the drift is not found; the small lv devices at
-   0.13 um, whose threshold draws reach 15 to 26 mV, act outside the linear range of such a
-   sensitivity and are the next suspects. The stretch stays an open item with its figure.
+   0.13 um, whose threshold draws reach 15 to 26 mV, may act outside the linear range of such a
+   sensitivity and were the suspects of attempt 2. After the three attempts the stretch
+   stays an open item with the figure of the kept design, 1.182 mV.
 
 Rejected changes
    Turning the tail on after the precharge devices, through two inverters,

@@ -45,7 +45,8 @@ rows run the real-number model with its capacitors, comparator offset and noise 
 those blocks at the same corner and mismatch seed. Figures are from the whole `signoff run`
 of `.ci/run` on a clean clone of commit c49d792 (2026-12-25), which gave SIGNOFF PASS for
 `dac_array` and for `dhasar` and took 1757 s on 8 cores, within the 30-minute aim of the
-specification by 43 s. Later commits changed only documents and plots. Each figure is the
+specification by 43 s. Later commits changed only documents, plots and the reasons given
+in `signoff/pending`. Each figure is the
 worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
 fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 

@@ -196,8 +196,9 @@ end:
 - The four-input analog mux is later work.
 - The 1 mV stretch of the trimmed offset is missed at fast_hot in 3 of 40 seeds (at worst
   1.18 mV, seed 36); the 2 mV row is met at every corner. The stretch was met before the
-  gate join that the offset shift row needed; one attempt (larger latch devices) made it
-  worse, and the source of the drift between corners is not found yet.
+  gate join that the offset shift row needed. Three attempts (larger latch devices, larger
+  precharge devices and set and reset inverters, a narrower tail) each left 1 to 3 seeds
+  over 1 mV, and the source of the drift between corners is not found.
 - Thin-oxide devices on the input path see up to 1.85 V at fast_hot, over the 1.32 V of
   their class: the drain junction of the comparator's isolation switch while the top plate
   samples full scale, and about 1.45 V on the same switch's gate and on DAC1's plate
