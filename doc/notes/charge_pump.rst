@@ -22,6 +22,19 @@ held 1.937 VDD at worst, so no row fails, and the dip is listed in the open item
 cause is the hold edge's gate charge against the reservoir; the fix is a larger
 reservoir, to be sized against the pump's area once the macro is drawn.
 
+The CI runs of commits cfa57c7 and c49d792, on the extracted DAC array, read dips of 25.5 to
+32.9 mV at slow_cold, 29.5 to 38.8 mV at typical and 35.7 to 47.2 mV at fast_hot.
+
+A third reservoir was tried in a design run (``signoff sim signoff/dhasar.toml pump --corner
+fast_hot`` and ``--corner slow_cold``, extracted DAC array): 23 of the hv NMOS gate
+capacitors in place of 9, 20.2 pF, which fill the 9526 um2 under all of the pump's MIM
+plates, the flying capacitors included. The dips at fast_hot fell to 20.8, 23.3 and 27.0 mV
+(VIN at 0, VDD and 2 VDD), still over 25 mV at 2 VDD, and at slow_cold to 15.5 to 19.8 mV.
+The rail held 1.947 VDD. But the start-up at slow_cold grew from 2.80 to 4.30 us, which
+leaves 0.7 us to the 5 us row and to the controller's 50-clock wait. The change was not
+kept. A reservoir that meets 25 mV needs MIM beyond the pump's present plates, or less gate
+charge on the hold edge, and a faster start-up with it.
+
 Droop with 2 pF flying capacitors
 ---------------------------------
 

@@ -205,8 +205,10 @@ end:
   inverters when the plates fall at the start of zero. The fix changes the architecture and
   the drawn array, and needs a design review first.
 - The doubled rail dips 47.2 mV on the hold edge at fast_hot against the design review's
-  25 mV budget. The rail row itself holds at 1.930 VDD. A larger reservoir would fix it at
-  the cost of area.
+  25 mV budget. The rail row itself holds at 1.930 VDD. Of three reservoirs tried, the
+  largest that fits under the pump's MIM plates (20.2 pF of gate capacitor) dipped 27.0 mV
+  but slowed the start-up at slow_cold to 4.30 us, and was not kept. Meeting 25 mV needs
+  more MIM or less gate charge on the hold edge.
 - The specification asks for the project's own script for the LU.b and wide-metal spacing
   rules. The sign-off DRC runs the kit's deck, which holds those rules, and the project
   writes no check that the sign-off command makes.
