@@ -206,12 +206,12 @@ def plate_weights(steps, differences):
             if index == 0:
                 mean = (own[up[0]] + own[down[0]]) / 2
                 found[up[0]], found[down[0]] = mean + difference / 2, mean - difference / 2
-            elif len(unknown) == 1 and unknown[0] in up:
-                found[unknown[0]] = difference + sum(found[bit] for bit in down) - sum(
-                    found[bit] for bit in up if bit != unknown[0])
             elif len(unknown) == 1:
-                found[unknown[0]] = sum(found[bit] for bit in up) - difference - sum(
-                    found[bit] for bit in down if bit != unknown[0])
+                # difference = sum of up - sum of down, solved for the one unknown plate
+                plate = unknown[0]
+                side = 1.0 if plate in up else -1.0
+                found[plate] = side * (difference - sum(found[bit] for bit in up if bit != plate)
+                                       + sum(found[bit] for bit in down if bit != plate))
             else:
                 raise WeightError(f"balanced group {index} leaves {len(unknown)} plates unknown")
             known.update(up + down)
