@@ -27,11 +27,14 @@ def main():
         bench = command.read("dac_array")
         command.read("comparator")
         temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+        # A row without mismatch samples runs on the nominal capacitors
+        mismatch = corners.header_mismatch(bench.header)
     except (OSError, KeyError, ValueError, command.BenchInputError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
     seed = corners.header_seed(bench.header) or 1
-    log(f"corner {bench.corner}, seed {bench.seed}")
+    log(f"corner {bench.corner}, seed {bench.seed}, {'with' if mismatch else 'without'} mismatch")
 
     try:
         # measure the blocks
@@ -39,8 +42,9 @@ def main():
         if corners.header_seed(typical) != corners.header_seed(bench.header):
             raise RuntimeError("typical header lost the mismatch seed")
         parameters, code, facts = blocks.measure(bench.header, typical, bench.netlist_path, bench.workdir, temp_c,
-                                                 seed, log=log)
-        log(f"1 Cu plates spread by {facts['unit_spread'] * 100:.3f} % of their mean")
+                                                 seed, mismatch=mismatch, log=log)
+        if mismatch:
+            log(f"1 Cu plates spread by {facts['unit_spread'] * 100:.3f} % of their mean")
         for dac in (1, 2):
             log(f"DAC{dac}: Cc {parameters[f'cc{dac}'] * 1e15:.2f} fF, Cp {parameters[f'cp{dac}'] * 1e15:.2f} fF, "
                 f"Cb {parameters[f'cb{dac}'] * 1e15:.2f} fF, plates "
@@ -73,7 +77,8 @@ def main():
     print(f"inl_lsb = {found.worst_inl:.4f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"noise_mv = {parameters['noise_v'] * 1e3:.4f}")
-    print(f"unit_spread_percent = {facts['unit_spread'] * 100:.4f}")
+    if mismatch:
+        print(f"unit_spread_percent = {facts['unit_spread'] * 100:.4f}")
     log(f"{time.monotonic() - began:.1f} s")
     return 0
 

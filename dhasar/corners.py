@@ -98,3 +98,12 @@ def header_seed(text):
             if match:
                 return int(match.group(2))
     return None
+
+
+def header_mismatch(text):
+    """Whether the header draws mismatch, as a mismatch sample's header does."""
+    sections = [match.group(2).lower() for match in map(_LIB.match, (line.strip() for line in text.splitlines()))
+                if match]
+    if not any(section.startswith("mos_") for section in sections):
+        raise HeaderError("header loads no MOS models")
+    return any(section.endswith("_mismatch") for section in sections)

@@ -78,3 +78,17 @@ def test_typical_unchanged():
 def test_bad_header(bad):
     with pytest.raises(corners.HeaderError):
         corners.typical_header(bad)
+
+
+def test_header_mismatch():
+    print("a sample's header draws mismatch, a corner's own does not")
+    assert corners.header_mismatch(SLOW_COLD)
+    nominal = "\n".join(line.replace("_mismatch", "") for line in SLOW_COLD.splitlines())
+    assert ".option seed=7" in nominal
+    assert not corners.header_mismatch(nominal)
+
+
+def test_header_mismatch_needs_models():
+    print("a header without MOS models is refused")
+    with pytest.raises(corners.HeaderError):
+        corners.header_mismatch(".temp 27\n.param vdd=1.2\n")
