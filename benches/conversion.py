@@ -3,10 +3,12 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import time as clock
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dhasar import blocks, codes, corners, drive, kickback, model, ngspice, offset, rawfile, stress, trim  # noqa: E402
+
+ANALOG = ROOT / "spice/dhasar_analog.spice"
 
 PERIOD = 100e-9
 RESET_RELEASE = 520e-9
@@ -26,6 +30,15 @@ INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0)
 # 5.5 us of power-up and wait again, so two runs cost less than three in all and still run
 # side by side.
 GROUPS = [INPUTS[0:6], INPUTS[6:9]]
+
+# How each run starts and ends: VIN through power-up and the wait, in units of VDD, and a
+# mode change inside one more 8-clock sample, at its own VIN, which is not judged as a code
+RUN_ENDS = [{"power_up": 2.0, "event": "en", "vin": 0.0}, {"power_up": 0.0, "event": "reset", "vin": 2.0}]
+
+# Mode change 4.3 clocks into its conversion, so 3.3 clocks into its sample, and the clocks
+# of zero that follow it
+EVENT_CLOCKS = 4.3
+AFTER_EVENT_CLOCKS = 3
 
 PIN_CAPACITANCE = 10e-15
 SENSE_RESISTANCE = 1e3
@@ -52,6 +65,14 @@ def log(message):
     print(f"conversion: {message}", flush=True)
 
 
+def spent(step):
+    """Log the processor time used so far, by the bench and by the simulators it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{step}: processor time so far {(children.ru_utime + children.ru_stime) / 60:.2f} min in simulators, "
+        f"{(own.ru_utime + own.ru_stime) / 60:.2f} min in the bench, peak {own.ru_maxrss / 1e6:.2f} GB in the bench "
+        f"and {children.ru_maxrss / 1e6:.2f} GB in one simulator")
+
+
 def schedule(inputs, first_start):
     """Start time and length of each conversion, with the time its input is applied."""
     plan, start = [], first_start
@@ -60,11 +81,24 @@ def schedule(inputs, first_start):
         plan.append({"code": code, "ohms": ohms, "slow": slow, "start": start, "clocks": clocks})
         start += clocks * PERIOD
 
-    # Change each input in the middle of the previous conversion's bit cycles
+    # Change each input in the middle of the previous conversion's bit cycles, and the first
+    # one as long before its start
     for index, entry in enumerate(plan):
         before = plan[index - 1] if index else None
-        entry["apply"] = before["start"] + (before["clocks"] - 4) * PERIOD if before else 0.0
+        entry["apply"] = before["start"] + (before["clocks"] - 4) * PERIOD if before else first_start - 4 * PERIOD
     return plan
+
+
+def ending(plan, event, level):
+    """One more conversion at 588.2 kS/s after a plan, cut short by a mode change inside its sample."""
+    if event not in ("en", "reset"):
+        raise ValueError(f"unknown mode change {event!r}")
+    last = plan[-1]
+    start = last["start"] + last["clocks"] * PERIOD
+    when = start + EVENT_CLOCKS * PERIOD
+    return {"code": None, "ohms": 40e3, "slow": 1, "start": start, "clocks": 17, "level": level, "event": event,
+            "apply": last["start"] + (last["clocks"] - 4) * PERIOD, "when": when,
+            "stop": when + AFTER_EVENT_CLOCKS * PERIOD}
 
 
 def pwl(points):
@@ -94,25 +128,33 @@ def sensed(name):
             f"CSENSE_{name} {name}_C 0 {SENSE_CAPACITANCE:.4g}")
 
 
-def stop_time(plan):
-    """End of a run, two clocks after its last conversion."""
-    return plan[-1]["start"] + (plan[-1]["clocks"] + 2) * PERIOD
+def top_instance(names=None):
+    """The analog part's instance line, as the deck holds it and the device list is read from."""
+    analog = " ".join(names or CONTROL_OUTPUTS)
+    return f"XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog"
 
 
-def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved):
-    stop = stop_time(plan)
+def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved, end, power_up):
+    stop = end["stop"]
     rise, fall, ohms = cell["rise"], cell["fall"], cell["resistance"]
     for entry in plan:
         entry["vin"] = codes.centre_voltage(entry["code"], vdd)
+    end["vin"] = end["level"] * vdd
+    held = {"apply": 0.0, "vin": power_up * vdd, "slow": plan[0]["slow"]}
+    stimulus = [held] + plan + [end]
+    for entry in stimulus:
         entry["slow_level"] = entry["slow"] * vdd
         entry["bypass_level"] = 0.0 if entry["slow"] else vdd
     trim_bits = [(trim_code >> bit) & 1 for bit in range(4, -1, -1)]
 
-    # Pins
+    # Pins, with EN or RST_N falling inside the last sample
+    reset = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + rise, vdd)]
+    enable = [(0, vdd)]
+    (enable if end["event"] == "en" else reset).extend([(end["when"], vdd), (end["when"] + fall, 0)])
     pins = [pin("CLK", f"pulse(0 {vdd} 50n {rise:.4e} {fall:.4e} {50e-9 - rise:.4e} 100n)", ohms),
-            pin("RSTN", pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + rise, vdd)]), ohms),
-            pin("EN", f"{vdd}", ohms),
-            pin("SLOW", steps(plan, "slow_level", width=rise), ohms)]
+            pin("RSTN", pwl(reset), ohms),
+            pin("EN", pwl(enable), ohms),
+            pin("SLOW", steps(stimulus, "slow_level", width=rise), ohms)]
     pins += [pin(f"TRIM{4 - index}", f"{bit * vdd}", ohms) for index, bit in enumerate(trim_bits)]
     senses = "\n".join(sensed(name) for name in ("RSTN", "EN", "SLOW"))
     start = 50e-9 + rise / 2 - SENSE_EDGE / 2
@@ -121,14 +163,13 @@ def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved):
 
     # Controller outputs
     outputs = " ".join(f"{name}_d" for name in CONTROL_OUTPUTS)
-    analog = " ".join(CONTROL_OUTPUTS)
     bridges = "\n".join(f"adrive_{name} [{name}_d] [{name}_b] drive\nRDRIVE_{name} {name}_b {name} {ohms:.4g}"
                         for name in CONTROL_OUTPUTS)
     data = " ".join(f"data{bit}" for bit in range(7, -1, -1))
     return f"""* conversion at {os.environ.get('SIGNOFF_CORNER', 'unknown')}
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/dhasar_analog.spice
+.include {ANALOG}
 
 * Supply
 VVDD VDD 0 {vdd}
@@ -137,11 +178,11 @@ VVDD VDD 0 {vdd}
 {chr(10).join(pins)}
 
 * Sensor, 5 kOhm or 40 kOhm, and the route to the pin
-VSENSOR SENSOR 0 {steps(plan, "vin")}
+VSENSOR SENSOR 0 {steps(stimulus, "vin")}
 RSOURCE SENSOR MID 5k
 RSLOW MID VIN 35k
 SBYPASS MID VIN BYPASS 0 bypass
-VBYPASS BYPASS 0 {steps(plan, "bypass_level")}
+VBYPASS BYPASS 0 {steps(stimulus, "bypass_level")}
 .model bypass sw(vt={vdd / 2} vh=0.1 ron=1m roff=1e12)
 XCPIN VIN 0 cparasitic c={PIN_CAPACITANCE:.4g}
 
@@ -161,7 +202,11 @@ acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 {bridges}
 
 * Analog part
-XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog
+{top_instance()}
+
+* Solve with KLU, which took 6 % less processor time than the default solver over the first
+* 6.5 us at fast_hot, on the same time points and within 14 nV
+.option klu
 
 .control
 save {" ".join(saved)}
@@ -225,6 +270,36 @@ def simulate(runs):
     return failed
 
 
+def device_stress(path, devices, supply, windows, converting):
+    """Worst pairs and forward bias of every device in a raw file, read in blocks of rows.
+
+    Pairs are taken over the whole run and within windows of time (start, stop), the forward
+    bias over the whole run and from the time that conversions start.
+    """
+    whole, near, forward, later = {}, {}, None, None
+    for block in rawfile.blocks(path):
+        time = block["time"]
+        every = np.ones(len(time), dtype=bool)
+        whole = stress.merge(whole, stress.worst(block, devices, every, supply))
+        candidate = stress.forward(block, devices, every, supply)
+        if forward is None or candidate[0] > forward[0]:
+            forward = candidate
+        if time[-1] >= converting:
+            candidate = stress.forward(block, devices, time >= converting, supply)
+            if later is None or candidate[0] > later[0]:
+                later = candidate
+        inside = np.zeros(len(time), dtype=bool)
+        for start, stop in windows:
+            inside |= (time >= start) & (time <= stop)
+        if np.any(inside):
+            near = stress.merge(near, stress.worst(block, devices, inside, supply))
+    if forward is None or later is None:
+        raise stress.StressError(f"{path.name} holds no time point")
+    if not near:
+        raise stress.StressError(f"{path.name} holds no time point after a sampling end")
+    return {"run": whole, "windows": near, "forward": forward, "converting": later, "classes": stress.by_class(whole)}
+
+
 def explain(run, kick, side):
     """Log one pin extreme after a sampling end with the edges around it."""
     volts, when = kick[side]
@@ -262,6 +337,7 @@ def main():
     offsets, step = offset.measure(typical, str(netlist), str(folder), "typical", searches=(0,))
     code = trim.trim_code(offsets[0], step)
     log(f"offset {offsets[0]:.3f} mV, step {step:.3f} mV at typical, trim code {code}")
+    spent("trim search")
 
     # Measure the standard-cell drive at this corner
     try:
@@ -277,15 +353,18 @@ def main():
             f"edge {cell['cell'][edge][1] * 1e12:.0f} ps; model {cell['model'][edge][0] * 1e12:.0f} ps, "
             f"{cell['model'][edge][1] * 1e12:.0f} ps")
 
-    # List the input path's devices and what to save
+    # List every MOS device of the simulated netlist and save its terminals
+    # VDD comes from an ideal source, so the supply stands in for it rather than a saved vector.
     try:
-        devices = stress.input_path(netlist.read_text())
+        devices = stress.walk([(str(netlist), netlist.read_text()),
+                               (str(ANALOG), ANALOG.read_text())], top_instance())
     except stress.StressError as error:
-        log(f"input path: {error}")
+        log(f"device list: {error}")
         return 1
-    saved = list(dict.fromkeys(SAVED + stress.vectors(devices) + SAMPLE_END_EDGES))
-    saved = [name for name in saved if name != "v(vdd)"]
-    log(f"input path: {len(devices)} devices, {len(saved)} vectors saved")
+    saved = list(dict.fromkeys(SAVED + SAMPLE_END_EDGES + stress.vectors(devices, constant=["vdd"])))
+    log(f"device list: {len(devices)} MOS devices ("
+        + ", ".join(f"{count} {oxide}" for oxide, count in sorted(Counter(value[0] for value in devices.values()).items()))
+        + f"), {len(saved)} vectors saved")
 
     # Write one run per group of inputs, each from power-up
     # The zero clock of the first conversion is the last of the wait after reset
@@ -294,38 +373,61 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_control.sv"),
                     str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
     runs = []
-    for index, group in enumerate(GROUPS):
+    for index, (group, ends) in enumerate(zip(GROUPS, RUN_ENDS)):
         run = {"name": str(index + 1), "folder": folder / f"run{index + 1}", "plan": schedule(group, first)}
+        run["end"] = ending(run["plan"], ends["event"], ends["vin"])
         run["folder"].mkdir(exist_ok=True)
-        run["stop"] = stop_time(run["plan"])
+        run["stop"] = run["end"]["stop"]
         vvp = Path(shutil.copy(compiled, run["folder"] / compiled.name))
-        (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, run["plan"], vvp, cell, saved))
+        (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, run["plan"], vvp, cell, saved,
+                                                          run["end"], ends["power_up"]))
         ngspice.write_spiceinit(run["folder"])
+        log(f"run {run['name']}: VIN at {ends['power_up']:g} VDD through power-up, "
+            f"{'EN' if ends['event'] == 'en' else 'RST_N'} falls at {run['end']['when'] * 1e9:.0f} ns inside an "
+            f"8-clock sample at {ends['vin']:g} VDD")
         runs.append(run)
 
+    spent("drive fit and set-up")
     failed = simulate(runs)
+    spent("conversion runs")
     if failed:
         log(failed)
         return 1
 
     # Read codes and waveforms of each run
-    reports, extremes = [], []
+    reports, extremes, devices_found = [], [], []
     for run in runs:
-        run["waves"] = rawfile.read(run["folder"] / "conversion.raw")
+        raw = run["folder"] / "conversion.raw"
+        log(f"run {run['name']}: {raw.stat().st_size / 1e6:.0f} MB of waveforms")
+        run["waves"] = rawfile.read(raw, SAVED + SAMPLE_END_EDGES)
         results = codes.read_vcd(run["folder"] / "conversion.vcd")
-        report = codes.judge(run["plan"], results, run["waves"], vdd, PERIOD, devices)
+        report = codes.judge(run["plan"], results, run["waves"], vdd, PERIOD)
         for line in report["lines"]:
             log(line)
         volts, input_code, edge = explain(run, max(report["kicks"], key=lambda kick: kick["high"][0]), "high")
         extremes.append((volts - 2 * vdd, f"{volts:.3f} V for code {input_code}, during {edge}"))
         volts, input_code, edge = explain(run, min(report["kicks"], key=lambda kick: kick["low"][0]), "low")
         extremes.append((-volts, f"{volts:.3f} V for code {input_code}, during {edge}"))
-        for window, found in report["stress"].items():
-            for (oxide, kind), (volts, device, node, other, when) in sorted(found.items()):
+        reports.append(report)
+
+        # Check every device over the whole run, from power-up, and after each sampling end
+        windows = [(kick["sample_end"] + codes.KICK_WINDOW[0], kick["sample_end"] + codes.KICK_WINDOW[1])
+                   for kick in report["kicks"]]
+        try:
+            found = device_stress(raw, devices, vdd, windows, run["plan"][0]["start"])
+        except (stress.StressError, rawfile.RawError) as error:
+            log(f"run {run['name']}: device check: {error}")
+            return 1
+        for window, pairs in (("whole run", found["run"]), ("sampling ends", found["windows"])):
+            for (oxide, kind), (volts, device, node, other, when) in sorted(pairs.items()):
                 verdict = "within" if volts <= stress.RATING_V[oxide] else "over"
                 log(f"run {run['name']}: {oxide} {kind} pair, worst over the {window}, {volts:.3f} V on {device} "
                     f"between {node} and {other} at {when * 1e9:.1f} ns, {verdict} {stress.RATING_V[oxide]:.2f} V")
-        reports.append(report)
+        for span, key in (("whole run", "forward"), ("conversions", "converting")):
+            volts, device, bulk, diffusion, when = found[key]
+            log(f"run {run['name']}: largest forward bias over the {span}, {volts:.3f} V on {device} from its bulk "
+                f"{bulk} to {diffusion} at {when * 1e9:.1f} ns")
+        devices_found.append(found)
         del run["waves"]
 
     beyond, where = max(extremes)
@@ -333,11 +435,30 @@ def main():
     for name, value in codes.merge(reports).items():
         print(f"{name} = {value:.6g}")
 
+    # Device figures over both runs
+    for oxide in ("lv", "hv"):
+        candidates = [(found["classes"][oxide], run["name"]) for run, found in zip(runs, devices_found)
+                      if oxide in found["classes"]]
+        if not candidates:
+            log(f"no {oxide} device was checked")
+            return 1
+        (volts, device, node, other, when), name = max(candidates, key=lambda item: item[0][0])
+        log(f"worst {oxide} pair over every device and run: {volts:.3f} V on {device} between {node} and {other} "
+            f"at {when * 1e9:.1f} ns of run {name}")
+        print(f"{oxide}_pair_max_v = {volts:.6g}")
+    (volts, device, bulk, diffusion, when), name = max(
+        ((found["forward"], run["name"]) for run, found in zip(runs, devices_found)), key=lambda item: item[0][0])
+    log(f"largest forward bias over every device and run: {volts:.3f} V on {device} from its bulk {bulk} to "
+        f"{diffusion} at {when * 1e9:.1f} ns of run {name}")
+    print(f"junction_forward_max_v = {volts:.6g}")
+
+    spent("waveforms read")
+
     # Run the model at the same inputs with this corner's block parameters and trim code
     try:
         parameters, _, _ = blocks.measure(header.read_text(), None, str(netlist), str(folder / "model"),
                                           float(os.environ["SIGNOFF_TEMP"]), 1, mismatch=False, trim_code=code,
-                                          log=log)
+                                          log=log, workers=2)
         compiled = model.compile_model(str(folder / "model"))
         inputs = [(codes.centre_voltage(input_code, vdd), slow) for input_code, _, slow in INPUTS]
         model_codes = model.run(compiled, str(folder / "model"), "agreement", parameters, code, ("list", inputs),
@@ -349,6 +470,7 @@ def main():
     except (OSError, KeyError, ValueError, RuntimeError) as error:
         log(f"model: {error}")
         return 1
+    spent("model agreement")
     log(f"bench took {(clock.monotonic() - began) / 60:.1f} min")
     return 0
 

@@ -14,7 +14,8 @@ SEARCH_STEPS = 7
 SPANS = ((SEARCH_SPAN_V / 4, SEARCH_STEPS - 2), (SEARCH_SPAN_V, SEARCH_STEPS))
 
 
-def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatch=True, trim_code=None, log=print):
+def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatch=True, trim_code=None, log=print,
+            workers=4):
     """Return (model parameters, trim code, facts) for one corner and sample.
 
     Without a trim code, the code is set from the offset at typical and the model takes the
@@ -29,7 +30,7 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
         return offsets[code], step_mv
 
     # Run the DAC deck, the offset searches and the noise deck side by side, one folder each
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         dac = pool.submit(weights.measure, header, netlist_path, os.path.join(workdir, "weights"), "weights", mismatch,
                           log)
         estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import kickback, rawfile, residue, stress
+from . import kickback, rawfile, residue
 
 
 class CodeError(ValueError):
@@ -69,7 +69,7 @@ def read_vcd(path):
 KICK_WINDOW = (-2e-9, 30e-9)
 
 
-def judge(plan, results, waves, vdd, period, devices=None):
+def judge(plan, results, waves, vdd, period):
     """Figures of one run: code and residue errors, analog power over its 1 MS/s part, review voltages."""
     lines, kicks = [], []
     time = waves["time"]
@@ -128,16 +128,6 @@ def judge(plan, results, waves, vdd, period, devices=None):
     }
     report = {"lines": lines, "figures": figures, "kicks": kicks, "read": read}
 
-    # Input path over the run and after each sampling end
-    if devices:
-        windows = np.zeros_like(running)
-        for kick in kicks:
-            windows |= (time >= kick["sample_end"] + KICK_WINDOW[0]) & (time <= kick["sample_end"] + KICK_WINDOW[1])
-        report["stress"] = {"run": stress.worst(waves, devices, running, vdd),
-                            "sampling end": stress.worst(waves, devices, windows, vdd)}
-        for oxide, found in stress.by_class(report["stress"]["run"]).items():
-            figures[f"input_path_{oxide}_max_v"] = found[0]
-
     # Analog supply over the 1 MS/s part
     fast = [entry for entry in plan if not entry["slow"]]
     if fast:
@@ -152,7 +142,7 @@ def judge(plan, results, waves, vdd, period, devices=None):
 
 # How the figures of several runs combine
 WORST = {"code_error_lsb": max, "residue_error_lsb": max, "vin_excursion_v": max, "lowest_top_plate_v": min,
-         "lowest_rail_v": min, "input_pair_vgd_v": max, "input_path_hv_max_v": max, "input_path_lv_max_v": max}
+         "lowest_rail_v": min, "input_pair_vgd_v": max}
 
 
 def disagreement(model_codes, transistor_codes):

@@ -83,6 +83,23 @@ def test_raw_file_round_trip(tmp_path):
     assert waves["i(vvdd)"][2] == 4.0
 
 
+def test_raw_file_named_vectors_in_blocks(tmp_path, monkeypatch):
+    monkeypatch.setattr(rawfile, "BLOCK_ROWS", 3)
+    time = np.linspace(0, 6e-6, 7)
+    write_raw(tmp_path / "run.raw", time, np.arange(7.0))
+    waves = rawfile.read(tmp_path / "run.raw", ["I(VVDD)"])
+    assert list(waves) == ["time", "i(vvdd)"]
+    assert waves["i(vvdd)"].tolist() == list(range(7))
+    rows = [block["i(vvdd)"].tolist() for block in rawfile.blocks(tmp_path / "run.raw", rows=3)]
+    assert rows == [[0, 1, 2], [3, 4, 5], [6]]
+
+
+def test_raw_file_without_a_named_vector_fails(tmp_path):
+    write_raw(tmp_path / "run.raw", np.array([0.0, 1e-6]), [1.0, 2.0])
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(tmp_path / "run.raw", ["v(vin)"])
+
+
 def test_average_of_a_ramp_is_its_midpoint():
     time = np.linspace(0, 4e-6, 5)
     values = 1e-6 * np.arange(5)

@@ -1,32 +1,62 @@
-"""Device voltages on the input path"""
+"""Device voltages of the whole circuit"""
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dhasar import stress
 
-SCHEMATIC = ".subckt plate_switch PLATE SB PB PHS_H PHSB_H PHC_H GC VMAX VDD VSS\n"
-EXTRACTED = "* dac_array, extracted\n" + "".join(f"X{bit} xp1_{bit}_ref P1B_{bit} VSS VSS sg13_lv_nmos\n"
-                                                 for bit in range(12))
+CASES = Path(__file__).parent / "cases"
+TOP = "XTOP IN OUT HIGH VDD 0 top"
+
+
+def walk(name, top=TOP):
+    return stress.walk([(name, (CASES / name).read_text())], top)
 
 
 # Device list
-def test_reference_nodes_of_both_netlists():
-    assert stress.reference_node(SCHEMATIC, 11) == "xtop.xdac.xp1_11.ref"
-    assert stress.reference_node(EXTRACTED, 11) == "xtop.xdac.xp1_11_ref"
+def test_nested_cells_and_extracted_block():
+    devices = walk("stress_nested.spice")
+    assert len(devices) == 6
+    assert devices["xtop.xb.x1.xn"] == ("lv", ("xtop.xb.mid", "in", "0", "0"), "n")
+    assert devices["xtop.xb.x2.xp"] == ("lv", ("out", "xtop.xb.mid", "vdd", "vdd"), "p")
+    assert devices["xtop.xflat.x0"] == ("hv", ("xtop.xflat.xg_ref", "out", "0", "0"), "n")
+    assert devices["xtop.xflat.x1"] == ("hv", ("xtop.xflat.xg_ref", "out", "high", "xtop.xflat.well"), "p")
 
 
-def test_netlist_without_plates_fails():
+def test_continuation_lines_join():
+    devices = walk("stress_nested.spice")
+    assert devices["xtop.xb.x1.xp"][1] == ("xtop.xb.mid", "in", "vdd", "vdd")
+
+
+def test_vectors_leave_out_ground_and_constant_nodes():
+    names = stress.vectors(walk("stress_nested.spice"), constant=["vdd"])
+    assert names == ["v(high)", "v(in)", "v(out)", "v(xtop.xb.mid)", "v(xtop.xflat.well)", "v(xtop.xflat.xg_ref)"]
+
+
+@pytest.mark.parametrize("name, top", [
+    ("stress_unknown_model.spice", "XTOP IN OUT VDD 0 top"),
+    ("stress_missing_subckt.spice", "XTOP IN OUT VDD 0 top"),
+    ("stress_nested.spice", "XTOP IN OUT VDD 0 top"),
+    ("stress_nested.spice", "XTOP IN OUT HIGH VDD 0 nowhere"),
+    ("stress_nested.spice", "VTOP IN 0 1"),
+])
+def test_unreadable_netlist_fails(name, top):
     with pytest.raises(stress.StressError):
-        stress.input_path(".subckt comparator INP INN\n")
+        walk(name, top)
 
 
-def test_input_path_lists_every_plate():
-    devices = stress.input_path(EXTRACTED)
-    assert len([name for name in devices if name.startswith("xdac.xp1_")]) == 12 * 6
-    assert devices["xdac.xp1_3.xni"] == ("lv", ("xtop.xdac.xp1_3_ref", "xtop.p1b_3", "0", "0"))
-    assert "v(xtop.xdac.xp1_0_ref)" in stress.vectors(devices)
-    assert "v(0)" not in stress.vectors(devices)
+def test_mos_with_three_terminals_fails():
+    text = ".subckt top A Y VSS\nXN Y A VSS sg13_lv_nmos w=1u l=0.13u\n.ends top\n"
+    with pytest.raises(stress.StressError):
+        stress.walk([("three", text)], "XTOP IN OUT 0 top")
+
+
+def test_subckt_without_ends_fails():
+    text = ".subckt top A Y VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+    with pytest.raises(stress.StressError):
+        stress.walk([("open", text)], "XTOP IN OUT 0 top")
 
 
 # Worst pair
@@ -80,3 +110,51 @@ def test_supply_stands_in_for_vdd():
 def test_unreadable_check_fails(devices, mask):
     with pytest.raises(stress.StressError):
         stress.worst({"time": TIME, "v(a)": np.zeros(4)}, devices, mask)
+
+
+# Forward bias
+def test_forward_bias_of_either_polarity():
+    waves = {"time": TIME, "v(d)": np.array([0.0, -0.4, 0.0, 0.0]), "v(s)": np.array([1.2, 1.2, 1.2, 1.45]),
+             "v(w)": np.full(4, 1.2)}
+    devices = {"xn": ("lv", ("d", "g", "0", "0"), "n"), "xp": ("lv", ("0", "g", "s", "w"), "p")}
+    volts, device, bulk, diffusion, when = stress.forward(waves, devices, np.ones(4, dtype=bool))
+    assert (volts, device, bulk, diffusion, when) == (pytest.approx(0.4), "xn", "0", "d", pytest.approx(1e-9))
+    volts, device, bulk, diffusion, when = stress.forward(waves, devices, np.array([False, False, True, True]))
+    assert (volts, device, bulk, diffusion) == (pytest.approx(0.25), "xp", "w", "s")
+
+
+def test_forward_bias_sign_follows_polarity():
+    waves = {"time": TIME, "v(d)": np.array([0.0, 0.3, 0.0, 0.0])}
+    mask = np.ones(4, dtype=bool)
+    assert stress.forward(waves, {"xn": ("hv", ("d", "0", "0", "0"), "n")}, mask)[0] == pytest.approx(0.0)
+    assert stress.forward(waves, {"xp": ("hv", ("d", "0", "0", "0"), "p")}, mask)[0] == pytest.approx(0.3)
+
+
+def test_forward_bias_in_either_order():
+    waves = {"time": TIME, "v(a)": np.array([0.0, -0.2, 0.0, 0.0]), "v(b)": np.array([0.0, 0.0, -0.35, 0.0])}
+    for order in ((("xa", "a"), ("xb", "b")), (("xb", "b"), ("xa", "a"))):
+        devices = {name: ("hv", (node, "0", "0", "0"), "n") for name, node in order}
+        volts, device, _, _, when = stress.forward(waves, devices, np.ones(4, dtype=bool))
+        assert (volts, device, when) == (pytest.approx(0.35), "xb", pytest.approx(2e-9))
+
+
+def test_forward_bias_with_reversed_junctions_is_negative():
+    waves = {"time": TIME, "v(d)": np.full(4, 1.0)}
+    volts = stress.forward(waves, {"xn": ("lv", ("d", "0", "d", "0"), "n")}, np.ones(4, dtype=bool))[0]
+    assert volts == pytest.approx(-1.0)
+
+
+def test_forward_bias_without_polarity_fails():
+    waves = {"time": TIME, "v(d)": np.zeros(4)}
+    with pytest.raises(stress.StressError):
+        stress.forward(waves, {"xn": ("lv", ("d", "0", "0", "0"))}, np.ones(4, dtype=bool))
+
+
+def test_merge_keeps_the_worse_of_each_kind():
+    early = {("lv", "gate"): (1.1, "xa", "g", "0", 1e-9), ("hv", "gate"): (3.0, "xb", "g", "0", 1e-9)}
+    late = {("lv", "gate"): (1.4, "xc", "g", "0", 5e-9), ("lv", "channel"): (0.9, "xc", "d", "0", 5e-9)}
+    for first, second in ((early, late), (late, early)):
+        found = stress.merge(first, second)
+        assert found[("lv", "gate")][1] == "xc"
+        assert found[("hv", "gate")][0] == 3.0
+        assert set(found) == {("lv", "gate"), ("hv", "gate"), ("lv", "channel")}
