@@ -26,7 +26,8 @@ WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
 
-# Runs of 60 and 51 clocks after the wait, in the order of INPUTS. Every run simulates the
+# Runs of 60 and 51 clocks after the wait, in the order of INPUTS, each followed by one
+# conversion cut short. Every run simulates the
 # 5.5 us of power-up and wait again, so two runs cost less than three in all and still run
 # side by side.
 GROUPS = [INPUTS[0:6], INPUTS[6:9]]
@@ -128,9 +129,9 @@ def sensed(name):
             f"CSENSE_{name} {name}_C 0 {SENSE_CAPACITANCE:.4g}")
 
 
-def top_instance(names=None):
+def top_instance():
     """The analog part's instance line, as the deck holds it and the device list is read from."""
-    analog = " ".join(names or CONTROL_OUTPUTS)
+    analog = " ".join(CONTROL_OUTPUTS)
     return f"XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog"
 
 
@@ -270,36 +271,6 @@ def simulate(runs):
     return failed
 
 
-def device_stress(path, devices, supply, windows, converting):
-    """Worst pairs and forward bias of every device in a raw file, read in blocks of rows.
-
-    Pairs are taken over the whole run and within windows of time (start, stop), the forward
-    bias over the whole run and from the time that conversions start.
-    """
-    whole, near, forward, later = {}, {}, None, None
-    for block in rawfile.blocks(path):
-        time = block["time"]
-        every = np.ones(len(time), dtype=bool)
-        whole = stress.merge(whole, stress.worst(block, devices, every, supply))
-        candidate = stress.forward(block, devices, every, supply)
-        if forward is None or candidate[0] > forward[0]:
-            forward = candidate
-        if time[-1] >= converting:
-            candidate = stress.forward(block, devices, time >= converting, supply)
-            if later is None or candidate[0] > later[0]:
-                later = candidate
-        inside = np.zeros(len(time), dtype=bool)
-        for start, stop in windows:
-            inside |= (time >= start) & (time <= stop)
-        if np.any(inside):
-            near = stress.merge(near, stress.worst(block, devices, inside, supply))
-    if forward is None or later is None:
-        raise stress.StressError(f"{path.name} holds no time point")
-    if not near:
-        raise stress.StressError(f"{path.name} holds no time point after a sampling end")
-    return {"run": whole, "windows": near, "forward": forward, "converting": later, "classes": stress.by_class(whole)}
-
-
 def explain(run, kick, side):
     """Log one pin extreme after a sampling end with the edges around it."""
     volts, when = kick[side]
@@ -414,7 +385,7 @@ def main():
         windows = [(kick["sample_end"] + codes.KICK_WINDOW[0], kick["sample_end"] + codes.KICK_WINDOW[1])
                    for kick in report["kicks"]]
         try:
-            found = device_stress(raw, devices, vdd, windows, run["plan"][0]["start"])
+            found = stress.scan(rawfile.blocks(raw), devices, vdd, windows, run["plan"][0]["start"])
         except (stress.StressError, rawfile.RawError) as error:
             log(f"run {run['name']}: device check: {error}")
             return 1

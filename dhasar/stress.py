@@ -260,6 +260,39 @@ def forward(waves, devices, mask, supply=None):
     return best
 
 
+def scan(blocks, devices, supply, windows, converting):
+    """Worst pairs and forward bias of every device over successive blocks of a run's time points.
+
+    Pairs are taken over the whole run and within windows of time (start, stop), the forward
+    bias over the whole run and from the time that conversions start. Returns {"run": pairs,
+    "windows": pairs, "forward": junction, "converting": junction, "classes": worst of each class}.
+    """
+    whole, near, bias, later = {}, {}, None, None
+    for block in blocks:
+        time = block["time"]
+        if not len(time):
+            continue
+        every = np.ones(len(time), dtype=bool)
+        whole = merge(whole, worst(block, devices, every, supply))
+        bias = _larger(bias, forward(block, devices, every, supply))
+        if time[-1] >= converting:
+            later = _larger(later, forward(block, devices, time >= converting, supply))
+        inside = np.zeros(len(time), dtype=bool)
+        for start, stop in windows:
+            inside |= (time >= start) & (time <= stop)
+        if np.any(inside):
+            near = merge(near, worst(block, devices, inside, supply))
+    if bias is None or later is None:
+        raise StressError("the run holds no time point from the first conversion on")
+    if windows and not near:
+        raise StressError("the run holds no time point within the windows")
+    return {"run": whole, "windows": near, "forward": bias, "converting": later, "classes": by_class(whole)}
+
+
+def _larger(best, candidate):
+    return candidate if best is None or candidate[0] > best[0] else best
+
+
 def merge(first, second):
     """Worst pairs of two spans of time, as worst() gives them, in one."""
     found = dict(first)

@@ -158,3 +158,21 @@ def test_merge_keeps_the_worse_of_each_kind():
         assert found[("lv", "gate")][1] == "xc"
         assert found[("hv", "gate")][0] == 3.0
         assert set(found) == {("lv", "gate"), ("hv", "gate"), ("lv", "channel")}
+
+
+# Whole run in blocks
+def test_scan_over_blocks_matches_one_pass():
+    time = np.arange(6) * 1e-9
+    drain = np.array([0.0, 1.0, 1.5, -0.2, 0.4, 0.0])
+    devices = {"xn": ("lv", ("d", "0", "0", "0"), "n")}
+    blocks = [{"time": time[:3], "v(d)": drain[:3]}, {"time": time[3:], "v(d)": drain[3:]}]
+    found = stress.scan(blocks, devices, None, [(3.5e-9, 5e-9)], 2e-9)
+    assert found["classes"]["lv"][0] == pytest.approx(1.5)
+    assert found["windows"][("lv", "gate")][0] == pytest.approx(0.4)
+    assert found["forward"][0] == pytest.approx(0.2) and found["forward"][4] == pytest.approx(3e-9)
+    assert found["converting"][0] == pytest.approx(0.2)
+
+
+def test_scan_of_an_empty_run_fails():
+    with pytest.raises(stress.StressError):
+        stress.scan([], {"xn": ("lv", ("d", "0", "0", "0"), "n")}, None, [], 0.0)
