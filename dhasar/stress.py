@@ -7,9 +7,6 @@ import numpy as np
 # Class voltages of the kit's two oxides, each with the 10 % that the supply range gives the lv devices
 RATING_V = {"hv": 3.3 * 1.1, "lv": 1.2 * 1.1}
 
-# Largest forward bias allowed on any junction from bulk to diffusion
-FORWARD_LIMIT_V = 0.3
-
 # The kit's MOS subcircuits, each as its oxide class and polarity
 MOS_MODELS = {"sg13_lv_nmos": ("lv", "n"), "sg13_lv_pmos": ("lv", "p"),
               "sg13_hv_nmos": ("hv", "n"), "sg13_hv_pmos": ("hv", "p")}
@@ -49,7 +46,7 @@ def logical_lines(text, source="netlist"):
 def _fields(line):
     """Node and name fields of an instance line, without its parameters."""
     line = re.sub(r"\s*=\s*", "=", line)
-    return [field for field in line.split() if "=" not in field]
+    return [field for field in line.split() if "=" not in field and field != "params:"]
 
 
 def parse(texts):
@@ -60,14 +57,14 @@ def parse(texts):
             where = f"{source} line {number}"
             fields = line.split()
             if fields[0] == ".subckt":
-                if current is not None:
-                    raise StressError(f"{where}: .subckt {fields[1]} inside .subckt {current}")
                 if len(fields) < 2:
                     raise StressError(f"{where}: .subckt with no name")
+                if current is not None:
+                    raise StressError(f"{where}: .subckt {fields[1]} inside .subckt {current}")
                 current = fields[1]
                 if current in subcircuits:
                     raise StressError(f"{where}: subcircuit {current} defined twice")
-                ports = [field for field in _fields(line)[2:] if field != "params:"]
+                ports = _fields(line)[2:]
                 subcircuits[current] = (ports, [])
             elif fields[0] == ".ends":
                 if current is None:

@@ -6,7 +6,8 @@ It converts nine code-centre inputs: codes 0, 51, 102, 153, 204 and 255 through 
 1 MS/s, and codes 5, 128 and 250 through 40 kOhm at 588.2 kS/s. The DAC array is simulated
 as its extracted layout and every other block as its schematic. Before the conversions, the
 bench finds the trim code at the typical corner and measures the drive of a standard cell at
-its own corner.
+its own corner. The same runs hold every MOS device of the macro to its class voltage, from
+power-up through the nine conversions to an EN drop and a reset.
 
 Run it at one corner with
 
@@ -24,49 +25,59 @@ The nine inputs are split over two ngspice runs that run side by side, one threa
 Each run has its own folder under ``$SIGNOFF_DIR`` (``run1`` and ``run2``) with its own
 copy of the compiled controller and ``.spiceinit``, and each starts from power-up with the
 50-clock wait after reset. The inputs keep their order: the six at 1 MS/s in one run and the
-three at 588.2 kS/s in the other.
+three at 588.2 kS/s in the other. VIN is held through power-up and the wait at 2 VDD itself
+in run 1 and at 0 V in run 2, and the first input is applied 4 clocks before its conversion.
 
-===== =================================================================== =========
-Run   Inputs                                                              Simulated
-===== =================================================================== =========
-1     codes 0, 51, 102, 153, 204 and 255, 1 MS/s, 5 kOhm                  11.65 us
-2     codes 5, 128 and 250, 588.2 kS/s, 40 kOhm                           10.75 us
-===== =================================================================== =========
+Each run then ends with one more conversion at 588.2 kS/s through 40 kOhm, which is cut
+short by a mode change 4.3 clocks after its start, so 3.3 clocks into its 8-clock sample.
+The run stops 3 clocks after the mode change, by which time the zero that follows has
+settled. This conversion gives no code and is not judged, so the code rows still judge
+exactly the nine inputs.
 
-Every run simulates the 5.5 us of power-up and wait again, which took about 4 minutes of a
-run's 10 in the CI run of commit cfa57c7, when the inputs were split over three runs of
-9.65, 9.35 and 9.05 us. Two runs do the same work with one power-up less. In design runs
-on the extracted array (``signoff sim ... conversion --corner C``, the three corners at once,
-nothing else running) a corner then took 7.3 to 7.9 minutes and about 800 s of processor
-time, every code was exact, and the figures other than the power matched the three-run
-bench within 0.009 V and 0.0003 LSB; the power moved by 0.06 to 0.49 uW, because its window
-changed.
+===== ====================================== ================================ =========
+Run   Inputs                                 Power-up and end                 Simulated
+===== ====================================== ================================ =========
+1     codes 0, 51, 102, 153, 204 and 255,    VIN at 2 VDD through power-up,   12.18 us
+      1 MS/s, 5 kOhm                         EN falls at 11.88 us in a sample
+                                             at VIN = 0
+2     codes 5, 128 and 250, 588.2 kS/s,      VIN at 0 through power-up,       11.28 us
+      40 kOhm                                RST_N falls at 10.98 us in a
+                                             sample at VIN = 2 VDD
+===== ====================================== ================================ =========
+
+Every run simulates the 5.5 us of power-up and wait again, which took about 2 minutes of a
+run at fast_hot. Three runs cost more than two for that reason, so the nine inputs are kept
+in two.
 
 The bench logs how far each run has got once a minute. When a run fails the ngspice check,
 the bench stops the other run and exits with 1. The figures of the runs are merged as
 listed below.
 
-======================== ==================================================== ==============================
-Figure                   Meaning                                              Merged as
-======================== ==================================================== ==============================
-``code_error_lsb``       worst code error of the nine inputs                  worst of the runs
-``residue_error_lsb``    worst distance of an input from its code centre,     worst of the runs
-                         read from the top-plate residue
-``analog_power_uw``      power drawn from VDD over the 1 MS/s conversions     average over the six 1 MS/s
-                                                                              conversions of run 1
-``vin_excursion_v``      largest excursion of the VIN pin beyond 0 to 2 VDD,  worst of the runs
-                         0 when it stays inside
-``input_path_hv_max_v``  worst terminal pair of an hv device on the input     worst of the runs
-                         path
-``input_path_lv_max_v``  the same for the lv devices                          worst of the runs
-``lowest_top_plate_v``   lowest of T1 and T2                                  lowest of the runs
-``lowest_rail_v``        lowest VDD2X                                         lowest of the runs
-``input_pair_vgd_v``     largest gate-drain voltage of the comparator pair    worst of the runs
-======================== ==================================================== ==============================
+========================== ==================================================== ==============================
+Figure                     Meaning                                              Merged as
+========================== ==================================================== ==============================
+``code_error_lsb``         worst code error of the nine inputs                  worst of the runs
+``residue_error_lsb``      worst distance of an input from its code centre,     worst of the runs
+                           read from the top-plate residue
+``analog_power_uw``        power drawn from VDD over the 1 MS/s conversions     average over the six 1 MS/s
+                                                                                conversions of run 1
+``vin_excursion_v``        largest excursion of the VIN pin beyond 0 to 2 VDD,  worst of the runs
+                           0 when it stays inside
+``lv_pair_max_v``          largest voltage between two terminals of any lv      worst of the runs
+                           device, over the whole run
+``hv_pair_max_v``          the same for the hv devices                          worst of the runs
+``junction_forward_max_v`` largest forward bias from the bulk of any device     worst of the runs
+                           to its drain or source, over the whole run
+``lowest_top_plate_v``     lowest of T1 and T2                                  lowest of the runs
+``lowest_rail_v``          lowest VDD2X                                         lowest of the runs
+``input_pair_vgd_v``       largest gate-drain voltage of the comparator pair    worst of the runs
+========================== ==================================================== ==============================
 
-Only ``code_error_lsb`` and ``analog_power_uw`` are judged by a row of the specification. The
-other figures are printed for review. Every figure is taken from the first conversion on, so
-the power-up of each run is left out.
+``code_error_lsb`` and ``analog_power_uw`` are judged by rows of the specification, and the
+three device figures by rows of the project's configuration (1.32 V, 3.63 V and 0.3 V at
+every corner). The other figures are printed for review. The device figures cover each run
+from time zero. The other figures are taken from the first conversion on, so the power-up of
+each run is left out, and they include the mode change at the end.
 
 Stimulus
 --------
@@ -185,18 +196,79 @@ The kick depends on what the bench assumes at the pin, an ideal source behind 5 
 smaller kick. The bench as committed, which has no capacitance on the pin, took the pin to
 -0.417 V at typical on the array of commit 72bf157. No code was wrong at any corner.
 
-Device voltages on the input path
----------------------------------
+Device voltages
+---------------
 
-The bench checks every device from the VIN pin to the comparator's isolation switches: the
-input gate and its VIN-rail inverter, the bus clamp, the GC inverter and the well selector,
-all six devices of each DAC1 plate switch, the series and zero switches on T1 and T2, and the
-isolation switches. For every pair of terminals it takes the largest voltage, once over the
-whole run and once from 2 ns before to 30 ns after each fall of ``phi_s``. A pair is a gate
-pair when it includes the gate, a channel pair between drain and source, and a junction pair
-between drain or source and the bulk. The hv devices are held to 3.63 V and the lv devices to
-1.32 V, which is the class voltage of each oxide (3.3 V and 1.2 V) with the 10 % that the
-supply range of the specification gives the lv devices.
+The device list is read from the netlist that the bench simulates: ``$SIGNOFF_NETLIST``
+(the extracted DAC array and the schematics of the other blocks) and the top level
+``spice/dhasar_analog.spice``, expanded from the bench's own ``XTOP`` line. Every instance of
+``sg13_lv_nmos`` or ``sg13_lv_pmos`` is an lv device and every ``sg13_hv_nmos`` or
+``sg13_hv_pmos`` an hv device, and each terminal is named as ngspice saves it
+(``xtop.xdac.xp1_3_ref`` in the extracted array, ``xtop.xcmp.gp`` in a schematic). The kit's
+capacitors and plain R, C and L elements are passed over. An instance of any other model, a
+subcircuit that is not defined, a port count that does not match or an element of another
+kind fails the bench, and so does a terminal whose vector is missing from the run.
+
+The runs save only these terminal nodes and the vectors that the other figures read. VDD
+comes from an ideal source and is not saved. With the extracted array this is 510 devices
+(150 hv, 360 lv) and 266 vectors. At fast_hot the raw files were 100 MB (run 1) and 73 MB
+(run 2), one ngspice peaked at 0.45 GB and the bench itself at 0.18 GB, because it reads each
+raw file in blocks of 10000 time points and only the vectors that it needs for the codes.
+
+For every pair of terminals of every device the bench takes the largest voltage, over each
+whole run from time zero and from 2 ns before to 30 ns after each fall of ``phi_s``. A pair
+is a gate pair when it includes the gate, a channel pair between drain and source, and a
+junction pair between drain or source and the bulk. Every junction is also checked for
+forward bias: an NMOS junction is forward while its bulk sits above its drain or source, a
+PMOS junction while its drain or source sits above its bulk. The log names the worst device,
+its two nodes and the time of each class and kind in each run, and of the three figures over
+both runs.
+
+The hv devices are held to 3.63 V and the lv devices to 1.32 V, which is the class voltage
+of each oxide (3.3 V and 1.2 V) with the 10 % that the supply range of the specification
+gives the lv devices. No junction may be forward-biased by more than 0.3 V.
+
+Note that every run starts with the supply already on and every capacitor empty, so the
+first nanoseconds of a run are a supply step, not a ramp. The log gives the largest forward
+bias from the first conversion on as well, so that this step can be told apart.
+
+Findings at fast_hot
+   The device figures of the first whole-circuit check, design run of commit b564d59 at
+   fast_hot (extracted array, schematic for the other blocks, no mismatch), are in the table
+   below, with the largest pair of each group of devices over both runs.
+
+   ======================================= ========= ================================= ==========
+   Devices                                 Largest   Nodes                             When
+   ======================================= ========= ================================= ==========
+   Phase driver, long-channel delay stages 2.203 V   output (SLOW) to VSS or VDD       input edge
+   Comparator, clock delay (XDLYN, XDLYP)  2.078 V   CLKB to VSS or VDD                CLKC edge
+   Comparator, isolation switch XSWN       1.850 V   drain on T1 to bulk               sampling
+   Comparator, latch and input pair        1.611 V   gate to drain                     EN drop
+   DAC array, plate inverters              1.462 V   output to VDD                     zero
+   hv, DAC1 sample gate PMOS               3.281 V   plate to well (VMAX)              EN drop
+   Forward, well selector PMOS             1.142 V   VIN above its well VMAX           0.3 ns
+   Forward, pump output PMOS               1.085 V   fly node above VDD2X              0.2 ns
+   Forward, delay stages                   0.883 V   SLOW above VDD                    input edge
+   Forward, GC inverter PMOS               0.697 V   GC above VIN                      sample start
+   ======================================= ========= ================================= ==========
+
+   The largest lv pair is on the output of the long-channel first stage of every delay cell in
+   the phase driver (D1, D2 and D3). A fast input edge couples the gate charge of these
+   9.5 um to 11 um devices onto their output, which is loaded only by the next inverter, so
+   it is kicked 0.88 V above VDD or 0.86 V below VSS until the junctions clamp it. The
+   comparator's clock delay (2 um devices) does the same by 0.76 V. The input-path check
+   before this one did not list these blocks. After the EN drop at VIN = 0, DAC1's plates
+   went to -0.68 V and the top plates to -0.29 V, as the design review found for a zero
+   straight after sampling. Over 30 more lv devices lie between 1.32 V and 1.46 V.
+
+Input path, before the whole-circuit list
+   Until commit b564d59 the bench checked only the devices from the VIN pin to the comparator's
+   isolation switches, mapped by hand, and printed ``input_path_lv_max_v`` and
+   ``input_path_hv_max_v``. The figures below are from that bench on commit e8195ce.
+
+That check took the input gate and its VIN-rail inverter, the bus clamp, the GC inverter and
+the well selector, all six devices of each DAC1 plate switch, the series and zero switches on
+T1 and T2, and the isolation switches, in the same way as above.
 
 =================================== ================ ================ ================
 Worst pair after sampling (V)       typical          slow_cold        fast_hot
@@ -242,6 +314,71 @@ The spice netlists are left as they are. These are the changes to consider:
 
 Results
 -------
+
+These figures come from ``signoff sim signoff/dhasar.toml conversion --corner CORNER
+--out build/sim/conv_... -j 2``, one corner at a time, on the extracted DAC array and the
+schematic for the other blocks, with no mismatch, on commit b564d59 (typical and fast_hot)
+and e444051 (slow_cold, the same bench). Processor time is the user and system time of the
+whole ``signoff sim`` command, read with ``/usr/bin/time``, on a machine shared with other
+work.
+
+================================ ============ ============ ============
+Figure                           typical      slow_cold    fast_hot
+================================ ============ ============ ============
+Codes read, nine inputs          all exact    all exact    all exact
+``code_error_lsb``               0            0            0
+``residue_error_lsb``            0.292        0.279        0.278
+``vin_excursion_v``              0.373        0.324        0.487
+``analog_power_uw``              11.26        8.29         17.56
+``lowest_top_plate_v``           -0.275       -0.251       -0.292
+``lv_pair_max_v``                2.128        2.038        2.203
+``hv_pair_max_v``                3.033        2.777        3.281
+``junction_forward_max_v``       1.220        1.244        1.142
+Forward bias from the first      0.928        0.957        0.883
+conversion on
+``model_disagreement_codes``     0            0            0
+Processor time (core-minutes)    13.5         13.1         13.8
+Wall time (min)                  8.2          7.9          8.2
+================================ ============ ============ ============
+
+The pin excursion and the lowest top plate now include the EN drop at VIN = 0, where VIN
+went to -0.487 V and T2 to -0.292 V at fast_hot, against -0.395 V and -0.141 V over the nine
+conversions alone. The lv and forward-bias rows are missed at every corner run, and the hv
+row is met.
+
+Processor time
+--------------
+
+Almost all of the bench's processor time is spent in the two conversion runs. The bench logs
+the time used so far after each step. Before the device check (commit 658fec5 with only
+these logs added), ``signoff sim`` at fast_hot took 923 s of processor time (15.4
+core-minutes) and 9.2 minutes of wall time.
+
+================================ ============ ============
+Step, fast_hot (core-minutes)    Before       Now
+================================ ============ ============
+Trim search at typical           0.21         0.18
+Buffer fit and set-up            0.02         0.02
+Conversion runs                  14.66        13.19
+Device scan and codes            0.01         0.02
+Model agreement                  0.44         0.35
+Whole command                    15.4         13.8
+================================ ============ ============
+
+The runs now solve with KLU. On the first 6.5 us of run 2 at fast_hot, two copies of the
+same deck run side by side took 128.3 s with the default solver and 120.6 s with KLU, on the
+same 14637 time points and within 14 nV of each other. The device check adds 0.53 us to each
+run. The rest of the difference lies within the spread of a shared machine.
+
+The runs are slow because ngspice lowers the truncation tolerance ``trtol`` from 7 to 1
+once the deck holds XSPICE devices (the controller and its bridges), which every other
+bench of the project runs at 7. With ``set xtrtol=7`` in the two decks of fast_hot, the runs
+took 593 s instead of 791 s, on 37 to 40 % fewer time points, and the figures moved by at
+most 0.005 LSB (residue), 0.02 uW (power), 5 mV (VIN excursion) and 2 mV (device figures).
+This loosens the step control of the one bench that judges the codes, so it is not applied.
+
+Earlier results
+---------------
 
 These figures come from ``signoff sim signoff/dhasar.toml conversion --corner CORNER
 --out build/sim/... -j 3``, one corner at a time, on the extracted DAC array and the

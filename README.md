@@ -75,7 +75,9 @@ For review, the same run read the worst distance of an input from its code centr
 0.292 LSB (`residue_error_lsb`, typical, code 250), the VIN pin at most 0.395 V outside 0 to
 2 VDD (`vin_excursion_v`, fast_hot), the analog power at 17.55 uW at fast_hot, the largest hv
 terminal pair on the input path at 3.217 V and the largest lv pair at 1.850 V (fast_hot),
-which is over the lv class voltage and stands in `signoff/pending` as `lv_rating`. The
+which is over the lv class voltage. The conversion bench now checks every device of the
+macro instead of the input path, and its rows `lv_pair` and `junction_forward` are open
+items in `signoff/pending` (see "Whole-circuit conversion bench", Device voltages). The
 deepest dip of the doubled rail was 47.2 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget
 of the design review (finding R5), while the rail itself held its row. The drawn array
 measures 103.2 x 93.8 um (9682 um2), and `signoff run signoff/dac_array.toml` gives
