@@ -333,9 +333,9 @@ def main():
         log(f"device list: {error}")
         return 1
     saved = list(dict.fromkeys(SAVED + SAMPLE_END_EDGES + stress.vectors(devices, constant=["vdd"])))
+    classes = Counter(value[0] for value in devices.values())
     log(f"device list: {len(devices)} MOS devices ("
-        + ", ".join(f"{count} {oxide}" for oxide, count in sorted(Counter(value[0] for value in devices.values()).items()))
-        + f"), {len(saved)} vectors saved")
+        + ", ".join(f"{count} {oxide}" for oxide, count in sorted(classes.items())) + f"), {len(saved)} vectors saved")
 
     # Write one run per group of inputs, each from power-up
     # The zero clock of the first conversion is the last of the wait after reset

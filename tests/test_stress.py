@@ -176,3 +176,17 @@ def test_scan_over_blocks_matches_one_pass():
 def test_scan_of_an_empty_run_fails():
     with pytest.raises(stress.StressError):
         stress.scan([], {"xn": ("lv", ("d", "0", "0", "0"), "n")}, None, [], 0.0)
+
+
+# The project's own netlists
+def test_schematic_of_the_whole_circuit():
+    spice = Path(__file__).parent.parent / "spice"
+    texts = [(path.name, path.read_text()) for path in sorted(spice.glob("*.spice"))]
+    top = ("XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 phi_z phi_s phi_c phi_ser comp_en trim_en "
+           + " ".join(f"c1_{bit}" for bit in range(11, -1, -1)) + " "
+           + " ".join(f"c2_{bit}" for bit in range(11, -1, -1)) + " DEC VDD 0 dhasar_analog")
+    devices = stress.walk(texts, top)
+    assert len(devices) == 508
+    assert sum(value[0] == "hv" for value in devices.values()) == 148
+    assert devices["xtop.xdac.xp1_3.xni"] == ("lv", ("xtop.xdac.xp1_3.ref", "xtop.p1b_3", "0", "0"), "n")
+    assert devices["xtop.xcmp.xswn"] == ("lv", ("xtop.t1", "xtop.xcmp.swg", "xtop.xcmp.gn", "0"), "n")
