@@ -341,6 +341,12 @@ Processor time (core-minutes)    13.5         13.1         13.8
 Wall time (min)                  8.2          7.9          8.2
 ================================ ============ ============ ============
 
+The same bench on the schematic DAC array (``--schematic``, fast_hot, commit be7aa9c) listed
+508 devices (148 hv, 360 lv), because the extracted array splits the two-finger input gate
+devices in two. It read all nine codes exact and gave 2.245 V for ``lv_pair_max_v``, on the
+drain junction of XSWN on T1, 3.313 V for ``hv_pair_max_v`` and 1.205 V for
+``junction_forward_max_v``, in 12.9 core-minutes.
+
 The pin excursion and the lowest top plate now include the EN drop at VIN = 0, where VIN
 went to -0.487 V and T2 to -0.292 V at fast_hot, against -0.395 V and -0.141 V over the nine
 conversions alone. The lv and forward-bias rows are missed at every corner run, and the hv
