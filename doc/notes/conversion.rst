@@ -341,7 +341,7 @@ Processor time (core-minutes)    13.5         13.1         13.8
 Wall time (min)                  8.2          7.9          8.2
 ================================ ============ ============ ============
 
-The same bench on the schematic DAC array (``--schematic``, fast_hot, commit be7aa9c) listed
+The same bench on the schematic DAC array (``--schematic``, fast_hot, commit 146bec8) listed
 508 devices (148 hv, 360 lv), because the extracted array splits the two-finger input gate
 devices in two. It read all nine codes exact and gave 2.245 V for ``lv_pair_max_v``, on the
 drain junction of XSWN on T1, 3.313 V for ``hv_pair_max_v`` and 1.205 V for
