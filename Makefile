@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset isolation model logic flow crossings mismatch layout layout-png plots signoff lock clean
+.PHONY: all deps rtl test conversion pump offset model logic flow crossings mismatch layout layout-png plots signoff lock clean
 
 all: rtl test layout signoff
 
@@ -25,7 +25,7 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # Run one bench at one corner while designing
-conversion pump offset isolation: deps rtl layout
+conversion pump offset: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j $(JOBS)
 
 # Run the model bench at one corner on two mismatch seeds

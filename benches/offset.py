@@ -34,19 +34,26 @@ def main():
         code = trim.trim_code(untrimmed, typical_step)
         print(f"offset: untrimmed {untrimmed:.4f} mV, step {typical_step:.4f} mV at typical, code {code}")
 
-        # measure what is left at this corner
-        offsets, corner_step = offset.measure(header, netlist_path, workdir, "corner", searches=(code,),
-                                                spans=offset.TRIMMED_SPANS)
-        residual = offsets[code]
-        print(f"offset: left {residual:.4f} mV, step {corner_step:.4f} mV at {corner}")
+        # search both samples at this corner with the code, and the step unless typical gave it
+        at_typical = typical == header
+        offsets, corner_step = offset.run(header, netlist_path, workdir, "corner", offset.sampled_searches(code),
+                                          step=not at_typical)
+        if at_typical:
+            corner_step = typical_step
+        shift = offset.shift(offsets)
+        print(f"offset: left {offsets['low']:.4f} mV after 0, {offsets['high']:.4f} mV after 2 VDD, "
+              f"step {corner_step:.4f} mV at {corner}")
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"offset: failed: {error}", file=sys.stderr)
         return 1
 
     print(f"untrimmed_offset_mv = {untrimmed:.4f}")
-    print(f"trimmed_offset_mv = {trim.residual_figure(residual):.4f}")
+    print(f"trimmed_offset_mv = {trim.residual_figure(offsets['low']):.4f}")
     print(f"trim_code = {code}")
     print(f"trim_step_mv = {corner_step:.4f}")
+    print(f"offset_low_mv = {offsets['low']:.4f}")
+    print(f"offset_high_mv = {offsets['high']:.4f}")
+    print(f"offset_shift_mv = {abs(shift):.4f}")
     print(f"offset: {time.monotonic() - start:.1f} s")
     return 0
 

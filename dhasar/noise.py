@@ -12,7 +12,8 @@ LOW_FREQUENCY = "1k"
 # the start of evaluation (tail on, the pair's drains and the latch nodes held at VDD) and its
 # .noise, from the pair's gates to the difference of the drain currents, is integrated from
 # 1 kHz to 1/(2 T). T is the time that a free copy takes from its tail gate rising to a latch
-# node falling by 0.35 V in transient. The latch devices' own noise is left out.
+# node falling by 0.35 V in transient. The free copy's isolation switches close while CLKC is
+# low, because TRIMEN is held high. The latch devices' own noise is left out.
 _BENCH = """\
 * comparator noise estimate
 .include {header}
@@ -21,10 +22,11 @@ _BENCH = """\
 * supplies
 Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
+Vvdd2x vdd2x 0 {{2*vdd}}
 Vcm cm 0 {{{common_mode}*vdd}}
 
 * frozen copy
-Xdut inpn innn vdd vss vss vss vss vss vss vss vss outn vdd vss comparator
+Xdut inpn innn vdd vss vss vss vss vss vss vss vss outn vdd vdd2x vss comparator
 Vinput drive cm DC 0 AC 1
 Vgp xdut.gp drive 0
 Vgn xdut.gn cm 0
@@ -43,7 +45,7 @@ Vclkc clkc_s 0 PWL(0 0 2n 0 2.1n {{vdd}})
 Rclkc clkc_s clkc 200
 Vinp inp cm 0.5m
 Vinn inn cm -0.5m
-Xtran inp inn clkc vss vss vss vss vss vss vss vss outt vdd vss comparator
+Xtran inp inn clkc vdd vss vss vss vss vss vss vss outt vdd vdd2x vss comparator
 Xloadt outt vss cparasitic c=5f
 .ic v(xtran.q)=0 v(xtran.qb)={{vdd}}
 

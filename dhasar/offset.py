@@ -1,7 +1,8 @@
-"""Comparator offset and trim step from ngspice."""
+"""Comparator offset, trim step and offset shift from ngspice."""
 
 import math
 import os
+from typing import NamedTuple
 
 from dhasar import ngspice, trim
 
@@ -11,93 +12,50 @@ SEARCH_STEPS = 13
 # Spans tried in turn, each as (half span in V, runs), the next only when the flip lies outside.
 # The narrow spans sit on the bisection grid of the wide one and end on the same 14.6 uV
 # interval, so a flip inside them gives the same figure from fewer runs: +-7.5 mV holds an
-# untrimmed offset (sigma about 1.4 mV), +-1.875 mV what is left after trim.
+# untrimmed offset (sigma about 2 mV), +-1.875 mV what is left after trim.
 UNTRIMMED_SPANS = ((SEARCH_SPAN_V / 8, SEARCH_STEPS - 3), (SEARCH_SPAN_V, SEARCH_STEPS))
 TRIMMED_SPANS = ((SEARCH_SPAN_V / 32, SEARCH_STEPS - 5), (SEARCH_SPAN_V, SEARCH_STEPS))
+
+# The search after the high sample is centred on the flip after the low one, with the same
+# resolution: +-0.234 mV holds the shift of most samples, +-1.875 mV twice the row's limit.
+SHIFT_SPANS = ((SEARCH_SPAN_V / 256, SEARCH_STEPS - 8), (SEARCH_SPAN_V / 32, SEARCH_STEPS - 5),
+               (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3))
+
 TIME_STEP = "0.2n"
 STEP_CODES = (31, 15)
 
-# Bench around the comparator. Each input sits on 16 Cu of DAC top plate with its
-# estimated parasitic, zeroed by the DAC's own hv switch. The bottom plates rise to
-# VDD/2 +- vdiff/2 after zero, so the inputs settle near the ADC's g*VDD/2 common mode.
-_BENCH = """\
-* comparator offset bench
-.include {header}
-.include {netlist}
+# Input of each sample, as a multiple of VDD
+SAMPLES = {"low": 0, "high": 2}
 
-.param vdiff=0 t4=0 t3=0 t2=0 t1=0 t0=0
+# Plausible plate-to-input gain, 16 Cu over 16 Cu, the parasitic and the isolated gates
+GAIN_RANGE = (0.5, 1.0)
 
-* supplies
-Vvdd vdd 0 {{vdd}}
-Vvss vss 0 0
+# Event times in ns after the start of sampling, which follows 6 ns of zero: the series switch
+# opens, then the hold step and TRIMEN arrive together as from the phase driver, CLKC rises 16 ns
+# later and the decision is read 30 ns into the evaluation. The controller reads it at 48 ns, but
+# at slow_cold the latch regenerates with a time constant of about 1.7 ns from 0.4 V of common
+# mode and resolves 1 uV within about 22 ns, so only a flip within nanovolts could read otherwise.
+ZERO_END = 5
+SAMPLE_START = 6
+HOLD_AFTER = 4
+EVALUATE_AFTER = 16
+DECIDE_AFTER = 46
 
-* phases, each through a driver resistance
-Vphz phz_s 0 PWL(0 {{vdd}} 10n {{vdd}} 10.3n 0)
-Rphz phz_s phz 500
-Vtrimen trimen_s 0 PWL(0 0 22n 0 22.3n {{vdd}})
-Rtrimen trimen_s trimen 500
-Vclkc clkc_s 0 PWL(0 0 40n 0 40.3n {{vdd}})
-Rclkc clkc_s clkc 200
+# Sampling time by sampled input. A sample at 2 VDD lasts one clock, as in a conversion at
+# 1 MS/s, because the series switch joins top plates near 1.2 V slowly at slow_cold: 30 ns left
+# 0.06 mV of the shift of 90 ns there. After a sample at 0 the offset read the same.
+SAMPLE_NS = {0: 30, 2: 100}
 
-* trim pins
-Vt4 t4_s 0 {{t4*vdd}}
-Rt4 t4_s trim4 1k
-Vt3 t3_s 0 {{t3*vdd}}
-Rt3 t3_s trim3 1k
-Vt2 t2_s 0 {{t2*vdd}}
-Rt2 t2_s trim2 1k
-Vt1 t1_s 0 {{t1*vdd}}
-Rt1 t1_s trim1 1k
-Vt0 t0_s 0 {{t0*vdd}}
-Rt0 t0_s trim0 1k
 
-* DAC bottom plates
-Vbp bp_s 0 PWL(0 0 12n 0 13n {{vdd/2+vdiff/2}})
-Rbp bp_s bp 1k
-Vbn bn_s 0 PWL(0 0 12n 0 13n {{vdd/2-vdiff/2}})
-Rbn bn_s bn 1k
+class Search(NamedTuple):
+    """One offset search: its label, trim code, sampled input as a multiple of VDD, its spans in
+    turn, and the label of an earlier search on whose flip it is centred (None: centred on 0)."""
+    label: str
+    code: int
+    sample: float
+    spans: tuple
+    centre: str = None
 
-* DAC top plates, 16 Cu a side
-{dac}
-Xwp inp vss cparasitic c=40f
-Xwn inn vss cparasitic c=40f
-Xzp inp phz vss vss sg13_hv_nmos w=1u l=0.45u
-Xzn inn phz vss vss sg13_hv_nmos w=1u l=0.45u
-
-* comparator and its load
-Xdut inp inn clkc trimen phz vss trim4 trim3 trim2 trim1 trim0 out vdd vss comparator
-{load}
-
-.control
-set num_threads=1
-{control}
-quit
-.endc
-.end
-"""
-
-# The input difference before trim (21 ns) and after it (39 ns), read before CLKC rises at 40 ns
-_HELD = """\
-meas tran vpre_p find v(inp) at=21n
-meas tran vpre_n find v(inn) at=21n
-meas tran vpost_p find v(inp) at=39n
-meas tran vpost_n find v(inn) at=39n
-let vpre = vpre_p - vpre_n
-let vpost = vpost_p - vpost_n
-"""
-
-# A search run goes on to the decision. A step run needs only the held difference, so it stops
-# at 40 ns; its time steps up to 39 ns are those of a search run, whose step cap is the same.
-_TRAN = """\
-reset
-tran {tstep} 90n
-meas tran decision find v(out) at=88n
-""" + _HELD
-
-_STEP_TRAN = """\
-reset
-tran {tstep} 40n
-""" + _HELD
 
 
 class MeasurementError(RuntimeError):
@@ -106,6 +64,135 @@ class MeasurementError(RuntimeError):
 
 class OutsideSpan(MeasurementError):
     """Every run of a search decided the same way."""
+
+
+class SearchOutsideSpan(OutsideSpan):
+    """A search's flip lies outside its span; label names the search."""
+
+    def __init__(self, label, message):
+        super().__init__(f"search {label}: {message}")
+        self.label = label
+
+
+# Each input sits on 16 Cu of DAC top plate with its estimated parasitic and the DAC's own hv
+# zero switch, and a copy of the DAC's hv series switch joins the two top plates in sampling.
+# INP takes the place of DAC2 and samples VDD, INN that of DAC1 and samples VIN. Each search
+# sets the phases of its own sampling time.
+_BENCH = """\
+* comparator offset bench
+.include {header}
+.include {netlist}
+
+* supplies, VDD2X ideal
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vrail rail 0 {{2*vdd}}
+
+* zero, then sampling with the series switch closed
+Vphz phz_s 0 PWL(0 {{vdd}} {zero_end}n {{vdd}} {zero_edge}n 0)
+Rphz phz_s phz 500
+Vphser phser_s 0 PWL(0 {{vdd}} 1n {{vdd}})
+Rphser phser_s phser 500
+Vserh serh_s 0 PWL(0 {{2*vdd}} 1n {{2*vdd}})
+Rserh serh_s serh 500
+Vserb serb_s 0 PWL(0 0 1n 0)
+Rserb serb_s serb 500
+
+* hold step and trim together, then evaluation
+Vtrimen trimen_s 0 PWL(0 0 1n 0)
+Rtrimen trimen_s trimen 500
+Vclkc clkc_s 0 PWL(0 0 1n 0)
+Rclkc clkc_s clkc 200
+
+* trim pins, set by each search
+Vt4 t4_s 0 0
+Rt4 t4_s trim4 1k
+Vt3 t3_s 0 0
+Rt3 t3_s trim3 1k
+Vt2 t2_s 0 0
+Rt2 t2_s trim2 1k
+Vt1 t1_s 0 0
+Rt1 t1_s trim1 1k
+Vt0 t0_s 0 0
+Rt0 t0_s trim0 1k
+
+* bottom plates, sample level then hold level, set by each search
+* The test difference rides on its own source, because a control variable passes only six
+* digits and would round it away on a level near VDD.
+Vbp bp_l 0 PWL(0 0 1n 0)
+Vdp bp_s bp_l PWL(0 0 1n 0)
+Rbp bp_s bp 1k
+Vbn bn_l 0 PWL(0 0 1n 0)
+Vdn bn_s bn_l PWL(0 0 1n 0)
+Rbn bn_s bn 1k
+
+* DAC top plates, 16 Cu a side, with the DAC's zero and series switches
+{dac}
+Xwp inp vss cparasitic c=40f
+Xwn inn vss cparasitic c=40f
+Xzp inp phz vss vss sg13_hv_nmos w=1.4u l=0.6u
+Xzn inn phz vss vss sg13_hv_nmos w=1.4u l=0.6u
+Xsern inn serh inp vss sg13_hv_nmos w=2.7u l=0.6u
+Xserp inn serb inp rail sg13_hv_pmos w=2.2u l=0.5u
+
+* comparator and its load
+Xdut inp inn clkc trimen phz phser trim4 trim3 trim2 trim1 trim0 out vdd rail vss comparator
+{load}
+
+.control
+set num_threads=1
+save v(out) v(inp) v(inn)
+{control}
+quit
+.endc
+.end
+"""
+
+# Both sides fall by VIN/2 at hold, where the last bit cycles of a conversion of VIN leave them,
+# so the top plates reach the bit-cycle common mode after either sample. Every run keeps a step
+# cap of 0.2 ns. Larger steps in sampling moved the offset by 0.05 mV through the charge that
+# integration leaves on the floating top plates, and steps of up to 2 ns in evaluation let a
+# latch resolving slowly near the flip drive a Newton step to NaN.
+_SEARCH = """\
+* search {label}
+{setup}
+{span}
+let k = 0
+while k < {steps}
+let mid = (lo + hi) / 2
+let half_p = mid / 2
+let half_n = -mid / 2
+alter @vdp[pwl] = [ 0 0 {hold}n 0 {hold_edge}n $&half_p ]
+alter @vdn[pwl] = [ 0 0 {hold}n 0 {hold_edge}n $&half_n ]
+tran {step} {stop}n
+meas tran decision find v(out) at={decide}n
+meas tran vheld_p find v(inp) at={held}n
+meas tran vheld_n find v(inn) at={held}n
+let vheld = vheld_p - vheld_n
+echo RESULT search {label} $&mid $&decision $&vheld
+if decision > {threshold}
+let hi = mid
+else
+let lo = mid
+end
+let k = k + 1
+end
+let flip_{label} = (lo + hi) / 2
+"""
+
+# A step run needs only the held difference after the isolation switches have closed, so it
+# stops at CLKC; its time steps up to there are those of a search run.
+_STEP = """\
+* step {label}
+{setup}
+alter @vdp[pwl] = [ 0 0 1n 0 ]
+alter @vdn[pwl] = [ 0 0 1n 0 ]
+tran {step} {stop}n
+meas tran vheld_p find v(inp) at={held}n
+meas tran vheld_n find v(inn) at={held}n
+let vheld = vheld_p - vheld_n
+echo RESULT step {label} $&vheld
+"""
 
 
 def load_lines(high):
@@ -128,51 +215,87 @@ def _dac_lines():
     return "\n".join(lines)
 
 
-def _set_code(code):
-    bits = trim.code_bits(code)
-    return "\n".join(f"alterparam t{4 - index}={bit}" for index, bit in enumerate(bits))
+def _level(value):
+    return f"{value:.6g}"
 
 
-def _search(label, code, threshold, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS):
-    return f"""\
-* search {label}
-{_set_code(code)}
-let lo = {-span_v}
-let hi = {span_v}
-let k = 0
-while k < {steps}
-let mid = (lo + hi) / 2
-alterparam vdiff = $&mid
-{_TRAN.format(tstep=TIME_STEP)}echo RESULT search {label} $&mid $&decision $&vpre $&vpost
-if decision > {threshold}
-let hi = mid
-else
-let lo = mid
-end
-let k = k + 1
-end
-"""
+def timing(sample):
+    """Event times in ns of a run after a sample at this multiple of VDD."""
+    series = SAMPLE_START + SAMPLE_NS[sample]
+    hold = series + HOLD_AFTER
+    return {"series": series, "hold": hold, "held": hold + EVALUATE_AFTER - 1, "evaluate": hold + EVALUATE_AFTER,
+            "decide": hold + DECIDE_AFTER, "stop": hold + DECIDE_AFTER + 1}
 
 
-def _step(code):
-    return f"""\
-* step {code}
-{_set_code(code)}
-alterparam vdiff = 0
-{_STEP_TRAN.format(tstep=TIME_STEP)}echo RESULT step {code} $&vpre $&vpost
-"""
+def _pwl(points):
+    return "[ " + " ".join(f"{_level(time)}n {_level(level)}" for time, level in points) + " ]"
 
 
-def build_deck(header_path, netlist_path, searches, step, vdd, span_v=SEARCH_SPAN_V, steps=SEARCH_STEPS):
-    """Return a deck that searches the offset at each code and measures the trim step."""
+def _setup(code, sample, vdd):
+    """Control lines that set the trim pins, the phases and the bottom plates of one run."""
+    times = timing(sample)
+    series, hold, evaluate = times["series"], times["hold"], times["evaluate"]
+    vin = sample * vdd
+    lines = [f"alter @vt{4 - index}[dc] = {_level(bit * vdd)}" for index, bit in enumerate(trim.code_bits(code))]
+    lines += [f"alter @vphser[pwl] = {_pwl([(0, vdd), (series, vdd), (series + 0.3, 0)])}",
+              f"alter @vserh[pwl] = {_pwl([(0, 2 * vdd), (series + 1, 2 * vdd), (series + 1.3, 0)])}",
+              f"alter @vserb[pwl] = {_pwl([(0, 0), (series + 1, 0), (series + 1.3, 2 * vdd)])}",
+              f"alter @vtrimen[pwl] = {_pwl([(0, 0), (hold, 0), (hold + 0.3, vdd)])}",
+              f"alter @vclkc[pwl] = {_pwl([(0, 0), (evaluate, 0), (evaluate + 0.3, vdd)])}"]
+    plates = {"bp": (vdd, vdd - vin / 2), "bn": (vin, vin / 2)}
+    for source, (level, held) in plates.items():
+        points = [(0, 0), (SAMPLE_START, 0), (SAMPLE_START + 1, level), (hold, level), (hold + 1, held)]
+        lines.append(f"alter @v{source}[pwl] = {_pwl(points)}")
+    return "\n".join(lines)
+
+
+def _span(search, span_v, centres):
+    if search.centre in centres:
+        return f"let centre = {centres[search.centre]:.9g}\nlet lo = centre - {span_v}\nlet hi = centre + {span_v}"
+    if search.centre is not None:
+        return f"let centre = flip_{search.centre}\nlet lo = centre - {span_v}\nlet hi = centre + {span_v}"
+    return f"let lo = {-span_v}\nlet hi = {span_v}"
+
+
+def _check_order(searches, centres=()):
+    seen = set(centres)
+    for search in searches:
+        if not search.label.isalnum():
+            raise MeasurementError(f"search label {search.label!r} is not a plain word")
+        if search.label in seen:
+            raise MeasurementError(f"search {search.label} given twice")
+        if search.centre is not None and search.centre not in seen:
+            raise MeasurementError(f"search {search.label} is centred on {search.centre}, which does not run before it")
+        if search.sample not in SAMPLE_NS:
+            raise MeasurementError(f"search {search.label} samples {search.sample} VDD, which has no sampling time")
+        if not search.spans:
+            raise MeasurementError(f"search {search.label} has no span")
+        seen.add(search.label)
+
+
+def build_deck(header_path, netlist_path, vdd, searches, chosen=None, step=True, centres=None):
+    """Return a deck that runs each search over its chosen span (index by label) and the step runs.
+
+    centres gives the flip in V of a search that does not run in this deck, by its label.
+    """
+    centres = centres or {}
+    _check_order(searches, centres)
+    chosen = chosen or {}
     control = []
-    for code in searches:
-        control.append(_search(code, code, 0.5 * vdd, span_v, steps))
+    for search in searches:
+        times = timing(search.sample)
+        span_v, steps = search.spans[chosen.get(search.label, 0)]
+        control.append(_SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd),
+                                      span=_span(search, span_v, centres), steps=steps, step=TIME_STEP,
+                                      hold=times["hold"], hold_edge=times["hold"] + 1, stop=times["stop"],
+                                      decide=times["decide"], held=times["held"], threshold=0.5 * vdd))
     if step:
+        times = timing(SAMPLES["low"])
         for code in STEP_CODES:
-            control.append(_step(code))
+            control.append(_STEP.format(label=code, setup=_setup(code, SAMPLES["low"], vdd), step=TIME_STEP,
+                                        stop=times["evaluate"], held=times["held"]))
     return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(), load=load_lines("{vdd}"),
-                         control="".join(control))
+                         zero_end=ZERO_END, zero_edge=ZERO_END + 0.3, control="".join(control))
 
 
 def _number(text, line):
@@ -185,38 +308,35 @@ def _number(text, line):
     return value
 
 
-# Fields of a RESULT line after its kind and code
-_FIELDS = {"search": ("vdiff", "decision", "vpre", "vpost"), "step": ("vpre", "vpost")}
-
-
 def parse_results(log):
-    """Return the RESULT records of an ngspice log as (kind, code, vdiff, decision, vpre, vpost).
+    """Return the RESULT records of an ngspice log.
 
-    A step run has no test difference and reads no decision, so those two are None.
+    A search run gives ("search", label, drive difference, decision level, held difference) and
+    a step run ("step", code, held difference).
     """
     records = []
     for line in log.splitlines():
         if not line.startswith("RESULT"):
             continue
         fields = line.split()
-        if len(fields) < 2 or fields[1] not in _FIELDS or len(fields) != 3 + len(_FIELDS[fields[1]]):
+        if len(fields) == 6 and fields[1] == "search":
+            records.append(("search", fields[2], *(_number(text, line) for text in fields[3:])))
+        elif len(fields) == 4 and fields[1] == "step":
+            try:
+                code = int(fields[2])
+            except ValueError:
+                raise MeasurementError(f"garbled result line: {line!r}") from None
+            records.append(("step", code, _number(fields[3], line)))
+        else:
             raise MeasurementError(f"garbled result line: {line!r}")
-        try:
-            code = int(fields[2])
-        except ValueError:
-            raise MeasurementError(f"garbled result line: {line!r}") from None
-        values = dict(zip(_FIELDS[fields[1]], (_number(text, line) for text in fields[3:])))
-        records.append((fields[1], code, values.get("vdiff"), values.get("decision"), values["vpre"],
-                        values["vpost"]))
     return records
 
 
 def flip_point(runs, vdd):
-    """Return the input difference in volts at which the decision flips.
+    """Return the difference at which the decision flips.
 
-    runs holds (decision level, difference before trim) for every run of one
-    search. The flip lies between the largest difference that read 0 and the
-    smallest that read 1.
+    runs holds (decision level, difference) for every run of one search. The flip lies between
+    the largest difference that read 0 and the smallest that read 1.
     """
     low = [difference for level, difference in runs if level < 0.5 * vdd]
     high = [difference for level, difference in runs if level >= 0.5 * vdd]
@@ -230,54 +350,137 @@ def flip_point(runs, vdd):
     return 0.5 * (below + above)
 
 
-def summarize(records, searches, step, vdd, steps=SEARCH_STEPS):
-    """Return offsets in mV by code and the trim step in mV from parsed records."""
-    offsets = {}
-    for code in searches:
-        runs = [(record[3], record[4]) for record in records if record[0] == "search" and record[1] == code]
-        if len(runs) != steps:
-            raise MeasurementError(f"search at code {code} gave {len(runs)} of {steps} runs")
-        offsets[code] = 1e3 * flip_point(runs, vdd)
-
-    step_mv = None
-    if step:
-        shifts = {}
-        for code in STEP_CODES:
-            rows = [record for record in records if record[0] == "step" and record[1] == code]
-            if len(rows) != 1:
-                raise MeasurementError(f"trim step run at code {code} gave {len(rows)} results")
-            shifts[code] = rows[0][5] - rows[0][4]
-        span = trim.code_steps(STEP_CODES[0]) - trim.code_steps(STEP_CODES[1])
-        step_mv = 1e3 * (shifts[STEP_CODES[0]] - shifts[STEP_CODES[1]]) / span
-        if not step_mv > 0:
-            raise MeasurementError(f"trim step is not positive: {step_mv} mV")
-    return offsets, step_mv
+def plate_gain(runs):
+    """Return the least-squares slope of the held input difference over the plate difference."""
+    count = len(runs)
+    mean_drive = sum(drive for drive, _ in runs) / count
+    mean_held = sum(held for _, held in runs) / count
+    spread = sum((drive - mean_drive) ** 2 for drive, _ in runs)
+    if spread == 0:
+        raise MeasurementError("every run of a search drove the same difference")
+    return sum((drive - mean_drive) * (held - mean_held) for drive, held in runs) / spread
 
 
-def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, spans=UNTRIMMED_SPANS):
-    """Run ngspice on a header and return (offsets in mV by code, step in mV).
+def search_flip(records, vdd, search, chosen=None):
+    """Return (offset in mV, flip in V of plate difference) of one search from parsed records."""
+    chosen = chosen or {}
+    steps = search.spans[chosen.get(search.label, 0)][1]
+    rows = [record for record in records if record[0] == "search" and record[1] == search.label]
+    if len(rows) != steps:
+        raise MeasurementError(f"search {search.label} gave {len(rows)} of {steps} runs")
+    gain = plate_gain([(row[2], row[4]) for row in rows])
+    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
+        raise MeasurementError(f"plate-to-input gain {gain:.4f} of search {search.label} is implausible")
+    try:
+        flip = flip_point([(row[3], row[2]) for row in rows], vdd)
+    except OutsideSpan as error:
+        raise SearchOutsideSpan(search.label, str(error)) from None
+    return 1e3 * gain * flip, flip
 
-    The searches run over the first span of spans, and again over the next one only when a
-    flip lies outside it. The last span's miss is an error.
+
+def trim_step(records):
+    """Return the trim step in mV from the two step runs of parsed records."""
+    held = {}
+    for code in STEP_CODES:
+        rows = [record for record in records if record[0] == "step" and record[1] == code]
+        if len(rows) != 1:
+            raise MeasurementError(f"trim step run at code {code} gave {len(rows)} results")
+        held[code] = rows[0][2]
+    span = trim.code_steps(STEP_CODES[0]) - trim.code_steps(STEP_CODES[1])
+    step_mv = 1e3 * (held[STEP_CODES[0]] - held[STEP_CODES[1]]) / span
+    if not step_mv > 0:
+        raise MeasurementError(f"trim step is not positive: {step_mv} mV")
+    return step_mv
+
+
+def summarize(records, vdd, searches, chosen=None, step=True):
+    """Return (offset in mV by search label, trim step in mV or None) from parsed records.
+
+    The flip point is taken in the bottom-plate difference and scaled by the plate-to-input gain
+    of its own search. Charge that a sample leaves on a top plate then counts as offset, where
+    reading the flip from the plates themselves would hide it. The trim code's own shift is a
+    constant in the held difference, so it stays out of the gain and counts as trim.
+    """
+    offsets = {search.label: search_flip(records, vdd, search, chosen)[0] for search in searches}
+    return offsets, trim_step(records) if step else None
+
+
+def run(header_text, netlist_path, workdir, name, searches, step=True, log=print):
+    """Run the searches in one deck and return (offsets in mV by label, step in mV or None).
+
+    Each search starts on its first span. A search whose flip lies outside moves to its next
+    span and runs again, with the searches centred on it, in a deck of their own; a search
+    centred on one that held takes that flip as a number. A miss on a search's last span is an
+    error.
     """
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
-    if not spans:
-        raise MeasurementError("no search span given")
+    _check_order(searches)
     vdd = ngspice.header_vdd(header_text)
-    for attempt, (span_v, steps) in enumerate(spans):
+    chosen = {search.label: 0 for search in searches}
+    offsets, flips, step_mv = {}, {}, None
+    todo = list(searches)
+    for attempt in range(1 + sum(len(search.spans) - 1 for search in searches)):
         label = name if attempt == 0 else f"{name}_span{attempt + 1}"
+        want_step = step and step_mv is None
+        running = {search.label for search in todo}
+        centres = {search.centre: flips[search.centre] for search in todo
+                   if search.centre is not None and search.centre not in running}
+        note = ", ".join(f"{search.label} code {search.code} after {search.sample:g} VDD "
+                         f"+-{search.spans[chosen[search.label]][0] * 1e3:g} mV in "
+                         f"{search.spans[chosen[search.label]][1]} runs" for search in todo)
         try:
             output = ngspice.run_deck(workdir, label, header_text,
-                                      lambda header_path: build_deck(header_path, os.path.abspath(netlist_path),
-                                                                     searches, step, vdd, span_v, steps),
-                                      note=f", codes {list(searches)}, +-{span_v * 1e3:g} mV in {steps} runs",
-                                      log=log)
+                                      lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd,
+                                                                     todo, chosen, want_step, centres),
+                                      note=f", {note}", log=log)
         except ngspice.SimulationError as error:
             raise MeasurementError(str(error)) from None
-        try:
-            return summarize(parse_results(output), searches, step, vdd, steps)
-        except OutsideSpan as error:
-            if attempt == len(spans) - 1:
-                raise
-            log(f"{label}: {error}, searching again over the next span")
+        records = parse_results(output)
+        if want_step:
+            step_mv = trim_step(records)
+
+        # keep what held, and widen each miss together with the searches centred on it
+        missed = set()
+        for search in todo:
+            if search.centre in missed:
+                missed.add(search.label)
+                continue
+            try:
+                offsets[search.label], flips[search.label] = search_flip(records, vdd, search, chosen)
+            except SearchOutsideSpan as error:
+                if chosen[search.label] == len(search.spans) - 1:
+                    raise
+                chosen[search.label] += 1
+                missed.add(search.label)
+                log(f"{label}: {error}, searching again over its next span")
+        if not missed:
+            return offsets, step_mv
+        todo = [search for search in todo if search.label in missed]
+    raise MeasurementError("no span left to search")
+
+
+def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, spans=UNTRIMMED_SPANS):
+    """Return (offsets in mV by code, step in mV) after a sample at 0, one search at each code."""
+    plan = [Search(f"code{code}", code, SAMPLES["low"], tuple(spans)) for code in searches]
+    offsets, step_mv = run(header_text, netlist_path, workdir, name, plan, step, log)
+    return {code: offsets[f"code{code}"] for code in searches}, step_mv
+
+
+def sampled_searches(code):
+    """The searches after a sample at 0 and at 2 VDD, both at one trim code."""
+    return [Search("low", code, SAMPLES["low"], TRIMMED_SPANS),
+            Search("high", code, SAMPLES["high"], SHIFT_SPANS, centre="low")]
+
+
+def shift(offsets):
+    """Return the signed offset shift in mV, after the high sample minus after the low one."""
+    try:
+        return offsets["high"] - offsets["low"]
+    except KeyError as missing:
+        raise MeasurementError(f"no offset after the {missing.args[0]} sample") from None
+
+
+def shift_figure(offsets):
+    """Return the shift as the row judges it, by magnitude."""
+    return abs(shift(offsets))

@@ -54,8 +54,8 @@ Xdac vin t1 t2 phz phc phs_h phsb_h phc_h phser_h phserb_h
 + {dac2_pins}
 + vdd vdd2x vss dac_array
 
-* comparator in reset as the top plates' load, T2 on INP
-Xdut t2 t1 vss vss phz vss vss vss vss vss vss out vdd vss comparator
+* comparator in reset with its isolation switches closed, as in the bit cycles, T2 on INP
+Xdut t2 t1 vss vdd phz vss vss vss vss vss vss out vdd vdd2x vss comparator
 {load}
 
 * a unit alone, charged by a known charge

@@ -70,7 +70,14 @@ isolated. The switches close again for reset, and the gates then follow the top 
 through the settling time of the next bit.
 
 The local capacitors add to the top-plate parasitic Cp, so g falls and the bit-cycle common
-mode with it. The trim still acts on the top plates, ahead of the switches. While the top
-plates rise to 1.9 V during sampling, the switches are closed with VDD on their gates, so the
-gate nodes stop at about VDD minus a threshold and no lv terminal pair sees more than about
-0.6 V.
+mode with it. The trim still acts on the top plates, ahead of the switches.
+
+The first switches were lv devices, closed through sampling, so their drain junctions
+carried the sampled top plate (1.85 V at fast_hot). They are now a matched pair of
+``sg13_hv_nmos`` gated from VDD2X by a level shifter inside the comparator, which takes
+VDD2X as a supply port. They stay open through zero and sampling while ``PHSER`` holds the
+gates at VSS, close 2 to 3 ns after ``TRIMEN`` rises with the hold step, and keep the bit
+timing of the lv switches. Because the gates are empty when the switches first close,
+they add to Cp exactly as if they had been connected since zero, so g and the common mode
+are unchanged and a trim set at typical still holds. The gate join that the lv switches
+needed was removed. The comparator note gives the timing and the offset figures.

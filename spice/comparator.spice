@@ -1,6 +1,6 @@
 * comparator
 
-.subckt comparator INP INN CLKC TRIMEN PHZ PHSER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VSS
+.subckt comparator INP INN CLKC TRIMEN PHZ PHSER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VDD2X VSS
 
 * tail and input pair
 * The pair runs near threshold at slow_cold (0.45 V common mode), so it is wide.
@@ -12,24 +12,46 @@ XM2 XN GN TAIL VSS sg13_lv_nmos w=8u l=1u ng=4 $ matches XM1
 * The switches open before the tail turns on, so the pair's kickback lands on matched local
 * capacitors and not on the top plates, whose plate drive differs between DAC1 and DAC2
 * with the code. Without them, 12 of 19 code centres were misread by up to 2 LSB.
-XSWP INP SWG GP VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ settles the top-plate step within CLK high at slow_cold
-XSWN INN SWG GN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ matches XSWP
+* They are hv devices gated from VDD2X because the top plates carry up to 1.9 V in sampling.
+XSWP INP SWG GP VSS sg13_hv_nmos w=0.4u l=0.45u $ GP within 1 uV of the top plate 12 ns after closing at slow_cold
+XSWN INN SWG GN VSS sg13_hv_nmos w=0.4u l=0.45u $ matches XSWP
 XCLP GP VSS cap_cmim w=6u l=6u $ 55 fF: holds the gates up while the pair takes its channel charge
 XCLN GN VSS cap_cmim w=6u l=6u $ matches XCLP
-XSWGP SWG CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ opens the switches first
-XSWGN SWG CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=2u $ long channel: the tail waits about 0.3 ns at fast_hot for the switches
-XDLYN CLKB CLKC VSS VSS sg13_lv_nmos w=0.15u l=2u
+
+* gate zero while the series switch is closed
+* GP and GN sit at VSS through zero and sampling, so their first closing at hold adds the same
+* empty capacitance to both top plates.
+XZGP GP PHSER VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
+XZGN GN PHSER VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XZGP
+
+* isolation enable
+* The switches close only in the bit cycles, once TRIMEN has risen with the hold step and its
+* delay has passed, and once the tail is off. CLKC opens them at once.
+XTRDP TRDB TRIMEN VDD VDD sg13_lv_pmos w=0.3u l=6u $ long channel: closes about 2 ns after the hold step
+XTRDN TRDB TRIMEN VSS VSS sg13_lv_nmos w=0.15u l=6u
+XOR1 CLOSE PHSER OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
+XOR2 OR1 TRDB OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
+XOR3 OR2 CLKD OR3 VDD sg13_lv_pmos w=0.6u l=0.13u
+XOR4 OR3 CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNR1 CLOSE PHSER VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNR2 CLOSE TRDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNR3 CLOSE CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNR4 CLOSE CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ opens the switches first
+XOPP OPEN CLOSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XOPN OPEN CLOSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* switch gate shifter to VDD2X
+* SWG falls through its own pull-down as soon as OPEN rises; only its rise waits for the cross-coupled load.
+XSHG SWG OPEN VSS VSS sg13_hv_nmos w=2u l=0.45u $ beats XSHLG with VDD on its gate at slow_cold
+XSHB SWGB CLOSE VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XSHG
+XSHLG SWG SWGB VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ weak: little crowbar charge from the rail
+XSHLB SWGB SWG VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ matches XSHLG
+
+* tail delay
+XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=3u $ long channel: the tail waits for the switches to open
+XDLYN CLKB CLKC VSS VSS sg13_lv_nmos w=0.15u l=3u
 XTAILP CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail gate
 XTAILN CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* gate join while the series switch is closed
-* With the top plates above VDD minus a threshold in sampling, each gate node stops where its own
-* switch's threshold puts it, and that charge reaches the top plate at hold. Joining GP and GN makes
-* both stop alike. The join is a PMOS because an NMOS with VDD on its gate is off at that level.
-XSERP SERB PHSER VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, one gate load
-XSERN SERB PHSER VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-XSWJ GP SERB GN VDD sg13_lv_pmos w=1u l=0.13u $ GP - GN within 0.1 mV 50 ns into a sample at slow_cold
 
 * regenerative latch
 XM3 LP LN XP VSS sg13_lv_nmos w=4u l=1u ng=2 $ 4 um2: latch mismatch moves the offset between corners
@@ -40,7 +62,7 @@ XM6 LN LP VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ matches XM5
 * precharge
 XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge within the 50 ns reset
 XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM7
-XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ keeps the pair's drains at VDD while inputs reach 1.9 V
+XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ keeps the pair's drains at VDD in reset
 XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM9
 
 * set and reset inverters

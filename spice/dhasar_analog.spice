@@ -27,7 +27,7 @@ XDAC VIN T1 T2 PHZ PHC PHS_H PHSB_H PHC_H PHSER_H PHSERB_H
 + VDD VDD2X VSS dac_array
 
 * Comparator, T2 on the non-inverting input
-XCMP T2 T1 CLKC TRIMEN PHZ PHSER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD VSS comparator
+XCMP T2 T1 CLKC TRIMEN PHZ PHSER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD VDD2X VSS comparator
 
 * Switch-drive rail
 XCP CLK VDD2X VDD VSS charge_pump

@@ -7,17 +7,16 @@ followed by a NOR SR latch that holds the decision while the latch is in reset.
 ``OUT`` is high when V(INP) > V(INN). ``INP`` is T2 and ``INN`` is T1 of the DACs.
 
 The pair's gates GP and GN are not the top plates themselves. Each takes its top
-plate through an lv NMOS switch onto a local 55 fF ``cap_cmim``. The switches are
-closed while ``CLKC`` is low and open just before the tail turns on, so the pair's
-kickback lands on the matched local capacitors and not on the top plates (see the
-architecture changes, section Comparator input isolation).
-
-During zero and sample the comparator stays in reset while the top plates reach
-about 1.9 V. The switches carry VDD on their gates, so GP and GN stop at about
-VDD minus a threshold, and the pair's drains and sources sit at VDD. No lv
-terminal pair then sees more than about VDD/2. The pair is wide because the
-bit-cycle common mode is only 0.45 V at slow_cold. While ``PHSER`` is high, a PMOS
-joins GP and GN so that both stop at the same level (see Gate join in sampling).
+plate through an ``sg13_hv_nmos`` isolation switch onto a local 55 fF ``cap_cmim``.
+In the bit cycles the switches are closed while the DAC settles and open just before
+the tail turns on, so the pair's kickback lands on the matched local capacitors and not
+on the top plates (see the architecture changes, section Comparator input isolation).
+Through zero and sampling the switches stay open and ``PHSER`` holds GP and GN at VSS,
+so the top plates can carry up to 1.9 V while every lv terminal pair of the pair sees at
+most VDD. At hold the switches close onto empty gate capacitors, which scales the held
+signal and the trim on both sides alike. The switch gate SWG swings from VSS to VDD2X
+through a level shifter of the comparator's own. The pair is wide because the bit-cycle
+common mode is only 0.40 V at slow_cold.
 
 Ports
 -----
@@ -29,12 +28,59 @@ INP, INN   input     T2 and T1 of the DACs
 CLKC       input     high evaluates, low resets
 TRIMEN     input     rises at hold and moves the selected trim units from VSS to VDD
 PHZ        input     high zeroes both trim nodes, together with T1 and T2
-PHSER      input     series switch phase at VDD level, high joins GP and GN
+PHSER      input     series switch phase at VDD level, high holds GP and GN at VSS and
+                     keeps the isolation switches open
 TRIM4      input     trim sign, high acts on INP
 TRIM3..0   input     trim magnitude in steps
 OUT        output    decision, held through reset
 VDD, VSS   supply
+VDD2X      supply    doubled rail, drives the isolation switch gate
 ========== ========= ==============================================================
+
+Input isolation
+---------------
+
+The switches are closed exactly while all of the following hold. ``CLKC`` opens them
+through one NOR gate, an inverter and the shifter's pull-down, while every condition for
+closing passes a delay.
+
+============================ ===================================================
+Condition                    Reason
+============================ ===================================================
+``PHSER`` low                no closing in zero or sampling, when T reaches 1.9 V
+``TRIMEN`` high for 2 to 3 ns the hold step has brought T1 and T2 below VDD first
+``CLKC`` low                 the latch is in reset
+tail gate CLKD low           the tail is off, and at the start of zero ``PHSER``
+                             has risen before ``CLKC`` can close the switches
+============================ ===================================================
+
+``TRIMEN`` is the phase driver's D2 output, which leaves within 0.5 ns of the plate
+inputs at hold. Its rise is delayed in the comparator by a long-channel inverter
+(L = 6 um). The shifter pulls SWG down through a 2 um hv NMOS with VDD on its gate, and
+only its rise waits for the cross-coupled PMOS loads. The tail's own delay inverter
+(L = 3 um) makes the tail wait until SWG has fallen.
+
+The figures below come from design runs of the offset deck on the schematic at the
+corners' headers of mismatch sample 3, with the comparator's VDD2X on a source of its
+own. The plate step is a 1 ns edge through 1 kOhm, with ``TRIMEN`` rising at its start,
+as at hold. These runs are not part of the project's benches.
+
+=============================================== ======= ========= ========
+Figure                                          typical slow_cold fast_hot
+=============================================== ======= ========= ========
+SWG past 1.2 V after the plate edge ends (ns)   2.10    2.95      1.82
+Tail gate at VDD/2 after SWG falls past 1 V (ns) 0.71   0.73      0.73
+VDD2X charge, closing edge (fC)                 21.6    21.6      23.4
+VDD2X charge, opening edge (fC)                 13.7    14.0      13.5
+GP less T2, 12 ns after closing                 within 1 uV at every corner
+=============================================== ======= ========= ========
+
+The closing edge takes 21.6 to 23.4 fC from the doubled rail, over the 20 fC budget by
+up to 17 %, most of it as crowbar current in the load that still holds SWGB high while
+the pull-down with VDD on its gate takes it low. The rail supplies eight closings and
+eight openings a conversion, 0.28 pC at typical, which the doubler draws twice over
+from VDD: 0.68 uW at 1 MS/s. The shifter's lv logic was not measured apart from the
+comparator. The ``pump`` bench does not carry this load yet.
 
 Offset trim
 -----------
@@ -67,203 +113,151 @@ value and for a step that is not positive.
 Offset bench
 ------------
 
-The ``offset`` bench runs once for each corner and mismatch sample. Each input
-sits on 16 units of ``cap_cmim`` 4 x 4 um with 40 fF of estimated wire load and the
-DAC's own hv zero switch. After zero the bottom plates rise to VDD/2 plus or minus
-half the test difference, so the inputs settle at the ADC's common mode of about
-0.43 VDD. ``TRIMEN`` rises 10 ns later and ``CLKC`` rises 18 ns after that. The
-decision is read 48 ns into the evaluation, as the controller does. ``PHSER`` is held
-at VSS because the bench has no sample phase, so the gate join stays open.
+The ``offset`` bench runs once for each corner and mismatch sample. Each input sits on
+16 units of ``cap_cmim`` 4 x 4 um with 40 fF of estimated wire load and the DAC's own hv
+zero switch, and a copy of the DAC's hv series switch joins the two top plates while they
+sample, with its PMOS well on an ideal VDD2X. INP takes the place of DAC2 and samples VDD,
+and INN takes the place of DAC1 and samples VIN. Every run goes through the following
+sequence, with the phases through 200 to 500 Ohm and edges of 0.3 ns.
 
-The bench first derives the typical header of the same sample
-(``dhasar.corners``) and prints the model sections it loaded. One ngspice process
-at typical searches the untrimmed offset in 10 halvings of a bottom-plate difference of plus or
-minus 7.5 mV and measures the trim step from the input shift at codes 31 and 15. The code comes
-from ``trim_code``. A second process at the bench's own corner searches the
-offset that is left with that code in 8 halvings of plus or minus 1.875 mV and measures the
-step again. Both spans lie on the grid of 13 halvings of plus or minus 60 mV and end on the
-same 14.6 uV interval, so a flip inside them gives the figure of the wide search in fewer
-runs. A flip outside its span sends that search once more over plus or minus 60 mV in 13
-halvings, in a process of its own (``*_span2.log``). The two runs of the trim step read
-only the input difference before and after trim, at 21 and 39 ns, and stop at 40 ns, before
-CLKC rises. Up to 39 ns their time steps are those of a search run, whose step cap is the
-same, and in a design run of four samples at typical the step read the same to the last digit. The bench exits
-non-zero when a simulation, a measure or the search fails, including an
-offset that lies outside the wide span (``UNTRIMMED_SPANS`` and ``TRIMMED_SPANS`` in
-``dhasar/offset.py``).
+================== ==============================================================
+Time (ns)          Event
+================== ==============================================================
+0                  ``PHZ``, ``PHSER`` and the series switch are on, every plate is at VSS
+5                  ``PHZ`` falls
+6 to 7             the bottom plates of INN rise to VIN and those of INP to VDD
+S + 6              ``PHSER`` falls, the gates stop being held at VSS
+S + 7              the series switch opens
+S + 10 to S + 11   both sides' bottom plates fall by VIN/2, plus or minus half the test
+                   difference, and ``TRIMEN`` rises, as from the phase driver
+S + 26             ``CLKC`` rises
+S + 56             the decision is read
+================== ==============================================================
 
-=================== =====================================================
+S is the sampling time, 100 ns (one clock) for VIN = 2 VDD and 30 ns for VIN = 0. Both
+sides fall by VIN/2 at hold because that is where the last bit cycles of a conversion of
+VIN leave the plates, so the inputs reach the bit-cycle common mode after either sample
+with only the test difference between them.
+
+Each offset is a flip point in the bottom-plate difference, scaled by the plate-to-input
+gain of its own search, a least-squares fit of the held input difference 15 ns after the
+hold step, once the isolation switches have closed. Charge that a sample leaves on the top
+plates therefore counts as offset, while the trim code's own shift is a constant of the
+held difference and counts as trim. The trim step is the held difference at codes 31 and
+15, read at the same time in two runs that stop at ``CLKC``.
+
+The bench first derives the typical header of the same sample (``dhasar.corners``) and
+prints the model sections it loaded. One ngspice process at typical searches the offset
+after a sample at 0 at code 0 and measures the step, and the code comes from
+``trim_code``. A second process at the bench's own corner searches, with that code, the
+offset after a sample at 0 and then the offset after a sample at 2 VDD, centred on the
+first flip point. At the typical corner the second process leaves the step out and the
+figure is the typical one.
+
+=========== ================================================== =====================
+Search      Spans in turn (half span, runs)                    Centre
+=========== ================================================== =====================
+untrimmed   7.5 mV in 10, 60 mV in 13                          0
+after 0     1.875 mV in 8, 60 mV in 13                         0
+after 2 VDD 0.234 mV in 5, 1.875 mV in 8, 7.5 mV in 10         flip after 0
+=========== ================================================== =====================
+
+Every span ends on a final interval of 14.6 uV of plate difference, on the grid of the
+widest, so a flip inside a narrow span gives the figure of the wide one in fewer runs. A
+search whose flip lies outside its span runs again alone over its next span, in a deck of
+its own (``corner_span2.log`` and so on), together with any search centred on it; a search
+centred on one that held takes that flip as a number. The bench exits non-zero when a
+simulation, a measure or the search fails, when a gain lies outside 0.5 to 1, and when a
+flip lies outside a search's last span (``dhasar/offset.py``).
+
+=================== =========================================================
 Figure              Meaning
-=================== =====================================================
-untrimmed_offset_mv offset at typical, signed
-trimmed_offset_mv   magnitude of the offset left at the bench's corner
+=================== =========================================================
+untrimmed_offset_mv offset at typical after a sample at 0, code 0, signed
+trimmed_offset_mv   magnitude of the offset after a sample at 0 at the bench's corner, with the code
 trim_code           code set at typical
 trim_step_mv        trim step at the bench's corner
-=================== =====================================================
+offset_low_mv       offset after the sample at 0 with the code, signed
+offset_high_mv      offset after the sample at 2 VDD with the code, signed
+offset_shift_mv     magnitude of the difference, judged by the ``isolation_shift`` row
+=================== =========================================================
 
-In the CI run of commit 7127cea a sample took 37 s on average (two ngspice processes
-of 16 to 24 s each, eight samples running at once on 8 cores).
+``dhasar.offset.measure`` runs the untrimmed search alone at any codes and spans, as the
+conversion bench's trim search and the model's offset runs need.
+
+You run it at one corner with
+``signoff sim signoff/dhasar.toml offset --corner typical --samples 40 -j 3``.
+
+Every run keeps a step cap of 0.2 ns. In design runs at slow_cold (sample 3) a cap of
+1 ns in sampling moved the offsets by up to 0.056 mV, through the charge that integration
+errors leave on the floating top plates, and without a cap in evaluation a latch resolving
+slowly near the flip can drive a Newton step to NaN (see Failures met). The decision is
+read 30 ns into the evaluation, not at the controller's 48 ns. At slow_cold the latch
+regenerates from 0.4 V of common mode with a time constant of about 1.7 ns, and resolves
+0.1 mV in about 14 ns, so reading at 30 ns can only differ for a flip within nanovolts.
 
 Results
 -------
 
-These figures come from the schematic, in the ``offset`` row of the CI run of commit
-7127cea: 40 mismatch seeds at each of the three corners. They predate the gate join, and
-the offset figures with the join are given in Gate join in sampling.
+These figures come from the schematic, from
+``signoff sim signoff/dhasar.toml offset --corner CORNER --samples 40 -j 3`` at each corner
+(seeds 1 to 40), in the working tree of this change. The untrimmed offset and the code
+come from the typical corner of each seed in every run, so their figures repeat.
 
-=============================== ============= ========== ============
-Figure                          typical       slow_cold  fast_hot
-=============================== ============= ========== ============
-Untrimmed offset sigma (mV)     2.02
-Untrimmed offset range (mV)     -3.55 to 3.99
-Trimmed offset, largest (mV)    0.29          0.91       0.97
-Trim step (mV)                  0.59          0.53       0.64 to 0.65
-=============================== ============= ========== ============
+=============================================== ============== ============== ==============
+Figure                                          typical        slow_cold      fast_hot
+=============================================== ============== ============== ==============
+Offset after 0 with the code, largest (mV)      0.296 (31)     0.879 (18)     1.350 (6)
+Offset after 0 over 1 mV, seeds                 none           none           6, 10, 21
+Offset after 0, signed mean and sigma (mV)      0.033, 0.173   0.087, 0.397   -0.025, 0.579
+Offset after 2 VDD, largest magnitude (mV)      0.513 (22)     0.862 (18)     1.378 (6)
+Offset shift, largest magnitude (mV)            0.262 (12)     0.241 (12)     0.294 (12)
+Offset shift, signed mean and sigma (mV)        -0.019, 0.123  -0.015, 0.110  -0.021, 0.135
+Untrimmed offset at typical, sigma (mV)         2.40
+Untrimmed offset at typical, range (mV)         -6.92 to 4.66
+Trim step (mV)                                  0.599 to 0.606 0.540 to 0.546 0.658 to 0.665
+High searches run again over a wider span       10             5              11
+CPU time a sample, mean (s)                     34.7           33.7           39.4
+=============================================== ============== ============== ==============
 
-The trimmed offset meets the row of 2 mV and the stretch row of 1 mV in all 120 runs.
-The margin to the stretch row at fast_hot is small, for two reasons that add. The step
-follows VDD (about 10 % smaller at slow_cold and larger at fast_hot), and the latch
-pair's share of the offset changes with the corner. The step is smaller than the
-0.68 mV of the first comparator because the isolation capacitors add to the top-plate
-capacitance.
+The offset row of 2 mV and the ``isolation_shift`` row of 1 mV are met at every corner, and
+so is their sum for every seed (1.378 mV at worst, fast_hot seed 6). The gate join is not
+needed for the shift. The stretch row of 1 mV is missed at fast_hot in 3 of 40 seeds, as it
+was with the lv switches, and by more (1.350 against 1.182 mV). The offset that is left at
+fast_hot has a sigma of 0.58 mV against 0.49 mV with the lv switches, so each seed drifts
+further between typical and fast_hot. The untrimmed sigma reads 2.40 mV against 2.05 mV in
+the earlier benches, within the 3 mV budget, and one seed's untrimmed search needed its
+wide span. The trim step stays 0.60 mV at typical. Isolation switches of 1 um in place of
+0.4 um moved the offsets of fast_hot seeds 6, 10 and 21 by at most 0.08 mV (design runs
+below), so the switches' own mismatch is not what drifts.
 
-An earlier comparator without the isolation switches gave a largest trimmed offset of
-1.55 mV at fast_hot over 20 seeds (``signoff sim ... offset --samples 20``).
+The three corners took 1387, 1347 and 1576 s of CPU (typical, slow_cold, fast_hot), 72
+core-minutes for the 120 samples, half of the 150 that the two earlier benches took and
+twice the aim of 36. A sample runs 23 search runs of 87 to 157 ns and four step runs (two at typical),
+each with the step cap, in two ngspice processes. Ten to eleven of 40 shifts at typical and
+fast_hot lay outside the high search's first span and cost a deck of 8 more runs.
 
-The following figures come from design runs on the schematic without mismatch
-that are not part of the project's benches, so CI does not repeat them.
+Earlier lv isolation switches
+-----------------------------
 
-======================================================= ==============================
-Figure                                                  Value
-======================================================= ==============================
-Decision time for 4.7 mV at slow_cold, CLKC to OUT      2.3 ns (rising), 3.2 ns (falling)
-Supply charge per evaluation at typical                 0.26 pC
-Power at 1 MS/s, typical (8 evaluations a conversion)   2.5 uW
-Noise, input-referred, estimate                         0.23 mV rms (typical), 0.18 (slow_cold), 0.28 (fast_hot)
-Input pair gate-drain voltage in sampling, 1.9 V input  0.80 V (slow_cold), 0.56 V (fast_hot)
-======================================================= ==============================
-
-The noise is an estimate from ``.noise``, because ngspice has no periodic noise
-analysis. It is the input pair and tail biased as at the start of evaluation,
-integrated from 1 kHz up to 1/(2 T), where T is the time from ``CLKC`` to the latch
-node falling by 0.35 V in transient (0.47 ns at typical). The latch devices'
-noise is left out.
-
-The power is 0.5 uW over the comparator's 2 uW share of the analog power budget. It is still
-well inside the specification's limit of 20 uW for the whole analog part.
-
-Gate join in sampling
----------------------
-
-During sampling at high inputs the top plates reach 1.2 to 1.9 V, while GP and GN stop
-at about VDD minus the threshold of their own isolation switch. Each gate node would
-then hold a charge set by its own switch's threshold and share it with its top plate
-at hold, which gives an offset that depends on the input (design review, finding D2).
-The PMOS ``XSWJ`` joins GP and GN while ``PHSER`` is high, so that both stop at the same
-level. Its gate is ``PHSER`` inverted by ``XSERP`` and ``XSERN``. A PMOS is used because an
-NMOS with VDD on its gate is off at that level. ``PHSER`` falls ahead of the series
-switch's own gate, which follows it through a level shifter, so the gate nodes part
-before the top plates do.
-
-Isolation bench
-~~~~~~~~~~~~~~~
-
-The ``isolation`` bench runs once for each corner and mismatch sample, at trim code 0.
-Each input sits on 16 units of ``cap_cmim`` 4 x 4 um with 40 fF of wire load and the DAC's
-own hv zero switch, as in the offset bench. A copy of the DAC's hv series switch joins the
-two top plates, with its PMOS well on an ideal VDD2X. INP takes the place of DAC2 and
-samples VDD, and INN takes the place of DAC1 and samples VIN. Every run goes through the
-following sequence.
-
-=========== ==================================================================
-Time (ns)   Event
-=========== ==================================================================
-0           ``PHZ``, ``PHSER`` and the series switch are on, every plate is at VSS
-10          ``PHZ`` falls
-12 to 13    the bottom plates of INN rise to VIN and those of INP to VDD
-112         ``PHSER`` falls and the join opens
-113         the series switch opens
-118 to 119  both sides' bottom plates fall by VIN/2, plus or minus half the test difference
-128         ``TRIMEN`` rises
-146         ``CLKC`` rises
-194         the decision is read
-=========== ==================================================================
-
-Both sides fall by VIN/2 at hold because that is where the last bit cycles of a
-conversion of VIN leave the plates. The inputs then reach the bit-cycle common mode
-after either sample, with only the test difference between them.
-
-One ngspice process first searches the offset after a sample at VIN = 0, in 10 halvings
-of a bottom-plate difference of plus or minus 7.5 mV as the offset bench's untrimmed search. It
-then searches the offset after a sample at VIN = 2 VDD in 8 halvings of plus or minus 1.875 mV
-around the first flip point, which keeps the resolution of 15 uV. A search whose flip lies
-outside its span moves to its next span, 13 halvings of plus or minus 60 mV for the first
-and 10 halvings of plus or minus 7.5 mV for the second, and the process runs again
-(``SPANS`` in ``dhasar/isolation.py``). The flip points are those of the wide spans, but each
-gain is fitted over the runs of the narrower span: in design runs of four samples at typical
-(``signoff sim ... isolation --corner typical --samples 4``, schematic) the shifts moved by
-0.0001 mV, and the offset bench's figures were the same to the last digit. Each flip point is
-scaled by the plate-to-input gain of its own search, a least-squares fit of the held
-input difference at 127 ns to the bottom-plate difference. Charge that a sample leaves on
-the top plates therefore counts as offset. The bench exits non-zero when a simulation or
-a measure fails, when a gain lies outside 0.5 to 1, and when a flip point lies outside
-its search span.
-
-=============== ===========================================================
-Figure          Meaning
-=============== ===========================================================
-offset_low_mv   offset after the sample at VIN = 0, signed
-offset_high_mv  offset after the sample at VIN = 2 VDD, signed
-offset_shift_mv magnitude of the difference, judged by the ``isolation_shift`` row
-=============== ===========================================================
-
-You run it at one corner with
-``signoff sim signoff/dhasar.toml isolation --corner typical --samples 40 -j 3``.
-In the runs below a sample took 32 to 48 s on one core, 38 s on average, with three
-samples running at once.
-
-Results with the gate join
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These figures come from the schematic, at commit 72bf157 with the isolation bench in the
-working tree. The shift comes from
-``signoff sim signoff/dhasar.toml isolation --corner CORNER --samples 40 -j 3`` at each
-corner. The offset rows come from the same command for the ``offset`` bench, at slow_cold
-and fast_hot in the same tree and at typical on the same comparator netlist.
-
-=============================================== ============= ============= =============
-Figure                                          typical       slow_cold     fast_hot
-=============================================== ============= ============= =============
-Offset shift, largest magnitude (mV)            0.69          0.55          0.83
-Offset shift, signed mean and sigma (mV)        -0.03, 0.26   -0.01, 0.19   -0.05, 0.34
-Trimmed offset, largest (mV)                    0.30          0.91          1.18
-Trimmed offset over 1 mV, seeds                 none          none          18, 21, 36
-Largest sum of trimmed offset and shift (mV)    0.98          0.97          1.49
-Untrimmed offset sigma at typical (mV)          2.05          2.07          2.05
-Trim step (mV)                                  0.58 to 0.60  0.53 to 0.54  0.64 to 0.65
-=============================================== ============= ============= =============
-
-The ``isolation_shift`` row of 1 mV is met at every corner. Seed 24 gives the largest
-shift at all three. The signed mean and sigma come from ``offset_high_mv`` less
-``offset_low_mv`` of each sample. The offset row of 2 mV is met at every corner, and so is
-the sum of the two magnitudes for every seed. The stretch row of 1 mV is missed at
-fast_hot in 3 of 40 seeds, where the CI run of commit 7127cea without the join read
-0.97 mV at worst. At slow_cold one sample of the offset run gave no value (see the failures
-below), so that column is 39 seeds. The rerun with the latch state set read 0.906 mV at worst
-over all 40.
-
-Almost all of the shift is already in the held difference of the top plates before
-evaluation. A fit of that difference at 127 ns against the drive, taken from the result
-lines of the same runs, leaves 0.03 mV sigma or less at each corner to the comparator
-itself. The margin at fast_hot is small, because three sigma of the signed shift is
-1.0 mV.
+Until this change the isolation switches were lv NMOS (6 x 0.13 um) with VDD on their
+gates, closed whenever ``CLKC`` was low, sampling included, so GP and GN stopped at VDD
+minus a threshold while the top plates sampled up to 1.85 V, and the drain junction of the
+switch on T1 reached 1.85 V at fast_hot. A PMOS gate join (XSWJ) tied GP and GN together
+while ``PHSER`` was high, so that both stopped alike. With it, 40 seeds gave a largest
+trimmed offset of 0.30, 0.91 and 1.18 mV and a largest shift of 0.69, 0.55 and 0.83 mV at
+typical, slow_cold and fast_hot, from separate ``offset`` and ``isolation`` benches (CI runs
+of commits cfa57c7 and c49d792, schematic). The two benches took about 75 s a sample
+together. With the switches open in sampling and both gates held at VSS, GP and GN carry no
+charge that depends on the input, so the join was removed, and the shift row is met
+without it (Results above).
 
 Failures met
-~~~~~~~~~~~~
+------------
 
 Runs stopped near the flip point
-   A first cut of the bench let the transient step grow to 2 ns while nothing moves in
-   sampling. In its runs of 40 samples one sample failed at each corner (typical seed 20,
+   A first cut of the separate isolation bench, since merged into the offset bench, let the
+   transient step grow to 2 ns while nothing moves in sampling. In its runs of 40 samples one sample failed at each corner (typical seed 20,
    slow_cold seed 21, fast_hot seed 14) with ``meas tran decision find v(out) at=194n
    failed``, because the transient had stopped 7 to 16 ns into the evaluation with a
    timestep too small, trouble with node ``phz``. Each time it was the search step
@@ -284,13 +278,31 @@ Output latch balanced at the operating point
    In 12 (typical), 32 (slow_cold) and 15 (fast_hot) of the 40 samples, the operating
    point put the NOR latch at its balance point, with Q and QB near 0.6 V. The latch then regenerates from there in
    the first quiet nanoseconds of the run, which is the same hazard as above. The
-   isolation bench survived it, but the offset bench did not at slow_cold seed 8, code
-   19, where all 13 runs of the search stopped at 5.3 ns with a timestep too small at
-   ``phz``. The isolation bench now sets Q to VSS and QB to VDD with ``.ic`` for the
-   operating point. The latch holds no decision before the first evaluation, so its
-   shifts at all 120 samples stayed within 0.1 uV. The offset bench carries the same
-   line. Its rerun at slow_cold over 40 seeds (``signoff sim`` on the schematic, same tree)
-   gave a value at every seed, with the trimmed offset at most 0.906 mV (seed 36).
+   separate isolation bench survived it, but the offset bench of the time did not at
+   slow_cold seed 8, code 19, where all 13 runs of the search stopped at 5.3 ns with a
+   timestep too small at ``phz``. The bench sets Q to VSS and QB to VDD with ``.ic`` for
+   the operating point. The latch holds no decision before the first evaluation, so the
+   shifts at all 120 samples stayed within 0.1 uV.
+
+Decision read 12 ns into the evaluation
+   To save run time, a first cut of the merged bench read the decision 12 ns after
+   ``CLKC`` rose. At slow_cold the latch had not resolved by then: the decision levels of
+   the searches lay between the rails (0.10 to 1.07 V), so the searches bisected on a
+   half-swung output, and the trimmed offset of seeds 1 to 5 read 0.52 to 1.44 mV, every
+   one offset upward. The run was stopped. The bench as kept (decision at 30 ns, step cap
+   of 0.2 ns throughout) gave 0.05 to 0.63 mV for the same seeds.
+
+Tail before the switches at slow_cold
+   With a 1 um shifter pull-down and the tail's delay inverter at L = 2 um, the tail
+   turned on 0.47 ns before SWG had fallen to 1 V at slow_cold (sample 3), so the pair's
+   kickback reached the top plates. A 2 um pull-down and L = 3 um gave 0.71 to 0.73 ns of
+   margin at every corner.
+
+Sampling time and the shift at slow_cold
+   With 30 ns of sampling at 2 VDD the shift of slow_cold sample 3 read 0.118 mV, against
+   0.060 mV after 90 ns, because the series switch joins top plates near 1.2 V slowly
+   there. The sample at 2 VDD now lasts one clock. After a sample at 0 the offset read the
+   same after 30 and 90 ns.
 
 Design notes
 ------------
