@@ -1,0 +1,65 @@
+"""Terminal pairs of the comparator's devices through a sample at 2 VDD."""
+
+import os
+
+from dhasar import devices as device_map
+from dhasar import ngspice, offset, rawfile, stress
+
+SAMPLE = 2
+
+# Nets of the offset deck on the comparator's ports, in port order
+PORT_NETS = ("inp", "inn", "clkc", "trimen", "phz", "phser", "trim4", "trim3", "trim2", "trim1", "trim0", "out",
+             "vdd", "rail", "vss")
+
+
+class StressRunError(RuntimeError):
+    pass
+
+
+def comparator_devices(netlist_text):
+    """Every MOS device of the comparator in the offset deck, with its class and saved terminals."""
+    circuits = device_map.subcircuits(netlist_text)
+    if "comparator" not in circuits:
+        raise StressRunError("the netlist has no comparator")
+    ports = circuits["comparator"][0]
+    if len(ports) != len(PORT_NETS):
+        raise StressRunError(f"the comparator has {len(ports)} ports, the deck wires {len(PORT_NETS)}")
+    return device_map.flatten(netlist_text, "comparator", "xdut", dict(zip(ports, PORT_NETS)))
+
+
+def build_deck(header_path, netlist_path, vdd, devices, raw_name):
+    """Return the offset deck with one run at trim code 0 after a sample at 2 VDD, saving every terminal."""
+    times = offset.timing(SAMPLE)
+    control = "\n".join([
+        "save " + " ".join(stress.vectors(devices)),
+        offset._setup(0, SAMPLE, vdd),
+        "alter @vdp[pwl] = [ 0 0 1n 0 ]",
+        "alter @vdn[pwl] = [ 0 0 1n 0 ]",
+        f"tran {offset.TIME_STEP} {times['stop']}n",
+        f"write {raw_name}",
+        ""])
+    return offset._BENCH.format(header=header_path, netlist=netlist_path, dac=offset._dac_lines(),
+                                load=offset.load_lines("{vdd}"), zero_end=offset.ZERO_END,
+                                zero_edge=offset.ZERO_END + 0.3, control=control)
+
+
+def measure(header_text, netlist_path, workdir, log=print):
+    """Return (worst pair by class, devices) over the whole run: {class: (volts, device, node, other, time)}."""
+    if not os.path.isfile(netlist_path):
+        raise StressRunError(f"missing netlist {netlist_path}")
+    with open(netlist_path) as handle:
+        devices = comparator_devices(handle.read())
+    vdd = ngspice.header_vdd(header_text)
+    raw_name = "comparator_lv.raw"
+    try:
+        ngspice.run_deck(workdir, "comparator_lv", header_text,
+                         lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd, devices,
+                                                        raw_name),
+                         note=f", {len(devices)} devices after a sample at {SAMPLE} VDD", log=log)
+    except ngspice.SimulationError as error:
+        raise StressRunError(str(error)) from None
+    waves = rawfile.read(os.path.join(workdir, raw_name))
+    if "time" not in waves:
+        raise StressRunError("the run saved no time vector")
+    found = stress.worst(waves, devices, waves["time"] >= 0)
+    return stress.by_class(found), devices
