@@ -12,8 +12,8 @@ In the bit cycles the switches are closed while the DAC settles and open just be
 the tail turns on, so the pair's kickback lands on the matched local capacitors and not
 on the top plates (see the architecture changes, section Comparator input isolation).
 Through zero and sampling the switches stay open and ``PHSER`` holds GP and GN at VSS,
-so the top plates can carry up to 1.9 V while every lv terminal pair of the pair sees at
-most VDD. At hold the switches close onto empty gate capacitors, which scales the held
+so the top plates can carry up to 1.9 V in sampling while no terminal pair of the input
+pair sees more than VDD. At hold the switches close onto empty gate capacitors, which scales the held
 signal and the trim on both sides alike. The switch gate SWG swings from VSS to VDD2X
 through a level shifter of the comparator's own. The pair is wide because the bit-cycle
 common mode is only 0.40 V at slow_cold.
@@ -44,15 +44,14 @@ The switches are closed exactly while all of the following hold. ``CLKC`` opens 
 through one NOR gate, an inverter and the shifter's pull-down, while every condition for
 closing passes a delay.
 
-============================ ===================================================
-Condition                    Reason
-============================ ===================================================
-``PHSER`` low                no closing in zero or sampling, when T reaches 1.9 V
+============================= ===================================================================
+Condition                     Reason
+============================= ===================================================================
+``PHSER`` low                 no closing in zero or sampling, when T reaches 1.9 V
 ``TRIMEN`` high for 2 to 3 ns the hold step has brought T1 and T2 below VDD first
-``CLKC`` low                 the latch is in reset
-tail gate CLKD low           the tail is off, and at the start of zero ``PHSER``
-                             has risen before ``CLKC`` can close the switches
-============================ ===================================================
+``CLKC`` low                  the latch is in reset
+tail gate CLKD low            the tail is off, and at the start of zero ``PHSER`` has risen first
+============================= ===================================================================
 
 ``TRIMEN`` is the phase driver's D2 output, which leaves within 0.5 ns of the plate
 inputs at hold. Its rise is delayed in the comparator by a long-channel inverter
@@ -65,15 +64,15 @@ corners' headers of mismatch sample 3, with the comparator's VDD2X on a source o
 own. The plate step is a 1 ns edge through 1 kOhm, with ``TRIMEN`` rising at its start,
 as at hold. These runs are not part of the project's benches.
 
-=============================================== ======= ========= ========
-Figure                                          typical slow_cold fast_hot
-=============================================== ======= ========= ========
-SWG past 1.2 V after the plate edge ends (ns)   2.10    2.95      1.82
-Tail gate at VDD/2 after SWG falls past 1 V (ns) 0.71   0.73      0.73
-VDD2X charge, closing edge (fC)                 21.6    21.6      23.4
-VDD2X charge, opening edge (fC)                 13.7    14.0      13.5
-GP less T2, 12 ns after closing                 within 1 uV at every corner
-=============================================== ======= ========= ========
+================================================ ========= ========= =========
+Figure                                           typical   slow_cold fast_hot
+================================================ ========= ========= =========
+SWG past 1.2 V after the plate edge ends (ns)    2.10      2.95      1.82
+Tail gate at VDD/2 after SWG falls past 1 V (ns) 0.71      0.73      0.73
+VDD2X charge, closing edge (fC)                  21.6      21.6      23.4
+VDD2X charge, opening edge (fC)                  13.7      14.0      13.5
+GP less T2, 12 ns after closing (uV)             below 1   below 1   below 1
+================================================ ========= ========= =========
 
 The closing edge takes 21.6 to 23.4 fC from the doubled rail, over the 20 fC budget by
 up to 17 %, most of it as crowbar current in the load that still holds SWGB high while
@@ -236,6 +235,70 @@ core-minutes for the 120 samples, half of the 150 that the two earlier benches t
 twice the aim of 36. A sample runs 23 search runs of 87 to 157 ns and four step runs (two at typical),
 each with the step cap, in two ngspice processes. Ten to eleven of 40 shifts at typical and
 fast_hot lay outside the high search's first span and cost a deck of 8 more runs.
+
+Whole circuit
+-------------
+
+The ``conversion`` bench ran once at typical with this comparator
+(``signoff sim signoff/dhasar.toml conversion --corner typical``, extracted DAC array, the
+other blocks as schematics): all nine inputs read their own code, the model agreed on every
+code, and the analog power read 11.998 uW against 11.26 uW in the CI run of commit c49d792,
+so the comparator's shifter and its logic add at most 0.74 uW, within the 1 uW budget.
+The bench's device figure ``input_path_lv_max_v`` read 2.459 V because its device map
+(``dhasar/stress.py``) still counts XSWP and XSWN as lv devices, so it measures their gate
+at VDD2X. slow_cold and fast_hot were not run on the whole circuit.
+
+Device voltages
+---------------
+
+The ``comparator_lv`` bench (``benches/comparator_lv.py``) runs the offset deck once, at
+trim code 0 without mismatch, through zero, a sample at 2 VDD, hold and one evaluation,
+and takes the largest voltage across every terminal pair of every MOS device of the
+comparator. Its device map is flattened from the netlist (``dhasar/devices.py``), so a
+device's class follows its model name. It prints ``lv_pair_max_v`` and ``hv_pair_max_v``
+and names the worst device and time in its log.
+
+=========================================== ========== ========== ==========
+Figure (schematic, no mismatch)             typical    slow_cold  fast_hot
+=========================================== ========== ========== ==========
+lv pair, largest (V)                        2.130      2.028      2.185
+hv pair, largest (V)                        2.878      2.609      3.071
+=========================================== ========== ========== ==========
+
+The isolation switches are within their class, but three lv nodes are not. The outputs of
+the two long-channel delay inverters, TRDB (L = 6 um) and CLKB (L = 3 um, 2 um before this
+change), are pushed above VDD when their inputs rise, through the gate capacitance of their
+own devices into a node that carries only a few femtofarads: TRDB reached 2.18 V and CLKB
+2.15 V at fast_hot. The pair's drain XP reached 1.41 V above VSS at the start of evaluation,
+through the clock feedthrough of the precharge PMOS, as it already did with the lv switches.
+These stand in ``signoff/pending`` (``comparator_lv``). Because the comparator already fails
+the lv class, the bench has no row yet, and the planted fault that puts one isolation switch
+back on an lv device has no entry: a switch on the top plate would add about 1.9 V, below
+the 2.18 V that the good design already shows. Note that any lv gate whose input switches
+overshoots by some millivolts, so a limit of 1.32 V at the 1.32 V supply of fast_hot needs
+its margin stated before it can gate.
+
+Design runs on the drift at fast_hot
+------------------------------------
+
+These runs used the offset deck of ``dhasar/offset.py`` on copies of the comparator netlist
+at the fast_hot and typical headers of the seeds named, schematic, outside the project's
+benches.
+
+============================================ ============ ============ ============
+Offset after 0 at fast_hot, with the code    seed 6       seed 10      seed 21
+============================================ ============ ============ ============
+as kept (0.4 um switches, 55 fF)             1.350        1.039        -1.161
+isolation switches 1 um wide                 1.311        1.078        -1.079
+gate capacitors of 110 fF (8.5 x 8.5 um)     0.980        0.628        -0.578
+============================================ ============ ============ ============
+
+Wider switches leave the drift as it is. Gate capacitors of twice the size cut it for these
+three seeds, and over all 40 seeds at fast_hot the offset after 0 fell to a sigma of 0.45 mV
+(0.58 mV as kept), with one seed still over 1 mV (seed 3, 1.151 mV) and a largest shift of
+0.266 mV. But they lower the trim step from 0.66 to 0.60 mV at fast_hot, which scaled to
+typical is about 0.54 mV, under the plan's 0.6 mV, and lower g and the bit-cycle common mode
+with it. They were not kept, and the stretch stays open.
 
 Earlier lv isolation switches
 -----------------------------

@@ -142,7 +142,7 @@ another corner.
 | `rtl/` | the conversion controller in SystemVerilog |
 | `model/` | the real-number model of the converter in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
-| `benches/` | the `conversion`, `offset`, `model`, `logic`, `flow`, `pump` and `bridge` benches, their testbenches and the controller's d_cosim wrapper |
+| `benches/` | the `conversion`, `offset`, `comparator_lv`, `model`, `logic`, `flow`, `pump` and `bridge` benches, their testbenches and the controller's d_cosim wrapper |
 | `dhasar/` | Python: trim procedure, corner headers, offset and offset shift, DAC weight and noise runs, model runs, histogram linearity, spectrum, pin drive, result, residue and device-voltage readers |
 | `scripts/` | the crossing and mismatch sweeps, the plots and the area table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
