@@ -30,9 +30,9 @@ SAMPLES = {"low": 0, "high": 2}
 # Plausible plate-to-input gain, 16 Cu over 16 Cu, the parasitic and the isolated gates
 GAIN_RANGE = (0.5, 1.0)
 
-# Event times in ns after the start of sampling, which follows 6 ns of zero: the series switch
-# opens, then the hold step and TRIMEN arrive together as from the phase driver, CLKC rises 16 ns
-# later and the decision is read 30 ns into the evaluation. The controller reads it at 48 ns, but
+# Event times in ns: zero ends at 5 ns and sampling starts at 6 ns. After sampling the series
+# switch opens, 4 ns later the hold step and TRIMEN arrive together as from the phase driver,
+# CLKC rises 16 ns after them and the decision is read 30 ns into the evaluation. The controller reads it at 48 ns, but
 # at slow_cold the latch regenerates with a time constant of about 1.7 ns from 0.4 V of common
 # mode and resolves 1 uV within about 22 ns, so only a flip within nanovolts could read otherwise.
 ZERO_END = 5
@@ -55,7 +55,6 @@ class Search(NamedTuple):
     sample: float
     spans: tuple
     centre: str = None
-
 
 
 class MeasurementError(RuntimeError):
