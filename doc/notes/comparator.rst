@@ -246,7 +246,11 @@ code, and the analog power read 11.998 uW against 11.26 uW in the CI run of comm
 so the comparator's shifter and its logic add at most 0.74 uW, within the 1 uW budget.
 The bench's device figure ``input_path_lv_max_v`` read 2.459 V because its device map
 (``dhasar/stress.py``) still counts XSWP and XSWN as lv devices, so it measures their gate
-at VDD2X. slow_cold and fast_hot were not run on the whole circuit.
+at VDD2X. slow_cold and fast_hot were not run on the whole circuit. The ``model`` bench
+ran at typical on seeds 1 and 2 (``signoff sim ... model --corner typical --samples 2``)
+and met its rows, with a DNL of 0.250 LSB, an INL of 0.272 LSB and an SNDR of 48.47 dB at
+worst, and the comparator's noise estimate from ``.noise`` read 0.196 mV rms (0.23 mV with
+the lv switches).
 
 Device voltages
 ---------------
