@@ -210,6 +210,8 @@ acontrol [clk_d rstn_d en_d slow_d dec_d] [{data} done {outputs}] control
 .option klu
 
 .control
+* Keep the truncation tolerance of every other bench, 7, which the XSPICE devices would lower to 1
+set xtrtol=7
 save {" ".join(saved)}
 tran {FIRST_STEP:.4g} {stop:.6e} 0 2n uic
 write conversion.raw {" ".join(saved)}

@@ -381,7 +381,11 @@ once the deck holds XSPICE devices (the controller and its bridges), which every
 bench of the project runs at 7. With ``set xtrtol=7`` in the two decks of fast_hot, the runs
 took 593 s instead of 791 s, on 37 to 40 % fewer time points, and the figures moved by at
 most 0.005 LSB (residue), 0.02 uW (power), 5 mV (VIN excursion) and 2 mV (device figures).
-This loosens the step control of the one bench that judges the codes, so it is not applied.
+The bench now sets ``xtrtol=7``, the tolerance of every other bench, because the step control
+that it gives up moved no figure by more than those amounts. A design run at fast_hot on
+commit 6793b9d merged with the hv isolation switches (``signoff sim ... conversion --corner
+fast_hot``, extracted array) then took 10.2 processor-minutes in its two runs and 10.9 in
+all, with every code exact and the model agreeing.
 
 Earlier results
 ---------------
