@@ -383,7 +383,7 @@ took 593 s instead of 791 s, on 37 to 40 % fewer time points, and the figures mo
 most 0.005 LSB (residue), 0.02 uW (power), 5 mV (VIN excursion) and 2 mV (device figures).
 The bench now sets ``xtrtol=7``, the tolerance of every other bench, because the step control
 that it gives up moved no figure by more than those amounts. A design run at fast_hot on
-commit 6793b9d merged with the hv isolation switches (``signoff sim ... conversion --corner
+commit bf41072 (hv isolation switches, device figures) with this setting (``signoff sim ... conversion --corner
 fast_hot``, extracted array) then took 10.2 processor-minutes in its two runs and 10.9 in
 all, with every code exact and the model agreeing.
 
