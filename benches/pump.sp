@@ -5,6 +5,7 @@ dhasar charge pump start-up and rail under switch load
 
 .include ../spice/charge_pump.spice
 .include ../spice/level_shifter.spice
+.include ../spice/sample_shifter.spice
 .include ../spice/dac_array.spice
 
 * supplies
@@ -38,7 +39,7 @@ Rp2b p2bsrc p2b 200
 
 * device under test
 Xpump clk vdd2x vddp 0 charge_pump
-Xls_s phs phs_h phsb_h vddp vdd2x 0 level_shifter
+Xls_s phs phs_h phsb_h vddp vdd2x 0 sample_shifter
 Xls_c phc phc_h phcb_h vddp vdd2x 0 level_shifter
 Xls_ser phser phser_h phserb_h vddp vdd2x 0 level_shifter
 

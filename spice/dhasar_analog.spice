@@ -13,10 +13,10 @@ XPD CLK PHI_Z PHI_S PHI_C PHI_SER COMP_EN TRIM_EN
 + PHZ PHS PHC PHSER CLKC TRIMEN
 + P1B_11 P1B_10 P1B_9 P1B_8 P1B_7 P1B_6 P1B_5 P1B_4 P1B_3 P1B_2 P1B_1 P1B_0
 + P2B_11 P2B_10 P2B_9 P2B_8 P2B_7 P2B_6 P2B_5 P2B_4 P2B_3 P2B_2 P2B_1 P2B_0
-+ VDD VSS phase_driver
++ PHC_H VDD VSS phase_driver
 
 * Level shifters to the doubled rail
-XLSS PHS PHS_H PHSB_H VDD VDD2X VSS level_shifter
+XLSS PHS PHS_H PHSB_H VDD VDD2X VSS sample_shifter
 XLSC PHC PHC_H PHCB_H VDD VDD2X VSS level_shifter
 XLSR PHSER PHSER_H PHSERB_H VDD VDD2X VSS level_shifter
 

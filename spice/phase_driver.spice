@@ -46,17 +46,45 @@ X1 SLOW OUT VDD VSS pd_inv
 .ends pd_delay_mid
 
 .subckt pd_delay_long IN OUT VDD VSS
-XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=11u   $ D3, about 6.7 ns at typical
-XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=11u
+XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=12.5u $ D3, about 8.7 ns at typical, after the slow fall of PHS_H
+XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=12.5u
 X1 SLOW OUT VDD VSS pd_inv
 .ends pd_delay_long
 
-* Plate level, delayed by D2 and inverted
-.subckt pd_plate C PB VDD VSS
+* Plate drive, slow rising edge
+* PB rises slowly, so the plate inverter's NMOS lets its plate fall over about 2 ns. At the start
+* of zero a plate that fell in 0.3 ns pulled its own top plate 0.12 V below VSS before the series
+* switch could share the step with the other top plate. The long PMOS sits on the VDD side with its
+* gate on VSS, so neither the input edge nor its own channel charge pulls PB below VSS.
+.subckt pd_plate_drive IN OUT VDD VSS
+XN OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ plate rises as before
+XR MID VSS VDD VDD sg13_lv_pmos w=0.15u l=2u    $ about 8 ns of PB rise at fast_hot
+XP OUT IN MID VDD sg13_lv_pmos w=0.3u l=0.13u   $ switch only, small overlap
+.ends pd_plate_drive
+
+* Plate level, delayed by D2 and inverted, held at VDD while HOLD is high
+.subckt pd_plate_held C HOLD PB VDD VSS
 X1 C DELAYED VDD VSS pd_delay_mid
-X2 DELAYED PB VDD VSS pd_drive
+X2 DELAYED HOLD LOW VDD VSS pd_nor
+X3 LOW HIGH VDD VSS pd_inv
+X4 HIGH PB VDD VSS pd_plate_drive
 Xwire PB VSS cparasitic c=10f                   $ route to the plate inverter in dac_array
+.ends pd_plate_held
+
+* DAC1's plate level, through the same gates as DAC2's so that both keep one timing
+.subckt pd_plate C PB VDD VSS
+X1 C VSS PB VDD VSS pd_plate_held
 .ends pd_plate
+
+* Three-input NAND
+.subckt pd_nand3 A B C OUT VDD VSS
+XNA OUT A MID1 VSS sg13_lv_nmos w=0.45u l=0.13u $ stack of three, three times the inverter NMOS
+XNB MID1 B MID2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNC MID2 C VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XPA OUT A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB OUT B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPC OUT C VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends pd_nand3
 
 * Rising edge delayed by D3, falling edge immediate
 .subckt pd_late_rise IN OUT VDD VSS
@@ -71,7 +99,7 @@ X3 OUTB OUT VDD VSS pd_drive
 + PHZ PHS PHC PHSER CLKC TRIMEN
 + P1B_11 P1B_10 P1B_9 P1B_8 P1B_7 P1B_6 P1B_5 P1B_4 P1B_3 P1B_2 P1B_1 P1B_0
 + P2B_11 P2B_10 P2B_9 P2B_8 P2B_7 P2B_6 P2B_5 P2B_4 P2B_3 P2B_2 P2B_1 P2B_0
-+ VDD VSS
++ PHC_H VDD VSS
 
 * Series switch, undelayed
 XSER1 PHI_SER SERB VDD VSS pd_inv
@@ -84,14 +112,38 @@ XS2 SDEL SDELB VDD VSS pd_inv
 XS3 SDELB PHS VDD VSS pd_drive
 XWS PHS VSS cparasitic c=5f
 
-* Zero and reference switches, rising edge D3
+* DAC2 held after sampling until PHC is seen closed
+* DAC1's plates float from the opening of the sample gates to the closing of the reference gates.
+* HOLD keeps DAC2's plates up over that time, so that they cannot drag the top plates and the
+* floating plates below VSS when a zero follows sampling directly. SAMPLED rises D1 + D2 after
+* PHI_S, once DAC2's plates are up, and falls D1 + D2 + D3 after it, well after PHC_H closes, so
+* HOLD never rises at power-up and cannot stay up if PHC_H does not close.
+XHS PHS PHSN VDD VSS pd_inv
+XH1 PHSN SN2 VDD VSS pd_delay_mid
+XH2 SN2 SN23 VDD VSS pd_delay_long
+XH3 SN2 SN23 SAMPLED VDD VSS pd_nand
+
+* PHC_H swings to VDD2X, so an hv inverter on VDD reads it.
+XCN CLOSEDB PHC_H VSS VSS sg13_hv_nmos w=0.3u l=1u   $ long, so PHC_H must be well up
+XCP CLOSEDB PHC_H VDD VDD sg13_hv_pmos w=1u l=0.5u    $ holds CLOSEDB up while PHC_H is low
+XH4 SAMPLED CLOSEDB HOLDB VDD VSS pd_nand
+XH5 HOLDB HOLD VDD VSS pd_drive
+XWH HOLD VSS cparasitic c=10f                   $ to the twelve DAC2 plate gates
+
+* Zero switches, rising edge D2 + D3, and D3 after HOLD
+* PHZ waits until the plates, which fall slowly, have reached VSS. Closed earlier, the zero switches
+* pin the top plates at VSS while the plates are still falling and pull them below it.
 * PHZ drives the four zero switches and the comparator's trim zero switches
 * directly, so it gets a stronger output stage.
-XZ1 PHI_Z ZDEL VDD VSS pd_delay_long
-XZ2 PHI_Z ZDEL ZB VDD VSS pd_nand
+XZ1 PHI_Z ZMID VDD VSS pd_delay_mid
+XZ2 ZMID ZDEL VDD VSS pd_delay_long
+XZ3 HOLDB RELEASED VDD VSS pd_late_rise
+XZ4 PHI_Z ZDEL RELEASED ZB VDD VSS pd_nand3
 XZN PHZ ZB VSS VSS sg13_lv_nmos w=1u l=0.13u    $ about 60 fF of gates and wire in 0.2 ns
 XZP PHZ ZB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XWZ PHZ VSS cparasitic c=20f
+
+* Reference switches, rising edge D3
 XC1 PHI_C PHC VDD VSS pd_late_rise
 XWC PHC VSS cparasitic c=10f                    $ level shifter and the sampling-bus clamp in dac_array
 
@@ -125,18 +177,18 @@ XA2 C1_2 P1B_2 VDD VSS pd_plate
 XA1 C1_1 P1B_1 VDD VSS pd_plate
 XA0 C1_0 P1B_0 VDD VSS pd_plate
 
-* DAC2 plates, D2
-XB11 C2_11 P2B_11 VDD VSS pd_plate
-XB10 C2_10 P2B_10 VDD VSS pd_plate
-XB9 C2_9 P2B_9 VDD VSS pd_plate
-XB8 C2_8 P2B_8 VDD VSS pd_plate
-XB7 C2_7 P2B_7 VDD VSS pd_plate
-XB6 C2_6 P2B_6 VDD VSS pd_plate
-XB5 C2_5 P2B_5 VDD VSS pd_plate
-XB4 C2_4 P2B_4 VDD VSS pd_plate
-XB3 C2_3 P2B_3 VDD VSS pd_plate
-XB2 C2_2 P2B_2 VDD VSS pd_plate
-XB1 C2_1 P2B_1 VDD VSS pd_plate
-XB0 C2_0 P2B_0 VDD VSS pd_plate
+* DAC2 plates, D2 and held until PHC is seen closed
+XB11 C2_11 HOLD P2B_11 VDD VSS pd_plate_held
+XB10 C2_10 HOLD P2B_10 VDD VSS pd_plate_held
+XB9 C2_9 HOLD P2B_9 VDD VSS pd_plate_held
+XB8 C2_8 HOLD P2B_8 VDD VSS pd_plate_held
+XB7 C2_7 HOLD P2B_7 VDD VSS pd_plate_held
+XB6 C2_6 HOLD P2B_6 VDD VSS pd_plate_held
+XB5 C2_5 HOLD P2B_5 VDD VSS pd_plate_held
+XB4 C2_4 HOLD P2B_4 VDD VSS pd_plate_held
+XB3 C2_3 HOLD P2B_3 VDD VSS pd_plate_held
+XB2 C2_2 HOLD P2B_2 VDD VSS pd_plate_held
+XB1 C2_1 HOLD P2B_1 VDD VSS pd_plate_held
+XB0 C2_0 HOLD P2B_0 VDD VSS pd_plate_held
 
 .ends phase_driver
