@@ -46,7 +46,7 @@ X1 SLOW OUT VDD VSS pd_inv
 .ends pd_delay_mid
 
 .subckt pd_delay_long IN OUT VDD VSS
-XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=12.5u $ D3, about 8.7 ns at typical, after the slow fall of PHS_H
+XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=12.5u $ D3, about 9 ns at typical, after the slow fall of PHS_H
 XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=12.5u
 X1 SLOW OUT VDD VSS pd_inv
 .ends pd_delay_long

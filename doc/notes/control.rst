@@ -247,21 +247,60 @@ delay grows as the square of the length and changes little over the corners,
 because the hot corner loses the mobility that the fast process gains. The
 PMOS width balances the rising and falling edges.
 
-========= ============================== ===================================
-Output    Path                           Delay
-========= ============================== ===================================
-PHSER     two inverters                  none, both edges
-PHS       L = 6.8 um stage, buffer       D1, both edges
-P1B, P2B  L = 9.5 um stage, one inverter D2, both edges, inverted
-TRIMEN    L = 9.5 um stage, buffer       D2, both edges
-PHZ, PHC  L = 11 um stage into a NAND    D3 on the rising edge, falling edge immediate
-CLKC      NOR of CLK and !COMP_EN        CLK low and enabled
-========= ============================== ===================================
+========= ========================================== ===============================================
+Output    Path                                       Delay
+========= ========================================== ===============================================
+PHSER     two inverters                              none, both edges
+PHS       L = 6.8 um stage, buffer                   D1, both edges
+P1B       L = 9.5 um stage, NOR, inverter, plate     D2, both edges, inverted, slow rising edge
+          drive
+P2B       as P1B, with HOLD on the NOR               D2, and the plate falls only once HOLD is low
+TRIMEN    L = 9.5 um stage, buffer                   D2, both edges
+PHC       L = 12.5 um stage into a NAND              D3 on the rising edge, falling edge immediate
+PHZ       L = 9.5 and 12.5 um stages into a          D2 + D3 on the rising edge, and D3 after HOLD
+          three-input NAND                           falls, falling edge immediate
+HOLD      PHC_H through an hv inverter, and PHS      from D1 + D2 after sampling starts until PHC_H
+          through L = 9.5 and 12.5 um stages         is closed, at most D1 + D2 + D3 after it ends
+CLKC      NOR of CLK and !COMP_EN                    CLK low and enabled
+========= ========================================== ===============================================
+
+The plate drive (``pd_plate_drive``) pulls PB down as fast as before, through a
+0.5 um NMOS, but raises it through a minimum PMOS switch behind a PMOS 0.15 um
+wide and 2 um long whose gate is on VSS, so PB rises over about 8 ns at
+fast_hot. The long device sits on the VDD side, where neither the input edge
+nor its channel charge reaches PB. The plate inverter's NMOS then turns on
+slowly and its plate falls over about 2 ns instead of 0.3 ns. Both DACs use the
+same gates (DAC1's HOLD input is tied to VSS), so their plate timing stays the
+same. Only falling plates are slowed. In the bit clock of the whole-circuit
+bench at slow_cold in which the top-plate difference moved most before the
+decision, DAC1's plates were within 0.1 mV of their final values 16 ns before
+the comparator decided.
+
+PHZ closes D2 + D3 after the zero clock starts, after the slow plates have
+reached VSS. The zero switches hold the top plates at VSS, so a PHZ that closes
+while the plates are still falling pulls the top plates below VSS.
+
+PHC_H is the one input of the phase driver from the doubled-rail side. An hv
+inverter on VDD (``XCN``, ``XCP``) reads it after its level shifter, so no thin
+oxide sees the doubled rail. HOLD rises D1 + D2 after sampling starts and falls
+once PHC_H is closed. It keeps DAC2's plates up, and PHZ open
+for D3 more, until DAC1's reference gates hold DAC1's plates. After an ordinary
+conversion PHC_H is already closed, HOLD stays low, and the zero clock runs as
+before. HOLD also falls D1 + D2 + D3 after sampling ends whatever PHC_H does, so
+DAC2's plates are never held up for long. At power-up PHI_S is low, so HOLD
+stays low while the doubled rail is still starting.
 
 CLK reaches the NOR directly while COMP_EN passes an inverter first, so an
 enable that changes just after the rising CLK edge cannot make a clock pulse.
 The estimated wire loads (10 fF on each P1B and P2B, 20 fF on PHZ, 10 fF on PHC,
-TRIMEN and CLKC, 5 fF on PHS and PHSER) are inside the subcircuit.
+TRIMEN, CLKC and HOLD, 5 fF on PHS and PHSER) are inside the subcircuit.
+
+The delay and gap tables below were measured on the phase driver before the
+slow plate drive, HOLD, the D2 + D3 path of PHZ and the longer D3 (then L = 11 um,
+6.7 ns at typical, now about 9 ns) were added, so D3, the PHZ row and the gaps at the end of
+sampling and the start of zero no longer hold. The edges of the present phase
+driver in the whole circuit are given in "Whole-circuit conversion bench",
+sections "VIN kickback" and "Zero and the end of sampling".
 
 The delays below come from the schematic with those wire loads, in a transient
 run at each corner in which the phase driver drives the real level shifters

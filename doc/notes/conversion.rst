@@ -145,45 +145,64 @@ ideal array.
 VIN kickback
 ------------
 
-At the end of sampling the VIN pin is kicked twice, once up and once down. The edges below
-are from the conversion of code 255 at fast_hot, in ns from the fall of ``phi_s`` at the
-controller, from 10 to 90 % of each swing.
+At the end of sampling the input gate opens before the sample gates, so that the charge of
+the sample gates' PMOS stays on the plates and the sampling bus. The sampling phase has a
+level shifter of its own (``sample_shifter``) whose PMOS off-gate output PHSB_H is taken from
+PHS_H through one more inverter. PHSB_H therefore rises only once PHS_H has fallen, after GS
+has turned the input gate's PMOS off. The shifter's pull-down of PHS_H is weak, so PHS_H falls
+over about 2 ns. The edges below are from the conversion of code 255 at fast_hot, in ns from
+the fall of ``phi_s`` at the controller, from 10 to 90 % of each swing.
 
 =============== =================================================== ============
 Edge            Function                                            Time (ns)
 =============== =================================================== ============
 PHSER_H falls   series switch opens, the held charge is fixed       1.3 to 1.6
-PHSB_H rises    DAC1 sample gate PMOS turn off                      3.3 to 3.7
-PHS_H falls     input gate and DAC1 sample gate NMOS turn off       4.2 to 4.8
-GS rises        input gate PMOS turns off                           4.8 to 5.4
-P2B_7 rises     DAC2 plates move                                    4.8 to 5.0
-P1B_7 falls     DAC1 plate inverters move                           5.3 to 5.5
-PHC_H rises     DAC1 reference gates close                          7.3 to 7.9
+PHS_H falls     input gate and DAC1 sample gate NMOS turn off       4.2 to 6.2
+GS rises        input gate PMOS turns off                           5.3 to 6.1
+PHSB_H rises    DAC1 sample gate PMOS turn off                      5.4 to 6.6
+P1B_7 falls     DAC1 plate inverters move                           5.4 to 5.5
+PHC_H rises     DAC1 reference gates close                          9.0 to 9.6
+P2B_7 rises     DAC2 plates move, after PHC_H is closed             10.5 to 16.9
 =============== =================================================== ============
 
-The pin rises while PHSB_H rises. The level shifter's rising edge is about 1 ns faster than
-its falling edge, so the twelve sample-gate PMOS turn off while the input gate and the sample
-gate NMOS are still on. Their channel charge reaches the pin through the sampling bus and the
-input gate. This kick is largest at the top of the range, where the PMOS carry the signal.
-The pin falls while PHS_H falls, when the input gate NMOS and the sample gate NMOS give up
-their channel charge. This kick is largest at the bottom of the range, and it sets
-``vin_excursion_v`` at every corner. The 40 kOhm inputs are kicked further than the 5 kOhm
-ones.
+PHSER opens before PHS opens, before PHC closes and before any plate moves. DAC1's plate
+inverters move while the reference gates are still open, which leaves the plates alone.
+
+The input gate NMOS and the sample gate NMOS still share PHS_H, so at the bottom of the range
+their channel charge still reaches the pin together. It spreads over the plates, the bus and
+the pin while the gates are on, and the 40 kOhm source returns it only over tens of ns, so the
+slower fall of PHS_H lowers this kick only in part. In short runs of the analog part at
+fast_hot (ideal phases and rail, code 5 through 40 kOhm), pull-downs of 0.4 to 0.7 um, with
+the values of D1 and D3 tried alongside, took the pin to -0.18 V to -0.29 V, so the edge rate
+alone does not set the kick. An input gate with a phase of its own, which would keep the
+sample gates' NMOS charge off the pin as well, needs another port of the drawn array, and the
+bench's device list takes the input gate's gate from PHS_H.
+
+Once the input gate is open, the PMOS charge and the rising PHSB_H lift the floating bus above
+VIN, by up to 0.17 V at fast_hot for code 250 (2.862 V against 2.690 V on the pin), which
+forward-biases the drain junction of the input gate's PMOS, whose well is VIN, by that much.
+The bus clamp grounds the bus once PHC closes.
 
 =============================== ============ ============ ============
 Pin extreme (V)                 typical      slow_cold    fast_hot
 =============================== ============ ============ ============
-Highest, code 250 (40 kOhm)     2.681        2.386        2.962
-Highest, code 255 (5 kOhm)      2.632        2.344        2.915
-Lowest, code 5 (40 kOhm)        -0.349       -0.291       -0.395
-Lowest, code 0 (5 kOhm)         -0.237       -0.194       -0.274
-``vin_excursion_v``             0.349        0.291        0.395
+Highest, code 250 (40 kOhm)     2.442        2.193        2.690
+Highest, code 255 (5 kOhm)      2.446        2.199        2.691
+Lowest, code 5 (40 kOhm)        -0.159       -0.125       -0.200
+Lowest, code 0 (5 kOhm)         -0.128       -0.103       -0.154
+``vin_excursion_v``             0.159        0.125        0.200
 =============================== ============ ============ ============
+
+The extremes come from the runs listed under Results. 2 VDD is 2.4 V at typical, 2.16 V at
+slow_cold and 2.64 V at fast_hot. Before the sampling-phase shifter, on commit e8195ce, PHSB_H
+rose 1 ns before PHS_H fell, the PMOS charge reached the pin through the still-open input gate,
+and the pin reached 2.962 V and -0.395 V at fast_hot (0.349 V and 0.291 V of excursion at
+typical and slow_cold).
 
 The kick depends on what the bench assumes at the pin, an ideal source behind 5 kOhm or
 40 kOhm with 10 fF of route capacitance. A sensor with more capacitance at its output sees a
 smaller kick. The bench as committed, which has no capacitance on the pin, took the pin to
--0.417 V at typical on the array of commit 72bf157. No code was wrong at any corner.
+-0.417 V at typical on the array of commit 72bf157.
 
 Device voltages on the input path
 ---------------------------------
@@ -199,7 +218,7 @@ between drain or source and the bulk. The hv devices are held to 3.63 V and the 
 supply range of the specification gives the lv devices.
 
 =================================== ================ ================ ================
-Worst pair after sampling (V)       typical          slow_cold        fast_hot
+After sampling, e8195ce (V)         typical          slow_cold        fast_hot
 =================================== ================ ================ ================
 hv gate                             2.826            2.587            3.089
 hv channel                          2.742            2.446            3.010
@@ -214,12 +233,11 @@ the worst hv pair is 3.217 V at fast_hot, between the gate of a DAC1 reference P
 its well (VMAX) at the start of sampling.
 
 The lv devices go over 1.32 V at fast_hot. The largest is the drain junction of the
-comparator's isolation switch on T1, at 1.85 V, while the top plate carries the sampling
-common mode of a full-scale input. The gate and channel pairs exceed 1.32 V by up to 33 mV
-after sampling, on the isolation switches and the DAC1 plate inverters. Over the whole run the
-lv gate and channel pairs reach 1.455 V and 1.451 V at fast_hot (1.324 V at typical), at the
-start of the zero clock, when every plate falls and the top plates and the plate inverter
-outputs dip 0.13 V to 0.14 V below VSS.
+comparator's isolation switch on T1, at 1.85 V on commit e8195ce, while the top plate carries
+the sampling common mode of a full-scale input. On that commit the lv gate and channel pairs
+reached 1.455 V and 1.451 V at fast_hot over the whole run, at the start of the zero clock,
+when the top plates and the plate inverter outputs dipped 0.13 V to 0.14 V below VSS. The
+section below gives the figures with the slower plate fall.
 
 Well decoupling
    The runs above include the 1.5 pF from VMAX to VSS that the DAC array notes describe under
@@ -228,26 +246,121 @@ Well decoupling
    reference PMOS and its well, reached 3.288 V at fast_hot. With the decoupling, the worst hv
    pair after sampling is 3.111 V, and the pin extremes are 0.01 V to 0.08 V smaller.
 
-The spice netlists are left as they are. These are the changes to consider:
+Zero and the end of sampling
+----------------------------
 
-* To keep the sample gates' charge off the pin, open the input gate before PHSB_H rises, for
-  example from its own phase ahead of PHS. The bus then floats first, as the DAC array notes
-  already assume under Sampling bus overshoot, and only the input gate's own charge reaches
-  the pin.
-* To keep the isolation switches within the lv rating, their drains must stay below 1.32 V
-  while the top plates sample. That needs hv switches driven from the doubled rail, or
-  switches that open during sampling.
-* To keep the zero clock within the lv rating, let the plates fall more slowly at the start of
-  zero, for example through weaker plate inverter NMOS in DAC1 and DAC2 alike.
+Start of zero
+   At the start of zero the series switch joins T1 and T2, and D2 later every plate that is
+   at VDD falls. At a code near either end one DAC holds almost all of the plates that fall, so
+   its top plate falls alone until the series switch shares the step with the other, with a
+   time constant of about 0.4 ns. The dip is dynamic, not static charge. In the run of commit
+   658fec5 at fast_hot (extracted array), after code 250 the plates fell in 0.3 ns, T1 went to
+   -0.119 V 0.3 ns later and was back at -0.010 V 1.7 ns later, before PHZ closed. The held
+   plates of the other DAC follow the dip through their plate inverters (-0.119 V on DAC1's
+   plate inverter outputs after code 250, -0.132 V on T2 after code 5).
+
+   The phase driver now raises each plate inverter input slowly (about 8 ns at fast_hot), so
+   the plates fall over about 2 ns in both DACs alike. PHZ closes D2 + D3 after the zero clock
+   starts, once the plates are down. With PHZ still at D3 and the slow plates, the zero
+   switches closed while the plates were falling and the top plates went to -0.134 V at
+   fast_hot in a short run of the analog part with ideal phases and rail. Only falling plates
+   are slower. The settling at slow_cold is given under Results.
+
+   The table gives the lowest voltages over the zero clocks of both runs of the bench, from
+   15 ns before PHZ closes to 5 ns after. The plate inverter outputs of DAC2 are not saved by
+   the bench. In the short run at fast_hot they went to -0.026 V, and the plate inverter
+   inputs stayed within -0.022 V and VDD + 0.019 V over the whole fast_hot bench.
+
+   =================================== ============ ============ ============ ============
+   Lowest voltage at the start of zero fast_hot     fast_hot     typical      slow_cold
+   (V)                                 before       after        after        after
+   =================================== ============ ============ ============ ============
+   Top plates T1, T2                   -0.141       -0.018       -0.017       -0.008
+   DAC1 plate inverter outputs (lv)    -0.131       -0.055       -0.048       -0.040
+   =================================== ============ ============ ============ ============
+
+Zero straight after sampling
+   When EN falls or RST_N is asserted during a sample clock, the zero clock follows sampling
+   directly. DAC2's plates used to fall D2 after the edge, while DAC1's sample gates were
+   already open and its reference gates not yet closed, so DAC1's plates floated and were
+   dragged below VSS with the top plates. HOLD in the phase driver now keeps DAC2's plates up,
+   and PHZ open, until PHC_H is seen closed through an hv inverter. After an ordinary
+   conversion PHC_H is already closed, and the zero clock is unchanged.
+
+   The figures below come from a copy of the fast_hot deck of run 2 (codes 5, 128 and 250),
+   kept outside the repository, with the sensor at the centre of code 0 (5.2 mV) through
+   40 kOhm and EN dropped at 5.9 us, in the fifth of the eight sample clocks of the first
+   conversion. The controller enters zero on the clock edge at 5.95 us. Both runs use the
+   extracted array and the trim code 0. The window runs from that edge to 150 ns after it, and
+   a junction is forward-biased by as much as its node is below VSS.
+
+   ================================== =============== =============== ===============
+   Lowest voltage (V), fast_hot       Before          After           After, once
+                                                                      PHC_H closed
+   ================================== =============== =============== ===============
+   DAC1 plates                        -0.680          -0.291          -0.094
+   Top plates T1, T2                  -0.291          -0.018          -0.018
+   Sampling bus                       -0.565          -0.293          -0.011
+   Bridge nodes B1, B2                -0.479          -0.240          -0.004
+   DAC1 plate inverter outputs (lv)   -0.029          -0.025          -0.025
+   ================================== =============== =============== ===============
+
+   Before the change DAC2's plate inverter inputs passed half swing 4.9 ns after the edge and
+   PHC_H 7.5 ns after it. With HOLD, PHC_H passes half swing at 9.2 ns, DAC2's plate inverter
+   inputs at 13.2 ns and PHZ at 19.0 ns. The lowest DAC1 plate, bus and bridge voltages that remain come before PHC_H
+   closes, from the channel charge of the sample gates' NMOS at the end of sampling. That part
+   is the same at the end of an ordinary sample (-0.20 V on DAC1's plates at the code-5 centre
+   in the fast_hot run under Results, -0.50 V on commit 658fec5), so the zero itself now takes
+   DAC1's plates no lower than -0.094 V. RST_N asserted during sampling takes the controller to
+   the same zero and was not run separately.
+
+The isolation switches of the comparator still carry the sampling common mode on thin oxide
+(1.82 V on their drain junction at fast_hot). They belong to the comparator and are not
+changed here.
 
 Results
 -------
 
 These figures come from ``signoff sim signoff/dhasar.toml conversion --corner CORNER
---out build/sim/... -j 3``, one corner at a time, on the extracted DAC array and the
-schematic for the other blocks, on the working tree on commit e8195ce. The run time is that
-of the whole bench, trim search and buffer fit included, on a machine shared with other
-work.
+--out build/sim/... -j 2``, one corner at a time, on the extracted DAC array and the
+schematic for the other blocks, with the slow plate fall, HOLD and the sampling-phase shifter
+of the sections above (working tree on commit 658fec5 with these changes). The run time is
+that of the whole bench, trim search, buffer fit and model included, on a machine shared with
+other work. Trim code 0 was found at typical.
+
+=============================== ============ ============ ============
+Figure                          typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+Codes read, nine inputs         all exact    all exact    all exact
+``code_error_lsb``              0            0            0
+``residue_error_lsb``           0.292        0.279        0.277
+``vin_excursion_v``             0.159        0.125        0.200
+``analog_power_uw``             12.53        8.61         22.82
+``input_path_hv_max_v``         2.970        2.708        3.214
+``input_path_lv_max_v``         1.676        1.523        1.820
+``lowest_top_plate_v``          -0.028       -0.024       -0.033
+``lowest_rail_v``               2.334        2.105        2.556
+``input_pair_vgd_v``            0.560        0.511        0.490
+Run time (min)                  12.9         13.2         12.4
+=============================== ============ ============ ============
+
+Every code was exact at every corner, and the model agreed with the transistors on every code.
+The residue error at slow_cold is the same as before the change (0.279 LSB). To check the
+settling at slow_cold, V(T2) - V(T1) was read 1 ns and 6 ns before each decision of both runs.
+It moved by at most 1.30 mV over those 5 ns (0.018 mV at fast_hot), against a quarter LSB of
+2.1 mV at the pins, in the second bit clock of code 250. In that clock T1 and DAC1's plates
+were within 0.1 mV of their final values 16 ns before the decision, and the movement was on
+T2 while the comparator's gate GP, which shares charge with T2 through its isolation switch,
+fell from 0.757 V to 0.611 V over the clock. DAC2's plates are not saved by the bench, so
+their own settling at slow_cold was not read directly.
+
+The power rose from 11.05 uW to 12.53 uW at typical (17.07 uW to 22.82 uW at fast_hot), within
+the 20 uW of the specification. It was not broken down by block. The likely part is the plate
+inverters, each of which conducts from VDD to VSS for a few ns while its slow input passes the
+middle of the supply.
+
+The figures below are those of commit e8195ce, before these changes, with ``-j 3`` and the
+same bench.
 
 =============================== ============ ============ ============
 Figure                          typical      slow_cold    fast_hot
@@ -349,6 +462,37 @@ Duplicate device name
    The pin resistor of SLOW_SAMPLE was first called ``RSLOW``, which is also the sensor's
    35 kOhm resistor, and ngspice stopped with "device already exists". The pin sources and
    resistors are now named ``VPIN_`` and ``RPIN_`` with the pin.
+
+PHZ closing on falling plates
+   With the slow plate drive and PHZ still at D3, the zero switches closed about 1.5 ns after
+   the plates began to fall, held the top plates at VSS and let the rest of the fall pull them
+   to -0.134 V at fast_hot (short run, ideal phases and rail). PHZ now closes D2 + D3 after the
+   zero clock starts.
+
+Plate drive input coupling
+   The first slow plate drive had one PMOS, 0.15 um wide and 2 um long, from VDD to PB. In the
+   bench at fast_hot PB went to -0.081 V and VDD + 0.068 V (1.397 V on the plate inverters'
+   gate pairs). With the long PMOS moved to the output side of a minimum switch, with its gate
+   on VSS, PB stayed below VDD + 0.014 V but still went to -0.090 V at the start of each rise.
+   The cause was not isolated. With the long PMOS on the VDD side of the
+   switch, PB stays within -0.022 V and VDD + 0.019 V.
+
+HOLD at power-up
+   The first HOLD was PHC_H seen open, with its rising edge delayed by D3. At power-up the
+   doubled rail is still low, so PHC_H reads open: DAC2's plates rose, PHZ stayed open, and
+   when the rail came up DAC2's plates fell with the top plates floating, to -0.146 V in the
+   bench at fast_hot. HOLD now also needs sampling to have started, so it stays low at power-up.
+
+Shorter D1
+   D1 was cut to about 1.9 ns (L = 5.5 um) to give the slower PHS_H fall more room. At the start
+   of sampling PHS_H then began to close 0.16 ns after PHC_H had opened at fast_hot, against
+   1.1 ns before (short runs), so D1 was restored and D3 lengthened instead.
+
+Sampling shifter not in the netlist
+   The sampling-phase shifter was first written into the level shifter's file, and the bench
+   stopped with "unknown subckt", because signoff takes only the listed cell and what it
+   instantiates from each file. It is now the cell ``sample_shifter`` with its own file, listed
+   in the configuration.
 
 Earlier design notes
 --------------------

@@ -98,11 +98,12 @@ split step sent to the wrong array) were each caught.
 | DONE | output | high for one clock each time DATA is loaded |
 
 The benches assume 10 fF of route capacitance on VIN and an ideal source behind 5 kOhm
-(40 kOhm for the slow inputs). The end of sampling kicks the pin: it rises by up to 0.32 V
-above 2 VDD while PHSB_H rises and falls up to 0.40 V below VSS when PHS_H falls, for a few
-nanoseconds (``vin_excursion_v``, fast_hot, extracted array). A sensor with more capacitance
-at its output sees less. The codes are not affected. Every digital input is driven in the
-benches through the fitted drive of an sg13g2 ``buf_1`` standard cell.
+(40 kOhm for the slow inputs). The end of sampling kicks the pin: it falls up to 0.20 V below
+VSS when PHS_H falls and rises up to 0.05 V above 2 VDD, for a few nanoseconds
+(``vin_excursion_v``, fast_hot, extracted array, in the design runs listed in "Whole-circuit
+conversion bench", section Results). A sensor with more capacitance at its output sees less.
+The codes are not affected. Every digital input is driven in the benches through the fitted
+drive of an sg13g2 ``buf_1`` standard cell.
 
 A conversion is one zero clock, one or eight sample clocks and eight bit clocks. After
 RST_N rises, the controller waits 50 clocks for the doubled rail before the first sample.
