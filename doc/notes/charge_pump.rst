@@ -25,6 +25,12 @@ reservoir, to be sized against the pump's area once the macro is drawn.
 The CI runs of commits cfa57c7 and c49d792, on the extracted DAC array, read dips of 25.5 to
 32.9 mV at slow_cold, 29.5 to 38.8 mV at typical and 35.7 to 47.2 mV at fast_hot.
 
+The sampling phase now has its own shifter (``sample_shifter``), whose PMOS off-gate output
+follows PHS_H, and the ``pump`` testbench loads the rail with it. In a design run at fast_hot
+(``signoff sim signoff/dhasar.toml pump --corner fast_hot``) the dips were 35.8 to 45.6 mV, the
+rail held at least 1.933 VDD, it started in 1.56 us and the pump drew 5.67 to 5.84 uW. The other
+corners were not run with it.
+
 A third reservoir was tried in a design run (``signoff sim signoff/dhasar.toml pump --corner
 fast_hot`` and ``--corner slow_cold``, extracted DAC array): 23 of the hv NMOS gate
 capacitors in place of 9, 20.2 pF, which fill the 9526 um2 under all of the pump's MIM
