@@ -7,6 +7,7 @@ dhasar charge pump start-up and rail under switch load
 .include ../spice/level_shifter.spice
 .include ../spice/sample_shifter.spice
 .include ../spice/dac_array.spice
+.include ../spice/comparator.spice
 
 * supplies
 Vpump vddp 0 {vdd}
@@ -37,6 +38,12 @@ Rp1b p1bsrc p1b 200
 Rp2a p2asrc p2a 200
 Rp2b p2bsrc p2b 200
 
+* comparator phases: trim and hold from the hold step, clock low half of every clock after it
+Vtrimen trimensrc 0 PULSE(0 {vdd} 214n 100p 100p 795.9n 1u)
+Vclkc clkcsrc 0 PULSE(0 {vdd} 260n 100p 100p 49.9n 100n)
+Rtrimen trimensrc trimen 200
+Rclkc clkcsrc clkc 200
+
 * device under test
 Xpump clk vdd2x vddp 0 charge_pump
 Xls_s phs phs_h phsb_h vddp vdd2x 0 sample_shifter
@@ -49,9 +56,8 @@ Xdac vin t1 t2 phz phc phs_h phsb_h phc_h phser_h phserb_h
 + p2a p2a p2a p2a p2b p2b p2b p2b p2b p2b p2b p2b
 + vddc vdd2x 0 dac_array
 
-* comparator inputs and unused shifter output
-Xcmp1 t1 0 cparasitic c=10f
-Xcmp2 t2 0 cparasitic c=10f
+* comparator, whose isolation-switch shifter also runs from the rail, and the unused shifter output
+Xcmp t2 t1 clkc trimen phz phser 0 0 0 0 0 dec vddc vdd2x 0 comparator
 Xphcb phcb_h 0 cparasitic c=2f
 
 * rail starts empty
