@@ -7,7 +7,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from dhasar import command, comparator_lv, devices, rawfile, stress  # noqa: E402
+from dhasar import command, comparator_lv, rawfile, stress  # noqa: E402
 
 
 def main():
@@ -22,11 +22,11 @@ def main():
     try:
         # run one sample at 2 VDD and take every terminal pair
         worst, found = comparator_lv.measure(bench.header, bench.netlist_path, bench.workdir)
-    except (OSError, ValueError, RuntimeError, KeyError, devices.DeviceError, rawfile.RawError,
+    except (OSError, ValueError, RuntimeError, KeyError, rawfile.RawError,
             stress.StressError) as error:
         print(f"comparator_lv: failed: {error}", file=sys.stderr)
         return 1
-    counts = {oxide: sum(1 for kind, _ in found.values() if kind == oxide) for oxide in ("lv", "hv")}
+    counts = {oxide: sum(1 for value in found.values() if value[0] == oxide) for oxide in ("lv", "hv")}
     print(f"comparator_lv: {counts['lv']} lv and {counts['hv']} hv devices")
     if "lv" not in worst or "hv" not in worst:
         print("comparator_lv: failed: no lv or no hv device", file=sys.stderr)

@@ -38,11 +38,12 @@ Rp1b p1bsrc p1b 200
 Rp2a p2asrc p2a 200
 Rp2b p2bsrc p2b 200
 
-* comparator phases: trim and hold from the hold step, clock low half of every clock after it
-Vtrimen trimensrc 0 PULSE(0 {vdd} 214n 100p 100p 795.9n 1u)
-Vclkc clkcsrc 0 PULSE(0 {vdd} 260n 100p 100p 49.9n 100n)
-Rtrimen trimensrc trimen 200
-Rclkc clkcsrc clkc 200
+* comparator switch phases: closed for most of every CLK high from the hold step on, two closings
+* a conversion more than its eight bit cycles give
+Vclose closesrc 0 PULSE(0 {vdd} 214n 100p 100p 45.9n 100n)
+Vopen opensrc 0 PULSE({vdd} 0 214n 100p 100p 45.9n 100n)
+Rclose closesrc close 200
+Ropen opensrc open 200
 
 * device under test
 Xpump clk vdd2x vddp 0 charge_pump
@@ -56,8 +57,15 @@ Xdac vin t1 t2 phz phc phs_h phsb_h phc_h phser_h phserb_h
 + p2a p2a p2a p2a p2b p2b p2b p2b p2b p2b p2b p2b
 + vddc vdd2x 0 dac_array
 
-* comparator, whose isolation-switch shifter also runs from the rail, and the unused shifter output
-Xcmp t2 t1 clkc trimen phz phser 0 0 0 0 0 dec vddc vdd2x 0 comparator
+* comparator inputs, its isolation-switch shifter on the rail with the two switch gates, and the
+* unused shifter output
+Xcmp1 t1 0 cparasitic c=10f
+Xcmp2 t2 0 cparasitic c=10f
+Xcsh swg swgb open close vdd2x 0 comparator_shifter
+Xswp t2 swg gp 0 sg13_hv_nmos w=0.4u l=0.45u
+Xswn t1 swg gn 0 sg13_hv_nmos w=0.4u l=0.45u
+Xclp gp 0 cap_cmim w=6u l=6u
+Xcln gn 0 cap_cmim w=6u l=6u
 Xphcb phcb_h 0 cparasitic c=2f
 
 * rail starts empty

@@ -2,7 +2,6 @@
 
 import os
 
-from dhasar import devices as device_map
 from dhasar import ngspice, offset, rawfile, stress
 
 SAMPLE = 2
@@ -18,13 +17,10 @@ class StressRunError(RuntimeError):
 
 def comparator_devices(netlist_text):
     """Every MOS device of the comparator in the offset deck, with its class and saved terminals."""
-    circuits = device_map.subcircuits(netlist_text)
-    if "comparator" not in circuits:
-        raise StressRunError("the netlist has no comparator")
-    ports = circuits["comparator"][0]
-    if len(ports) != len(PORT_NETS):
-        raise StressRunError(f"the comparator has {len(ports)} ports, the deck wires {len(PORT_NETS)}")
-    return device_map.flatten(netlist_text, "comparator", "xdut", dict(zip(ports, PORT_NETS)))
+    try:
+        return stress.walk([("netlist", netlist_text)], f"xdut {' '.join(PORT_NETS)} comparator")
+    except stress.StressError as error:
+        raise StressRunError(str(error)) from None
 
 
 def build_deck(header_path, netlist_path, vdd, devices, raw_name):

@@ -41,11 +41,7 @@ XOPP OPEN CLOSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XOPN OPEN CLOSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * switch gate shifter to VDD2X
-* SWG falls through its own pull-down as soon as OPEN rises; only its rise waits for the cross-coupled load.
-XSHG SWG OPEN VSS VSS sg13_hv_nmos w=2u l=0.45u $ beats XSHLG with VDD on its gate at slow_cold
-XSHB SWGB CLOSE VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XSHG
-XSHLG SWG SWGB VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ weak: little crowbar charge from the rail
-XSHLB SWGB SWG VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ matches XSHLG
+XSH SWG SWGB OPEN CLOSE VDD2X VSS comparator_shifter
 
 * tail delay
 XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=3u $ long channel: the tail waits for the switches to open
@@ -171,6 +167,15 @@ Xw5 TP VSS cparasitic c=2f
 Xw6 TN VSS cparasitic c=2f
 Xw7 TAIL VSS cparasitic c=1f
 .ends comparator
+
+* Switch gate shifter, its own subcircuit so that the pump bench can load the rail with it
+* SWG falls through its own pull-down as soon as OPEN rises; only its rise waits for the cross-coupled load.
+.subckt comparator_shifter SWG SWGB OPEN CLOSE VDD2X VSS
+XSHG SWG OPEN VSS VSS sg13_hv_nmos w=2u l=0.45u $ beats XSHLG with VDD on its gate at slow_cold
+XSHB SWGB CLOSE VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XSHG
+XSHLG SWG SWGB VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ weak: little crowbar charge from the rail
+XSHLB SWGB SWG VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ matches XSHLG
+.ends comparator_shifter
 
 .subckt comparator_and3 Y A B C VDD VSS
 XM1 YB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, switches once a conversion
