@@ -258,21 +258,93 @@ and at the crossing of ff, 1.32 V and -20 C. These findings came from that readi
      - At ff, 1.32 V and -20 C the VIN pin went to 2.974 V and to -0.166 V, 3 to 5 ns
        after sampling ends, with 10 fF on the pin through 5 kOhm. No code was wrong.
      - moderate
-     - The ``conversion`` bench prints ``vin_excursion_v`` and names the edge behind each
-       pin extreme. The pin rises while PHSB_H rises, because the sample-gate PMOS turn
-       off before the input gate, and falls when PHS_H falls. With 10 fF at the pin and
-       5 or 40 kOhm of source, the excursion was 0.349, 0.291 and 0.395 V at typical,
-       slow_cold and fast_hot on the extracted array, set by the fall of PHS_H. Every hv
-       device on the input path stays within 3.3 V. The circuit is not changed yet. The
-       candidate is to open the input gate before PHSB_H rises.
-     - ``vin_excursion_v`` and ``input_path_hv_max_v`` in the ``conversion`` bench
+     - The sampling phase has its own level shifter, ``sample_shifter``, which derives the
+       sample gates' PMOS off-gate PHSB_H from PHS_H through one more inverter, so the
+       input gate opens before the sample gates' PMOS turn off and only its own charge
+       reaches VIN. Before the change the excursion was 0.349, 0.291 and 0.395 V at
+       typical, slow_cold and fast_hot (extracted array), set by the rise of PHSB_H and the
+       fall of PHS_H. With it, the nine conversions gave 0.159, 0.125 and 0.200 V (design
+       runs of the conversion bench before it gained its EN drop and reset, extracted
+       array). The sample gates' NMOS still share PHS_H with the input gate's NMOS, so at
+       the bottom of the range their charge still reaches the pin.
+     - ``vin_excursion_v`` in the ``conversion`` bench
    * - W3
      - The same device check finds lv terminal pairs over 1.32 V at fast_hot. The drain
        junction of the comparator's isolation switch on T1 reaches 1.850 V while the top
        plate samples a full-scale input, and gate and channel pairs reach 1.455 V at the
        start of the zero clock, when every plate falls and the top plates dip below VSS.
      - moderate
-     - Not fixed, and listed in the open items with its figure. Candidates are hv
-       isolation switches on the doubled rail, or switches that open during sampling, and a
-       slower plate fall at the start of zero.
-     - ``input_path_lv_max_v`` in the ``conversion`` bench, open item ``lv_rating``
+     - The isolation switches are ``sg13_hv_nmos``, open through zero and sampling (see
+       X2 to X5 below for the start of zero). The check now covers every MOS device of the
+       whole circuit, and it found more lv pairs over 1.32 V, in the long-channel delay
+       stages of the phase driver and the comparator, which stand in the open items.
+     - ``lv_pair_max_v`` in the ``conversion`` bench, row ``lv_pair``
+
+Changes after the drawn core
+----------------------------
+
+The plan's changes after the drawn core (hv isolation switches, the start of zero, a zero
+that follows sampling, the input gate at the end of sampling, the device figures and the CI
+budget) were reviewed by one reviewer with no part in them, who read the specification, the
+plan and the netlists of that time and worked each case by hand. Finding X1 belongs to the
+four-input mux, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X2
+     - Making only DAC1's plate inverters hv misses DAC2. At code 255 DAC2 holds its plates
+       at VSS, and at the start of zero DAC1's fall pulls them to about -0.14 V at
+       fast_hot, 1.46 V from gate to drain on DAC2's lv inverter NMOS. Changing DAC1 alone
+       also gives the two top plates unequal plate impedance.
+     - moderate
+     - The plate drive of the phase driver, shared by both DACs, raises each plate
+       inverter's input over about 8 ns at fast_hot, so the plates fall over about 2 ns,
+       and PHZ waits D2 + D3 for them. The dip was found to be dynamic: T1 was back at
+       -0.010 V 1.7 ns after a 0.3 ns fall, before PHZ closed. At fast_hot the lowest top
+       plate at the start of zero went from -0.141 V to -0.018 V and the lowest DAC1
+       inverter output from -0.131 V to -0.055 V (design runs of the conversion bench,
+       extracted array, -0.017 V and -0.048 V at typical, -0.008 V and -0.040 V at
+       slow_cold). The drawn array is unchanged.
+     - ``lv_pair_max_v`` and ``lowest_top_plate_v`` in the ``conversion`` bench
+   * - X3
+     - With EN dropped or RST_N low during a sample clock, DAC2's plates fall while DAC1's
+       reference gates are still open and its plates float. At VIN = 0 and fast_hot the
+       top plates went to -0.29 V and DAC1's plates to -0.68 V (extracted array, EN dropped
+       in an 8-clock sample).
+     - serious
+     - An hv inverter on VDD reads PHC_H in the phase driver, and a HOLD signal keeps
+       DAC2's plates up and PHZ open until PHC is seen closed. After an ordinary conversion
+       PHC is already closed and nothing moves. The same case then gave -0.018 V on the top
+       plates and -0.291 V on DAC1's plates, the latter at the end of sampling, from the
+       sample gates' NMOS charge, before the zero acts (-0.20 V after an ordinary sample at
+       code 5).
+     - ``junction_forward_max_v`` of the ``conversion`` bench, whose runs end with an EN
+       drop and a reset inside an 8-clock sample at VIN = 0 and at 2 VDD
+   * - X4
+     - A top plate at -0.39 V or a junction forward-biased by 0.5 V is an hv pair of 0.4 to
+       0.5 V, which passes a pair limit of 3.63 V while breaking the 0.3 V forward-bias
+       rule.
+     - serious
+     - The ``conversion`` bench prints ``junction_forward_max_v``, the largest forward bias
+       from the bulk of any MOS device to its drain or source, with the worst device and
+       time in its log, held at 0.3 V by a row at three corners.
+     - row ``junction_forward``
+   * - X5
+     - A separate stress bench does not fit the CI budget: the plan's own figures gave
+       conversion 45, offset 60 and model 30 core-minutes, and a whole-circuit stress run
+       adds about 38 at three corners, with its fault 13 more.
+     - serious
+     - The device figures ride on the conversion bench, with every MOS device of the netlist
+       that it simulates. The offset and isolation figures come from one deck a seed. The
+       pump and sub-DAC faults are aimed at rows of one corner and no samples
+       (``rail_typical``, ``model_dnl_nominal``). Each bench carries its cap in
+       core-minutes in the configuration, and ``.ci/run`` prints its CPU time. The caps
+       still add up to more than 150 core-minutes, which stands in the open items.
+     - CPU time printed by ``.ci/run``, open item ``ci_budget``
