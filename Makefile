@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typical
 BUILD := build
 
-.PHONY: all deps rtl test conversion pump offset isolation model logic flow crossings mismatch layout layout-png plots signoff lock clean
+.PHONY: all deps rtl test conversion pump offset isolation model logic flow crossings mismatch delays layout layout-png plots signoff lock clean
 
 all: rtl test layout signoff
 
@@ -39,6 +39,10 @@ logic: deps
 # Run the controller through the OpenROAD flow and time, check and power it
 flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/sim/flow
+
+# Run the phase driver's delay cells with their loads at one corner, outside CI
+delays:
+	signoff sim signoff/design/delay_cell.toml delay_cell --corner $(CORNER) --out $(BUILD)/sim/delay_$(CORNER) -j 1
 
 # Run every block's shortest bench at each crossing of the ranges, outside CI
 crossings: deps rtl layout

@@ -11,8 +11,9 @@ RATING_V = {"hv": 3.3 * 1.1, "lv": 1.2 * 1.1}
 MOS_MODELS = {"sg13_lv_nmos": ("lv", "n"), "sg13_lv_pmos": ("lv", "p"),
               "sg13_hv_nmos": ("hv", "n"), "sg13_hv_pmos": ("hv", "p")}
 
-# The kit's capacitor subcircuits, which hold no junction of a MOS device
-PASSIVE_MODELS = {"cap_cmim", "cparasitic"}
+# The kit's passive subcircuits, which hold no junction of a MOS device (rppd's third
+# terminal is the substrate under its field oxide)
+PASSIVE_MODELS = {"cap_cmim", "cparasitic", "rppd"}
 
 # Element letters that are read as two-terminal passives
 PASSIVE_ELEMENTS = "rcl"

@@ -29,26 +29,38 @@ XPB OUT B MID VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends pd_nor
 
 * Delay cells, both edges, non-inverting
-* The first stage is a long-channel inverter that charges the next gate. Its
-* delay grows as L squared and moves less than 25 % from typical at the outer
-* corners, because the hot corner loses mobility where the fast process gains
-* it. The PMOS is wider than the NMOS to balance the two edges.
+* An inverter drives a poly resistor into gate capacitors, and a second inverter
+* reads the slow node. No gate on the slow node switches, so the node follows
+* its RC and stays within the rails. A long-channel first stage kicked its own
+* output about 0.9 V past either rail at fast_hot.
 .subckt pd_delay_short IN OUT VDD VSS
-XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=6.8u  $ D1, about 2.9 ns at typical
-XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=6.8u
-X1 SLOW OUT VDD VSS pd_inv
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ on-resistance about a tenth of the resistor, so the MOS corner moves the delay little
+XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u      $ the NMOS's on-resistance, for equal edges
+XR FEED SLOW VSS rppd w=0.5u l=86u                   $ D1, about 2.9 ns at typical. rppd moves 10 % over the corners, rhigh 25 %
+XCN VSS SLOW VSS VSS sg13_lv_nmos w=2u l=2u          $ gate capacitor, inverted while SLOW is high
+XCP VDD SLOW VDD VDD sg13_lv_pmos w=2u l=2u          $ gate capacitor, inverted while SLOW is low
+XN2 OUT SLOW VSS VSS sg13_lv_nmos w=0.4u l=0.13u     $ reads SLOW, wide enough to even the two edges at slow_cold
+XP2 OUT SLOW VDD VDD sg13_lv_pmos w=0.45u l=0.13u    $ near the NMOS width, so the threshold sits near VDD/2
 .ends pd_delay_short
 
 .subckt pd_delay_mid IN OUT VDD VSS
-XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=9.5u  $ D2, about 5 ns at typical
-XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=9.5u
-X1 SLOW OUT VDD VSS pd_inv
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as in D1
+XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u      $ as in D1
+XR FEED SLOW VSS rppd w=0.5u l=148u                  $ D2, about 5 ns at typical
+XCN VSS SLOW VSS VSS sg13_lv_nmos w=2u l=2u          $ as in D1
+XCP VDD SLOW VDD VDD sg13_lv_pmos w=2u l=2u          $ as in D1
+XN2 OUT SLOW VSS VSS sg13_lv_nmos w=0.4u l=0.13u     $ as in D1
+XP2 OUT SLOW VDD VDD sg13_lv_pmos w=0.45u l=0.13u    $ as in D1
 .ends pd_delay_mid
 
 .subckt pd_delay_long IN OUT VDD VSS
-XN SLOW IN VSS VSS sg13_lv_nmos w=0.15u l=11u   $ D3, about 6.7 ns at typical
-XP SLOW IN VDD VDD sg13_lv_pmos w=0.38u l=11u
-X1 SLOW OUT VDD VSS pd_inv
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as in D1
+XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u      $ as in D1
+XR FEED SLOW VSS rppd w=0.5u l=200u                  $ D3, about 6.7 ns at typical
+XCN VSS SLOW VSS VSS sg13_lv_nmos w=2u l=2u          $ as in D1
+XCP VDD SLOW VDD VDD sg13_lv_pmos w=2u l=2u          $ as in D1
+XN2 OUT SLOW VSS VSS sg13_lv_nmos w=0.4u l=0.13u     $ as in D1
+XP2 OUT SLOW VDD VDD sg13_lv_pmos w=0.45u l=0.13u    $ as in D1
 .ends pd_delay_long
 
 * Plate level, delayed by D2 and inverted

@@ -15,7 +15,7 @@ def write(path, text):
 
 
 def test_area_adds_up_through_the_hierarchy(tmp_path):
-    print("area: a cap and two gates, one inside a sub-block used twice")
+    print("area: a cap, a resistor and two gates, one inside a sub-block used twice")
     netlist = write(tmp_path / "block.spice", """\
 .subckt inner A B
 XM1 A B B B sg13_lv_nmos w=2u l=0.5u
@@ -27,12 +27,14 @@ XI2 A
 + B inner
 XW A B cparasitic c=5f
 XM2 A B B B sg13_hv_pmos w=300n l=1u
+XR1 A B B rppd w=0.5u l=20u
 .ends block
 """)
     subcircuits = area.read_subcircuits([netlist])
-    mim, gate = area.device_area("block", subcircuits)
+    mim, gate, poly = area.device_area("block", subcircuits)
     assert mim == pytest.approx(40.0)
     assert gate == pytest.approx(2 * 1.0 + 0.3)
+    assert poly == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("line", ["XM1 A B B B sg13_lv_nmos w=2u l=0.5u m=2", "XQ A B mystery w=1u l=1u",

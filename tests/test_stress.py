@@ -47,6 +47,15 @@ def test_unreadable_netlist_fails(name, top):
         walk(name, top)
 
 
+def test_poly_resistor_is_passed_over():
+    print("stress: an rppd beside an inverter adds no device")
+    text = (".subckt top A Y VDD VSS\nXR A MID VSS rppd w=0.5u l=86u\n"
+            "XN Y MID VSS VSS sg13_lv_nmos w=0.3u l=0.13u\nXP Y MID VDD VDD sg13_lv_pmos w=0.45u l=0.13u\n.ends top\n")
+    devices = stress.walk([("rc", text)], "XTOP IN OUT VDD 0 top")
+    assert sorted(devices) == ["xtop.xn", "xtop.xp"]
+    assert devices["xtop.xn"] == ("lv", ("out", "xtop.mid", "0", "0"), "n")
+
+
 def test_mos_with_three_terminals_fails():
     text = ".subckt top A Y VSS\nXN Y A VSS sg13_lv_nmos w=1u l=0.13u\n.ends top\n"
     with pytest.raises(stress.StressError):
@@ -99,6 +108,14 @@ def test_supply_stands_in_for_vdd():
     waves = {"time": TIME, "v(a)": np.zeros(4)}
     found = stress.worst(waves, {"xone": ("lv", ("a", "a", "vdd", "vdd"))}, np.ones(4, dtype=bool), supply=1.32)
     assert found[("lv", "channel")][0] == pytest.approx(1.32)
+
+
+def test_saved_supply_wins_over_the_constant():
+    print("stress: a PMOS source above a VDD that is still rising is forward-biased")
+    waves = {"time": TIME, "v(vdd)": np.array([0.0, 0.4, 1.0, 1.32]), "v(s)": np.array([0.0, 0.9, 1.1, 1.32])}
+    devices = {"xp": ("lv", ("s", "0", "s", "vdd"), "p")}
+    volts, device, bulk, diffusion, when = stress.forward(waves, devices, np.ones(4, dtype=bool), supply=1.32)
+    assert (volts, bulk, diffusion, when) == (pytest.approx(0.5), "vdd", "s", pytest.approx(1e-9))
 
 
 @pytest.mark.parametrize("devices, mask", [
@@ -186,7 +203,7 @@ def test_schematic_of_the_whole_circuit():
            + " ".join(f"c1_{bit}" for bit in range(11, -1, -1)) + " "
            + " ".join(f"c2_{bit}" for bit in range(11, -1, -1)) + " DEC VDD 0 dhasar_analog")
     devices = stress.walk(texts, top)
-    assert len(devices) == 508
+    assert len(devices) == 564
     assert sum(value[0] == "hv" for value in devices.values()) == 148
     assert devices["xtop.xdac.xp1_3.xni"] == ("lv", ("xtop.xdac.xp1_3.ref", "xtop.p1b_3", "0", "0"), "n")
     assert devices["xtop.xcmp.xswn"] == ("lv", ("xtop.t1", "xtop.xcmp.swg", "xtop.xcmp.gn", "0"), "n")

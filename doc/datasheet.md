@@ -160,15 +160,16 @@ are not drawn yet, and only the area of their devices is known. The table below 
 their schematics (`scripts/area.py`, written to `doc/area.md`). It is an estimate of the least
 silicon those blocks need, not of their drawn area, which adds wiring, spacing and wells.
 
-| Block | Copies | MIM plate area (um2) | MOS gate area (um2) |
-|---|---|---|---|
-| comparator | 1 | 264 | 40.2 |
-| charge_pump | 1 | 9526 | 1813.1 |
-| level_shifter | 3 | 0 | 31.3 |
-| phase_driver | 1 | 0 | 149.8 |
-| total | | 9790 | 2034.4 |
+| Block | Copies | MIM plate area (um2) | MOS gate area (um2) | Poly resistor area (um2) |
+|---|---|---|---|---|
+| comparator | 1 | 264 | 40.2 | 0 |
+| charge_pump | 1 | 9526 | 1813.1 | 0 |
+| level_shifter | 3 | 0 | 31.3 | 0 |
+| phase_driver | 1 | 0 | 238.1 | 2093 |
+| total | | 9790 | 2122.8 | 2093 |
 
-The pump's flying and reservoir capacitors take 9526 um2 of MIM. MIM sits above the
+The pump's flying and reservoir capacitors take 9526 um2 of MIM, and the phase driver's
+delay cells 2093 um2 of rppd poly resistor. MIM sits above the
 transistors, so the pump's MOS capacitor can lie under it. The drawn array and the MIM
 plates together come to about 0.0195 mm2, twice the 0.00986 mm2 of the reference design, and
 most of the difference is the pump's storage.
