@@ -41,6 +41,12 @@ RUN_ENDS = [{"power_up": 2.0, "event": "en", "vin": 0.0}, {"power_up": 0.0, "eve
 EVENT_CLOCKS = 4.3
 AFTER_EVENT_CLOCKS = 3
 
+# Supply and sensor rise from zero together over 1 us at power-up. A sensor hub's regulator
+# brings its rail up in tens of us or more and a sensor's output follows its own supply, so
+# the edge is faster than either, which gives the junctions more displacement current than
+# they will see, and it still leaves 4.5 us of full supply before the first sample.
+POWER_UP_RISE = 1e-6
+
 PIN_CAPACITANCE = 10e-15
 SENSE_RESISTANCE = 1e3
 SENSE_CAPACITANCE = 0.5e-12
@@ -106,16 +112,21 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def steps(plan, key, width=2e-9):
-    """PWL of a per-conversion value, stepping at each conversion's apply time."""
+def steps(plan, key, width=2e-9, rise=None):
+    """PWL of a per-conversion value, stepping at each conversion's apply time.
+
+    With rise, the first value is reached from zero over that time, as at power-up.
+    """
     points, level = [], None
     for entry in plan:
         value = entry[key]
         if level is None:
-            points.append((0.0, value))
+            points += [(0.0, 0.0), (rise, value)] if rise else [(0.0, value)]
         elif value != level:
             points += [(entry["apply"], level), (entry["apply"] + width, value)]
         level = value
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ValueError(f"the steps of {key} overlap the power-up rise")
     return pwl(points)
 
 
@@ -172,14 +183,14 @@ def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved, end, power_up)
 .include {netlist}
 .include {ANALOG}
 
-* Supply
-VVDD VDD 0 {vdd}
+* Supply, rising from zero
+VVDD VDD 0 pwl(0 0 {POWER_UP_RISE:.4e} {vdd})
 
 * Pins, each driven as by {drive.CELL}
 {chr(10).join(pins)}
 
 * Sensor, 5 kOhm or 40 kOhm, and the route to the pin
-VSENSOR SENSOR 0 {steps(stimulus, "vin")}
+VSENSOR SENSOR 0 {steps(stimulus, "vin", rise=POWER_UP_RISE)}
 RSOURCE SENSOR MID 5k
 RSLOW MID VIN 35k
 SBYPASS MID VIN BYPASS 0 bypass
@@ -325,14 +336,14 @@ def main():
             f"{cell['model'][edge][1] * 1e12:.0f} ps")
 
     # List every MOS device of the simulated netlist and save its terminals
-    # VDD comes from an ideal source, so the supply stands in for it rather than a saved vector.
+    # Save VDD as well, because it rises at power-up and the device check reads it as a node.
     try:
         devices = stress.walk([(str(netlist), netlist.read_text()),
                                (str(ANALOG), ANALOG.read_text())], top_instance())
     except stress.StressError as error:
         log(f"device list: {error}")
         return 1
-    saved = list(dict.fromkeys(SAVED + SAMPLE_END_EDGES + stress.vectors(devices, constant=["vdd"])))
+    saved = list(dict.fromkeys(SAVED + SAMPLE_END_EDGES + stress.vectors(devices)))
     classes = Counter(value[0] for value in devices.values())
     log(f"device list: {len(devices)} MOS devices ("
         + ", ".join(f"{count} {oxide}" for oxide, count in sorted(classes.items())) + f"), {len(saved)} vectors saved")
