@@ -241,20 +241,25 @@ zero (6350 ns)              ``done`` 0.5, PHSER_H closes 1.6, plate inputs 5.8,
 Phase driver
 ------------
 
-Each delay is made by a long-channel inverter (NMOS 0.15 um wide, PMOS 0.38 um
-wide, both of the same length) that charges the gate of a minimum inverter. Its
-delay grows as the square of the length and changes little over the corners,
-because the hot corner loses the mobility that the fast process gains. The
-PMOS width balances the rising and falling edges.
+Each delay cell is an RC stage. An inverter (NMOS 0.3 um, PMOS 0.8 um) drives an
+``rppd`` poly resistor, 0.5 um wide, into two gate capacitors on the slow node (an
+NMOS to VSS and a PMOS to VDD, each 2 x 2 um), and a second inverter (NMOS 0.4 um,
+PMOS 0.45 um) reads the slow node. The resistor is 86 um long for D1, 148 um for D2
+and 200 um for D3. No gate on the slow node switches, and the resistor keeps the
+capacitors off the first inverter, so every node of the cell stays within a few tens
+of millivolts of the rails. ``rppd`` moves 10 % over the kit's corners and little
+with temperature. Most of the delay's growth at slow_cold comes from the reading
+inverter, which at 1.08 V and -20 C needs its input well past VDD/2 before it
+switches.
 
 ========= ============================== ===================================
 Output    Path                           Delay
 ========= ============================== ===================================
 PHSER     two inverters                  none, both edges
-PHS       L = 6.8 um stage, buffer       D1, both edges
-P1B, P2B  L = 9.5 um stage, one inverter D2, both edges, inverted
-TRIMEN    L = 9.5 um stage, buffer       D2, both edges
-PHZ, PHC  L = 11 um stage into a NAND    D3 on the rising edge, falling edge immediate
+PHS       D1 cell, buffer                D1, both edges
+P1B, P2B  D2 cell, one inverter          D2, both edges, inverted
+TRIMEN    D2 cell, buffer                D2, both edges
+PHZ, PHC  D3 cell into a NAND            D3 on the rising edge, falling edge immediate
 CLKC      NOR of CLK and !COMP_EN        CLK low and enabled
 ========= ============================== ===================================
 
@@ -263,9 +268,11 @@ enable that changes just after the rising CLK edge cannot make a clock pulse.
 The estimated wire loads (10 fF on each P1B and P2B, 20 fF on PHZ, 10 fF on PHC,
 TRIMEN and CLKC, 5 fF on PHS and PHSER) are inside the subcircuit.
 
-The delays below come from the schematic with those wire loads, in a transient
-run at each corner in which the phase driver drives the real level shifters
-(100 fF on each shifter output), one DAC1 or DAC2 plate inverter on each plate
+The delays and gaps below were measured with the long-channel delay cells that
+the RC cells replaced (see Delay stages kicked past the rails), and they have not
+been rerun with the RC cells. They come from the schematic with those wire loads,
+in a transient run at each corner in which the phase driver drives the real level
+shifters (100 fF on each shifter output), one DAC1 or DAC2 plate inverter on each plate
 output, the four zero switches, two trim zero switches and 30 fF of comparator
 clock. The inputs switch 0.3 ns after the CLK edge with 0.2 ns edges. Times are
 in ns from the input's 50 % crossing to the output's 50 % crossing (VDD2X/2
@@ -314,8 +321,8 @@ plate inverters may move before PHS_H opens (by up to 0.27 ns at slow_cold),
 which is harmless because their reference gates are still open.
 
 In the d_cosim run at typical (ngspice through d_cosim into the phase driver
-with the loads above, schematic), one conversion of the centre of code 178 read
-178. The phase driver drew 2.0 uW from VDD over that 1 MS/s conversion,
+with the loads above and the long-channel delay cells, schematic), one conversion
+of the centre of code 178 read 178. The phase driver drew 2.0 uW from VDD over that 1 MS/s conversion,
 including the charge of its loads and wire estimates, against its share of
 2 uW in the power budget. It drew 0.012 uW while idle in zero. Most of the
 power goes into the loads (24 plate inputs with their wire, and 40 fF of
@@ -323,15 +330,94 @@ comparator clock switching 8 times a conversion). Other codes switch a
 different number of plates, so the figure moves by some tenths of a uW with
 the code. Power was not run at the other corners.
 
-The first stage of each delay cell presents 40 to 50 fF of gate to the
-controller's output. That charge is drawn from the logic supply and belongs to
-the logic's power.
+The first stage of each long-channel delay cell presented 40 to 50 fF of gate
+to the controller's output, and that charge was drawn from the logic supply. The
+first inverter of an RC cell presents about 2 fF.
+
+RC delay cells
+~~~~~~~~~~~~~~
+
+``benches/delay_cell.sp`` runs each delay cell with its real load: D1 into the
+sampling path's inverter and output stage, D2 inside one plate output with 3 fF
+for the plate inverter, and D3 inside the late-rise NAND of PHC with 10 fF. Each
+input is driven through 2 kOhm with 0.1 ns edges. It is run with its own
+configuration, which CI does not read:
+
+.. code-block:: sh
+
+   signoff sim signoff/design/delay_cell.toml delay_cell --corner typical --out build/sim/delay_typical -j 1
+
+The table gives the delays from the input's half swing to the cell output's, and
+the furthest that any node of the three cells (the first inverter's output, the
+slow node and the cell output) went outside VSS to VDD (schematic, no mismatch,
+design runs of commit 73436e5).
+
+================================= ============= ============= =============
+Delay cell, rise / fall           typical       slow_cold     fast_hot
+================================= ============= ============= =============
+D1 (ns)                           2.99 / 2.93   3.34 / 3.36   3.00 / 2.71
+D2 (ns)                           5.22 / 5.11   5.85 / 5.86   5.19 / 4.74
+D3 (ns)                           6.93 / 6.76   7.33 / 7.46   6.98 / 6.34
+Change from typical (%)                         +6 to +15     -7 to +1
+D2 - D1, worst edges (ns)         2.11          2.49          1.74
+D3 rise - D2, worst edges (ns)    1.71          1.47          1.78
+Furthest above VDD (mV)           32            53            21
+Furthest below VSS (mV)           25            43            18
+================================= ============= ============= =============
+
+The furthest excursions are on the first inverter's output, kicked through its
+own gate-drain capacitance by the input edge. The long-channel cells' slow nodes
+went 0.88 V above VDD and 0.86 V below VSS at fast_hot. Only D3's rising edge is
+used, because the NAND passes a falling input at once. At typical each delay is
+within 0.3 ns of the long-channel cells' delays in the tables above, which were
+taken one or two gates further on, at the phase driver's outputs. At slow_cold D1
+is up to 0.26 ns shorter than PHS was, so the start-of-sampling gap between PHC_H
+opening and PHS_H closing stays above about 1.85 ns (2.11 ns before). That is an
+estimate from the cell's delay, because the gaps were not rerun with the whole
+phase driver.
+
+In the conversion bench (extracted DAC array, schematic for the other blocks,
+no mismatch, design runs of commit c4e5c5f with the 1 us power-up edge) all nine
+codes were exact at typical and at fast_hot, and the model agreed on every code.
+The table gives the device figures of the phase driver over both runs of each
+corner. The long-channel cells gave 2.203 V and 0.883 V at fast_hot.
+
+======================================= ====================== ======================
+Phase driver devices                    typical                fast_hot
+======================================= ====================== ======================
+Delay cells (168 devices), lv pair      1.264 V                1.369 V
+Delay cells, forward bias               0.064 V                0.055 V
+Whole phase driver (250), lv pair       1.386 V (XK2)          1.449 V (XK2)
+Whole phase driver, forward bias        0.312 V (XK2, 250 ns)  0.299 V (XK2, 150 ns)
+======================================= ====================== ======================
+
+The delay cells' largest pair at fast_hot is XS1's first NMOS, whose drain (the
+first inverter's output) is kicked 49 mV above VDD by the controller's edge at
+the start of a sample. Note that the lv row's 1.32 V equals VDD at fast_hot, so
+any kick of an inverter output above VDD counts against it. The rest of the phase
+driver's figures are on the PMOS stack of the comparator-clock NOR (XK2), whose
+inputs are the pin CLK and the enable, and on it during power-up. Neither is in a
+delay cell.
+
+The RC cells draw their capacitor charge from VDD, where the long-channel cells
+took the gate charge of their first stage from the controller's outputs. In a
+design run of one D2 cell with a 100 ns input period (not kept as a bench) a cycle
+took 135 fJ into the first inverter and the capacitors and 39 fJ of crossing
+current in the reading inverter at typical, and 179 fJ and 196 fJ at fast_hot,
+where the reading inverter conducts from both rails over most of the slow ramp.
+The conversion bench's analog power rose from 11.26 uW to 16.47 uW at typical,
+within the 20 uW row, and from 17.56 uW to 28.61 uW at fast_hot. A current limit
+in the reading inverter (long devices with their gates on the rails) cut its
+crossing current at fast_hot to about a third in a design run, at the cost of a
+retuned cell, and is not used yet. The resistors take 2093 um2 of poly and the
+gate capacitors 224 um2 in all (``doc/area.md``).
 
 What was not run
 ----------------
 
-* No mismatch run of the delays. The long devices vary little, but no sample
-  was simulated.
+* No mismatch run of the delays. No sample of the RC cells was simulated.
+* The delay and gap tables of the whole phase driver were not rerun with the RC
+  cells, and its power was not measured with them at typical.
 * No run at the crossings of the ranges (slow at 1.32 V, fast at 1.08 V, cold
   and hot swapped).
 * The gaps were measured with lumped stand-ins for the comparator and DAC
@@ -376,3 +462,19 @@ Series-starved delay stage
    gave less than 1 ns, because the channel charge of the long device is dumped
    onto the output when the switch turns on. The plain long-channel inverter is
    used instead.
+
+Delay stages kicked past the rails
+   The whole-circuit device check found the slow node of every long-channel
+   delay stage 0.88 V above VDD and 0.86 V below VSS at fast_hot (lv pair
+   2.203 V, forward bias 0.883 V), because the input edge couples the gate
+   charge of the 6.8 um to 11 um devices onto a node loaded only by the next
+   inverter. Splitting each long device into 4 or 8 series devices with the
+   same gate still kicked the node by about 0.8 V. A resistor of long devices
+   with their gates on the rails (a transmission gate) needed 8 series sections
+   before the lumped model stopped kicking its far end, and then D1's falling
+   edge grew 53 % at slow_cold, because its gate drive near VDD/2 is only
+   VDD/2 less a threshold. The cells are now ``rppd`` RC stages. ``rhigh`` would
+   take a fifth of the area but moves 25 % over the kit's corners. The first
+   reading inverter (NMOS 0.3 um) left D2's falling edge 0.3 ns longer than its
+   rising edge at slow_cold and brought D3 within 1.1 ns of D2, so its NMOS
+   became 0.4 um.

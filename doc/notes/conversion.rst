@@ -112,6 +112,7 @@ its run time is not known.
 ================= ==================================================================
 Input             Stimulus
 ================= ==================================================================
+VDD               ideal source, rising from 0 to the corner's supply over 1 us
 CLK               10 MHz, the buffer's ramp and resistance
 RST_N             low until 520 ns, then the buffer's ramp and resistance
 EN                high, through the buffer's resistance
@@ -119,7 +120,8 @@ SLOW_SAMPLE       low for the 1 MS/s inputs and high for the others, changed in 
                   middle of the bit clocks before, the buffer's ramp and resistance
 TRIM[4:0]         the trim code, through the buffer's resistance
 VIN               ideal source through 5 kOhm, or 40 kOhm for the 588.2 kS/s inputs,
-                  with 10 fF of route capacitance on the pin
+                  with 10 fF of route capacitance on the pin, rising with VDD from 0
+                  to its power-up level over 1 us
 Controller output the buffer's ramp (``dac_bridge``) and resistance into the phase driver
 ================= ==================================================================
 
@@ -132,8 +134,9 @@ because ngspice stopped on a CLK edge whenever the controller was clocked from t
 the failures below). The controller's clock therefore leads the CLK pin by the delay of the
 pin resistor into the pin's load.
 
-Every run starts with all capacitors empty (``uic``) and the supply already on. Its print
-step is 10 ps, which also sets its first time step, and its time step is capped at 2 ns.
+Every run starts with all capacitors empty (``uic``) and VDD at 0 (see Power-up edge below).
+Its print step is 10 ps, which also sets its first time step, and its time step is capped at
+2 ns.
 
 Residue margin
 --------------
@@ -209,9 +212,10 @@ capacitors and plain R, C and L elements are passed over. An instance of any oth
 subcircuit that is not defined, a port count that does not match or an element of another
 kind fails the bench, and so does a terminal whose vector is missing from the run.
 
-The runs save only these terminal nodes and the vectors that the other figures read. VDD
-comes from an ideal source and is not saved. With the extracted array this is 510 devices
-(150 hv, 360 lv) and 266 vectors. At fast_hot the raw files were 100 MB (run 1) and 73 MB
+The runs save only these terminal nodes, VDD and the vectors that the other figures read.
+VDD is saved because it rises at power-up, and the device check reads it as a node. With the
+extracted array and the RC delay cells of the phase driver this is 566 devices (150 hv,
+416 lv) and 295 vectors (510 devices and 266 vectors with the long-channel delay cells). At fast_hot the raw files were 100 MB (run 1) and 73 MB
 (run 2), one ngspice peaked at 0.45 GB and the bench itself at 0.18 GB, because it reads each
 raw file in blocks of 10000 time points and only the vectors that it needs for the codes.
 
@@ -228,9 +232,41 @@ The hv devices are held to 3.63 V and the lv devices to 1.32 V, which is the cla
 of each oxide (3.3 V and 1.2 V) with the 10 % that the supply range of the specification
 gives the lv devices. No junction may be forward-biased by more than 0.3 V.
 
-Note that every run starts with the supply already on and every capacitor empty, so the
-first nanoseconds of a run are a supply step, not a ramp. The log gives the largest forward
-bias from the first conversion on as well, so that this step can be told apart.
+The log gives the largest forward bias from the first conversion on as well, so that the
+power-up can be told apart from the conversions.
+
+Power-up edge
+   VDD and the sensor source rise together from 0 over 1 us, in a straight line, from the
+   start of each run. A sensor hub's regulator brings its rail up in tens of microseconds or
+   more, and a sensor's output follows its own supply, so 1 us is faster than either. The
+   faster edge drives more displacement current through the junctions than a real power-up
+   will, and it still leaves 4.5 us of full supply before the first sample. The pins (CLK,
+   RST_N, EN, SLOW_SAMPLE, TRIM) and the controller's outputs keep their full swing from time
+   zero, because their sources do not follow the supply, so the reset release at 520 ns falls
+   inside the rise. The clock and the 50-clock wait are as before. This is the power-up edge
+   that the benches assume.
+
+   Until the commit that added the edge, the runs switched VDD and VIN on at time zero. The
+   table compares the largest forward bias of the junctions that led at power-up, from the
+   design run of commit b564d59 (step) and the design run with the edge (fast_hot, extracted
+   array, schematic for the other blocks, no mismatch, commit c4e5c5f).
+
+   =========================================== ===================== ===============================
+   Junction, fast_hot                          Step                  1 us edge
+   =========================================== ===================== ===============================
+   Pump output PMOS (XOUT_A, XOUT_B), fly      1.085 V at 0.2 ns     0.703 V at 1000.3 ns (run 2),
+   node above VDD2X                                                  over 0.3 V until 1.85 us
+   Well selector PMOS, VIN above VMAX          1.142 V at 0.3 ns     0.452 V at 219.5 ns (run 1),
+   (run 1, VIN rising to 2 VDD)                                      over 0.3 V from 118 to 333 ns
+   DAC selector PMOS X113, VDD2X above VMAX    not listed            0.413 V at 763.5 ns (run 2)
+   =========================================== ===================== ===============================
+
+   With the edge, the power-up forward bias is that of the circuit. The pump's fly nodes rise
+   above VDD2X at each clock edge until the rail has charged, about 1.8 us into the run, and
+   the well node VMAX lags a rising VIN by up to 0.45 V before the selector catches up. Both
+   exceed the 0.3 V rule and are left as they are, listed in the pending rows. Neither is the
+   largest forward bias of the run at fast_hot, which is 0.758 V on the comparator's clock
+   delay (XDLYP, CLKB above VDD) during the conversions.
 
 Findings at fast_hot
    The device figures of the first whole-circuit check, design run of commit b564d59 at
@@ -340,6 +376,38 @@ conversion on
 Processor time (core-minutes)    13.5         13.1         13.8
 Wall time (min)                  8.2          7.9          8.2
 ================================ ============ ============ ============
+
+With the RC delay cells of the phase driver and the 1 us power-up edge, the same bench
+gave the figures below on commit c4e5c5f (design runs, extracted DAC array, schematic for the
+other blocks, no mismatch). Slow_cold was not run. Processor time here is the simulators'
+time that the bench logs, and wall time the bench's own.
+
+================================ ============ ============
+Figure                           typical      fast_hot
+================================ ============ ============
+Codes read, nine inputs          all exact    all exact
+``code_error_lsb``               0            0
+``residue_error_lsb``            0.292        0.279
+``vin_excursion_v``              0.390        0.496
+``analog_power_uw``              16.47        28.61
+``lowest_top_plate_v``           -0.274       -0.290
+``lv_pair_max_v``                1.854        2.078
+``hv_pair_max_v``                3.033        3.280
+``junction_forward_max_v``       0.665        0.758
+Forward bias from the first      0.665        0.758
+conversion on
+``model_disagreement_codes``     0            0
+Processor time (core-minutes)    18.5         15.6
+Wall time (min)                  10.8         9.4
+================================ ============ ============
+
+The analog power grew by 5.2 uW at typical and 11.1 uW at fast_hot, because the RC delay
+cells charge their capacitors from VDD and their reading inverters conduct from both rails
+while the slow node ramps (see the phase driver's notes). The largest lv pair is now the
+comparator's clock delay at both corners (XTAILP at typical, XTAILN and XDLYN at fast_hot,
+on CLKB), and the largest forward bias is DAC1's plates after the EN drop at typical and the
+clock delay's CLKB at fast_hot. The forward bias at power-up is given under Power-up edge
+above, and it is 0.621 V at typical (the pump's output PMOS) and 0.526 V on the well selector.
 
 The same bench on the schematic DAC array (``--schematic``, fast_hot, commit 146bec8) listed
 508 devices (148 hv, 360 lv), because the extracted array splits the two-finger input gate
