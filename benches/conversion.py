@@ -397,9 +397,20 @@ def main():
                    for kick in report["kicks"]]
         try:
             found = stress.scan(rawfile.blocks(raw), devices, vdd, windows, run["plan"][0]["start"])
+            blocks_found = stress.by_block(rawfile.blocks(raw), devices, vdd)
         except (stress.StressError, rawfile.RawError) as error:
             log(f"run {run['name']}: device check: {error}")
             return 1
+
+        # Log the worst of each block, so that a fix in one block can be judged on its own
+        for name, entry in sorted(blocks_found.items()):
+            for oxide, (volts, device, node, other, when) in sorted(entry["pairs"].items()):
+                log(f"run {run['name']}: block {name}, worst {oxide} pair {volts:.3f} V on {device} between {node} "
+                    f"and {other} at {when * 1e9:.1f} ns")
+            if entry["forward"] is not None:
+                volts, device, bulk, diffusion, when = entry["forward"]
+                log(f"run {run['name']}: block {name}, largest forward bias {volts:.3f} V on {device} from its "
+                    f"bulk {bulk} to {diffusion} at {when * 1e9:.1f} ns")
         for window, pairs in (("whole run", found["run"]), ("sampling ends", found["windows"])):
             for (oxide, kind), (volts, device, node, other, when) in sorted(pairs.items()):
                 verdict = "within" if volts <= stress.RATING_V[oxide] else "over"

@@ -287,6 +287,45 @@ def scan(blocks, devices, supply, windows, converting):
     return {"run": whole, "windows": near, "forward": bias, "converting": later, "classes": by_class(whole)}
 
 
+def block_of(device, depth=2):
+    """The block that holds a device: the first depth names of its path, or its parent's path
+    when it sits higher (xtop.xpd.xs1.xn1 is in xtop.xpd)."""
+    parts = device.split(".")
+    if len(parts) < 2:
+        raise StressError(f"{device}: no block above the device")
+    return ".".join(parts[:min(depth, len(parts) - 1)])
+
+
+def by_block(blocks, devices, supply=None, depth=2):
+    """Worst pair of each oxide class and largest forward bias of each block over a whole run.
+
+    blocks are successive blocks of a run's time points, as rawfile.blocks gives them. Returns
+    {block: {"pairs": {class: (volts, device, node, other, time)}, "forward": junction or None}},
+    with None for a block whose devices have no junction apart from their bulk.
+    """
+    groups = {}
+    for device, value in devices.items():
+        groups.setdefault(block_of(device, depth), {})[device] = value
+    if not groups:
+        raise StressError("no device to check")
+    pairs, junctions, seen = {name: {} for name in groups}, {name: None for name in groups}, False
+    for block in blocks:
+        if not len(block["time"]):
+            continue
+        seen = True
+        every = np.ones(len(block["time"]), dtype=bool)
+        for name, members in groups.items():
+            pairs[name] = merge(pairs[name], worst(block, members, every, supply))
+            try:
+                junctions[name] = _larger(junctions[name], forward(block, members, every, supply))
+            except StressError:
+                if any(value[1][3] not in (value[1][0], value[1][2]) for value in members.values()):
+                    raise
+    if not seen:
+        raise StressError("the run holds no time point")
+    return {name: {"pairs": by_class(pairs[name]), "forward": junctions[name]} for name in groups}
+
+
 def _larger(best, candidate):
     return candidate if best is None or candidate[0] > best[0] else best
 

@@ -207,3 +207,51 @@ def test_schematic_of_the_whole_circuit():
     assert sum(value[0] == "hv" for value in devices.values()) == 148
     assert devices["xtop.xdac.xp1_3.xni"] == ("lv", ("xtop.xdac.xp1_3.ref", "xtop.p1b_3", "0", "0"), "n")
     assert devices["xtop.xcmp.xswn"] == ("lv", ("xtop.t1", "xtop.xcmp.swg", "xtop.xcmp.gn", "0"), "n")
+
+
+# Figures of each block
+def test_each_block_keeps_its_own_worst():
+    print("stress: two blocks, each with its own pair and junction, in both orders")
+    for high, low in (("xa", "xb"), ("xb", "xa")):
+        waves = {"time": TIME, "v(d)": np.array([0.0, 1.5, 0.0, 0.0]), "v(e)": np.array([0.0, 0.0, 0.9, 0.0]),
+                 "v(f)": np.array([0.0, 0.0, 0.0, -0.2]), "v(g)": np.array([0.0, 0.0, -0.4, 0.0])}
+        devices = {f"xtop.{high}.x1.xn": ("lv", ("d", "0", "0", "0"), "n"),
+                   f"xtop.{high}.xn": ("lv", ("g", "0", "0", "0"), "n"),
+                   f"xtop.{low}.xn": ("lv", ("e", "0", "0", "0"), "n"),
+                   f"xtop.{low}.xm": ("lv", ("f", "0", "0", "0"), "n")}
+        found = stress.by_block([waves], devices)
+        assert sorted(found) == ["xtop.xa", "xtop.xb"]
+        volts, device, *_, when = found[f"xtop.{high}"]["pairs"]["lv"]
+        assert (volts, device, when) == (pytest.approx(1.5), f"xtop.{high}.x1.xn", pytest.approx(1e-9))
+        assert found[f"xtop.{low}"]["pairs"]["lv"][0] == pytest.approx(0.9)
+        assert found[f"xtop.{high}"]["forward"][:2] == (pytest.approx(0.4), f"xtop.{high}.xn")
+        assert found[f"xtop.{low}"]["forward"][:2] == (pytest.approx(0.2), f"xtop.{low}.xm")
+
+
+def test_block_over_successive_blocks_of_time():
+    print("stress: the worst of a block is taken over every block of time points")
+    first = {"time": TIME[:2], "v(d)": np.array([0.0, 0.7])}
+    second = {"time": TIME[2:], "v(d)": np.array([1.1, 0.2])}
+    found = stress.by_block([first, second], {"xtop.xa.xn": ("lv", ("d", "0", "0", "0"), "n")})
+    assert found["xtop.xa"]["pairs"]["lv"][0] == pytest.approx(1.1)
+    assert found["xtop.xa"]["pairs"]["lv"][4] == pytest.approx(2e-9)
+
+
+def test_block_without_junction_has_no_forward_bias():
+    print("stress: a gate capacitor alone has no junction apart from its bulk")
+    waves = {"time": TIME, "v(slow)": np.array([0.0, 0.6, 1.2, 0.0])}
+    found = stress.by_block([waves], {"xtop.xpd.xcn": ("lv", ("0", "slow", "0", "0"), "n")})
+    assert found["xtop.xpd"]["forward"] is None
+    assert found["xtop.xpd"]["pairs"]["lv"][0] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("blocks, devices", [
+    ([{"time": TIME, "v(d)": np.zeros(4)}], {"xtop.xa.xn": ("lv", ("d", "0", "missing", "0"), "n")}),
+    ([{"time": np.array([])}], {"xtop.xa.xn": ("lv", ("d", "0", "0", "0"), "n")}),
+    ([{"time": TIME, "v(d)": np.zeros(4)}], {}),
+    ([{"time": TIME, "v(d)": np.zeros(4)}], {"xn": ("lv", ("d", "0", "0", "0"), "n")}),
+])
+def test_unreadable_block_check_fails(blocks, devices):
+    print("stress: a missing vector, an empty run, no device or a device outside any block fails")
+    with pytest.raises(stress.StressError):
+        stress.by_block(blocks, devices)
