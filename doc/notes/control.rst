@@ -378,26 +378,31 @@ phase driver.
 
 In the conversion bench (extracted DAC array, schematic for the other blocks,
 no mismatch, design runs of commit c4e5c5f with the 1 us power-up edge) all nine
-codes were exact at typical and at fast_hot, and the model agreed on every code.
+codes were exact at every corner, and the model agreed on every code.
 The table gives the device figures of the phase driver over both runs of each
-corner. The long-channel cells gave 2.203 V and 0.883 V at fast_hot.
+corner. The bench now logs the phase driver's rows as block ``xtop.xpd``, and a
+rerun at fast_hot on the commit that added that log gave the same figures. For
+typical and slow_cold, and for the delay cells alone, they were read from the
+runs' raw files with ``stress.worst`` and ``stress.forward`` on those devices
+alone, by a short script that is not kept. The long-channel cells gave 2.203 V and
+0.883 V at fast_hot.
 
-======================================= ====================== ======================
-Phase driver devices                    typical                fast_hot
-======================================= ====================== ======================
-Delay cells (168 devices), lv pair      1.264 V                1.369 V
-Delay cells, forward bias               0.064 V                0.055 V
-Whole phase driver (250), lv pair       1.386 V (XK2)          1.449 V (XK2)
-Whole phase driver, forward bias        0.312 V (XK2, 250 ns)  0.299 V (XK2, 150 ns)
-======================================= ====================== ======================
+================================== ============= ============= =============
+Phase driver devices               typical       slow_cold     fast_hot
+================================== ============= ============= =============
+Delay cells (168), lv pair         1.264 V       1.158 V       1.369 V
+Delay cells, forward bias          0.064 V       0.078 V       0.055 V
+Phase driver (250), lv pair        1.386 V       1.277 V       1.449 V
+Phase driver, forward bias         0.312 V       0.284 V       0.299 V
+================================== ============= ============= =============
 
-The delay cells' largest pair at fast_hot is XS1's first NMOS, whose drain (the
-first inverter's output) is kicked 49 mV above VDD by the controller's edge at
-the start of a sample. Note that the lv row's 1.32 V equals VDD at fast_hot, so
+The delay cells' largest pair at every corner is XS1's first NMOS, whose drain
+(the first inverter's output) is kicked above VDD by the controller's edge (49 mV
+at fast_hot, 78 mV at slow_cold). Note that the lv row's 1.32 V equals VDD at fast_hot, so
 any kick of an inverter output above VDD counts against it. The rest of the phase
 driver's figures are on the PMOS stack of the comparator-clock NOR (XK2), whose
-inputs are the pin CLK and the enable, and on it during power-up. Neither is in a
-delay cell.
+inputs are the pin CLK and the enable, and its forward bias is during power-up
+(150 ns to 450 ns). XK2 is not a delay cell.
 
 The RC cells draw their capacitor charge from VDD, where the long-channel cells
 took the gate charge of their first stage from the controller's outputs. In a
@@ -406,7 +411,8 @@ took 135 fJ into the first inverter and the capacitors and 39 fJ of crossing
 current in the reading inverter at typical, and 179 fJ and 196 fJ at fast_hot,
 where the reading inverter conducts from both rails over most of the slow ramp.
 The conversion bench's analog power rose from 11.26 uW to 16.47 uW at typical,
-within the 20 uW row, and from 17.56 uW to 28.61 uW at fast_hot. A current limit
+within the 20 uW row, from 8.29 uW to 11.27 uW at slow_cold and from 17.56 uW to
+28.61 uW at fast_hot. A current limit
 in the reading inverter (long devices with their gates on the rails) cut its
 crossing current at fast_hot to about a third in a design run, at the cost of a
 retuned cell, and is not used yet. The resistors take 2093 um2 of poly and the

@@ -215,9 +215,10 @@ kind fails the bench, and so does a terminal whose vector is missing from the ru
 The runs save only these terminal nodes, VDD and the vectors that the other figures read.
 VDD is saved because it rises at power-up, and the device check reads it as a node. With the
 extracted array and the RC delay cells of the phase driver this is 566 devices (150 hv,
-416 lv) and 295 vectors (510 devices and 266 vectors with the long-channel delay cells). At fast_hot the raw files were 100 MB (run 1) and 73 MB
-(run 2), one ngspice peaked at 0.45 GB and the bench itself at 0.18 GB, because it reads each
-raw file in blocks of 10000 time points and only the vectors that it needs for the codes.
+416 lv) and 295 vectors (510 devices and 266 vectors with the long-channel delay cells). At
+fast_hot on commit c4e5c5f the raw files were 103 MB (run 1) and 77 MB (run 2), one ngspice
+peaked at 0.48 GB and the bench itself at 0.19 GB, because it reads each raw file in blocks
+of 10000 time points and only the vectors that it needs for the codes.
 
 For every pair of terminals of every device the bench takes the largest voltage, over each
 whole run from time zero and from 2 ns before to 30 ns after each fall of ``phi_s``. A pair
@@ -226,7 +227,10 @@ junction pair between drain or source and the bulk. Every junction is also check
 forward bias: an NMOS junction is forward while its bulk sits above its drain or source, a
 PMOS junction while its drain or source sits above its bulk. The log names the worst device,
 its two nodes and the time of each class and kind in each run, and of the three figures over
-both runs.
+both runs. It also names, for each block of the top level (``xtop.xpd``, ``xtop.xcmp``,
+``xtop.xdac`` and so on), its worst pair of each class and its largest forward bias over
+each whole run, so that a fix in one block can be judged while another block still sets the
+figures.
 
 The hv devices are held to 3.63 V and the lv devices to 1.32 V, which is the class voltage
 of each oxide (3.3 V and 1.2 V) with the 10 % that the supply range of the specification
@@ -249,14 +253,16 @@ Power-up edge
    Until the commit that added the edge, the runs switched VDD and VIN on at time zero. The
    table compares the largest forward bias of the junctions that led at power-up, from the
    design run of commit b564d59 (step) and the design run with the edge (fast_hot, extracted
-   array, schematic for the other blocks, no mismatch, commit c4e5c5f).
+   array, schematic for the other blocks, no mismatch, commit c4e5c5f). The figures with the
+   edge were read from the runs' raw files with ``stress.forward`` over the first 1.5 us and
+   for each junction alone, by a short script that is not kept.
 
    =========================================== ===================== ===============================
    Junction, fast_hot                          Step                  1 us edge
    =========================================== ===================== ===============================
    Pump output PMOS (XOUT_A, XOUT_B), fly      1.085 V at 0.2 ns     0.703 V at 1000.3 ns (run 2),
    node above VDD2X                                                  over 0.3 V until 1.85 us
-   Well selector PMOS, VIN above VMAX          1.142 V at 0.3 ns     0.452 V at 219.5 ns (run 1),
+   Well selector PMOS, VIN above VMAX          1.142 V at 0.3 ns     0.452 V at 219.9 ns (run 1),
    (run 1, VIN rising to 2 VDD)                                      over 0.3 V from 118 to 333 ns
    DAC selector PMOS X113, VDD2X above VMAX    not listed            0.413 V at 763.5 ns (run 2)
    =========================================== ===================== ===============================
@@ -379,35 +385,36 @@ Wall time (min)                  8.2          7.9          8.2
 
 With the RC delay cells of the phase driver and the 1 us power-up edge, the same bench
 gave the figures below on commit c4e5c5f (design runs, extracted DAC array, schematic for the
-other blocks, no mismatch). Slow_cold was not run. Processor time here is the simulators'
-time that the bench logs, and wall time the bench's own.
+other blocks, no mismatch). Processor time here is the simulators' time that the bench logs,
+and wall time the bench's own.
 
-================================ ============ ============
-Figure                           typical      fast_hot
-================================ ============ ============
-Codes read, nine inputs          all exact    all exact
-``code_error_lsb``               0            0
-``residue_error_lsb``            0.292        0.279
-``vin_excursion_v``              0.390        0.496
-``analog_power_uw``              16.47        28.61
-``lowest_top_plate_v``           -0.274       -0.290
-``lv_pair_max_v``                1.854        2.078
-``hv_pair_max_v``                3.033        3.280
-``junction_forward_max_v``       0.665        0.758
-Forward bias from the first      0.665        0.758
+================================ ============ ============ ============
+Figure                           typical      slow_cold    fast_hot
+================================ ============ ============ ============
+Codes read, nine inputs          all exact    all exact    all exact
+``code_error_lsb``               0            0            0
+``residue_error_lsb``            0.292        0.279        0.279
+``vin_excursion_v``              0.390        0.391        0.496
+``analog_power_uw``              16.47        11.27        28.61
+``lowest_top_plate_v``           -0.274       -0.247       -0.290
+``lv_pair_max_v``                1.854        1.642        2.078
+``hv_pair_max_v``                3.033        2.772        3.280
+``junction_forward_max_v``       0.665        0.639        0.758
+Forward bias from the first      0.665        0.639        0.758
 conversion on
-``model_disagreement_codes``     0            0
-Processor time (core-minutes)    18.5         15.6
-Wall time (min)                  10.8         9.4
-================================ ============ ============
+``model_disagreement_codes``     0            0            0
+Processor time (core-minutes)    18.5         18.1         15.6
+Wall time (min)                  10.8         10.9         9.4
+================================ ============ ============ ============
 
-The analog power grew by 5.2 uW at typical and 11.1 uW at fast_hot, because the RC delay
-cells charge their capacitors from VDD and their reading inverters conduct from both rails
-while the slow node ramps (see the phase driver's notes). The largest lv pair is now the
-comparator's clock delay at both corners (XTAILP at typical, XTAILN and XDLYN at fast_hot,
-on CLKB), and the largest forward bias is DAC1's plates after the EN drop at typical and the
-clock delay's CLKB at fast_hot. The forward bias at power-up is given under Power-up edge
-above, and it is 0.621 V at typical (the pump's output PMOS) and 0.526 V on the well selector.
+The analog power grew by 5.2 uW at typical, 3.0 uW at slow_cold and 11.1 uW at fast_hot,
+because the RC delay cells charge their capacitors from VDD and their reading inverters
+conduct from both rails while the slow node ramps (see the phase driver's notes). The largest
+lv pair is now the comparator's clock delay at every corner (on CLKB), and the largest forward
+bias is DAC1's plates after the EN drop at typical and slow_cold and the clock delay's CLKB at
+fast_hot. At power-up the largest forward bias was 0.621 V at typical (the pump's output
+PMOS) and 0.593 V at slow_cold (the well selector, VIN above VMAX at 325 ns), against 0.703 V
+at fast_hot (see Power-up edge above).
 
 The same bench on the schematic DAC array (``--schematic``, fast_hot, commit 146bec8) listed
 508 devices (148 hv, 360 lv), because the extracted array splits the two-finger input gate
