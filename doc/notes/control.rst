@@ -381,7 +381,7 @@ no mismatch, design runs of commit c4e5c5f with the 1 us power-up edge) all nine
 codes were exact at every corner, and the model agreed on every code.
 The table gives the device figures of the phase driver over both runs of each
 corner. The bench now logs the phase driver's rows as block ``xtop.xpd``, and a
-rerun at fast_hot on the commit that added that log gave the same figures. For
+rerun at fast_hot on commit a872868, which added that log, gave the same figures. For
 typical and slow_cold, and for the delay cells alone, they were read from the
 runs' raw files with ``stress.worst`` and ``stress.forward`` on those devices
 alone, by a short script that is not kept. The long-channel cells gave 2.203 V and
