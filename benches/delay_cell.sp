@@ -31,9 +31,9 @@ Cphc phc 0 10f
 .meas tran d1_rise_ns param='d1_rise*1e9'
 .meas tran d1_fall trig v(ins) val={vdd/2} fall=1 targ v(outs) val={vdd/2} fall=1
 .meas tran d1_fall_ns param='d1_fall*1e9'
-.meas tran d2_rise trig v(inm) val={vdd/2} rise=1 targ v(xplate.delayed) val={vdd/2} rise=1
+.meas tran d2_rise trig v(inm) val={vdd/2} rise=1 targ v(xplate.x1.delayed) val={vdd/2} rise=1
 .meas tran d2_rise_ns param='d2_rise*1e9'
-.meas tran d2_fall trig v(inm) val={vdd/2} fall=1 targ v(xplate.delayed) val={vdd/2} fall=1
+.meas tran d2_fall trig v(inm) val={vdd/2} fall=1 targ v(xplate.x1.delayed) val={vdd/2} fall=1
 .meas tran d2_fall_ns param='d2_fall*1e9'
 .meas tran d3_rise trig v(inl) val={vdd/2} rise=1 targ v(xlate.delayed) val={vdd/2} rise=1
 .meas tran d3_rise_ns param='d3_rise*1e9'
@@ -49,12 +49,12 @@ Cphc phc 0 10f
 .meas tran d1_out_min min v(outs)
 .meas tran d1_above_vdd_v param='max(max(d1_feed_max, d1_slow_max), d1_out_max) - vdd'
 .meas tran d1_below_vss_v param='-min(min(d1_feed_min, d1_slow_min), d1_out_min)'
-.meas tran d2_feed_max max v(xplate.x1.feed)
-.meas tran d2_feed_min min v(xplate.x1.feed)
-.meas tran d2_slow_max max v(xplate.x1.slow)
-.meas tran d2_slow_min min v(xplate.x1.slow)
-.meas tran d2_out_max max v(xplate.delayed)
-.meas tran d2_out_min min v(xplate.delayed)
+.meas tran d2_feed_max max v(xplate.x1.x1.feed)
+.meas tran d2_feed_min min v(xplate.x1.x1.feed)
+.meas tran d2_slow_max max v(xplate.x1.x1.slow)
+.meas tran d2_slow_min min v(xplate.x1.x1.slow)
+.meas tran d2_out_max max v(xplate.x1.delayed)
+.meas tran d2_out_min min v(xplate.x1.delayed)
 .meas tran d2_above_vdd_v param='max(max(d2_feed_max, d2_slow_max), d2_out_max) - vdd'
 .meas tran d2_below_vss_v param='-min(min(d2_feed_min, d2_slow_min), d2_out_min)'
 .meas tran d3_feed_max max v(xlate.x1.feed)
