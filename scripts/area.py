@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = {"comparator": 1, "charge_pump": 1, "level_shifter": 3, "phase_driver": 1}
+BLOCKS = {"comparator": 1, "charge_pump": 1, "level_shifter": 2, "sample_shifter": 1, "phase_driver": 1}
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd")
 UNITS = {"u": 1.0, "n": 1e-3}
 

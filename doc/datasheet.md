@@ -162,11 +162,12 @@ silicon those blocks need, not of their drawn area, which adds wiring, spacing a
 
 | Block | Copies | MIM plate area (um2) | MOS gate area (um2) | Poly resistor area (um2) |
 |---|---|---|---|---|
-| comparator | 1 | 264 | 40.2 | 0 |
+| comparator | 1 | 264 | 44.3 | 0 |
 | charge_pump | 1 | 9526 | 1813.1 | 0 |
-| level_shifter | 3 | 0 | 31.3 | 0 |
-| phase_driver | 1 | 0 | 238.1 | 2093 |
-| total | | 9790 | 2122.8 | 2093 |
+| level_shifter | 2 | 0 | 20.9 | 0 |
+| sample_shifter | 1 | 0 | 8.3 | 0 |
+| phase_driver | 1 | 0 | 284.1 | 2561 |
+| total | | 9790 | 2170.7 | 2561 |
 
 The pump's flying and reservoir capacitors take 9526 um2 of MIM, and the phase driver's
 delay cells 2093 um2 of rppd poly resistor. MIM sits above the
