@@ -170,7 +170,7 @@ silicon those blocks need, not of their drawn area, which adds wiring, spacing a
 | total | | 9790 | 2170.7 | 2561 |
 
 The pump's flying and reservoir capacitors take 9526 um2 of MIM, and the phase driver's
-delay cells 2093 um2 of rppd poly resistor. MIM sits above the
+delay cells 2561 um2 of rppd poly resistor. MIM sits above the
 transistors, so the pump's MOS capacitor can lie under it. The drawn array and the MIM
 plates together come to about 0.0195 mm2, twice the 0.00986 mm2 of the reference design, and
 most of the difference is the pump's storage.
