@@ -105,7 +105,9 @@ VSS when PHS_H falls and rises up to 0.05 V above 2 VDD, for a few nanoseconds
 (``vin_excursion_v``, fast_hot, extracted array, in the design runs listed in "Whole-circuit
 conversion bench", section Results). A sensor with more capacitance at its output sees less.
 The codes are not affected. Every digital input is driven in the benches through the fitted
-drive of an sg13g2 ``buf_1`` standard cell.
+drive of an sg13g2 ``buf_1`` standard cell. At power-up the conversion bench raises VDD and
+the sensor together from 0 over 1 us; a supply or sensor that rises faster than that has not
+been simulated.
 
 A conversion is one zero clock, one or eight sample clocks and eight bit clocks. After
 RST_N rises, the controller waits 50 clocks for the doubled rail before the first sample.
@@ -159,5 +161,9 @@ is an estimate from their devices. The four-input analog mux is later work. The
 specification asks for a script of the project's own that measures LU.b and the wide-metal
 spacing rules; it is not written, because the sign-off DRC runs the kit's deck, which holds
 LU.b, M1.e, the Metal2 to Metal5 wide-line rules and TM2.bR, and the project writes no check
-that the sign-off command makes. The lv rating on the input path and the rail's dip budget
-are not met. Each of these stands in `signoff/pending`.
+that the sign-off command makes. Every MOS device is now held to its class voltage, and the
+lv pair and forward-bias rows are not met yet: the comparator's long-channel delay stages
+still overshoot the rails, and several junctions are forward-biased at power-up. `.ci/run`
+uses more CPU time than the 150 core-minutes that a two-core machine allows. The planted
+fault for an lv isolation switch, the rail's dip budget and a rerun of the crossings are
+also open. Each of these stands in `signoff/pending`.
