@@ -39,51 +39,56 @@ list at its end. The datasheet, "dhasar datasheet" in `doc/`, gives the same fig
 the timing, integration notes, area and plots.
 
 The DAC array (`dac_array`) is drawn and simulated as its extracted layout. The comparator,
-charge pump, level shifters and phase driver are simulated as schematics (the sign-off
-table calls a row "met on the schematic" while any of its blocks is a schematic). The model
-rows run the real-number model with its capacitors, comparator offset and noise taken from
-those blocks at the same corner and mismatch seed. Figures are from the whole `signoff run`
-of `.ci/run` on a clean clone of commit c49d792 (2026-12-25), which gave SIGNOFF PASS for
-`dac_array` and for `dhasar` and took 1757 s on 8 cores, within the 30-minute aim of the
-specification by 43 s. Later commits changed only documents, plots and the reasons given
-in `signoff/pending`. Each figure is the
-worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
-fast_hot (ff, 1.32 V, 85 C) unless the row names one.
+charge pump, level shifters, sampling-phase shifter and phase driver are simulated as
+schematics (the sign-off table calls a row "met on the schematic" while any of its blocks is
+a schematic). The model rows run the real-number model with its capacitors, comparator
+offset and noise taken from those blocks at the same corner and mismatch seed. Figures are
+from the whole `signoff run` of `.ci/run` on a clean clone of commit 813e1af (2026-12-25),
+which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
+rows (`lv_pair`, `junction_forward`) stand in `signoff/pending`. Later commits changed only
+documents and the reasons in `signoff/pending`. Each figure is the worst over the corners
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C)
+unless the row names one.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
 | The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.18 mV; stretch missed in 3 of 120 runs, open item `offset_stretch` | fast_hot, seed 36 |
-| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.05 mV | typical |
-| Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.930 x VDD | fast_hot, VIN at 2 VDD |
-| Rail start-up to 1.9 x VDD | at most 5 us | 2.80 us | slow_cold |
-| Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.312 LSB | fast_hot, seed 6 |
-| Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.362 LSB | fast_hot, seed 13 |
-| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 48.05 dB | fast_hot, seed 13 |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.26 uW | typical |
+| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.350 mV; stretch missed in 3 of 120 runs, open item `offset_stretch` | fast_hot, seed 6 |
+| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.40 mV | typical |
+| Doubled rail under full switch load, VIN at 0, VDD and 2 VDD | at least 1.9 x VDD | 1.929 x VDD | fast_hot, VIN at 2 VDD |
+| Rail start-up to 1.9 x VDD | at most 5 us | 2.85 us | slow_cold |
+| Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.312 LSB | slow_cold, seed 14 |
+| Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.375 LSB | fast_hot, seed 13 |
+| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 48.06 dB | fast_hot, seed 13 |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.88 uW | typical |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all three corners |
 | Logic bench around the model, failed checks | 0 | 0 | |
 | Unknown outputs after reset, Icarus | 0 | 0 | |
 | Routed controller, setup and hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 8.47 ns, 0.116 ns | slow, fast |
 | Routed controller, routing, antenna and open-net violations | 0 | 0 | |
 | Logic power at 1 MS/s, OpenSTA | reported | 67.6 uW | typical Liberty |
-| Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.83 mV | fast_hot, seed 24 |
+| Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.294 mV | fast_hot, seed 12 |
+| Largest lv terminal pair of any device, whole circuit (project row) | at most 1.32 V | 2.191 V, missed, open item | fast_hot |
+| Largest hv terminal pair of any device, whole circuit (project row) | at most 3.63 V | 3.217 V | fast_hot |
+| Largest forward bias of any junction, whole circuit (project row) | at most 0.3 V | 0.938 V, missed, open item | slow_cold |
+| Doubled rail at typical (project row, aims the pump fault) | at least 1.9 x VDD | 1.937 x VDD | typical |
+| Model DNL on the nominal capacitors (project row, aims the sub-DAC fault) | at most 0.5 LSB | 0.188 LSB | typical |
 | Sub-DAC weight error on the drawn array (project row, `signoff/dac_array.toml`) | at most 0.1 LSB | 0.011 LSB | fast_hot |
 
 For review, the same run read the worst distance of an input from its code centre at
-0.292 LSB (`residue_error_lsb`, typical, code 250), the VIN pin at most 0.395 V outside 0 to
-2 VDD (`vin_excursion_v`, fast_hot), the analog power at 17.55 uW at fast_hot, the largest hv
-terminal pair on the input path at 3.217 V and the largest lv pair at 1.850 V (fast_hot),
-which is over the lv class voltage. The conversion bench now checks every device of the
-macro instead of the input path, and its rows `lv_pair` and `junction_forward` are open
-items in `signoff/pending` (see "Whole-circuit conversion bench", Device voltages). The
-deepest dip of the doubled rail was 47.2 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget
-of the design review (finding R5), while the rail itself held its row. The drawn array
-measures 103.2 x 93.8 um (9682 um2), and `signoff run signoff/dac_array.toml` gives
-SIGNOFF PASS with DRC clean, LVS matched and its planted layout fault caught. The four
-planted faults (pump well on VDD, a unit drawn off its grid, one s8 unit on s2's plate and a
-split step sent to the wrong array) were each caught.
+0.324 LSB (`residue_error_lsb`, fast_hot), the VIN pin at most 0.276 V outside 0 to 2 VDD
+(`vin_excursion_v`, fast_hot, EN drop and reset included), the lowest top plate at -0.096 V
+(fast_hot), and the analog power at 12.47 uW at slow_cold and 35.68 uW at fast_hot. The
+largest lv pair is on the comparator's long-channel delay inverter, whose output its own
+input edge kicks past the rails. The deepest dip of the doubled rail was 46.0 mV (fast_hot,
+VIN at 2 VDD), over the 25 mV budget of the design review (finding R5), while the rail
+itself held its row. The drawn array measures 103.2 x 93.8 um (9682 um2), and `signoff run
+signoff/dac_array.toml` gives SIGNOFF PASS with DRC clean, LVS matched and its planted layout
+fault caught. The four planted faults (pump well on VDD, a unit drawn off its grid, one s8
+unit on s2's plate and a split step sent to the wrong array) were each caught. The whole
+`.ci/run` took 2178 s on 8 cores and 230.9 core-minutes of CPU time, over the budget of 150
+core-minutes that a two-core machine allows (open item `ci_budget`).
 
 ## Ports
 

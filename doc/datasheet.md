@@ -79,9 +79,12 @@ last result. CLK must run during the wait, because it also runs the charge pump.
 
 Drive VIN from a source of at most 5 kOhm at 1 MS/s, or 40 kOhm with SLOW_SAMPLE high.
 The benches assume 10 fF of route capacitance on VIN. The end of sampling kicks the pin by
-up to 0.39 V outside 0 to 2 VDD for a few nanoseconds (`vin_excursion_v`, 0.395 V at
-fast_hot, transistors with the extracted array, CI run of commit c49d792). The
-codes are not affected, and a source with more capacitance sees less.
+up to 0.28 V outside 0 to 2 VDD for a few nanoseconds (`vin_excursion_v`, 0.276 V at
+fast_hot, transistors with the extracted array, CI run of commit 813e1af, including an EN
+drop and a reset during sampling). The input gate opens before the sample gates, so only its
+own charge reaches the pin. The codes are not affected, and a source with more capacitance
+sees less. At power-up the benches raise VDD and VIN together from 0 over 1 us; a faster
+supply or sensor has not been simulated.
 
 The comparator offset is trimmed once, at the typical corner. Measure the offset (the
 difference V(INP) - V(INN) at which the decision flips) and the trim step, and set TRIM
@@ -96,13 +99,14 @@ within 10 ns of the rising edge at the macro's boundary.
 ## Results
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. The figures below come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit c49d792
-(2026-12-25), which gave SIGNOFF PASS for `dac_array` and for `dhasar` and took 1757 s on
-8 cores. The DAC array is simulated as its extracted layout; the comparator, charge pump,
-level shifters and phase driver as schematics. Model figures come from the real-number model
-with its parameters taken from those blocks at the same corner and mismatch sample. Each
-figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--20 C) and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
+from the whole `signoff run` of `.ci/run` on a clean clone of commit 813e1af (2026-12-25),
+which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
+project rows stand in the open items. The DAC array is simulated as its extracted layout; the
+comparator, charge pump, level shifters, sampling-phase shifter and phase driver as
+schematics. Model figures come from the real-number model with its parameters taken from
+those blocks at the same corner and mismatch sample. Each figure is the worst over the
+corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
+85 C) unless the row names one.
 
 ### Rows of the specification
 
@@ -110,22 +114,25 @@ figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1
 |---|---|---|---|---|
 | Code error of nine code-centre inputs after trim, typical corner | at most 1 LSB | 0 LSB | typical | transistors, extracted array |
 | The same nine inputs at every corner (six through 5 kOhm at 1 MS/s, three through 40 kOhm at 588.2 kS/s) | at most 1 LSB | 0 LSB | all corners, including full scale at fast_hot | transistors, extracted array |
-| Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.18 mV | fast_hot, seed 36 | transistors, schematic |
-| Comparator offset after trim, stretch | at most 1 mV | 1.18 mV, missed in 3 of 120 runs (open item) | fast_hot, seed 36 | transistors, schematic |
-| Doubled rail under full switch load | at least 1.9 VDD | 1.930 VDD | fast_hot, VIN at 2 VDD | transistors, extracted array |
-| Rail start-up to 1.9 VDD | at most 5 us | 2.80 us | slow_cold | transistors, extracted array |
-| Histogram DNL | at most 0.5 LSB | 0.312 LSB | fast_hot, seed 6 | model, extracted array |
-| Histogram INL (end-point) | at most 0.75 LSB | 0.362 LSB | fast_hot, seed 13 | model, extracted array |
-| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 48.05 dB | fast_hot, seed 13 | model, extracted array |
-| SNDR, stretch | at least 47 dB | 48.05 dB, met | fast_hot, seed 13 | model, extracted array |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 11.26 uW | typical | transistors, extracted array |
+| Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.350 mV | fast_hot, seed 6 | transistors, schematic |
+| Comparator offset after trim, stretch | at most 1 mV | 1.350 mV, missed in 3 of 120 runs (open item) | fast_hot, seed 6 | transistors, schematic |
+| Doubled rail under full switch load | at least 1.9 VDD | 1.929 VDD | fast_hot, VIN at 2 VDD | transistors, extracted array |
+| Rail start-up to 1.9 VDD | at most 5 us | 2.85 us | slow_cold | transistors, extracted array |
+| Histogram DNL | at most 0.5 LSB | 0.312 LSB | slow_cold, seed 14 | model, extracted array |
+| Histogram INL (end-point) | at most 0.75 LSB | 0.375 LSB | fast_hot, seed 13 | model, extracted array |
+| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 48.06 dB | fast_hot, seed 13 | model, extracted array |
+| SNDR, stretch | at least 47 dB | 48.06 dB, met | fast_hot, seed 13 | model, extracted array |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.88 uW | typical | transistors, extracted array |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all corners | model and transistors |
 | Logic bench failures | 0 | 0 | | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Setup slack of the routed controller, 5 % derate | at least 0 ns | 8.47 ns | slow Liberty corner | routed layout |
 | Hold slack of the routed controller, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty corner | routed layout |
 | Routing, antenna and open-net violations | 0 | 0 | | routed layout |
-| Offset shift between samples at 0 and 2 VDD (project row) | at most 1 mV | 0.83 mV | fast_hot, seed 24 | transistors, schematic |
+| Offset shift between samples at 0 and 2 VDD (project row) | at most 1 mV | 0.294 mV | fast_hot, seed 12 | transistors, schematic |
+| Largest lv terminal pair of any device (project row) | at most 1.32 V | 2.191 V, missed (open item) | fast_hot | transistors, extracted array |
+| Largest hv terminal pair of any device (project row) | at most 3.63 V | 3.217 V | fast_hot | transistors, extracted array |
+| Largest forward bias of any junction (project row) | at most 0.3 V | 0.938 V, missed (open item) | slow_cold | transistors, extracted array |
 | Sub-DAC weight error (project row) | at most 0.1 LSB | 0.011 LSB | fast_hot | transistors, extracted array |
 
 "Transistors, extracted array" means the extracted layout of the DAC array with the other
@@ -135,16 +142,20 @@ blocks as schematics. Model figures are the worst of 20 mismatch seeds at each c
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| Untrimmed comparator offset, sigma of 40 seeds | 2.05 mV | typical | transistors, schematic |
-| Trim step | 0.53 to 0.65 mV | slow_cold to fast_hot | transistors, schematic |
-| Comparator noise, input-referred, estimate from `.noise` | 0.12 to 0.23 mV rms | slow_cold to fast_hot | transistors, schematic |
-| Analog supply power at 1 MS/s | 8.29 / 11.26 / 17.55 uW | slow_cold / typical / fast_hot | transistors, extracted array |
+| Untrimmed comparator offset, sigma of 40 seeds | 2.40 mV | typical | transistors, schematic |
+| Trim step | 0.540 to 0.665 mV | slow_cold to fast_hot | transistors, schematic |
+| Comparator noise, input-referred, estimate from `.noise` | 0.14 to 0.24 mV rms | slow_cold to fast_hot | transistors, schematic |
+| Analog supply power at 1 MS/s | 12.47 / 18.88 / 35.68 uW | slow_cold / typical / fast_hot | transistors, extracted array |
 | Logic power at 1 MS/s, OpenSTA, typical Liberty | 67.6 uW | | routed layout, gate-level activity |
-| Largest distance of an input from its code centre (`residue_error_lsb`) | 0.292 LSB | typical, code 250 | transistors, extracted array |
-| Deepest dip of the doubled rail | 47.2 mV | fast_hot, VIN at 2 VDD | transistors, extracted array |
-| VIN pin outside 0 to 2 VDD after sampling | 0.395 V | fast_hot | transistors, extracted array |
-| Largest voltage on a thick-oxide (hv) terminal pair on the input path | 3.22 V | fast_hot | transistors, extracted array |
-| Largest voltage on a thin-oxide (lv) terminal pair on the input path | 1.85 V, over the 1.32 V of the class | fast_hot | transistors, extracted array |
+| Largest distance of an input from its code centre (`residue_error_lsb`) | 0.324 LSB | fast_hot | transistors, extracted array |
+| Deepest dip of the doubled rail | 46.0 mV | fast_hot, VIN at 2 VDD | transistors, extracted array |
+| VIN pin outside 0 to 2 VDD | 0.276 V | fast_hot | transistors, extracted array |
+| Lowest top plate | -0.096 V | fast_hot | transistors, extracted array |
+
+The analog power rose from 11.26 uW at typical (CI run of commit c49d792) with the slow plate
+fall, whose plate inverters conduct while their inputs pass mid-supply, and with the RC delay
+cells of the phase driver, whose reading inverters do the same. It stays within the 20 uW
+row at typical with 1.1 uW to spare.
 
 The noise is an estimate, because ngspice has no periodic noise analysis. It is `.noise`
 of the comparator's input pair frozen at the start of evaluation, integrated up to 1/(2 T)
@@ -154,7 +165,7 @@ continuously, with the activity of 100 conversions at 1 MS/s on the synthesised 
 ## Area
 
 The DAC array is drawn: 103.2 x 93.8 um, 9682 um2 (`dac_array.area_um2` of
-`signoff run signoff/dac_array.toml`, CI run of commit c49d792), with the 1.5 pF well
+`signoff run signoff/dac_array.toml`, CI run of commit 813e1af), with the 1.5 pF well
 capacitor over its switch rows. The comparator, charge pump, level shifters and phase driver
 are not drawn yet, and only the area of their devices is known. The table below comes from
 their schematics (`scripts/area.py`, written to `doc/area.md`). It is an estimate of the least
@@ -197,20 +208,22 @@ end:
 
 - The four-input analog mux is later work.
 - The 1 mV stretch of the trimmed offset is missed at fast_hot in 3 of 40 seeds (at worst
-  1.18 mV, seed 36); the 2 mV row is met at every corner. The stretch was met before the
-  gate join that the offset shift row needed. Three attempts (larger latch devices, larger
-  precharge devices and set and reset inverters, a narrower tail) each left 1 to 3 seeds
-  over 1 mV, and the source of the drift between corners is not found.
-- Thin-oxide devices on the input path see up to 1.85 V at fast_hot, over the 1.32 V of
-  their class: the drain junction of the comparator's isolation switch while the top plate
-  samples full scale, and about 1.45 V on the same switch's gate and on DAC1's plate
-  inverters when the plates fall at the start of zero. The fix changes the architecture and
-  the drawn array, and needs a design review first.
-- The doubled rail dips 47.2 mV on the hold edge at fast_hot against the design review's
-  25 mV budget. The rail row itself holds at 1.930 VDD. Of three reservoirs tried, the
-  largest that fits under the pump's MIM plates (20.2 pF of gate capacitor) dipped 27.0 mV
-  but slowed the start-up at slow_cold to 4.30 us, and was not kept. Meeting 25 mV needs
-  more MIM or less gate charge on the hold edge.
+  1.350 mV, seed 6); the 2 mV row is met at every corner. Three attempts on the earlier
+  comparator are recorded, and the source of the drift between corners is not found.
+- Every MOS device is held to its class voltage over the whole conversion bench, from
+  power-up through an EN drop and a reset. Thin-oxide pairs still reach 2.19 V, on the
+  comparator's long-channel delay inverters, whose outputs their own input edges kick past
+  the rails, and several smaller overshoots above VDD remain. Junctions are forward-biased
+  by up to 0.94 V, on the same inverters and, at power-up, in the charge pump and the well
+  selector.
+- `.ci/run` uses more CPU time than the 150 core-minutes that a two-core machine allows.
+- The planted fault for an lv isolation switch cannot be told apart yet, because the good
+  comparator already exceeds the lv class voltage.
+- The comparator's isolation-switch shifter draws about 22 fC from the doubled rail at each
+  closing edge, against a budget of 20 fC.
+- The doubled rail dips 46.0 mV on the hold edge at fast_hot against the design review's
+  25 mV budget. The rail row itself holds at 1.929 VDD.
+- The crossings table in `doc/` is from an earlier design and has not been rerun.
 - The specification asks for the project's own script for the LU.b and wide-metal spacing
   rules. The sign-off DRC runs the kit's deck, which holds those rules, and the project
   writes no check that the sign-off command makes.
