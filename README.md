@@ -139,8 +139,9 @@ layout` draws the DAC array into `build/layout/dac_array.gds` (every bench targe
 first), `make layout-png` redraws `doc/dac_array_layout.png`, and `make plots` redraws the
 model and residue plots from a sign-off run. Two longer sweeps run outside CI and write
 tables in `doc/`: `make crossings` (every block's bench at the crossings of the ranges) and
-`make mismatch` (the whole circuit on four mismatch seeds). Set `CORNER=slow_cold` or
-`CORNER=fast_hot` to run `make conversion`, `make offset`, `make model` or `make pump` at
+`make mismatch` (the whole circuit on four mismatch seeds). `make delays` runs the phase
+driver's delay cells alone. Set `CORNER=slow_cold` or
+`CORNER=fast_hot` to run `make conversion`, `make offset`, `make model`, `make pump` or `make delays` at
 another corner.
 
 ## Layout of the repository
