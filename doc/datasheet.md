@@ -196,9 +196,9 @@ most of the difference is the pump's storage.
 
 ![Layout of the DAC array](dac_array_layout.png)
 
-The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.156 LSB, INL 0.241
-LSB, SNDR 48.48 dB), and the residue from the conversion bench at typical, both in the CI run
-of commit c49d792. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
+The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.157 LSB, INL 0.262
+LSB, SNDR 48.51 dB), and the residue from the conversion bench at typical, both in the CI run
+of commit 813e1af. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
 `make layout-png` redraws the layout with `layout/plot.py`.
 
 ## Open items
