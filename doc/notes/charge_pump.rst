@@ -99,3 +99,18 @@ extracted, ``signoff sim`` of the ``pump`` bench completed all three VIN levels 
 with the rail at 1.930 VDD (fast_hot), start-up at most 2.80 us (slow_cold) and the deepest dip
 47.2 mV (fast_hot). The capacitor lengthens start-up, from 1.66 to 1.80 us at typical and from
 2.56 to 2.80 us at slow_cold, because the pump charges it too.
+
+Comparator load on the rail
+---------------------------
+
+The comparator's hv isolation switches are gated from VDD2X through a shifter of their own,
+so the pump bench now loads the rail with it. The first attempt put the whole comparator in
+the bench. At slow_cold its latch then decided on two equal top plates at every clock, and
+the run had not finished after the bench's 10-minute limit (it took 4 minutes before). The
+shifter is now a subcircuit of its own, ``comparator_shifter``, which the comparator and the
+bench both instantiate, with copies of the two switch gates and their 55 fF capacitors as its
+load, closed once a clock from the hold step on (two closings a conversion more than the
+comparator makes). With it and the sampling-phase shifter the bench took 6.5 core-minutes at
+slow_cold and read the rail at 1.941 VDD and start-up at 2.85 us there. In the CI run of
+commit 813e1af the rail was at least 1.929 VDD (fast_hot, VIN at 2 VDD), start-up at most
+2.85 us (slow_cold) and the deepest dip 46.0 mV (fast_hot).
