@@ -258,8 +258,8 @@ Device voltages
 The ``comparator_lv`` bench (``benches/comparator_lv.py``) runs the offset deck once, at
 trim code 0 without mismatch, through zero, a sample at 2 VDD, hold and one evaluation,
 and takes the largest voltage across every terminal pair of every MOS device of the
-comparator. Its device map is flattened from the netlist (``dhasar/devices.py``), so a
-device's class follows its model name. It prints ``lv_pair_max_v`` and ``hv_pair_max_v``
+comparator. Its device map is read from the netlist by the conversion bench's walker
+(``dhasar.stress.walk``), so a device's class follows its model name. It prints ``lv_pair_max_v`` and ``hv_pair_max_v``
 and names the worst device and time in its log.
 
 =========================================== ========== ========== ==========
@@ -275,8 +275,9 @@ change), are pushed above VDD when their inputs rise, through the gate capacitan
 own devices into a node that carries only a few femtofarads: TRDB reached 2.18 V and CLKB
 2.15 V at fast_hot. The pair's drain XP reached 1.41 V above VSS at the start of evaluation,
 through the clock feedthrough of the precharge PMOS, as it already did with the lv switches.
-These stand in ``signoff/pending`` (``comparator_lv``). Because the comparator already fails
-the lv class, the bench has no row yet, and the planted fault that puts one isolation switch
+These stand in ``signoff/pending`` (``comparator_lv_fault`` and the ``lv_pair`` row). Because
+the comparator already fails the lv class, the bench has no row yet, so ``signoff run`` does
+not run it, and the planted fault that puts one isolation switch
 back on an lv device has no entry: a switch on the top plate would add about 1.9 V, below
 the 2.18 V that the good design already shows. Note that any lv gate whose input switches
 overshoots by some millivolts, so a limit of 1.32 V at the 1.32 V supply of fast_hot needs
