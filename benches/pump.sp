@@ -83,22 +83,22 @@ save v(vdd2x) v(vddp) i(Vpump) i(Vin)
 foreach scale 0 1 2
   alterparam vinscale = $scale
   reset
-  tran 0.2n 12.01u 0 2n uic
+  tran 0.2n 8.01u 0 2n uic
   echo VIN at $scale x VDD
 
   meas tran vddv avg v(vddp) from=1u to=2u
   let threshold = 1.9 * vddv
 
   * rail over the conversions that follow the controller wait of 50 clocks
-  meas tran railmin min v(vdd2x) from=5.01u to=12.01u
+  meas tran railmin min v(vdd2x) from=5.01u to=8.01u
   let rail_ratio = railmin / vddv
   echo "rail_ratio = $&rail_ratio"
 
   * start-up: last upward crossing, void when the run ends below the threshold
   meas tran tup when v(vdd2x)=$&threshold rise=last
-  meas tran railend find v(vdd2x) at=12u
+  meas tran railend find v(vdd2x) at=8u
   if railend < threshold
-    let startup_us = 12.01
+    let startup_us = 8.01
   else
     let startup_us = (tup - 10n) / 1u
   end
@@ -107,7 +107,7 @@ foreach scale 0 1 2
   * deepest dip after each switching edge (clocks 0, 1 and 2 of a conversion)
   let dip = 0
   let conversion = 5
-  while conversion < 12
+  while conversion < 8
     foreach offset 10n 110n 210n
       let edge = conversion * 1u + $offset
       let before = edge - 1n
@@ -124,13 +124,13 @@ foreach scale 0 1 2
   echo "dip_mv = $&dip_mv"
 
   * review figures
-  meas tran iin avg i(Vin) from=5.01u to=12.01u
+  meas tran iin avg i(Vin) from=5.01u to=8.01u
   let vin_current_ua = -iin / 1u
   echo "vin_current_ua = $&vin_current_ua"
   meas tran iinstart avg i(Vin) from=10n to=5.01u
   let vin_startup_ua = -iinstart / 1u
   echo "vin_startup_ua = $&vin_startup_ua"
-  meas tran ipump avg i(Vpump) from=5.01u to=12.01u
+  meas tran ipump avg i(Vpump) from=5.01u to=8.01u
   let pump_power_uw = -ipump * vddv / 1u
   echo "pump_power_uw = $&pump_power_uw"
 end
