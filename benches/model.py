@@ -16,6 +16,8 @@ SINE_POINTS = 4096
 SINE_CYCLES = 2039
 SINE_AMPLITUDE = 0.9
 
+CACHE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build/cache/model")
+
 
 def log(message):
     print(f"model: {message}", flush=True)
@@ -42,7 +44,7 @@ def main():
         if corners.header_seed(typical) != corners.header_seed(bench.header):
             raise RuntimeError("typical header lost the mismatch seed")
         parameters, code, facts = blocks.measure(bench.header, typical, bench.netlist_path, bench.workdir, temp_c,
-                                                 seed, mismatch=mismatch, log=log)
+                                                 seed, mismatch=mismatch, log=log, workers=2, cache_folder=CACHE)
         if mismatch:
             log(f"1 Cu plates spread by {facts['unit_spread'] * 100:.3f} % of their mean")
         for dac in (1, 2):

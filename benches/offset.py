@@ -9,6 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from dhasar import command, corners, offset, trim  # noqa: E402
 
+CACHE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build/cache/offset")
+
 
 def main():
     start = time.monotonic()
@@ -28,9 +30,8 @@ def main():
         if corners.header_seed(typical) != corners.header_seed(header):
             raise offset.MeasurementError("typical header lost the mismatch seed")
 
-        # set the code at typical
-        offsets, typical_step = offset.measure(typical, netlist_path, workdir, "typical", searches=(0,))
-        untrimmed = offsets[0]
+        # set the code at typical, once for every corner of this sample
+        untrimmed, typical_step = offset.typical_search(typical, netlist_path, workdir, CACHE)
         code = trim.trim_code(untrimmed, typical_step)
         print(f"offset: untrimmed {untrimmed:.4f} mV, step {typical_step:.4f} mV at typical, code {code}")
 

@@ -15,12 +15,13 @@ SPANS = ((SEARCH_SPAN_V / 4, SEARCH_STEPS - 2), (SEARCH_SPAN_V, SEARCH_STEPS))
 
 
 def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatch=True, trim_code=None, log=print,
-            workers=4):
+            workers=4, cache_folder=None):
     """Return (model parameters, trim code, facts) for one corner and sample.
 
     Without a trim code, the code is set from the offset at typical and the model takes the
     untrimmed offset and the step at this corner, which is how it applies the trim itself.
     With a code, as the conversion bench gives its own, the offset is searched at that code.
+    With a cache folder, the search at typical is shared with the other corners of the sample.
     """
     vdd = ngspice.header_vdd(header)
     def search(name, text, code):
@@ -35,7 +36,11 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
                           log)
         estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)
         if trim_code is None:
-            typical = pool.submit(search, "typical", typical_header, 0)
+            if cache_folder is None:
+                typical = pool.submit(search, "typical", typical_header, 0)
+            else:
+                typical = pool.submit(offset.typical_search, typical_header, netlist_path,
+                                      os.path.join(workdir, "offset_typical"), cache_folder, SPANS, log)
             here = typical if typical_header == header else pool.submit(search, "corner", header, 0)
             typical_mv, typical_step_mv = typical.result()
             trim_code = trim.trim_code(typical_mv, typical_step_mv)

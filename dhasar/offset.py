@@ -4,7 +4,7 @@ import math
 import os
 from typing import NamedTuple
 
-from dhasar import ngspice, trim
+from dhasar import cache, ngspice, rawfile, trim
 
 SEARCH_SPAN_V = 0.06
 SEARCH_STEPS = 13
@@ -22,6 +22,7 @@ SHIFT_SPANS = ((SEARCH_SPAN_V / 256, SEARCH_STEPS - 8), (SEARCH_SPAN_V / 32, SEA
                (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3))
 
 TIME_STEP = "0.2n"
+SEARCH_STEP = "0.4n"
 STEP_CODES = (31, 15)
 
 # Input of each sample, as a multiple of VDD
@@ -40,6 +41,12 @@ SAMPLE_START = 6
 HOLD_AFTER = 4
 EVALUATE_AFTER = 16
 DECIDE_AFTER = 46
+
+# Search runs start 4 ns before the series switch opens, from the levels that one run of zero and
+# sampling leaves on every node. A start after the switch had opened, with the top plates
+# floating, read the held difference 3 uV low; from driven plates it read within 0.1 uV of a
+# whole run at fast_hot.
+RESTART_BEFORE = 4
 
 # Sampling time by sampled input. A sample at 2 VDD lasts one clock, as in a conversion at
 # 1 MS/s, because the series switch joins top plates near 1.2 V slowly at slow_cold: 30 ns left
@@ -161,8 +168,8 @@ while k < {steps}
 let mid = (lo + hi) / 2
 let half_p = mid / 2
 let half_n = -mid / 2
-alter @vdp[pwl] = [ 0 0 {hold}n 0 {hold_edge}n $&half_p ]
-alter @vdn[pwl] = [ 0 0 {hold}n 0 {hold_edge}n $&half_n ]
+alter @vdp[pwl] = {plate_p}
+alter @vdn[pwl] = {plate_n}
 tran {step} {stop}n
 meas tran decision find v(out) at={decide}n
 meas tran vheld_p find v(inp) at={held}n
@@ -176,7 +183,6 @@ let lo = mid
 end
 let k = k + 1
 end
-let flip_{label} = (lo + hi) / 2
 """
 
 # A step run needs only the held difference after the isolation switches have closed, so it
@@ -191,6 +197,16 @@ meas tran vheld_p find v(inp) at={held}n
 meas tran vheld_n find v(inn) at={held}n
 let vheld = vheld_p - vheld_n
 echo RESULT step {label} $&vheld
+"""
+
+# The zero and sampling phases of a search run to its restart time once, and every node is kept
+_START = """\
+* start {label}
+{setup}
+alter @vdp[pwl] = [ 0 0 1n 0 ]
+alter @vdn[pwl] = [ 0 0 1n 0 ]
+tran {step} {stop}n
+write {raw} all
 """
 
 
@@ -222,42 +238,50 @@ def timing(sample):
     """Event times in ns of a run after a sample at this multiple of VDD."""
     series = SAMPLE_START + SAMPLE_NS[sample]
     hold = series + HOLD_AFTER
-    return {"series": series, "hold": hold, "held": hold + EVALUATE_AFTER - 1, "evaluate": hold + EVALUATE_AFTER,
-            "decide": hold + DECIDE_AFTER, "stop": hold + DECIDE_AFTER + 1}
+    return {"restart": series - RESTART_BEFORE, "series": series, "hold": hold, "held": hold + EVALUATE_AFTER - 1,
+            "evaluate": hold + EVALUATE_AFTER, "decide": hold + DECIDE_AFTER, "stop": hold + DECIDE_AFTER + 1}
 
 
-def _pwl(points):
-    return "[ " + " ".join(f"{_level(time)}n {_level(level)}" for time, level in points) + " ]"
+def _shifted(points, start):
+    """Points of a waveform from start on, with start as the new zero."""
+    if start <= 0:
+        return list(points)
+    level = points[0][1]
+    for (earlier, low), (later, high) in zip(points, points[1:]):
+        if later <= start:
+            level = high
+        elif earlier < start:
+            level = low + (high - low) * (start - earlier) / (later - earlier)
+    shifted = [(0, level)] + [(time - start, value) for time, value in points if time > start]
+    return shifted if len(shifted) > 1 else shifted + [(1, level)]
 
 
-def _setup(code, sample, vdd):
-    """Control lines that set the trim pins, the phases and the bottom plates of one run."""
+def _pwl(points, start=0):
+    return "[ " + " ".join(f"{_level(time)}n {_level(level)}" for time, level in _shifted(points, start)) + " ]"
+
+
+def _setup(code, sample, vdd, start=0):
+    """Control lines that set the trim pins, the phases and the bottom plates of one run from start in ns."""
     times = timing(sample)
     series, hold, evaluate = times["series"], times["hold"], times["evaluate"]
     vin = sample * vdd
     lines = [f"alter @vt{4 - index}[dc] = {_level(bit * vdd)}" for index, bit in enumerate(trim.code_bits(code))]
-    lines += [f"alter @vphser[pwl] = {_pwl([(0, vdd), (series, vdd), (series + 0.3, 0)])}",
-              f"alter @vserh[pwl] = {_pwl([(0, 2 * vdd), (series + 1, 2 * vdd), (series + 1.3, 0)])}",
-              f"alter @vserb[pwl] = {_pwl([(0, 0), (series + 1, 0), (series + 1.3, 2 * vdd)])}",
-              f"alter @vtrimen[pwl] = {_pwl([(0, 0), (hold, 0), (hold + 0.3, vdd)])}",
-              f"alter @vclkc[pwl] = {_pwl([(0, 0), (evaluate, 0), (evaluate + 0.3, vdd)])}"]
+    if start:
+        lines.append(f"alter @vphz[pwl] = {_pwl([(0, vdd), (ZERO_END, vdd), (ZERO_END + 0.3, 0)], start)}")
+    lines += [f"alter @vphser[pwl] = {_pwl([(0, vdd), (series, vdd), (series + 0.3, 0)], start)}",
+              f"alter @vserh[pwl] = {_pwl([(0, 2 * vdd), (series + 1, 2 * vdd), (series + 1.3, 0)], start)}",
+              f"alter @vserb[pwl] = {_pwl([(0, 0), (series + 1, 0), (series + 1.3, 2 * vdd)], start)}",
+              f"alter @vtrimen[pwl] = {_pwl([(0, 0), (hold, 0), (hold + 0.3, vdd)], start)}",
+              f"alter @vclkc[pwl] = {_pwl([(0, 0), (evaluate, 0), (evaluate + 0.3, vdd)], start)}"]
     plates = {"bp": (vdd, vdd - vin / 2), "bn": (vin, vin / 2)}
     for source, (level, held) in plates.items():
         points = [(0, 0), (SAMPLE_START, 0), (SAMPLE_START + 1, level), (hold, level), (hold + 1, held)]
-        lines.append(f"alter @v{source}[pwl] = {_pwl(points)}")
+        lines.append(f"alter @v{source}[pwl] = {_pwl(points, start)}")
     return "\n".join(lines)
 
 
-def _span(search, span_v, centres):
-    if search.centre in centres:
-        return f"let centre = {centres[search.centre]:.9g}\nlet lo = centre - {span_v}\nlet hi = centre + {span_v}"
-    if search.centre is not None:
-        return f"let centre = flip_{search.centre}\nlet lo = centre - {span_v}\nlet hi = centre + {span_v}"
-    return f"let lo = {-span_v}\nlet hi = {span_v}"
-
-
-def _check_order(searches, centres=()):
-    seen = set(centres)
+def _check_order(searches):
+    seen = set()
     for search in searches:
         if not search.label.isalnum():
             raise MeasurementError(f"search label {search.label!r} is not a plain word")
@@ -272,29 +296,86 @@ def _check_order(searches, centres=()):
         seen.add(search.label)
 
 
-def build_deck(header_path, netlist_path, vdd, searches, chosen=None, step=True, centres=None):
-    """Return a deck that runs each search over its chosen span (index by label) and the step runs.
+def start_name(search):
+    """Name of the state that a search's runs start from: one for each trim code and sample."""
+    return f"code{search.code}_vin{search.sample:g}"
 
-    centres gives the flip in V of a search that does not run in this deck, by its label.
-    """
-    centres = centres or {}
-    _check_order(searches, centres)
-    chosen = chosen or {}
-    control = []
+
+def start_deck(header_path, netlist_path, vdd, searches, step=True):
+    """Return a deck that runs zero and sampling up to each search's restart time, and the step runs."""
+    control, done = [], set()
     for search in searches:
-        times = timing(search.sample)
-        span_v, steps = search.spans[chosen.get(search.label, 0)]
-        control.append(_SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd),
-                                      span=_span(search, span_v, centres), steps=steps, step=TIME_STEP,
-                                      hold=times["hold"], hold_edge=times["hold"] + 1, stop=times["stop"],
-                                      decide=times["decide"], held=times["held"], threshold=0.5 * vdd))
+        name = start_name(search)
+        if name in done:
+            continue
+        done.add(name)
+        control.append(_START.format(label=name, setup=_setup(search.code, search.sample, vdd), step=TIME_STEP,
+                                     stop=timing(search.sample)["restart"], raw=f"{name}.raw"))
     if step:
         times = timing(SAMPLES["low"])
         for code in STEP_CODES:
             control.append(_STEP.format(label=code, setup=_setup(code, SAMPLES["low"], vdd), step=TIME_STEP,
                                         stop=times["evaluate"], held=times["held"]))
     return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(), load=load_lines("{vdd}"),
-                         zero_end=ZERO_END, zero_edge=ZERO_END + 0.3, control="".join(control))
+                         zero_end=ZERO_END, zero_edge=ZERO_END + 0.3, control="save all\n" + "".join(control))
+
+
+def driven_nodes():
+    """Nodes that a voltage source of the bench sets, which take no initial level."""
+    nodes = {"0"}
+    for line in _BENCH.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][:1].upper() == "V":
+            nodes.update(field.lower() for field in fields[1:3])
+    return nodes
+
+
+def read_state(path):
+    """Return {node: level} of every circuit node at the last point of a start run.
+
+    The models' internal nodes and the nodes that sources set are left out.
+    """
+    try:
+        waves = rawfile.read(path)
+    except (OSError, rawfile.RawError) as error:
+        raise MeasurementError(f"no state to start from: {error}") from None
+    driven = driven_nodes()
+    state = {}
+    for name, values in waves.items():
+        if not (name.startswith("v(") and name.endswith(")")) or not len(values):
+            continue
+        node = name[2:-1]
+        if "#" in node or node in driven:
+            continue
+        if not math.isfinite(values[-1]):
+            raise MeasurementError(f"node {node} ends its start run at {values[-1]}")
+        state[node] = float(values[-1])
+    if not {"inp", "inn"} <= set(state):
+        raise MeasurementError(f"{path}: the start run kept no top plate")
+    return state
+
+
+def _initial(state):
+    """.ic lines that set every node of a state."""
+    items = [f"v({node})={level:.10g}" for node, level in sorted(state.items())]
+    rows = [" ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+    return ".ic " + "\n+ ".join(rows)
+
+
+def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state):
+    """Return a deck that bisects one search over one span, starting from its state."""
+    times = timing(search.sample)
+    start = times["restart"]
+    span_v, steps = span
+    plate = f"[ 0 0 {_level(times['hold'] - start)}n 0 {_level(times['hold'] + 1 - start)}n $&{{}} ]"
+    bisect = _SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd, start),
+                            span=f"let lo = {centre_v - span_v:.9g}\nlet hi = {centre_v + span_v:.9g}", steps=steps,
+                            plate_p=plate.format("half_p"), plate_n=plate.format("half_n"), step=SEARCH_STEP,
+                            stop=_level(times["stop"] - start), decide=_level(times["decide"] - start),
+                            held=_level(times["held"] - start), threshold=0.5 * vdd)
+    load = "\n".join(line for line in load_lines("{vdd}").splitlines() if not line.startswith(".ic"))
+    return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(), load=f"{load}\n{_initial(state)}",
+                         zero_end=ZERO_END, zero_edge=ZERO_END + 0.3, control=bisect)
 
 
 def _number(text, line):
@@ -405,58 +486,55 @@ def summarize(records, vdd, searches, chosen=None, step=True):
 
 
 def run(header_text, netlist_path, workdir, name, searches, step=True, log=print):
-    """Run the searches in one deck and return (offsets in mV by label, step in mV or None).
+    """Run the searches and return (offsets in mV by label, step in mV or None).
 
-    Each search starts on its first span. A search whose flip lies outside moves to its next
-    span and runs again, with the searches centred on it, in a deck of their own; a search
-    centred on one that held takes that flip as a number. A miss on a search's last span is an
-    error.
+    One deck runs zero and sampling for every search and the step runs, and each search then
+    bisects in a deck of its own from the state it left. A search whose flip lies outside its
+    span runs again over its next span, and a miss on its last span is an error. A search
+    centred on another takes that one's flip as a number.
     """
     if not os.path.isfile(netlist_path):
         raise MeasurementError(f"missing netlist {netlist_path}")
     _check_order(searches)
     vdd = ngspice.header_vdd(header_text)
-    chosen = {search.label: 0 for search in searches}
-    offsets, flips, step_mv = {}, {}, None
-    todo = list(searches)
-    for attempt in range(1 + sum(len(search.spans) - 1 for search in searches)):
-        label = name if attempt == 0 else f"{name}_span{attempt + 1}"
-        want_step = step and step_mv is None
-        running = {search.label for search in todo}
-        centres = {search.centre: flips[search.centre] for search in todo
-                   if search.centre is not None and search.centre not in running}
-        note = ", ".join(f"{search.label} code {search.code} after {search.sample:g} VDD "
-                         f"+-{search.spans[chosen[search.label]][0] * 1e3:g} mV in "
-                         f"{search.spans[chosen[search.label]][1]} runs" for search in todo)
-        try:
-            output = ngspice.run_deck(workdir, label, header_text,
-                                      lambda header_path: build_deck(header_path, os.path.abspath(netlist_path), vdd,
-                                                                     todo, chosen, want_step, centres),
-                                      note=f", {note}", log=log)
-        except ngspice.SimulationError as error:
-            raise MeasurementError(str(error)) from None
-        records = parse_results(output)
-        if want_step:
-            step_mv = trim_step(records)
+    netlist = os.path.abspath(netlist_path)
 
-        # keep what held, and widen each miss together with the searches centred on it
-        missed = set()
-        for search in todo:
-            if search.centre in missed:
-                missed.add(search.label)
-                continue
+    # run zero and sampling once for each code and sample
+    starts = ", ".join(dict.fromkeys(start_name(search) for search in searches))
+    try:
+        output = ngspice.run_deck(workdir, name, header_text,
+                                  lambda header_path: start_deck(header_path, netlist, vdd, searches, step),
+                                  note=f", zero and sampling for {starts}" + (", trim step" if step else ""), log=log)
+    except ngspice.SimulationError as error:
+        raise MeasurementError(str(error)) from None
+    step_mv = trim_step(parse_results(output)) if step else None
+    states = {start_name(search): read_state(os.path.join(workdir, f"{start_name(search)}.raw"))
+              for search in searches}
+
+    # bisect each search from its state, widening its span on a miss
+    offsets, flips = {}, {}
+    for search in searches:
+        centre_v = flips[search.centre] if search.centre is not None else 0.0
+        for index, span in enumerate(search.spans):
+            label = f"{name}_{search.label}" + (f"_span{index + 1}" if index else "")
+            note = (f", {search.label} code {search.code} after {search.sample:g} VDD +-{span[0] * 1e3:g} mV "
+                    f"in {span[1]} runs")
             try:
-                offsets[search.label], flips[search.label] = search_flip(records, vdd, search, chosen)
+                output = ngspice.run_deck(workdir, label, header_text,
+                                          lambda header_path: search_deck(header_path, netlist, vdd, search, span,
+                                                                          centre_v, states[start_name(search)]),
+                                          note=note, log=log)
+            except ngspice.SimulationError as error:
+                raise MeasurementError(str(error)) from None
+            try:
+                offsets[search.label], flips[search.label] = search_flip(parse_results(output), vdd, search,
+                                                                         {search.label: index})
+                break
             except SearchOutsideSpan as error:
-                if chosen[search.label] == len(search.spans) - 1:
+                if index == len(search.spans) - 1:
                     raise
-                chosen[search.label] += 1
-                missed.add(search.label)
                 log(f"{label}: {error}, searching again over its next span")
-        if not missed:
-            return offsets, step_mv
-        todo = [search for search in todo if search.label in missed]
-    raise MeasurementError("no span left to search")
+    return offsets, step_mv
 
 
 def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, log=print, spans=UNTRIMMED_SPANS):
@@ -483,3 +561,30 @@ def shift(offsets):
 def shift_figure(offsets):
     """Return the shift as the row judges it, by magnitude."""
     return abs(shift(offsets))
+
+
+def typical_search(typical_text, netlist_path, workdir, folder, spans=UNTRIMMED_SPANS, log=print):
+    """Return (untrimmed offset in mV, step in mV) at typical, from folder when a run of the same
+    sample, netlist and measurement has stored them, else measured and stored there.
+
+    Every corner of a sample sets its trim code at typical, so the corners of one sample share
+    this search.
+    """
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    sources = []
+    for module in (__file__, trim.__file__):
+        with open(module) as handle:
+            sources.append(handle.read())
+    name = cache.key(cache.header_part(typical_text), netlist, *sources, repr(tuple(spans)))
+    found = cache.load(folder, name)
+    if found is not None:
+        try:
+            offset_mv, step_mv = float(found["offset_mv"]), float(found["step_mv"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasurementError(f"garbled typical search {name} in {folder}") from None
+        log(f"typical search taken from {os.path.join(folder, name)}.json: {offset_mv:.4f} mV, step {step_mv:.4f} mV")
+        return offset_mv, step_mv
+    offsets, step_mv = measure(typical_text, netlist_path, workdir, "typical", searches=(0,), log=log, spans=spans)
+    cache.store(folder, name, {"offset_mv": offsets[0], "step_mv": step_mv})
+    return offsets[0], step_mv

@@ -133,20 +133,17 @@ def test_high_search_shares_the_grid():
 
 
 def _deck_plan(deck):
-    """Each search of a deck as (label, half span, runs, centre), where centre is a label, a number or None."""
-    plan = []
-    for section in deck.split("* search ")[1:]:
-        label = section.split("\n")[0].strip()
-        steps = int(section.split("while k < ")[1].split("\n")[0])
-        centre = re.search(r"let centre = (\S+)", section)
-        if centre:
-            span_v = float(section.split("let hi = centre + ")[1].split("\n")[0])
-            text = centre.group(1)
-            centre = text[len("flip_"):] if text.startswith("flip_") else float(text)
-        else:
-            span_v = float(section.split("let hi = ")[1].split("\n")[0])
-        plan.append((label, span_v, steps, centre))
-    return plan
+    """The search of a search deck as (label, half span, runs, centre), or None for a start deck."""
+    sections = deck.split("* search ")[1:]
+    if not sections:
+        return None
+    assert len(sections) == 1
+    section = sections[0]
+    label = section.split("\n")[0].strip()
+    steps = int(section.split("while k < ")[1].split("\n")[0])
+    low = float(section.split("let lo = ")[1].split("\n")[0])
+    high = float(section.split("let hi = ")[1].split("\n")[0])
+    return label, (high - low) / 2, steps, (high + low) / 2
 
 
 def _fake_decks(monkeypatch, flips):
@@ -156,64 +153,75 @@ def _fake_decks(monkeypatch, flips):
     def run_deck(workdir, name, header_text, build, note="", log=print):
         deck = build("/models/header.spice")
         plan = _deck_plan(deck)
-        decks.append((name, plan, deck.count("* step ")))
-        lines, centres = [], {}
-        for label, span_v, steps, centre in plan:
-            middle = centres[centre] if isinstance(centre, str) else (centre or 0.0)
-            found, centres[label] = _bisect(label, flips[label], middle - span_v, middle + span_v, steps)
-            lines += found
-        return "\n".join(lines + (STEP_LINES if "* step " in deck else []))
+        decks.append((name, plan, deck.count("* step "), deck.count("* start ")))
+        if plan is None:
+            return "\n".join(STEP_LINES if "* step " in deck else [])
+        label, span_v, steps, centre = plan
+        lines, _ = _bisect(label, flips[label], centre - span_v, centre + span_v, steps)
+        return "\n".join(lines)
 
     monkeypatch.setattr(offset.ngspice, "run_deck", run_deck)
     monkeypatch.setattr(offset.ngspice, "header_vdd", lambda text: VDD)
     monkeypatch.setattr(offset.os.path, "isfile", lambda path: True)
+    monkeypatch.setattr(offset, "read_state", lambda path: {"inp": 0.6, "inn": 0.6})
     return decks
+
+
+def _flat(pairs):
+    return [value for pair in pairs for value in pair]
+
+
+def _names(decks):
+    return [name for name, _, _, _ in decks]
 
 
 def test_run_in_span_runs_once(monkeypatch, tmp_path):
     decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.00131})
     offsets, step = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert len(decks) == 1 and decks[0][2] == len(offset.STEP_CODES)
+    assert _names(decks) == ["corner", "corner_low", "corner_high"]
+    assert decks[0][2:] == (len(offset.STEP_CODES), 2)
+    assert decks[1][2:] == decks[2][2:] == (0, 0)
     assert offset.shift(offsets) == pytest.approx(0.11, abs=0.03)
     assert step == pytest.approx(0.7, abs=1e-6)
 
 
 def test_run_widens_only_the_high_search(monkeypatch, tmp_path):
-    # a 0.6 mV shift lies outside the high search's first span: it runs again alone, centred on
-    # the low search's flip as a number, and the step runs are not repeated
+    # a 0.6 mV shift lies outside the high search's first span: it runs again, centred on the
+    # low search's flip, and neither the start nor the step runs are repeated
     decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0018})
     offsets, step = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert [name for name, _, _ in decks] == ["corner", "corner_span2"]
-    assert [label for label, _, _, _ in decks[1][1]] == ["high"]
-    label, span_v, steps, centre = decks[1][1][0]
-    assert (span_v, steps) == offset.SHIFT_SPANS[1]
+    assert _names(decks) == ["corner", "corner_low", "corner_high", "corner_high_span2"]
+    label, span_v, steps, centre = decks[3][1]
+    assert label == "high"
+    assert (span_v, steps) == pytest.approx(offset.SHIFT_SPANS[1])
     assert centre == pytest.approx(0.0012 / GAIN, abs=2e-5)
-    assert decks[1][2] == 0
     assert offset.shift(offsets) == pytest.approx(0.6, abs=0.03)
     assert step == pytest.approx(0.7, abs=1e-6)
 
 
-def test_run_widens_the_low_search_with_the_high_one(monkeypatch, tmp_path):
-    # a 4 mV residual lies outside the low search's first span; the high search centred on it
-    # runs again too, on its own first span
+def test_run_widens_the_low_search_before_the_high_one(monkeypatch, tmp_path):
+    # a 4 mV residual lies outside the low search's first span; the high search runs once, on
+    # its first span around the low search's final flip
     decks = _fake_decks(monkeypatch, {"low": 0.004, "high": 0.0041})
     offsets, _ = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert [name for name, _, _ in decks] == ["corner", "corner_span2"]
-    assert [(label, span_v, steps, centre) for label, span_v, steps, centre in decks[1][1]] == [
-        ("low", *offset.TRIMMED_SPANS[1], None), ("high", *offset.SHIFT_SPANS[0], "low")]
+    assert _names(decks) == ["corner", "corner_low", "corner_low_span2", "corner_high"]
+    assert decks[2][1][1:3] == pytest.approx(offset.TRIMMED_SPANS[1])
+    assert decks[3][1][1:3] == pytest.approx(offset.SHIFT_SPANS[0])
+    assert decks[3][1][3] == pytest.approx(0.004 / GAIN, abs=2e-5)
     assert offsets["low"] == pytest.approx(4.0, abs=0.03)
     assert offset.shift(offsets) == pytest.approx(0.1, abs=0.03)
 
 
 def test_run_fails_beyond_the_last_span(monkeypatch, tmp_path):
-    # a 9 mV shift misses every span of the high search: three decks, then an error
+    # a 9 mV shift misses every span of the high search: one deck on each, then an error
     decks = _fake_decks(monkeypatch, {"low": 0.0, "high": 0.009})
     with pytest.raises(offset.SearchOutsideSpan):
         offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
-    assert [plan[-1][1:3] for _, plan, _ in decks] == list(offset.SHIFT_SPANS)
+    assert _flat(plan[1:3] for name, plan, _, _ in decks if name.startswith("corner_high")) == \
+        pytest.approx(_flat(offset.SHIFT_SPANS))
 
 
 @pytest.mark.parametrize("flip", [0.009, -0.0123])
@@ -222,8 +230,8 @@ def test_measure_widens_the_span(monkeypatch, tmp_path, flip):
     decks = _fake_decks(monkeypatch, {"code0": flip})
     offsets, step = offset.measure("header", "comparator.spice", str(tmp_path), "typical", log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert [name for name, _, _ in decks] == ["typical", "typical_span2"]
-    assert [plan[0][1:3] for _, plan, _ in decks] == list(offset.UNTRIMMED_SPANS)
+    assert _names(decks) == ["typical", "typical_code0", "typical_code0_span2"]
+    assert _flat(plan[1:3] for _, plan, _, _ in decks[1:]) == pytest.approx(_flat(offset.UNTRIMMED_SPANS))
     assert offsets[0] == pytest.approx(flip * 1e3, abs=0.015)
     assert step == pytest.approx(0.7, abs=1e-6)
 
@@ -232,7 +240,7 @@ def test_measure_keeps_given_spans(monkeypatch, tmp_path):
     decks = _fake_decks(monkeypatch, {"code17": 0.0004})
     offsets, _ = offset.measure("header", "comparator.spice", str(tmp_path), "corner", searches=(17,),
                                 spans=blocks.SPANS, log=lambda text: None)
-    assert [plan[0][1:3] for _, plan, _ in decks] == [blocks.SPANS[0]]
+    assert _flat(plan[1:3] for _, plan, _, _ in decks[1:]) == pytest.approx(list(blocks.SPANS[0]))
     assert offsets[17] == pytest.approx(0.4, abs=0.4)
 
 
@@ -293,14 +301,15 @@ def test_garbled_line_fails(line):
         offset.parse_results(line)
 
 
-def test_search_centred_on_a_later_search_fails():
+def test_search_centred_on_a_later_search_fails(monkeypatch, tmp_path):
+    _fake_decks(monkeypatch, {"low": 0.0, "high": 0.0})
     searches = [Search("high", 0, 2, offset.SHIFT_SPANS, centre="low"), Search("low", 0, 0, offset.TRIMMED_SPANS)]
     with pytest.raises(MeasurementError):
-        offset.build_deck("/models/header.spice", "/cells/comparator.spice", VDD, searches)
+        offset.run("header", "comparator.spice", str(tmp_path), "corner", searches, log=lambda text: None)
 
 
-def test_deck_drives_the_samples():
-    deck = offset.build_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(17))
+def test_start_deck_drives_the_samples():
+    deck = offset.start_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(17))
     print(deck.splitlines()[0])
     assert deck.startswith("* comparator offset bench")
     low, high = offset.timing(0)["hold"], offset.timing(2)["hold"]
@@ -313,25 +322,146 @@ def test_deck_drives_the_samples():
     assert "alter @vt4[dc] = 1.2\nalter @vt3[dc] = 0\nalter @vt2[dc] = 0\nalter @vt1[dc] = 0\nalter @vt0[dc] = 1.2" in deck
     assert deck.count("Xc") == 32
     assert "Xdut inp inn clkc trimen phz phser trim4 trim3 trim2 trim1 trim0 out vdd rail vss comparator" in deck
-    assert "let centre = flip_low" in deck
     assert ".ic v(xdut.q)=0 v(xdut.qb)={vdd}\n" in deck
 
 
-def test_deck_steps():
-    # search runs go to the decision; step runs stop at CLKC and read no decision; every run
-    # keeps the 0.2 ns step cap, which a fourth argument to tran would lift
-    deck = offset.build_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(0))
+def test_start_deck_stops_before_the_series_switch_opens():
+    # each sample's start run ends while the series switch still drives the top plates, and
+    # every start keeps its nodes in a raw file of its own
+    deck = offset.start_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(0))
+    starts = deck.split("* step ")[0].split("* start ")[1:]
     steps = deck.split("* step ")[1:]
-    searches = deck.split("* step ")[0].split("* search ")[1:]
-    print(steps[0])
-    assert len(steps) == len(offset.STEP_CODES) and len(searches) == 2
+    assert len(starts) == 2 and len(steps) == len(offset.STEP_CODES)
+    for text, sample in zip(starts, (0, 2)):
+        times = offset.timing(sample)
+        assert times["restart"] < times["series"]
+        assert f"tran {offset.TIME_STEP} {times['restart']}n\n" in text
+        assert f"write code0_vin{sample}.raw all" in text
     low = offset.timing(0)
     for text in steps:
         assert f"tran {offset.TIME_STEP} {low['evaluate']}n\n" in text and "decision" not in text
         assert f"at={low['held']}n" in text
-    for text, sample in zip(searches, (0, 2)):
-        times = offset.timing(sample)
-        assert f"tran {offset.TIME_STEP} {times['stop']}n\n" in text
-        assert f"meas tran decision find v(out) at={times['decide']}n" in text
-        assert times["decide"] - times["evaluate"] == 30
-    assert len([line for line in deck.splitlines() if line.startswith("tran ")]) == 4
+    assert "save all" in deck
+
+
+def test_search_deck_starts_from_the_state():
+    # the phases move earlier by the restart time, the decision is read 30 ns after CLKC, and
+    # every node of the state is set, the latch's too
+    state = {"inp": 0.61, "inn": 0.59, "xdut.q": 0.0, "xdut.qb": 1.2}
+    search = offset.sampled_searches(17)[1]
+    deck = offset.search_deck("/models/header.spice", "/cells/comparator.spice", VDD, search, offset.SHIFT_SPANS[0],
+                              0.0012, state)
+    times = offset.timing(2)
+    start = times["restart"]
+    print(f"restart at {start} ns")
+    assert f"tran {offset.SEARCH_STEP} {times['stop'] - start}n\n" in deck
+    assert f"meas tran decision find v(out) at={times['decide'] - start}n" in deck
+    assert times["decide"] - times["evaluate"] == 30
+    assert f"alter @vclkc[pwl] = [ 0n 0 {times['evaluate'] - start}n 0 {times['evaluate'] - start + 0.3:g}n 1.2 ]" in deck
+    assert f"alter @vdp[pwl] = [ 0 0 {times['hold'] - start}n 0 {times['hold'] + 1 - start}n $&half_p ]" in deck
+    assert "alter @vphz[pwl] = [ 0n 0 1n 0 ]" in deck
+    assert "alter @vbn[pwl] = [ 0n 2.4 8n 2.4 9n 1.2 ]" in deck
+    assert "alter @vphser[pwl] = [ 0n 1.2 4n 1.2 4.3n 0 ]" in deck
+    assert ".ic v(inn)=0.59 v(inp)=0.61 v(xdut.q)=0 v(xdut.qb)=1.2" in deck
+    assert ".ic v(xdut.q)=0 v(xdut.qb)={vdd}" not in deck
+    low, high = float(deck.split("let lo = ")[1].split()[0]), float(deck.split("let hi = ")[1].split()[0])
+    assert (low, high) == pytest.approx((0.0012 - offset.SHIFT_SPANS[0][0], 0.0012 + offset.SHIFT_SPANS[0][0]))
+
+
+@pytest.mark.parametrize("points, start, expected", [
+    ([(0, 0), (10, 0), (11, 1.0)], 10.5, [(0, 0.5), (0.5, 1.0)]),
+    ([(0, 1.0), (5, 1.0), (5.3, 0)], 32, [(0, 0), (1, 0)]),
+    ([(0, 0), (6, 0), (7, 2.4), (40, 2.4), (41, 1.2)], 32, [(0, 2.4), (8, 2.4), (9, 1.2)]),
+    ([(0, 2.4), (6, 0)], 0, [(0, 2.4), (6, 0)]),
+])
+def test_shifted_waveform(points, start, expected):
+    print(f"{points} from {start} ns")
+    assert _flat(offset._shifted(points, start)) == pytest.approx(_flat(expected))
+
+
+def _raw(path, names, rows):
+    """An ASCII raw file of a transient with these vectors."""
+    lines = ["Title: state", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_state_keeps_circuit_nodes(tmp_path):
+    names = ["time", "v(inp)", "v(inn)", "v(vdd)", "v(bp_s)", "v(n.xdut.xm1.nsg13_lv_nmos#si)", "v(xdut.lp)", "i(vvdd)"]
+    path = _raw(tmp_path / "state.raw", names, [[0, 0, 0, 1.2, 0, 0.1, 0.3, 1e-6],
+                                                    [3.2e-8, 0.62, 0.58, 1.2, 1.2, 0.2, 1.1, 2e-6]])
+    state = offset.read_state(path)
+    print(f"state {state}")
+    assert state == {"inp": 0.62, "inn": 0.58, "xdut.lp": 1.1}
+
+
+def test_state_without_top_plates_fails(tmp_path):
+    path = _raw(tmp_path / "state.raw", ["time", "v(xdut.lp)"], [[0, 0.3], [1e-9, 1.1]])
+    with pytest.raises(MeasurementError, match="top plate"):
+        offset.read_state(path)
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no state"):
+        offset.read_state(str(tmp_path / "none.raw"))
+
+
+def test_nan_state_fails(tmp_path):
+    path = _raw(tmp_path / "state.raw", ["time", "v(inp)", "v(inn)"], [[0, 0, 0], [1e-9, "nan", 0.5]])
+    with pytest.raises(MeasurementError, match="inp"):
+        offset.read_state(path)
+
+
+def _typical_fakes(monkeypatch, tmp_path, flip):
+    runs = []
+
+    def measure(text, netlist_path, workdir, name, searches=(0,), step=True, log=print, spans=None):
+        runs.append(text)
+        return {0: flip * 1e3}, 0.6
+
+    monkeypatch.setattr(offset, "measure", measure)
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(".subckt comparator\n.ends\n")
+    return runs, str(netlist)
+
+
+def test_typical_search_is_shared_by_the_corners(monkeypatch, tmp_path):
+    # a second corner of the same sample reads the stored search; a comment line naming the
+    # corner does not change the key, the seed does
+    runs, netlist = _typical_fakes(monkeypatch, tmp_path, 0.0013)
+    folder = str(tmp_path / "cache")
+    first = offset.typical_search("* typical sample 3\n.option seed=3\n", netlist, str(tmp_path), folder,
+                                  log=lambda text: None)
+    again = offset.typical_search("* fast_hot sample 3\n.option seed=3\n", netlist, str(tmp_path), folder,
+                                  log=lambda text: None)
+    other = offset.typical_search("* typical sample 4\n.option seed=4\n", netlist, str(tmp_path), folder,
+                                  log=lambda text: None)
+    print(f"{first} {again} {other}, {len(runs)} runs")
+    assert first == again == other == pytest.approx((1.3, 0.6))
+    assert len(runs) == 2
+
+
+def test_typical_search_reruns_for_another_netlist(monkeypatch, tmp_path):
+    runs, netlist = _typical_fakes(monkeypatch, tmp_path, -0.0007)
+    folder = str(tmp_path / "cache")
+    offset.typical_search(".option seed=1\n", netlist, str(tmp_path), folder, log=lambda text: None)
+    (tmp_path / "comparator.spice").write_text(".subckt comparator\nXM1 a b c d sg13_lv_nmos\n.ends\n")
+    offset.typical_search(".option seed=1\n", netlist, str(tmp_path), folder, log=lambda text: None)
+    assert len(runs) == 2
+
+
+def test_garbled_stored_search_fails(monkeypatch, tmp_path):
+    runs, netlist = _typical_fakes(monkeypatch, tmp_path, 0.001)
+    folder = tmp_path / "cache"
+    offset.typical_search(".option seed=1\n", netlist, str(tmp_path), str(folder), log=lambda text: None)
+    stored = next(folder.glob("*.json"))
+    for text in ('{"offset_mv": 1.0}', "{not json"):
+        stored.write_text(text)
+        with pytest.raises((MeasurementError, offset.cache.CacheError)):
+            offset.typical_search(".option seed=1\n", netlist, str(tmp_path), str(folder), log=lambda text: None)

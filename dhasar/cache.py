@@ -1,0 +1,47 @@
+"""Results kept between the runs of a bench."""
+
+import hashlib
+import json
+import os
+import tempfile
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+def key(*parts):
+    """Return a key for a result from every text that the result depends on."""
+    digest = hashlib.sha256()
+    for part in parts:
+        if not isinstance(part, str):
+            raise CacheError(f"a cache key is made of texts, got {type(part).__name__}")
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def header_part(text):
+    """A header without its comment lines, which name the corner and sample of the run."""
+    return "\n".join(line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("*"))
+
+
+def load(folder, name):
+    """Return the result stored under a key, or None when there is none."""
+    path = os.path.join(folder, f"{name}.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        return None
+    except ValueError as error:
+        raise CacheError(f"{path}: {error}") from None
+
+
+def store(folder, name, value):
+    """Store a result under a key, whole or not at all."""
+    os.makedirs(folder, exist_ok=True)
+    handle, path = tempfile.mkstemp(dir=folder, suffix=".part")
+    with os.fdopen(handle, "w") as output:
+        json.dump(value, output)
+    os.replace(path, os.path.join(folder, f"{name}.json"))
