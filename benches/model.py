@@ -17,6 +17,7 @@ SINE_CYCLES = 2039
 SINE_AMPLITUDE = 0.9
 
 CACHE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build/cache/model")
+BUILDS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build/cache/model_build")
 
 
 def log(message):
@@ -58,7 +59,7 @@ def main():
         # run the model
         vdd = parameters["vdd"]
         lsb = 2 * vdd / 256
-        compiled = model.compile_model(bench.workdir)
+        compiled = model.build_compiled(BUILDS, log=log)
         conversions = (256 + 2 * RAMP_BEYOND_LSB) * RAMP_HITS
         low = -RAMP_BEYOND_LSB * lsb + lsb / (2 * RAMP_HITS)
         stimuli = {"ramp": ("ramp", conversions, low, low + conversions * lsb / RAMP_HITS),

@@ -1,7 +1,10 @@
 """Parameters and runs of the real-number model."""
 
+import fcntl
+import hashlib
 import math
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -84,8 +87,43 @@ def compile_model(workdir):
     return compiled
 
 
+def build_compiled(folder, log=print):
+    """Return the model and its testbench built by Verilator, from folder when built there already.
+
+    The build takes about 12 s and a run of thousands of conversions a tenth of a second, against
+    about 8 s in Icarus, so the runs of one bench share a build. A lock lets one run build while
+    the others wait.
+    """
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not installed")
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
+    digest = hashlib.sha256(version.encode())
+    for source in SOURCES:
+        with open(os.path.join(ROOT, source), "rb") as handle:
+            digest.update(handle.read())
+    target = os.path.join(folder, digest.hexdigest()[:20])
+    binary = os.path.join(target, "Vmodel_tb")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "build.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(binary):
+            return binary
+        start = time.monotonic()
+        sources = [os.path.join(ROOT, source) for source in SOURCES]
+        result = subprocess.run(["verilator", "--binary", "--timing", "-O2", "-j", "1", "--top-module", "model_tb",
+                                 "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", target + ".part", *sources],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not os.path.isfile(os.path.join(target + ".part", "Vmodel_tb")):
+            raise ModelError(f"verilator failed: {(result.stdout + result.stderr).strip()[-400:]}")
+        os.replace(target + ".part", target)
+        log(f"model: built by {version} in {time.monotonic() - start:.1f} s")
+    return binary
+
+
 def run(compiled, workdir, name, parameters, trim_code, stimulus, log=print):
     """Run the model on one stimulus and return its codes in order.
+
+    compiled is Icarus's .vvp file or the binary that build_compiled returns.
 
     stimulus is ("ramp", conversions, low_v, high_v), ("sine", conversions, cycles, centre_v, amplitude_v)
     or ("list", [(vin, slow_sample), ...]).
@@ -118,10 +156,11 @@ def run(compiled, workdir, name, parameters, trim_code, stimulus, log=print):
     if os.path.exists(codes_path):
         os.remove(codes_path)
     start = time.monotonic()
-    result = subprocess.run(["vvp", "-n", compiled, *arguments], cwd=workdir, capture_output=True, text=True)
+    command = ["vvp", "-n", compiled] if compiled.endswith(".vvp") else [compiled]
+    result = subprocess.run([*command, *arguments], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+    if result.returncode != 0 or re.search(r"FATAL|%Fatal|%Error", result.stdout + result.stderr):
         raise ModelError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
     log(f"model: {name}, {expected} conversions in {time.monotonic() - start:.1f} s")
 

@@ -25,6 +25,7 @@ module dhasar_analog_model (
   real cap[2][Plates];  // plate capacitors by bit, m4 is bit 11 and sd is bit 0
   real cc[2], cp[2], cb[2];  // coupling, top-plate and bridge parasitics
   integer seed;
+  longint unsigned draw_state = 0;
 
   // Node totals with every plate, and each node with the other floating
   real total_top[2], total_bridge[2], top_node[2], bridge_node[2], determinant[2];
@@ -101,11 +102,22 @@ module dhasar_analog_model (
     set_totals();
   end
 
+  // Draw a uniform value in (0, 1]
+  // The generator is written out as xorshift64, because $random draws differently in the two
+  // simulators that run this model, Icarus and the compiled one.
+  function automatic real uniform();
+    if (draw_state == 0) draw_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+    draw_state ^= draw_state << 13;
+    draw_state ^= draw_state >> 7;
+    draw_state ^= draw_state << 17;
+    return (real'(draw_state >> 11) + 1.0) / 9007199254740992.0;
+  endfunction
+
   // Draw a standard normal value
   function automatic real gaussian();
     real u1, u2;
-    u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
-    u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    u1 = uniform();
+    u2 = uniform();
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
   endfunction
 

@@ -99,3 +99,29 @@ def test_sine_gives_the_ideal_sndr(compiled):
     vvp, folder = compiled
     codes = model.run(vvp, folder, "sine", model.ideal_parameters(VDD), 0, ("sine", 4096, 2039, VDD, 0.9 * VDD))
     assert spectrum.sndr_db(np.array(codes), 2039) == pytest.approx(49.0, abs=0.3)
+
+
+def test_compiled_build_reads_as_icarus(compiled, tmp_path):
+    # with offset, sampling noise and comparator noise the two simulators draw the same numbers,
+    # so they give the same codes; a second build request reuses the first build
+    print("Verilator build against Icarus on a noisy ramp")
+    vvp, folder = compiled
+    parameters = model.ideal_parameters(VDD)
+    parameters.update({"noise_v": 0.3e-3, "offset_v": 0.2 * LSB, "seed": 7})
+    stimulus = ("ramp", 600, 100 * LSB, 110 * LSB)
+    binary = model.build_compiled(str(tmp_path / "builds"), log=print)
+    assert model.build_compiled(str(tmp_path / "builds"), log=print) == binary
+    icarus = model.run(vvp, folder, "icarus_ramp", parameters, 3, stimulus)
+    built = model.run(binary, str(tmp_path), "built_ramp", parameters, 3, stimulus)
+    changed = sum(1 for code in range(100, 111) if icarus.count(code) not in (0, 600 // 10))
+    print(f"{changed} codes off their even share of hits")
+    assert built == icarus
+    assert changed > 0
+
+
+def test_compiled_build_refuses_a_short_parameter_file(tmp_path, monkeypatch):
+    # the parameter check is bypassed, so the built model itself must refuse the file
+    binary = model.build_compiled(str(tmp_path / "builds"), log=print)
+    monkeypatch.setattr(model, "check_parameters", lambda parameters: None)
+    with pytest.raises(model.ModelError, match="failed"):
+        model.run(binary, str(tmp_path), "short", {"vdd": 1.2}, 0, ("ramp", 10, 0.0, 0.1))
