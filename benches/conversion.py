@@ -26,18 +26,17 @@ WAIT_CLOCKS = 50
 INPUTS = [(0, 5e3, 0), (51, 5e3, 0), (102, 5e3, 0), (153, 5e3, 0), (204, 5e3, 0), (255, 5e3, 0),
           (5, 40e3, 1), (128, 40e3, 1), (250, 40e3, 1)]
 
-# Runs of 60 and 51 clocks after the wait, in the order of INPUTS, each followed by one
-# conversion cut short. Every run simulates the
-# 5.5 us of power-up and wait again, so two runs cost less than three in all and still run
-# side by side.
+# One run from power-up: the 1 MS/s inputs, one more 8-clock sample at 0 that EN cuts short, the
+# 588.2 kS/s inputs once EN has returned, and one more 8-clock sample at 2 VDD that RST_N cuts
+# short. The power-up and the 50-clock wait cost about a third of a run, so they are simulated once.
 GROUPS = [INPUTS[0:6], INPUTS[6:9]]
+EVENTS = [{"event": "en", "vin": 0.0}, {"event": "reset", "vin": 2.0}]
 
-# How each run starts and ends: VIN through power-up and the wait, in units of VDD, and a
-# mode change inside one more 8-clock sample, at its own VIN, which is not judged as a code
-RUN_ENDS = [{"power_up": 2.0, "event": "en", "vin": 0.0}, {"power_up": 0.0, "event": "reset", "vin": 2.0}]
+# VIN through power-up and the wait, in units of VDD
+POWER_UP_VIN = 2.0
 
 # Mode change 4.3 clocks into its conversion, so 3.3 clocks into its sample, and the clocks
-# of zero that follow it
+# of zero that follow it before EN returns or the run ends
 EVENT_CLOCKS = 4.3
 AFTER_EVENT_CLOCKS = 3
 
@@ -80,7 +79,7 @@ def spent(step):
         f"and {children.ru_maxrss / 1e6:.2f} GB in one simulator")
 
 
-def schedule(inputs, first_start):
+def schedule(inputs, first_start, first_apply=None):
     """Start time and length of each conversion, with the time its input is applied."""
     plan, start = [], first_start
     for code, ohms, slow in inputs:
@@ -88,24 +87,49 @@ def schedule(inputs, first_start):
         plan.append({"code": code, "ohms": ohms, "slow": slow, "start": start, "clocks": clocks})
         start += clocks * PERIOD
 
-    # Change each input in the middle of the previous conversion's bit cycles, and the first
-    # one as long before its start
+    # Change each input in the middle of the previous conversion's bit cycles, and the first one
+    # as long before its start unless told
     for index, entry in enumerate(plan):
         before = plan[index - 1] if index else None
-        entry["apply"] = before["start"] + (before["clocks"] - 4) * PERIOD if before else first_start - 4 * PERIOD
+        if before:
+            entry["apply"] = before["start"] + (before["clocks"] - 4) * PERIOD
+        else:
+            entry["apply"] = first_start - 4 * PERIOD if first_apply is None else first_apply
     return plan
 
 
 def ending(plan, event, level):
-    """One more conversion at 588.2 kS/s after a plan, cut short by a mode change inside its sample."""
+    """One more conversion at 588.2 kS/s after a plan, cut short by a mode change inside its sample.
+
+    After EN falls, zero lasts until EN returns, and the next conversion samples from the first
+    clock edge after that, so its zero clock starts one period before.
+    """
     if event not in ("en", "reset"):
         raise ValueError(f"unknown mode change {event!r}")
     last = plan[-1]
     start = last["start"] + last["clocks"] * PERIOD
     when = start + EVENT_CLOCKS * PERIOD
+    resume = when + AFTER_EVENT_CLOCKS * PERIOD
     return {"code": None, "ohms": 40e3, "slow": 1, "start": start, "clocks": 17, "level": level, "event": event,
-            "apply": last["start"] + (last["clocks"] - 4) * PERIOD, "when": when,
-            "stop": when + AFTER_EVENT_CLOCKS * PERIOD}
+            "apply": last["start"] + (last["clocks"] - 4) * PERIOD, "when": when, "resume": resume,
+            "stop": resume, "next_start": codes.first_edge(resume, PERIOD) - PERIOD, "next_apply": when + PERIOD}
+
+
+def timeline(first):
+    """The conversions of the run in the order of INPUTS, and its two mode changes."""
+    plan, events = [], []
+    start, apply = first, None
+    for group, event in zip(GROUPS, EVENTS):
+        part = schedule(group, start, apply)
+        events.append(ending(part, event["event"], event["vin"]))
+        plan += part
+        start, apply = events[-1]["next_start"], events[-1]["next_apply"]
+    for event in events[:-1]:
+        if event["event"] != "en":
+            raise ValueError("only EN can cut a sample short before the run's end, since a reset restarts the wait")
+        if event["next_apply"] >= event["next_start"] + PERIOD:
+            raise ValueError("the input after EN returns is applied after its sample starts")
+    return plan, events
 
 
 def pwl(points):
@@ -146,23 +170,29 @@ def top_instance():
     return f"XTOP VIN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {analog} DEC VDD 0 dhasar_analog"
 
 
-def deck(header, netlist, vdd, trim_code, plan, vvp, cell, saved, end, power_up):
-    stop = end["stop"]
+def deck(header, netlist, vdd, trim_code, plan, events, vvp, cell, saved):
+    stop = events[-1]["stop"]
     rise, fall, ohms = cell["rise"], cell["fall"], cell["resistance"]
     for entry in plan:
         entry["vin"] = codes.centre_voltage(entry["code"], vdd)
-    end["vin"] = end["level"] * vdd
-    held = {"apply": 0.0, "vin": power_up * vdd, "slow": plan[0]["slow"]}
-    stimulus = [held] + plan + [end]
+    for event in events:
+        event["vin"] = event["level"] * vdd
+    held = {"apply": 0.0, "vin": POWER_UP_VIN * vdd, "slow": plan[0]["slow"]}
+    stimulus = [held] + sorted(plan + events, key=lambda entry: entry["apply"])
     for entry in stimulus:
         entry["slow_level"] = entry["slow"] * vdd
         entry["bypass_level"] = 0.0 if entry["slow"] else vdd
     trim_bits = [(trim_code >> bit) & 1 for bit in range(4, -1, -1)]
 
-    # Pins, with EN or RST_N falling inside the last sample
+    # Pins, with EN or RST_N falling inside each event's sample, and EN returning after a
+    # mode change that does not end the run
     reset = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + rise, vdd)]
     enable = [(0, vdd)]
-    (enable if end["event"] == "en" else reset).extend([(end["when"], vdd), (end["when"] + fall, 0)])
+    for index, event in enumerate(events):
+        wave = enable if event["event"] == "en" else reset
+        wave.extend([(event["when"], vdd), (event["when"] + fall, 0)])
+        if index < len(events) - 1:
+            wave.extend([(event["resume"], 0), (event["resume"] + rise, vdd)])
     pins = [pin("CLK", f"pulse(0 {vdd} 50n {rise:.4e} {fall:.4e} {50e-9 - rise:.4e} 100n)", ohms),
             pin("RSTN", pwl(reset), ohms),
             pin("EN", pwl(enable), ohms),
@@ -350,26 +380,22 @@ def main():
     log(f"device list: {len(devices)} MOS devices ("
         + ", ".join(f"{count} {oxide}" for oxide, count in sorted(classes.items())) + f"), {len(saved)} vectors saved")
 
-    # Write one run per group of inputs, each from power-up
+    # Write the run
     # The zero clock of the first conversion is the last of the wait after reset
     first = codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD
     compiled = folder / "control.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_control.sv"),
                     str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
-    runs = []
-    for index, (group, ends) in enumerate(zip(GROUPS, RUN_ENDS)):
-        run = {"name": str(index + 1), "folder": folder / f"run{index + 1}", "plan": schedule(group, first)}
-        run["end"] = ending(run["plan"], ends["event"], ends["vin"])
-        run["folder"].mkdir(exist_ok=True)
-        run["stop"] = run["end"]["stop"]
-        vvp = Path(shutil.copy(compiled, run["folder"] / compiled.name))
-        (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, run["plan"], vvp, cell, saved,
-                                                          run["end"], ends["power_up"]))
-        ngspice.write_spiceinit(run["folder"])
-        log(f"run {run['name']}: VIN at {ends['power_up']:g} VDD through power-up, "
-            f"{'EN' if ends['event'] == 'en' else 'RST_N'} falls at {run['end']['when'] * 1e9:.0f} ns inside an "
-            f"8-clock sample at {ends['vin']:g} VDD")
-        runs.append(run)
+    plan, events = timeline(first)
+    run = {"name": "1", "folder": folder / "run1", "plan": plan, "events": events, "stop": events[-1]["stop"]}
+    run["folder"].mkdir(exist_ok=True)
+    vvp = Path(shutil.copy(compiled, run["folder"] / compiled.name))
+    (run["folder"] / "conversion.sp").write_text(deck(header, netlist, vdd, code, plan, events, vvp, cell, saved))
+    ngspice.write_spiceinit(run["folder"])
+    log(f"run {run['name']}: VIN at {POWER_UP_VIN:g} VDD through power-up; "
+        + "; ".join(f"{'EN' if event['event'] == 'en' else 'RST_N'} falls at {event['when'] * 1e9:.0f} ns inside an "
+                    f"8-clock sample at {event['level']:g} VDD" for event in events))
+    runs = [run]
 
     spent("drive fit and set-up")
     failed = simulate(runs)

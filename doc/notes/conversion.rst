@@ -21,63 +21,62 @@ and replace ``typical`` with ``slow_cold`` or ``fast_hot`` for the other corners
 Runs
 ----
 
-The nine inputs are split over two ngspice runs that run side by side, one thread each.
-Each run has its own folder under ``$SIGNOFF_DIR`` (``run1`` and ``run2``) with its own
-copy of the compiled controller and ``.spiceinit``, and each starts from power-up with the
-50-clock wait after reset. The inputs keep their order: the six at 1 MS/s in one run and the
-three at 588.2 kS/s in the other. VIN is held through power-up and the wait at 2 VDD itself
-in run 1 and at 0 V in run 2, and the first input is applied 4 clocks before its conversion.
+The nine inputs are converted in one ngspice run on one thread, in the folder ``run1`` under
+``$SIGNOFF_DIR`` with its own copy of the compiled controller and ``.spiceinit``. The run starts
+from power-up with VIN held at 2 VDD and waits the 50 clocks after reset. It then converts the
+six inputs at 1 MS/s through 5 kOhm and starts one more conversion at 588.2 kS/s at VIN = 0,
+which EN cuts short 4.3 clocks after its start, so 3.3 clocks into its 8-clock sample. EN
+returns 3 clocks later, and the controller samples again from the next clock edge without a
+new wait. The three inputs at 588.2 kS/s through 40 kOhm follow, and the run ends with one
+more conversion at VIN = 2 VDD that RST_N cuts short in the same way, 3 clocks before the
+end of the run. Each input is applied 4 clocks before its conversion starts, except the first
+one after EN returns, which is applied one clock after EN falls. The two cut conversions give
+no code and are not judged, so the code rows still judge exactly the nine inputs.
 
-Each run then ends with one more conversion at 588.2 kS/s through 40 kOhm, which is cut
-short by a mode change 4.3 clocks after its start, so 3.3 clocks into its 8-clock sample.
-The run stops 3 clocks after the mode change, by which time the zero that follows has
-settled. This conversion gives no code and is not judged, so the code rows still judge
-exactly the nine inputs.
+===================================== =============================================== =========
+Part                                  Inputs and events                               Ends at
+===================================== =============================================== =========
+power-up and wait                     VDD and VIN rise together over 1 us, VIN at     5.45 us
+                                      2 VDD, 50 clocks after RST_N rises
+1 MS/s, 5 kOhm                        codes 0, 51, 102, 153, 204 and 255              11.45 us
+EN cut                                sample at VIN = 0, EN falls at 11.88 us and     12.15 us
+                                      returns at 12.18 us
+588.2 kS/s, 40 kOhm                   codes 5, 128 and 250                            17.25 us
+reset cut                             sample at VIN = 2 VDD, RST_N falls at 17.68 us  17.98 us
+===================================== =============================================== =========
 
-===== ====================================== ================================ =========
-Run   Inputs                                 Power-up and end                 Simulated
-===== ====================================== ================================ =========
-1     codes 0, 51, 102, 153, 204 and 255,    VIN at 2 VDD through power-up,   12.18 us
-      1 MS/s, 5 kOhm                         EN falls at 11.88 us in a sample
-                                             at VIN = 0
-2     codes 5, 128 and 250, 588.2 kS/s,      VIN at 0 through power-up,       11.28 us
-      40 kOhm                                RST_N falls at 10.98 us in a
-                                             sample at VIN = 2 VDD
-===== ====================================== ================================ =========
+Until the CI run of commit 72906cc the inputs were split over two runs side by side, each
+from its own power-up (VIN at 0 through the second one's). The power-up and the wait took
+about a third of each run, so one run costs about a quarter less processor time. A power-up
+with VIN at 0 is no longer simulated, because VIN at 2 VDD stresses the input path more.
 
-Every run simulates the 5.5 us of power-up and wait again, which took about 2 minutes of a
-run at fast_hot. Three runs cost more than two for that reason, so the nine inputs are kept
-in two.
+The bench logs how far the run has got once a minute, and exits with 1 when the run fails
+the ngspice check. It prints the figures listed below.
 
-The bench logs how far each run has got once a minute. When a run fails the ngspice check,
-the bench stops the other run and exits with 1. The figures of the runs are merged as
-listed below.
-
-========================== ==================================================== ==============================
-Figure                     Meaning                                              Merged as
-========================== ==================================================== ==============================
-``code_error_lsb``         worst code error of the nine inputs                  worst of the runs
-``residue_error_lsb``      worst distance of an input from its code centre,     worst of the runs
+========================== ====================================================
+Figure                     Meaning
+========================== ====================================================
+``code_error_lsb``         worst code error of the nine inputs
+``residue_error_lsb``      worst distance of an input from its code centre,
                            read from the top-plate residue
-``analog_power_uw``        power drawn from VDD over the 1 MS/s conversions     average over the six 1 MS/s
-                                                                                conversions of run 1
-``vin_excursion_v``        largest excursion of the VIN pin beyond 0 to 2 VDD,  worst of the runs
+``analog_power_uw``        power drawn from VDD over the six 1 MS/s conversions
+``vin_excursion_v``        largest excursion of the VIN pin beyond 0 to 2 VDD,
                            0 when it stays inside
-``lv_pair_max_v``          largest voltage between two terminals of any lv      worst of the runs
+``lv_pair_max_v``          largest voltage between two terminals of any lv
                            device, over the whole run
-``hv_pair_max_v``          the same for the hv devices                          worst of the runs
-``junction_forward_max_v`` largest forward bias from the bulk of any device     worst of the runs
+``hv_pair_max_v``          the same for the hv devices
+``junction_forward_max_v`` largest forward bias from the bulk of any device
                            to its drain or source, over the whole run
-``lowest_top_plate_v``     lowest of T1 and T2                                  lowest of the runs
-``lowest_rail_v``          lowest VDD2X                                         lowest of the runs
-``input_pair_vgd_v``       largest gate-drain voltage of the comparator pair    worst of the runs
-========================== ==================================================== ==============================
+``lowest_top_plate_v``     lowest of T1 and T2
+``lowest_rail_v``          lowest VDD2X
+``input_pair_vgd_v``       largest gate-drain voltage of the comparator pair
+========================== ====================================================
 
 ``code_error_lsb`` and ``analog_power_uw`` are judged by rows of the specification, and the
 three device figures by rows of the project's configuration (1.32 V, 3.63 V and 0.3 V at
-every corner). The other figures are printed for review. The device figures cover each run
-from time zero. The other figures are taken from the first conversion on, so the power-up of
-each run is left out, and they include the mode change at the end.
+every corner). The other figures are printed for review. The device figures cover the run
+from time zero. The other figures are taken from the first conversion on, so the power-up is
+left out, and they include both mode changes.
 
 Stimulus
 --------
@@ -231,7 +230,7 @@ capacitors and plain R, C and L elements are passed over. An instance of any oth
 subcircuit that is not defined, a port count that does not match or an element of another
 kind fails the bench, and so does a terminal whose vector is missing from the run.
 
-The runs save only these terminal nodes, VDD and the vectors that the other figures read.
+The run saves only these terminal nodes, VDD and the vectors that the other figures read.
 VDD is saved because it rises at power-up, and the device check reads it as a node. With the
 extracted array and the RC delay cells of the phase driver this is 566 devices (150 hv,
 416 lv) and 295 vectors (510 devices and 266 vectors with the long-channel delay cells). At
@@ -239,16 +238,15 @@ fast_hot on commit c4e5c5f the raw files were 103 MB (run 1) and 77 MB (run 2), 
 peaked at 0.48 GB and the bench itself at 0.19 GB, because it reads each raw file in blocks
 of 10000 time points and only the vectors that it needs for the codes.
 
-For every pair of terminals of every device the bench takes the largest voltage, over each
+For every pair of terminals of every device the bench takes the largest voltage, over the
 whole run from time zero and from 2 ns before to 30 ns after each fall of ``phi_s``. A pair
 is a gate pair when it includes the gate, a channel pair between drain and source, and a
 junction pair between drain or source and the bulk. Every junction is also checked for
 forward bias: an NMOS junction is forward while its bulk sits above its drain or source, a
 PMOS junction while its drain or source sits above its bulk. The log names the worst device,
-its two nodes and the time of each class and kind in each run, and of the three figures over
-both runs. It also names, for each block of the top level (``xtop.xpd``, ``xtop.xcmp``,
-``xtop.xdac`` and so on), its worst pair of each class and its largest forward bias over
-each whole run, so that a fix in one block can be judged while another block still sets the
+its two nodes and the time of each class and kind, and of the three figures. It also names,
+for each block of the top level (``xtop.xpd``, ``xtop.xcmp``, ``xtop.xdac`` and so on), its
+worst pair of each class and its largest forward bias over the whole run, so that a fix in one block can be judged while another block still sets the
 figures.
 
 The hv devices are held to 3.63 V and the lv devices to 1.32 V, which is the class voltage
@@ -260,7 +258,7 @@ power-up can be told apart from the conversions.
 
 Power-up edge
    VDD and the sensor source rise together from 0 over 1 us, in a straight line, from the
-   start of each run. A sensor hub's regulator brings its rail up in tens of microseconds or
+   start of the run. A sensor hub's regulator brings its rail up in tens of microseconds or
    more, and a sensor's output follows its own supply, so 1 us is faster than either. The
    faster edge drives more displacement current through the junctions than a real power-up
    will, and it still leaves 4.5 us of full supply before the first sample. The pins (CLK,
