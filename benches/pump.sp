@@ -80,7 +80,9 @@ set num_threads=1
 save v(vdd2x) v(vddp) i(Vpump) i(Vin)
 
 * run and measure each input level
-foreach scale 0 1 2
+* VIN at 0 is left out, because in the CI run of commit 813e1af it set none of the three
+* figures at any corner (the rail and the dip were lowest at 2 VDD, the start-up longest at VDD).
+foreach scale 1 2
   alterparam vinscale = $scale
   reset
   tran 0.2n 8.01u 0 2n uic

@@ -8,7 +8,7 @@ from dhasar import model, ngspice, offset
 SETTLE = 20e-9
 START = 60e-9
 EDGE = "0.2n"
-TIME_STEP = "0.5n"
+TIME_STEP = "1n"
 DRIVE_OHMS = 200
 
 UNIT_SIDE = "4u"
