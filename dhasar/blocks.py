@@ -21,7 +21,8 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
     Without a trim code, the code is set from the offset at typical and the model takes the
     untrimmed offset and the step at this corner, which is how it applies the trim itself.
     With a code, as the conversion bench gives its own, the offset is searched at that code.
-    With a cache folder, the search at typical is shared with the other corners of the sample.
+    With a cache folder, the search at typical is shared with the other corners of the sample,
+    and the noise, taken from the comparator without mismatch, with the other samples.
     """
     vdd = ngspice.header_vdd(header)
     def search(name, text, code):
@@ -34,7 +35,11 @@ def measure(header, typical_header, netlist_path, workdir, temp_c, seed, mismatc
     with ThreadPoolExecutor(max_workers=workers) as pool:
         dac = pool.submit(weights.measure, header, netlist_path, os.path.join(workdir, "weights"), "weights", mismatch,
                           log)
-        estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)
+        if cache_folder is None:
+            estimate = pool.submit(noise.measure, header, netlist_path, os.path.join(workdir, "noise"), "noise", log)
+        else:
+            estimate = pool.submit(noise.measure_nominal, header, netlist_path, os.path.join(workdir, "noise"),
+                                   cache_folder, log)
         if trim_code is None:
             if cache_folder is None:
                 typical = pool.submit(search, "typical", typical_header, 0)

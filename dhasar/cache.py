@@ -1,5 +1,6 @@
 """Results kept between the runs of a bench."""
 
+import fcntl
 import hashlib
 import json
 import os
@@ -45,3 +46,20 @@ def store(folder, name, value):
     with os.fdopen(handle, "w") as output:
         json.dump(value, output)
     os.replace(path, os.path.join(folder, f"{name}.json"))
+
+
+def shared(folder, name, compute):
+    """Return (result, True) when stored under the key, else (compute(), False) after storing it.
+
+    A lock on the key lets one run compute while the other runs of the bench that need the same
+    result wait for it.
+    """
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"{name}.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        found = load(folder, name)
+        if found is not None:
+            return found, True
+        value = compute()
+        store(folder, name, value)
+        return value, False

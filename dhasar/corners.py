@@ -107,3 +107,22 @@ def header_mismatch(text):
     if not any(section.startswith("mos_") for section in sections):
         raise HeaderError("header loads no MOS models")
     return any(section.endswith("_mismatch") for section in sections)
+
+
+def nominal_header(text):
+    """Return the header of the same corner without mismatch: each .lib section loses its
+    mismatch suffix and the .option line its seed."""
+    if not isinstance(text, str):
+        raise HeaderError("header must be text")
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        match = _LIB.match(stripped)
+        if match:
+            path, section = match.groups()
+            lines.append(f".lib {path} {re.sub(r'_mismatch$', '', section, flags=re.IGNORECASE)}")
+        elif _OPTION.match(stripped):
+            lines.append(re.sub(r"\s+seed\s*=\s*\d+", "", stripped, flags=re.IGNORECASE))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@
 
 import os
 
-from dhasar import ngspice
+from dhasar import cache, corners, ngspice
 
 COMMON_MODE = 0.45
 LATCH_DROP = 0.35
@@ -100,3 +100,32 @@ def measure(header_text, netlist_path, workdir, name="noise", log=print):
 
     values = parse_results(output)
     return values["noise_v"], values["integration_s"]
+
+
+def measure_nominal(header_text, netlist_path, workdir, folder, log=print):
+    """Return (noise in V rms, integration time in s) of the corner's comparator without mismatch.
+
+    The samples of one corner share it through folder. At fast_hot, seeds 1 and 2 with their
+    own mismatch read 0.2427 and 0.2421 mV against 0.2428 mV without it.
+    """
+    if not os.path.isfile(netlist_path):
+        raise NoiseError(f"missing netlist {netlist_path}")
+    nominal = corners.nominal_header(header_text)
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    with open(__file__) as handle:
+        source = handle.read()
+    name = cache.key(cache.header_part(nominal), netlist, source)
+
+    def estimate():
+        noise_v, integration_s = measure(nominal, netlist_path, workdir, "noise", log)
+        return {"noise_v": noise_v, "integration_s": integration_s}
+
+    found, reused = cache.shared(folder, name, estimate)
+    try:
+        noise_v, integration_s = float(found["noise_v"]), float(found["integration_s"])
+    except (KeyError, TypeError, ValueError):
+        raise NoiseError(f"garbled noise estimate {name} in {folder}") from None
+    if reused:
+        log(f"noise of the corner without mismatch taken from {os.path.join(folder, name)}.json")
+    return noise_v, integration_s

@@ -577,14 +577,16 @@ def typical_search(typical_text, netlist_path, workdir, folder, spans=UNTRIMMED_
         with open(module) as handle:
             sources.append(handle.read())
     name = cache.key(cache.header_part(typical_text), netlist, *sources, repr(tuple(spans)))
-    found = cache.load(folder, name)
-    if found is not None:
-        try:
-            offset_mv, step_mv = float(found["offset_mv"]), float(found["step_mv"])
-        except (KeyError, TypeError, ValueError):
-            raise MeasurementError(f"garbled typical search {name} in {folder}") from None
+
+    def search():
+        offsets, step_mv = measure(typical_text, netlist_path, workdir, "typical", searches=(0,), log=log, spans=spans)
+        return {"offset_mv": offsets[0], "step_mv": step_mv}
+
+    found, reused = cache.shared(folder, name, search)
+    try:
+        offset_mv, step_mv = float(found["offset_mv"]), float(found["step_mv"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError(f"garbled typical search {name} in {folder}") from None
+    if reused:
         log(f"typical search taken from {os.path.join(folder, name)}.json: {offset_mv:.4f} mV, step {step_mv:.4f} mV")
-        return offset_mv, step_mv
-    offsets, step_mv = measure(typical_text, netlist_path, workdir, "typical", searches=(0,), log=log, spans=spans)
-    cache.store(folder, name, {"offset_mv": offsets[0], "step_mv": step_mv})
-    return offsets[0], step_mv
+    return offset_mv, step_mv

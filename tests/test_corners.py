@@ -92,3 +92,15 @@ def test_header_mismatch_needs_models():
     print("a header without MOS models is refused")
     with pytest.raises(corners.HeaderError):
         corners.header_mismatch(".temp 27\n.param vdd=1.2\n")
+
+
+def test_nominal_header_drops_mismatch_and_seed():
+    nominal = corners.nominal_header(SLOW_COLD)
+    print(nominal)
+    assert "_mismatch" not in nominal and "seed" not in nominal
+    assert f".lib {MODELS}/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".option reltol=1e-4 method=gear\n" in nominal
+    assert ".temp -20" in nominal and ".param vdd=1.08" in nominal
+    assert not corners.header_mismatch(nominal)
+    assert corners.nominal_header(nominal) == nominal
+    assert corners.nominal_header(SLOW_COLD.replace("seed=7", "seed=8")) == nominal
