@@ -344,13 +344,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} at {vdd} V in {folder}")
 
-    # Find the trim code at the typical corner
+    # Find the trim code at the typical corner, once for the three corners
     typical, sections = corners.typical_header(header.read_text())
     for library, section in sections:
         log(f"typical header loads {library} {section}")
-    offsets, step = offset.measure(typical, str(netlist), str(folder), "typical", searches=(0,))
-    code = trim.trim_code(offsets[0], step)
-    log(f"offset {offsets[0]:.3f} mV, step {step:.3f} mV at typical, trim code {code}")
+    untrimmed, step = offset.typical_search(typical, str(netlist), str(folder), str(ROOT / "build/cache/conversion"),
+                                            log=log)
+    code = trim.trim_code(untrimmed, step)
+    log(f"offset {untrimmed:.3f} mV, step {step:.3f} mV at typical, trim code {code}")
     spent("trim search")
 
     # Measure the standard-cell drive at this corner
