@@ -39,8 +39,9 @@ falling CLK with ``comp_en`` decision is 1 when V(T2) - V(T1) - offset + noise >
 
 The offset is the comparator's untrimmed offset less the trim code's signed count of
 steps, applied while ``trim_en`` is high. The noise is a normal draw with the comparator's
-input-referred rms for each decision. The random draws come from the sample's seed, so a
-run repeats.
+input-referred rms for each decision. The random draws come from an xorshift64 generator
+written out in the model and started from the sample's seed, so a run repeats, and Icarus and
+the Verilator build give the same codes.
 
 The model leaves out settling, the comparator's kickback and its dependence on the common
 mode, charge injection and the tracking of the input switches. A sample is the input's
@@ -67,11 +68,14 @@ DAC capacitors
    each against a1, m1 and mt together and m2 against a2, and m2, m1 and mt together and
    m4 against a4 (``BALANCED`` in ``dhasar/weights.py``).
    The bench fails when the 1 Cu plates of a sample differ by less than 0.02 % of their
-   mean, because the kit's mismatch then did not reach them.
+   mean, because the kit's mismatch then did not reach them. The deck steps at up to 1 ns,
+   which read every plate within 0.015 fF of a 0.5 ns deck at fast_hot.
 
 Comparator offset and trim
    The trim code is found from the offset at typical, and the untrimmed offset and the trim
    step are measured at the bench's corner, both with the deck of the ``offset`` bench. The
+   three corners of a sample share the search at typical, which the first of them stores
+   under ``build/cache/model``. The
    model applies the trim itself, by whole steps. The searches span +-20 mV in 7 steps
    (0.31 mV) in place of the ``offset`` bench's 13, because an offset moves every threshold
    alike and so changes no linearity figure. The conversion bench gives its own trim code,
@@ -83,12 +87,16 @@ Comparator noise
    latch nodes forced to VDD) and ``.noise`` from the pair's gates to the difference of the
    drain currents is integrated from 1 kHz to 1/(2 T). T is the time that a free copy
    takes from its tail gate rising to a latch node falling by 0.35 V. The latch devices'
-   own noise is left out.
+   own noise is left out. The estimate is made once a corner, on the comparator without
+   mismatch, and shared by the samples of the corner. At fast_hot, seeds 1 and 2 with their
+   own mismatch read 0.2427 and 0.2421 mV, against 0.2428 mV without it.
 
-The DAC deck, the two offset searches and the noise deck run side by side, each in its own
-folder with one thread, and the ramp and the sine then run side by side too. A sample takes
-about 15 s on up to four idle cores: 10 s for the DAC deck and for each offset search, 4 s for
-the noise and 5 s for the model.
+The DAC deck, the two offset searches and the noise deck run side by side, two at a time,
+each in its own folder with one thread. The ramp and the sine then run in a Verilator build
+of the model and its testbench, which the first run of the bench builds under
+``build/cache/model_build`` in about 12 s and every other run reuses. The two take about
+0.1 s, against 8 s in Icarus. A sample takes about 30 s of processor time with the machine
+loaded, most of it in the DAC deck (about 12 s).
 
 Linearity and spectrum
 ----------------------
