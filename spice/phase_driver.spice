@@ -13,6 +13,8 @@ XP OUT IN VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends pd_drive
 
 * Two-input NAND
+* Connect the input that falls last to A, next to the output. A lower gate that falls while
+* the devices above it are off kicks the floating stack node below VSS.
 .subckt pd_nand A B OUT VDD VSS
 XNA OUT A MID VSS sg13_lv_nmos w=0.3u l=0.13u   $ stacked pair, twice the inverter NMOS
 XNB MID B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -27,6 +29,20 @@ XNB OUT B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPA MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ stacked pair, twice the inverter PMOS
 XPB OUT B MID VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends pd_nor
+
+* Comparator-clock NOR, with a capacitor on its PMOS stack node
+* Connect CLK to B, next to the output, so that the stack node follows CLKN while the enable
+* is low. With CLK on A, every rising CLK edge of zero and sampling kicked the node 0.13 V above
+* VDD. CLK and the enable still rise together at the end of the bit clocks, which kicked the node
+* 0.18 V above VDD until it got its capacitor. It stays at VDD through the bit clocks, so the
+* capacitor takes no charge there.
+.subckt pd_clock_nor A B OUT VDD VSS
+XNA OUT A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB OUT B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPA MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPB OUT B MID VDD sg13_lv_pmos w=0.6u l=0.13u
+XC VSS MID VSS VSS sg13_lv_nmos w=1u l=1u       $ about 9 fF while MID is high
+.ends pd_clock_nor
 
 * Delay cells, both edges, non-inverting
 * An inverter drives a poly resistor into gate capacitors, and a second inverter
@@ -88,7 +104,7 @@ Xwire PB VSS cparasitic c=10f                   $ route to the plate inverter in
 X1 C VSS PB VDD VSS pd_plate_held
 .ends pd_plate
 
-* Three-input NAND
+* Three-input NAND, inputs in the order of pd_nand
 .subckt pd_nand3 A B C OUT VDD VSS
 XNA OUT A MID1 VSS sg13_lv_nmos w=0.45u l=0.13u $ stack of three, three times the inverter NMOS
 XNB MID1 B MID2 VSS sg13_lv_nmos w=0.45u l=0.13u
@@ -101,7 +117,7 @@ XPC OUT C VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * Rising edge delayed by D3, falling edge immediate
 .subckt pd_late_rise IN OUT VDD VSS
 X1 IN DELAYED VDD VSS pd_delay_long
-X2 IN DELAYED OUTB VDD VSS pd_nand
+X2 DELAYED IN OUTB VDD VSS pd_nand
 X3 OUTB OUT VDD VSS pd_drive
 .ends pd_late_rise
 
@@ -133,11 +149,15 @@ XWS PHS VSS cparasitic c=5f
 XHS PHS PHSN VDD VSS pd_inv
 XH1 PHSN SN2 VDD VSS pd_delay_mid
 XH2 SN2 SN23 VDD VSS pd_delay_long
-XH3 SN2 SN23 SAMPLED VDD VSS pd_nand
+XH3 SN23 SN2 SAMPLED VDD VSS pd_nand
 
 * PHC_H swings to VDD2X, so an hv inverter on VDD reads it.
 XCN CLOSEDB PHC_H VSS VSS sg13_hv_nmos w=0.3u l=1u   $ long, so PHC_H must be well up
 XCP CLOSEDB PHC_H VDD VDD sg13_hv_pmos w=1u l=0.5u    $ holds CLOSEDB up while PHC_H is low
+* Gate capacitors hold CLOSEDB within the rails. PHC_H's full swing through the gates of XCN
+* and XCP kicked it 0.2 to 0.3 V past either rail.
+XCB1 VSS CLOSEDB VSS VSS sg13_lv_nmos w=1u l=1u      $ about 9 fF while CLOSEDB is high
+XCB2 VDD CLOSEDB VDD VDD sg13_lv_pmos w=1u l=1u      $ and while it is low
 XH4 SAMPLED CLOSEDB HOLDB VDD VSS pd_nand
 XH5 HOLDB HOLD VDD VSS pd_drive
 XWH HOLD VSS cparasitic c=10f                   $ to the twelve DAC2 plate gates
@@ -150,7 +170,7 @@ XWH HOLD VSS cparasitic c=10f                   $ to the twelve DAC2 plate gates
 XZ1 PHI_Z ZMID VDD VSS pd_delay_mid
 XZ2 ZMID ZDEL VDD VSS pd_delay_long
 XZ3 HOLDB RELEASED VDD VSS pd_late_rise
-XZ4 PHI_Z ZDEL RELEASED ZB VDD VSS pd_nand3
+XZ4 ZDEL RELEASED PHI_Z ZB VDD VSS pd_nand3
 XZN PHZ ZB VSS VSS sg13_lv_nmos w=1u l=0.13u    $ about 60 fF of gates and wire in 0.2 ns
 XZP PHZ ZB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XWZ PHZ VSS cparasitic c=20f
@@ -169,7 +189,7 @@ XWT TRIMEN VSS cparasitic c=10f
 * CLK forces CLKC low in one gate while the enable passes two, so an enable
 * that rises just after CLK cannot make a pulse.
 XK1 COMP_EN ENB VDD VSS pd_inv
-XK2 CLK ENB CLKN VDD VSS pd_nor
+XK2 ENB CLK CLKN VDD VSS pd_clock_nor
 XK3 CLKN CLKB VDD VSS pd_inv
 XKN CLKC CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ 30 fF of StrongARM clock in 0.15 ns
 XKP CLKC CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
