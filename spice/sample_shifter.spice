@@ -9,8 +9,8 @@
 Xinv_p inb IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 Xinv_n inb IN tailb VSS sg13_lv_nmos w=0.15u l=0.13u
 Xtail_b tailb VDD VSS VSS sg13_lv_nmos w=0.15u l=2u
-Xpre_p inc IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u         $ twice level_shifter's, for the holder's gate
-Xpre_n inc IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xpre_p inc IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+Xpre_n inc IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Xset_p ind inc VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 Xset_n ind inc taila VSS sg13_lv_nmos w=0.15u l=0.13u
 Xtail_a taila VDD VSS VSS sg13_lv_nmos w=0.15u l=2u
@@ -25,13 +25,6 @@ Xcap_b VSS nodeb VSS VSS sg13_hv_nmos w=1.5u l=1u            $ in place of level
 * output drivers
 Xout_p  OUT nodea VDD2X VDD2X sg13_hv_pmos w=3.8u l=0.5u
 Xout_n  OUT nodea VSS VSS sg13_hv_nmos w=0.4u l=0.6u     $ weak, spreads the sample gates' NMOS charge over about 3 ns
-* OUT holder, on once OUTB is up and IN is low
-* The reference gates pull DAC1's plates from VIN to VSS after OUT has fallen, and the sample
-* gates' overlap carried that edge onto OUT, 0.34 V below VSS through the weak NMOS alone.
-* The lower device releases OUT as soon as IN rises. Gated by OUTB alone, the holder kept OUT
-* low against the output PMOS at slow_cold and the shifter never switched.
-Xhold_n OUT OUTB holdm VSS sg13_hv_nmos w=1u l=0.6u     $ narrow, since its channel rides up with OUT and lifts OUTB
-Xhold_s holdm inc VSS VSS sg13_hv_nmos w=2u l=0.6u      $ only VDD on its gate
 Xoutb_p OUTB OUT VDD2X VDD2X sg13_hv_pmos w=1.5u l=0.5u  $ weaker than the NMOS, so OUTB waits for a low OUT
 Xoutb_n OUTB OUT VSS VSS sg13_hv_nmos w=2u l=0.6u        $ as the output NMOS of level_shifter
 
