@@ -114,3 +114,144 @@ comparator makes). With it and the sampling-phase shifter the bench took 6.5 cor
 slow_cold and read the rail at 1.941 VDD and start-up at 2.85 us there. In the CI run of
 commit 813e1af the rail was at least 1.929 VDD (fast_hot, VIN at 2 VDD), start-up at most
 2.85 us (slow_cold) and the deepest dip 46.0 mV (fast_hot).
+
+Level shifters
+--------------
+
+``level_shifter`` (PHC and PHSER) and ``sample_shifter`` (PHS) share one core: two hv NMOS
+pull-downs (2.7 um, L 0.6 um) against two weak cross-coupled hv PMOS loads. Each pull-down gate is
+driven by an lv inverter whose NMOS is starved by an always-on NMOS 0.15 um wide and 2 um long,
+so a pull-down turns on within about 0.1 ns and off over about 1 ns. ``pull_b`` takes IN
+inverted once (``inb``), and ``pull_a`` takes it inverted twice (``inc``, then ``ind``).
+
+Before, IN drove ``pull_a`` directly and an inverter with a 0.5 um NMOS drove ``pull_b``, so a
+pull-down turned off within about 0.15 ns. A pull-down that turns off that fast, while its drain
+still sits at VSS and the opposite load has not turned on, puts about half of its channel charge on
+a drain of a few femtofarads. In the design deck described in the notes on the phase driver
+(schematic array, no mismatch) the core nodes went 0.22 to 0.25 V below VSS in ``level_shifter``
+and 0.51 V in ``sample_shifter`` at fast_hot, where ``nodeb`` drives only one load gate. The CI run
+of commit 813e1af read 0.51 to 0.53 V of forward bias on ``xlss.xpull_b`` at every corner.
+
+The first starved inverters used a long NMOS (L 1 to 2 um) as the switch itself. Its own channel
+charge then kicked the inverter output 0.13 to 0.16 V below VSS when IN fell, so the switch is now a
+minimum device in series with a long, always-on one, whose gate never moves. The table comes
+from a deck of one shifter driven through two of the phase driver's output stages into 100 fF on
+each output, with an ideal doubled rail behind 100 Ohm (schematic, no mismatch, not kept as a
+bench). Delays run from IN's half swing to the output's half swing, for the output's rising and
+falling edge.
+
+============================================ =============== =============== ===============
+One shifter, before / after                  typical         slow_cold       fast_hot
+============================================ =============== =============== ===============
+``level_shifter`` OUT rise (ns)              0.93 / 0.97     1.55 / 1.61     0.72 / 0.76
+``level_shifter`` OUT fall (ns)              1.99 / 1.95     2.71 / 2.65     1.78 / 1.80
+``level_shifter`` core below VSS (V)         0.21 / 0.03     0.17 / 0.07     0.25 / 0.03
+``sample_shifter`` OUT rise (ns)             0.84 / 0.87     1.48 / 1.38     0.65 / 0.69
+``sample_shifter`` OUT fall (ns)             2.73 / 2.89     3.23 / 3.53     2.54 / 2.76
+``sample_shifter`` OUTB rise (ns)            4.56 / 4.72     5.47 / 5.76     4.17 / 4.39
+``sample_shifter`` core below VSS (V)        0.53 / 0.03     0.52 / 0.07     0.52 / 0.04
+``sample_shifter`` ``nodeb`` above VDD2X (V) 0.17 / 0.07     0.15 / 0.06     0.19 / 0.08
+============================================ =============== =============== ===============
+
+The sampling-phase shifter's falling edge is 0.16 to 0.30 ns later, mostly through the capacitor on
+``nodeb``, which ``pull_b`` must discharge before ``load_a`` lets ``nodea`` rise.
+
+Two things are left. The inverter outputs still overshoot VDD by 25 to 30 mV at fast_hot through the
+channel charge of their PMOS when IN rises, as before, and the starved tails dip 45 to 65 mV below
+VSS. With VDD at 1.32 V at fast_hot, both put lv pairs at 1.36 to 1.39 V, over the 1.32 V row and
+within 0.1 V of the rails.
+
+The sampling-phase shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output NMOS of ``sample_shifter`` is weak on purpose, so that PHS_H falls over about 3 ns.
+After it has fallen, the reference gates close and pull DAC1's plates from VIN to VSS, and the
+overlap of the twelve sample gates carries that edge onto PHS_H. With VIN at 2 VDD it goes 0.34 V
+below VSS at fast_hot and 0.23 V at slow_cold (design deck, schematic array), at every hold step
+and at a zero that follows sampling. That is the largest forward bias left in the shifters outside
+power-up, over the 0.3 V row at fast_hot. It was there before this change, behind the 0.51 V of
+``nodeb``.
+
+A holder on PHS_H was tried and is not used. Gated by OUTB alone (hv NMOS 2 um), it kept PHS_H at
+VSS against the output PMOS at the start of sampling at slow_cold, so the shifter never switched
+and the doubled rail sagged to 1.5 V. Stacked with a device gated by the complement of IN, it held
+the kick to 0.21 V, but it engaged while PHS_H was still crossing the sample gates' threshold and
+sped the end of the fall: in the conversion bench at fast_hot (commit ca5ac14) ``vin_excursion_v``
+rose from 0.276 V to 0.299 V, at the EN drop into a sample at VIN = 0 through 40 kOhm. A holder
+must engage only after the end of that fall and before the reference gates close, about 3 ns
+later. That needs a timed signal from the phase driver (a new port of the shifter) or a delay inside the shifter,
+and neither was done.
+
+Node ``nodeb`` of ``sample_shifter`` drives only one load gate, where ``level_shifter`` hangs its
+output stage. A gate capacitor (hv NMOS, 1.5 x 1 um) stands in for that stage, because the
+turn-on edge of ``pull_b`` otherwise kicked it 0.17 V above VDD2X.
+
+In the design deck (schematic array, no mismatch) the largest forward bias of each instance read
+as below, after the supply ramp (from 2 us) and during it.
+
+=================================== ============ ============ ============ ============
+Largest forward bias (V)            fast_hot     fast_hot     slow_cold    slow_cold
+                                    before       after        before       after
+=================================== ============ ============ ============ ============
+``xlsc`` (PHC), from 2 us           0.232        0.059        0.160        0.065
+``xlsr`` (PHSER), from 2 us         0.243        0.086        0.164        0.079
+``xlss`` (PHS), from 2 us           0.510        0.337        0.514        0.228
+``xlss``, supply ramp               0.369        0.369        0.617        0.617
+``xlsc``, supply ramp               0.155        0.154        0.286        0.286
+=================================== ============ ============ ============ ============
+
+After the change, ``xlss``'s figure from 2 us is PHS_H below VSS at a zero that follows sampling
+with VIN at 2 VDD (see "The sampling-phase shifter"), and the supply-ramp figures are PHSB_H and PHC_H above VDD2X (see
+"Above the doubled rail at power-up" below). The worst lv pair of the shifters moved from 1.33 to
+1.35 V (the inverter outputs) to 1.37 to 1.39 V (the starved tails) at fast_hot, and stays
+under 1.16 V at slow_cold.
+
+The conversion bench (``signoff sim signoff/dhasar.toml conversion``, extracted DAC array, the
+other blocks as schematics, no mismatch) logged these largest forward biases. The fast_hot run was
+made on commit ca5ac14, which still had the holder on PHS_H described above, and the typical run on
+commit babdeea, without it.
+
+=========== ====================================== ====================== ======================
+Instance    CI run of commit 813e1af               fast_hot, ca5ac14      typical, babdeea
+=========== ====================================== ====================== ======================
+``xlss``    0.51 to 0.53 V on ``pull_b`` at every  0.378 V (ramp),        0.515 V (ramp),
+            corner, 0.62 V (ramp, slow_cold)       0.160 V (holder)       0.237 V (PHS_H)
+``xlsc``    0.31 V (ramp, slow_cold)               0.160 V (ramp)         0.242 V (ramp)
+``xlsr``    not listed                             0.065 V                0.088 V
+=========== ====================================== ====================== ======================
+
+Codes, the model's agreement and the lowest top plate did not change. ``vin_excursion_v`` read
+0.299 V at fast_hot with the holder (0.276 V in the CI run of commit 813e1af) and 0.245 V at
+typical without it. Without the holder, the design deck's VIN pin through 40 kOhm dipped exactly
+as far as before the change (0.358 V at fast_hot), against 0.378 V with it. The fast_hot bench was
+not rerun without the holder.
+
+Above the doubled rail at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While VDD ramps, VDD2X stays near VSS until VDD is about 0.5 V, because no pump device conducts
+before that. VIN rises with the supply, and VMAX follows it. The sample gates' PMOS couple PHSB_H
+to VMAX, and the reference-gate inverter's PMOS on VIN couples PHC_H to VIN, so both are dragged
+up with nothing to hold them but the drain junction of their shifter's output PMOS into VDD2X.
+In the design deck at slow_cold PHSB_H reached 0.62 V above VDD2X at 0.56 us and PHC_H 0.29 V
+(0.37 V and 0.15 V at fast_hot), as in the CI run of commit 813e1af. No device on VDD can take
+that current at 0.4 to 0.6 V of supply, because the hv thresholds are about as high as that. It needs one of
+these, and neither is in the shifters' files:
+
+* a path in the pump that brings VDD2X up with VDD during the ramp (for example a device from
+  VDD to VDD2X that conducts while VDD2X is below VDD), or
+* an output stage for PHSB_H and PHC_H whose well and pull-up sit on VMAX, as the array's own
+  VIN inverters sit on VIN, which adds a VMAX port to the shifters.
+
+GC below VSS at the start of sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+GC, the off-gate of the reference gates' PMOS, is driven by an inverter on VIN in the DAC array.
+With VIN near VSS (code 0 or 5, the first sample of each run) that inverter's PMOS has no gate
+drive once PHC_H falls, so nothing drives GC. The extracted array couples GC by 9.6 fF to PHSB_H
+and by 4.9 fF to PHC_H, and both fall by the whole doubled rail at the start of sampling, so GC
+is pulled down until the drain junction of its inverter's NMOS (X108) clamps it, 0.6 V forward.
+In the schematic array, without that wiring, GC only dipped 0.09 V. A slower edge on PHSB_H or
+PHC_H does not help, since the node is left undriven and keeps whatever charge it is given, and
+the order of the two edges is fixed by sampling. The fix is in the array: a GC route away from
+PHSB_H and PHC_H (or shielded), or an inverter that still drives GC when VIN is near VSS.

@@ -456,6 +456,85 @@ crossing current at fast_hot to about a third in a design run, at the cost of a
 retuned cell, and is not used yet. The resistors take 2093 um2 of poly and the
 gate capacitors 224 um2 in all (``doc/area.md``).
 
+Stacked gates and kicked nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inner node of a stack is held only while a device above or below it conducts.
+When the gate of a lower device falls while every device above it is already off,
+its channel charge and overlap have nowhere to go but the floating node, which is
+pushed below VSS. Each NMOS stack therefore takes on its top device, next to the
+output, the input that falls last, and on its bottom device the input that falls
+first. The stack node then follows the output up while the inputs fall, and it is
+pinned to VSS while they rise.
+
+========= ============================================ ===============================
+Gate      Inputs, top to bottom                        Order of the falling edges
+========= ============================================ ===============================
+XZ4       ZDEL, RELEASED, PHI_Z                        PHI_Z, RELEASED about 9 ns
+                                                       later, ZDEL at D2 + D3
+late rise DELAYED, IN                                  IN, DELAYED at D3
+XH3       SN23, SN2                                    SN2, SN23 at D3
+XH4       SAMPLED, CLOSEDB                             CLOSEDB at the hold step,
+                                                       SAMPLED at D1 + D2 + D3
+========= ============================================ ===============================
+
+The PMOS stack of the comparator-clock NOR (``pd_clock_nor``) takes CLK next to
+its output, so that its inner node follows CLKN while the enable is low. CLK and
+the enable still rise together at the end of the bit clocks, so the inner node
+carries a gate capacitor (lv NMOS, 1 x 1 um). It sits at VDD through the bit
+clocks, so the capacitor takes no charge from the clock.
+
+CLOSEDB, the output of the hv inverter that reads PHC_H, sees the whole doubled
+rail through the gates of XCN and XCP and has little capacitance of its own. Two
+lv gate capacitors (1 x 1 um, one to each rail) hold it. They add about 0.6 ns
+to the fall of HOLD after PHC_H closes (fast_hot).
+
+The figures below come from a design deck that is not kept as a bench: the whole
+analog part with the DAC array as its schematic, the controller's outputs as
+piecewise-linear sources through 2 kOhm with 0.15 ns edges, the 1 us supply ramp
+with VIN following it to 2 VDD and the pump starting from zero, one conversion at
+VIN near 0 from 3.05 us, and an 8-clock sample at 2 VDD cut short by a return to
+zero at 4.45 us (no mismatch). The table gives the worst lv pair and the largest
+forward bias over the phase driver's devices for the whole run, and the forward
+bias again from 2 us on, after the supply ramp.
+
+================================= ============= ============= ============= =============
+Phase driver, design deck         fast_hot      fast_hot      slow_cold     slow_cold
+                                  before        after         before        after
+================================= ============= ============= ============= =============
+Worst lv pair (V)                 1.556         1.398         1.486         1.209
+Largest forward bias (V)          0.303         0.150         0.413         0.198
+Largest forward bias after 2 us   0.238         0.078         0.413         0.057
+================================= ============= ============= ============= =============
+
+Before the change the worst pair was XZ4 between ZB and MID1, 14 ns into sampling,
+and the largest forward bias was on XZ4's MID2 (0.413 V at slow_cold) or on the
+clock NOR's stack node at power-up (0.303 V at fast_hot). After it the worst pair
+is HOLD 78 mV above VDD on a plate NOR (fast_hot), and the largest forward bias
+is CLKN 0.15 to 0.2 V below VSS at 100 ns, while VDD is still near 0.1 V and the
+CLK pin already swings the whole supply. That is a property of the testbench's
+pins rather than of the gate. Inputs that step to the full supply before VDD has
+risen also kick SERB 0.12 V above VDD in the first nanosecond. XH4's stack node
+still dips 0.13 V below VSS at the first sample at slow_cold, after PHC_H has
+risen with the doubled rail at power-up while SAMPLED was low.
+
+The phase driver's edges moved by at most 0.1 ns, except HOLD's fall and the
+DAC2 plate outputs that follow it (0.6 ns later at fast_hot) and PHZ in a zero
+that follows sampling directly (0.7 ns later at fast_hot).
+
+In the conversion bench at fast_hot (``signoff sim signoff/dhasar.toml conversion
+--corner fast_hot``, extracted DAC array, schematic for the other blocks, no
+mismatch, commit ca5ac14), the phase driver's worst lv pair was 1.398 V in both
+runs (HOLD above VDD, as in the design deck) and its largest forward bias 0.154 V
+(CLKN at 100 ns). The CI run of commit 813e1af read 1.557 V on XZ4 at fast_hot,
+and 0.41 V (slow_cold) and 0.33 V (typical) of forward bias on XZ4's MID2.
+At typical (the same command with ``--corner typical``, commit babdeea) they
+were 1.284 V (XH4 between HOLDB and its stack node during the supply ramp) and
+0.181 V (CLKN at 100 ns). Every code was exact at both corners and the model
+agreed on every code. The analog power at typical read 18.90 uW, against
+18.88 uW in the CI run of commit 813e1af. By estimate, the gate capacitors on
+CLOSEDB take about 0.03 uW of that at 1 MS/s.
+
 What was not run
 ----------------
 
@@ -466,6 +545,10 @@ What was not run
   and hot swapped).
 * The gaps were measured with lumped stand-ins for the comparator and DAC
   loads, not in the whole circuit.
+* The stack order, the clock NOR's capacitor and CLOSEDB's capacitors were run in
+  the design deck at fast_hot and slow_cold only, and in the conversion bench at
+  fast_hot and typical. The design deck was not run at typical, and slow_cold was
+  not run in the conversion bench.
 
 Design notes
 ------------
@@ -522,3 +605,25 @@ Delay stages kicked past the rails
    reading inverter (NMOS 0.3 um) left D2's falling edge 0.3 ns longer than its
    rising edge at slow_cold and brought D3 within 1.1 ns of D2, so its NMOS
    became 0.4 um.
+
+Stack nodes below VSS
+   The device check of the CI run of commit 813e1af found XZ4's stack nodes
+   0.24 V below VSS at fast_hot, 1.557 V across XZ4's top NMOS and 0.41 V of
+   forward bias at slow_cold. PHI_Z, on the top device, fell first at the start of
+   sampling, then RELEASED on the bottom device and ZDEL in the middle, each with
+   both stack nodes already cut off from the output and from VSS. The inputs now
+   go from top to bottom in the reverse order of their falls, and the late-rise
+   NAND and XH3 follow the same rule.
+
+Clock NOR stack node above VDD
+   With CLK on the top PMOS of XK2, each rising CLK edge of zero and sampling
+   kicked the stack node 0.13 V above VDD (0.30 V during the supply ramp). With CLK
+   on the lower PMOS instead, the simultaneous rise of CLK and the enable at the end
+   of the bit clocks kicked it 0.18 V above VDD, so the node also got a gate
+   capacitor.
+
+CLOSEDB past both rails
+   After the stack order was fixed, CLOSEDB was the phase driver's worst node,
+   0.2 to 0.29 V past either rail, because PHC_H's 2.4 V swing reaches it through
+   the gates of the hv inverter that reads PHC_H. Two lv gate capacitors hold it
+   within 0.07 V.
