@@ -200,6 +200,10 @@ Largest forward bias (V)            fast_hot     fast_hot     slow_cold    slow_
 ``xlsc``, supply ramp               0.155        0.154        0.286        0.286
 =================================== ============ ============ ============ ============
 
+At typical the design deck read, before and after, 0.197 and 0.054 V on ``xlsc``, 0.202 and
+0.075 V on ``xlsr`` and 0.525 and 0.292 V on ``xlss`` from 2 us on, and during the ramp 0.506 V
+on ``xlss`` and 0.213 V on ``xlsc`` after the change.
+
 After the change, ``xlss``'s figure from 2 us is PHS_H below VSS at a zero that follows sampling
 with VIN at 2 VDD (see "The sampling-phase shifter"), and the supply-ramp figures are PHSB_H and PHC_H above VDD2X (see
 "Above the doubled rail at power-up" below). The worst lv pair of the shifters moved from 1.33 to

@@ -507,6 +507,9 @@ Largest forward bias (V)          0.303         0.150         0.413         0.19
 Largest forward bias after 2 us   0.238         0.078         0.413         0.057
 ================================= ============= ============= ============= =============
 
+At typical the design deck read 1.530 V and 0.332 V before the change (both on
+XZ4), and 1.284 V and 0.178 V after it (0.080 V from 2 us on).
+
 Before the change the worst pair was XZ4 between ZB and MID1, 14 ns into sampling,
 and the largest forward bias was on XZ4's MID2 (0.413 V at slow_cold) or on the
 clock NOR's stack node at power-up (0.303 V at fast_hot). After it the worst pair
@@ -546,9 +549,8 @@ What was not run
 * The gaps were measured with lumped stand-ins for the comparator and DAC
   loads, not in the whole circuit.
 * The stack order, the clock NOR's capacitor and CLOSEDB's capacitors were run in
-  the design deck at fast_hot and slow_cold only, and in the conversion bench at
-  fast_hot and typical. The design deck was not run at typical, and slow_cold was
-  not run in the conversion bench.
+  the design deck at the three corners and in the conversion bench at fast_hot and
+  typical. slow_cold was not run in the conversion bench.
 
 Design notes
 ------------
