@@ -21,7 +21,7 @@ def main():
 
     try:
         # run one sample at 2 VDD and take every terminal pair
-        worst, found = comparator_lv.measure(bench.header, bench.netlist_path, bench.workdir)
+        worst, bias, found = comparator_lv.measure(bench.header, bench.netlist_path, bench.workdir)
     except (OSError, ValueError, RuntimeError, KeyError, rawfile.RawError,
             stress.StressError) as error:
         print(f"comparator_lv: failed: {error}", file=sys.stderr)
@@ -35,9 +35,13 @@ def main():
         volts, device, node, other, when = worst[oxide]
         print(f"comparator_lv: worst {oxide} pair {volts:.4f} V on {device} between {node} and {other} "
               f"at {when * 1e9:.2f} ns")
+    volts, device, bulk, diffusion, when = bias
+    print(f"comparator_lv: largest forward bias {volts:.4f} V on {device} from {bulk} to {diffusion} "
+          f"at {when * 1e9:.2f} ns")
 
     print(f"lv_pair_max_v = {worst['lv'][0]:.4f}")
     print(f"hv_pair_max_v = {worst['hv'][0]:.4f}")
+    print(f"junction_forward_max_v = {volts:.4f}")
     print(f"comparator_lv: {time.monotonic() - start:.1f} s")
     return 0
 

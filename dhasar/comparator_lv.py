@@ -39,8 +39,20 @@ def build_deck(header_path, netlist_path, vdd, devices, raw_name):
                                 zero_edge=offset.ZERO_END + 0.3, control=control)
 
 
+def summarize(waves, devices):
+    """Return the worst pair of each class and the largest forward bias over a whole run.
+
+    The pairs are {class: (volts, device, node, other, time)} and the bias is (volts, device,
+    bulk, diffusion, time).
+    """
+    if "time" not in waves:
+        raise StressRunError("the run saved no time vector")
+    every = waves["time"] >= 0
+    return stress.by_class(stress.worst(waves, devices, every)), stress.forward(waves, devices, every)
+
+
 def measure(header_text, netlist_path, workdir, log=print):
-    """Return (worst pair by class, devices) over the whole run: {class: (volts, device, node, other, time)}."""
+    """Return (worst pair by class, largest forward bias, devices) over the whole run, as summarize gives them."""
     if not os.path.isfile(netlist_path):
         raise StressRunError(f"missing netlist {netlist_path}")
     with open(netlist_path) as handle:
@@ -55,7 +67,4 @@ def measure(header_text, netlist_path, workdir, log=print):
     except ngspice.SimulationError as error:
         raise StressRunError(str(error)) from None
     waves = rawfile.read(os.path.join(workdir, raw_name))
-    if "time" not in waves:
-        raise StressRunError("the run saved no time vector")
-    found = stress.worst(waves, devices, waves["time"] >= 0)
-    return stress.by_class(found), devices
+    return (*summarize(waves, devices), devices)

@@ -27,8 +27,7 @@ XZGN GN PHSER VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XZGP
 * isolation enable
 * The switches close only in the bit cycles, once TRIMEN has risen with the hold step and its
 * delay has passed, and once the tail is off. CLKC opens them at once.
-XTRDP TRDB TRIMEN VDD VDD sg13_lv_pmos w=0.3u l=6u $ long channel: closes about 2 ns after the hold step
-XTRDN TRDB TRIMEN VSS VSS sg13_lv_nmos w=0.15u l=6u
+XTRD TRIMEN TRDB VDD VSS comparator_delay_trim $ closes about 2 ns after the hold step
 XOR1 CLOSE PHSER OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
 XOR2 OR1 TRDB OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
 XOR3 OR2 CLKD OR3 VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -44,9 +43,8 @@ XOPN OPEN CLOSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSH SWG SWGB OPEN CLOSE VDD2X VSS comparator_shifter
 
 * tail delay
-XDLYP CLKB CLKC VDD VDD sg13_lv_pmos w=0.3u l=3u $ long channel: the tail waits for the switches to open
-XDLYN CLKB CLKC VSS VSS sg13_lv_nmos w=0.15u l=3u
-XTAILP CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail gate
+XDLY CLKC CLKB VDD VSS comparator_delay_tail $ the tail waits for the switches to open
+XTAILP CLKD CLKB VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak: a fast tail turn-on lifts XP and XN 0.13 V above VDD at fast_hot
 XTAILN CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * regenerative latch
@@ -70,10 +68,12 @@ XM14 SN LN VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ matches XM12
 * NOR latch, Q high when INP wins
 XM15 Q1 SN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ stacked pull-up, wider than the NMOS
 XM16 Q QB Q1 VDD sg13_lv_pmos w=0.8u l=0.13u $ stacked pull-up
+XCQ1 VSS Q1 VSS VSS sg13_lv_nmos w=1u l=0.5u $ gate capacitor: QB's rise lifted the floating Q1 0.1 V above VDD
 XM17 Q SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 XM18 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 XM19 QB1 SP VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ matches XM15
 XM20 QB Q QB1 VDD sg13_lv_pmos w=0.8u l=0.13u $ matches XM16
+XCQ2 VSS QB1 VSS VSS sg13_lv_nmos w=1u l=0.5u $ matches XCQ1
 XM21 QB SP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 XM22 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 
@@ -176,6 +176,35 @@ XSHB SWGB CLOSE VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XSHG
 XSHLG SWG SWGB VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ weak: little crowbar charge from the rail
 XSHLB SWGB SWG VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ matches XSHLG
 .ends comparator_shifter
+
+* Delay cells, both edges, inverting
+* An inverter drives a poly resistor into gate capacitors, and a second inverter reads the
+* slow node. No gate on the slow node switches, so the node follows its RC and stays within
+* the rails. The long-channel inverters that these replace kicked their own outputs about
+* 0.9 V past either rail.
+.subckt comparator_delay_trim IN OUT VDD VSS
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on-resistance about a tenth of the resistor
+XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ the NMOS's on-resistance, for equal edges
+XR FEED SLOW VSS rppd w=0.5u l=115u $ SWG closes about 2.1 ns after the plate edge at typical
+XCN VSS SLOW VSS VSS sg13_lv_nmos w=1u l=2u $ gate capacitor, inverted while SLOW is high
+XCP VDD SLOW VDD VDD sg13_lv_pmos w=1u l=2u $ gate capacitor, inverted while SLOW is low
+XN2 MID SLOW VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ reads SLOW
+XP2 MID SLOW VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ near the NMOS width, so the threshold sits near VDD/2
+XN3 OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
+XP3 OUT MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends comparator_delay_trim
+
+.subckt comparator_delay_tail IN OUT VDD VSS
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as in the trim delay
+XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as in the trim delay
+XR FEED SLOW VSS rppd w=0.5u l=60u $ about 1 ns at typical
+XCN VSS SLOW VSS VSS sg13_lv_nmos w=1u l=1u $ small: it switches every bit cycle, and each cycle draws its charge from VDD
+XCP VDD SLOW VDD VDD sg13_lv_pmos w=1u l=1u $ matches XCN
+XN2 MID SLOW VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ as in the trim delay
+XP2 MID SLOW VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ as in the trim delay
+XN3 OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
+XP3 OUT MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends comparator_delay_tail
 
 .subckt comparator_and3 Y A B C VDD VSS
 XM1 YB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, switches once a conversion
