@@ -37,10 +37,19 @@ XNR2 CLOSE TRDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XNR3 CLOSE CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XNR4 CLOSE CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ opens the switches first
 XOPP OPEN CLOSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XOPN OPEN CLOSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XOPN OPEN CLOSE VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ weak: SWG's pull-down lets go only after SWGB has fallen
+
+* late release of SWGB's pull-down
+* Each pull-down of the shifter turns on at once and lets go only once the other side has
+* swung. A pull-down that let go first left its node floating while the cross-coupled load's
+* gate swung 2.4 V, which pulled the node 0.3 to 0.48 V below VSS.
+XCBP CB CLOSE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCBN CB CLOSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XLATEP CLOSEL CB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XLATEN CLOSEL CB VSS VSS sg13_lv_nmos w=0.15u l=0.65u $ weak: SWGB's pull-down lets go only after SWG has fallen
 
 * switch gate shifter to VDD2X
-XSH SWG SWGB OPEN CLOSE VDD2X VSS comparator_shifter
+XSH SWG SWGB OPEN CLOSEL VDD2X VSS comparator_shifter
 
 * tail delay
 XDLY CLKC CLKB VDD VSS comparator_delay_tail $ the tail waits for the switches to open
