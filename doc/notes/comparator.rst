@@ -54,32 +54,55 @@ tail gate CLKD low            the tail is off, and at the start of zero ``PHSER`
 ============================= ===================================================================
 
 ``TRIMEN`` is the phase driver's D2 output, which leaves within 0.5 ns of the plate
-inputs at hold. Its rise is delayed in the comparator by a long-channel inverter
-(L = 6 um). The shifter pulls SWG down through a 2 um hv NMOS with VDD on its gate, and
-only its rise waits for the cross-coupled PMOS loads. The tail's own delay inverter
-(L = 3 um) makes the tail wait until SWG has fallen.
+inputs at hold. In the comparator its rise passes an RC delay cell (TRDB) before it can close
+the switches, and ``CLKC`` passes a shorter one (CLKB) before it turns the tail on, so that the
+tail waits until SWG has fallen. Each cell is an inverter that drives an ``rppd`` resistor
+into two gate capacitors, one NMOS to VSS and one PMOS to VDD, then an inverter that reads
+the slow node and a second one that buffers it. A cell therefore inverts, with about the same
+delay on both edges. No gate on the slow node switches, so the node follows its RC and stays
+within the rails.
 
-The figures below come from design runs of the offset deck on the schematic at the
-corners' headers of mismatch sample 3, with the comparator's VDD2X on a source of its
-own. The plate step is a 1 ns edge through 1 kOhm, with ``TRIMEN`` rising at its start,
-as at hold. These runs are not part of the project's benches.
+================ ============= ====================== =======================================
+Cell             Resistor      Gate capacitors        Delay
+================ ============= ====================== =======================================
+trim delay       0.5 x 115 um  1 x 2 um each          SWG closes about 2.1 ns after the plate
+                                                      edge at typical
+tail delay       0.5 x 60 um   1 x 1 um each          about 1 ns at typical
+================ ============= ====================== =======================================
 
-================================================ ========= ========= =========
-Figure                                           typical   slow_cold fast_hot
-================================================ ========= ========= =========
-SWG past 1.2 V after the plate edge ends (ns)    2.10      2.95      1.82
-Tail gate at VDD/2 after SWG falls past 1 V (ns) 0.71      0.73      0.73
-VDD2X charge, closing edge (fC)                  21.6      21.6      23.4
-VDD2X charge, opening edge (fC)                  13.7      14.0      13.5
-GP less T2, 12 ns after closing (uV)             below 1   below 1   below 1
-================================================ ========= ========= =========
+The tail delay switches in every bit cycle and draws its capacitor charge from VDD each
+time, so its capacitors are a quarter of the phase driver's. The tail's driver has a weak
+PMOS (0.15 x 0.5 um), so that the tail turns on slowly (see Failures met).
 
-The closing edge takes 21.6 to 23.4 fC from the doubled rail, over the 20 fC budget by
-up to 17 %, most of it as crowbar current in the load that still holds SWGB high while
-the pull-down with VDD on its gate takes it low. The rail supplies eight closings and
-eight openings a conversion, 0.28 pC at typical, which the doubler draws twice over
-from VDD: 0.68 uW at 1 MS/s. The shifter's lv logic was not measured apart from the
-comparator. The ``pump`` bench does not carry this load yet.
+The shifter pulls SWG down through a 2 um hv NMOS with VDD on its gate, and only its rise
+waits for the cross-coupled PMOS loads. Each of its two pull-downs turns on at once but lets
+go only after the other side has swung. OPEN falls through a weak NMOS (0.15 x 0.6 um), and
+SWGB's pull-down takes CLOSEL, a copy of CLOSE whose fall passes a weak NMOS (0.15 x 0.65 um).
+The shifter's own netlist is unchanged, so the ``pump`` bench loads the rail with it as before.
+
+The figures below come from design runs of the ``comparator_lv`` deck (a sample at 2 VDD, trim
+code 0, one evaluation) on the schematic at the corners' headers without mismatch, before
+(long-channel delays, commit 0dab63b) and after this change. The VDD2X charge is taken over
+10 ns from the hold step and from the rise of ``CLKC``. These runs are not part of the
+project's benches. GP less T2 after closing was not measured again.
+
+================================================ ================ ================ ================
+Figure, before and after                         typical          slow_cold        fast_hot
+================================================ ================ ================ ================
+SWG past 1.2 V after the plate edge ends (ns)    2.09, 2.07       2.97, 2.88       1.78, 1.84
+Tail gate at VDD/2 after SWG falls past 1 V (ns) 0.75, 0.85       0.75, 1.06       0.78, 0.81
+VDD2X charge, closing edge (fC)                  23.1, 17.9       23.3, 18.1       24.5, 19.1
+VDD2X charge, opening edge (fC)                  13.8, 11.2       14.6, 11.8       13.7, 13.3
+================================================ ================ ================ ================
+
+The closing edge now takes 17.9 to 19.1 fC from the doubled rail, within the 20 fC budget,
+against 23.1 to 24.5 fC before. Most of the earlier charge was crowbar current in the load
+that still held SWGB high while the pull-down with VDD on its gate took it low. The earlier
+design runs at the headers of mismatch sample 3 read 21.6 to 23.4 fC. The rail supplies
+eight closings and eight openings a conversion, 0.23 pC at typical, which the doubler draws
+twice over from VDD: 0.56 uW at 1 MS/s. The ``pump`` bench drives its copy of the shifter
+with complementary edges and not with the late release, so it still loads the rail with
+about the earlier charge.
 
 Offset trim
 -----------
@@ -200,8 +223,9 @@ Results
 
 These figures come from the schematic, from
 ``signoff sim signoff/dhasar.toml offset --corner CORNER --samples 40 -j 3`` at each corner
-(seeds 1 to 40), in the working tree of this change. The untrimmed offset and the code
-come from the typical corner of each seed in every run, so their figures repeat.
+(seeds 1 to 40), with the hv isolation switches and the long-channel delay inverters, before
+the RC delay cells. The untrimmed offset and the code come from the typical corner of each
+seed in every run, so their figures repeat.
 
 =============================================== ============== ============== ==============
 Figure                                          typical        slow_cold      fast_hot
@@ -236,6 +260,35 @@ twice the aim of 36. A sample runs 23 search runs of 87 to 157 ns and four step 
 each with the step cap, in two ngspice processes. Ten to eleven of 40 shifts at typical and
 fast_hot lay outside the high search's first span and cost a deck of 8 more runs.
 
+Offset with the RC delay cells
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The offset bench ran on 10 seeds at each corner before the RC delay cells (commit 0dab63b) and
+after them (commit 910889a), with
+``signoff sim signoff/dhasar.toml offset --corner CORNER --samples 10 -j 2`` (schematic,
+seeds 1 to 10). Note that the kit draws each device's mismatch in the order of the netlist,
+and the change adds and removes devices ahead of the latch and the trim drivers, so the same
+seed gives another comparator: the untrimmed offset of seed 1 reads 0.597 mV before and
+0.776 mV after. The two columns therefore compare two sets of 10 draws, not the same devices.
+
+========================================== ============== ============== ==============
+Figure, before and after                   typical        slow_cold      fast_hot
+========================================== ============== ============== ==============
+Offset after 0 with the code, largest (mV) 0.251, 0.229   0.879, 1.003   1.350, 1.006
+Offset after 0, sigma (mV)                 0.133, 0.113   0.443, 0.453   0.739, 0.621
+Offset shift, largest (mV)                 0.218, 0.218   0.196, 0.196   0.250, 0.250
+Trim step, before (mV)                     0.599 to 0.605 0.540 to 0.545 0.658 to 0.664
+Trim step, after (mV)                      0.599 to 0.604 0.539 to 0.544 0.657 to 0.663
+Untrimmed offset at typical, sigma (mV)    1.63, 1.38
+========================================== ============== ============== ==============
+
+The offset row of 2 mV and the ``isolation_shift`` row are met at every corner in both sets,
+and the trim step is unchanged. The 1 mV stretch is missed at fast_hot in 2 of 10 seeds
+before (seeds 6 and 10) and in 1 after (seed 10, 1.006 mV), and at slow_cold in 1 seed
+after (seed 3, 1.003 mV), where none of the 10 before missed it. Because the draws differ,
+these runs do not tell whether the change moved the slow_cold offset, and a comparison on the
+same draws was not made.
+
 Whole circuit
 -------------
 
@@ -256,32 +309,52 @@ Device voltages
 ---------------
 
 The ``comparator_lv`` bench (``benches/comparator_lv.py``) runs the offset deck once, at
-trim code 0 without mismatch, through zero, a sample at 2 VDD, hold and one evaluation,
-and takes the largest voltage across every terminal pair of every MOS device of the
-comparator. Its device map is read from the netlist by the conversion bench's walker
-(``dhasar.stress.walk``), so a device's class follows its model name. It prints ``lv_pair_max_v`` and ``hv_pair_max_v``
-and names the worst device and time in its log.
+trim code 0 without mismatch, through zero, a sample at 2 VDD, hold and one evaluation.
+Its device map is read from the netlist by the conversion bench's walker
+(``dhasar.stress.walk``), so a device's class follows its model name. Over every MOS device of
+the comparator it takes the largest voltage across any terminal pair and the largest forward
+bias from bulk to drain or source, and prints the following figures, naming the worst device,
+nodes and time of each in its log.
 
-=========================================== ========== ========== ==========
-Figure (schematic, no mismatch)             typical    slow_cold  fast_hot
-=========================================== ========== ========== ==========
-lv pair, largest (V)                        2.130      2.028      2.185
-hv pair, largest (V)                        2.878      2.609      3.071
-=========================================== ========== ========== ==========
+====================== ===================================================================
+Figure                 Meaning
+====================== ===================================================================
+lv_pair_max_v          largest terminal pair of any ``sg13_lv`` device
+hv_pair_max_v          largest terminal pair of any ``sg13_hv`` device
+junction_forward_max_v largest forward bias of a junction, negative when every one is reversed
+====================== ===================================================================
 
-The isolation switches are within their class, but three lv nodes are not. The outputs of
-the two long-channel delay inverters, TRDB (L = 6 um) and CLKB (L = 3 um, 2 um before this
-change), are pushed above VDD when their inputs rise, through the gate capacitance of their
-own devices into a node that carries only a few femtofarads: TRDB reached 2.18 V and CLKB
-2.15 V at fast_hot. The pair's drain XP reached 1.41 V above VSS at the start of evaluation,
-through the clock feedthrough of the precharge PMOS, as it already did with the lv switches.
-These stand in ``signoff/pending`` (``comparator_lv_fault`` and the ``lv_pair`` row). Because
-the comparator already fails the lv class, the bench has no row yet, so ``signoff run`` does
-not run it, and the planted fault that puts one isolation switch
-back on an lv device has no entry: a switch on the top plate would add about 1.9 V, below
-the 2.18 V that the good design already shows. Note that any lv gate whose input switches
-overshoots by some millivolts, so a limit of 1.32 V at the 1.32 V supply of fast_hot needs
-its margin stated before it can gate.
+The figures after this change come from
+``signoff sim signoff/dhasar.toml comparator_lv --corner CORNER`` at each corner (schematic, no
+mismatch, commit 910889a). Those before it come from design runs of the same deck and the same
+summary on the netlist of commit 0dab63b.
+
+================ =================== =================== ======================
+Figure (V)       typical             slow_cold           fast_hot
+================ =================== =================== ======================
+lv pair, before  2.130 (XNR2, TRDB)  2.028 (XNR2, TRDB)  2.185 (XNR2, TRDB)
+lv pair, after   1.267 (XOR3, CLKD)  1.174 (XOPP, OPEN)  1.385 (XLATEP, CLOSEL)
+hv pair, after   2.601 (XSHLG)       2.432 (XSHLG)       2.798 (XSHLG)
+forward, before  0.930 (XTRDP, TRDB) 0.948 (XTRDP, TRDB) 0.865 (XTRDP, TRDB)
+forward, after   0.201 (XSHG, SWG)   0.272 (XSHG, SWG)   0.140 (XSHLB, SWGB)
+================ =================== =================== ======================
+
+Every lv node of the comparator now stays within 0.1 V of its rails at the three corners,
+and no junction is forward-biased by more than 0.3 V. The largest excursions in the same runs
+are these. At fast_hot CLOSEL dips 65 mV and CLKD 62 mV below VSS, when the weak devices that
+slow their edges let the input edge through, T4B rises 56 mV above VDD when ``TRIMEN`` switches
+the trim gates, and XP and XN rise 54 mV above VDD when the tail turns on. At slow_cold OPEN
+dips 94 mV and CLOSEL 86 mV below VSS, the closest to the 0.1 V margin. Before this change the
+same runs showed TRDB and CLKB up to 0.93 V and 0.83 V past the rails, Q1 0.10 V above VDD
+at typical, XP 0.09 V above VDD at fast_hot and the shifter's SWGB 0.48 V below VSS at
+typical.
+
+At fast_hot VDD is 1.32 V, the class voltage itself, so an overshoot of any lv node puts its
+pairs over 1.32 V: the bench reads 1.385 V there. A row of 1.32 V at three corners on
+``comparator_lv.lv_pair_max_v`` is therefore not met, and it is not added, nor is the planted
+fault that puts XSWN back on an lv device, which such a row would catch (a design run with
+the switch on ``sg13_lv_nmos`` read 2.703 V at fast_hot, from XSWN's gate to VSS). The bench
+stands in the configuration with no row, so ``signoff run`` does not run it.
 
 Design runs on the drift at fast_hot
 ------------------------------------
@@ -361,16 +434,64 @@ Decision read 12 ns into the evaluation
    of 0.2 ns throughout) gave 0.05 to 0.63 mV for the same seeds.
 
 Tail before the switches at slow_cold
-   With a 1 um shifter pull-down and the tail's delay inverter at L = 2 um, the tail
-   turned on 0.47 ns before SWG had fallen to 1 V at slow_cold (sample 3), so the pair's
-   kickback reached the top plates. A 2 um pull-down and L = 3 um gave 0.71 to 0.73 ns of
-   margin at every corner.
+   Before the RC delay cells, with a 1 um shifter pull-down and the tail's delay inverter at
+   L = 2 um, the tail turned on 0.47 ns before SWG had fallen to 1 V at slow_cold (sample 3),
+   so the pair's kickback reached the top plates. A 2 um pull-down and L = 3 um gave 0.71 to
+   0.73 ns of margin at every corner.
 
 Sampling time and the shift at slow_cold
    With 30 ns of sampling at 2 VDD the shift of slow_cold sample 3 read 0.118 mV, against
    0.060 mV after 90 ns, because the series switch joins top plates near 1.2 V slowly
    there. The sample at 2 VDD now lasts one clock. After a sample at 0 the offset read the
    same after 30 and 90 ns.
+
+Delay inverters kicked past the rails
+   The long-channel delay inverters (XTRDP/XTRDN at L = 6 um, XDLYP/XDLYN at L = 3 um) drove
+   TRDB and CLKB, which carry only a few femtofarads, and their own gate capacitance passed
+   each input edge onto them: TRDB reached 2.185 V and CLKB 2.147 V at fast_hot, and XTRDP's
+   drain junction was forward-biased by 0.95 V at slow_cold. They were replaced by the RC
+   delay cells above. The design runs of this entry and the next three used the
+   ``comparator_lv`` deck on copies of the netlist at the corners' headers without mismatch,
+   outside the project's benches.
+
+Delay cells drew charge in every bit cycle
+   A first cut with the phase driver's gate capacitors (2 x 2 um) in both cells took 49 fC
+   more from VDD over the 10 ns after the rise of ``CLKC`` at typical (333 against 284 fC),
+   because each cell draws its capacitors' charge from VDD on every cycle. The tail delay now
+   has capacitors of 1 x 1 um on 60 um of resistor and the trim delay 1 x 2 um on 115 um.
+   The same figure now reads 301 fC at typical. Over one whole bit cycle (``CLKC`` up for
+   10 ns and down for 10 ns, with a 10 mV input) the comparator now takes 427 fC from VDD at
+   typical against 432 fC before, and 948 against 973 fC at fast_hot, because the slow tail
+   edge draws less crowbar current than the earlier one. The trim delay adds about 47 fC once
+   a conversion at hold. The current once the evaluation has settled reads 14.3 nA against
+   14.0 nA at typical and 147 against 125 nA at fast_hot. The analog power of the whole
+   circuit was not measured again, because the conversion bench was not run.
+
+Tail turn-on lifted XP and XN
+   The RC cell's buffered output drove the tail's inverter (then a 1 um PMOS) with a sharp
+   edge, the tail gate rose in well under 0.1 ns, and the input pair's channel charge, taken
+   in part from its floating drains, lifted XP and XN to 1.455 V at fast_hot, 0.135 V above VDD. The
+   long-channel delay had given a slower edge and 1.413 V. A tail PMOS of 0.3 x 0.3 um gave
+   1.419 V, and the kept 0.15 x 0.5 um gives 1.374 V. The precharge PMOS's clock feedthrough,
+   once taken for the cause, lifts XP by only about 0.03 V before the tail turns on.
+
+Stacked node of the output latch
+   Q1, between XM15 and XM16, floats while SN is high, and QB's rise lifted it 0.104 V above
+   VDD at typical, as it did before the delay cells. A gate capacitor of 1 x 0.5 um on Q1 and
+   on QB1 brings it to 0.024 V. A 1 x 1 um capacitor on T4B, tried against its 56 mV at
+   fast_hot, took off only 8 mV and was not kept.
+
+Shifter nodes below VSS
+   At the opening edge SWGB's pull-down let go while SWG still stood at VDD2X, and the fall of
+   SWG pulled the floating SWGB through the gate of its load to -0.48 V at typical. At the
+   closing edge SWG fell to -0.29 V in the same way. Each forward-biased the pull-down's drain
+   junction. SWGB's pull-down on an inverted copy of OPEN with a slow fall brought SWGB to
+   -0.12 V but left SWG at -0.31 V. Driving it from CLOSE or the inverted OPEN, with a fast
+   fall, gave -0.25 V and -0.30 V. The kept circuit slows the fall of both pull-down gates, so
+   that each lets go after the other side has swung: the forward bias reads 0.201, 0.272 and
+   0.140 V at typical, slow_cold and fast_hot. The cost is OPEN dipping 94 mV below VSS at
+   slow_cold through its weak NMOS (0.15 x 0.6 um), and the gain is less crowbar charge from
+   the rail (Input isolation).
 
 Design notes
 ------------
