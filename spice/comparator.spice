@@ -187,12 +187,12 @@ XSHLB SWGB SWG VDD2X VDD2X sg13_hv_pmos w=0.3u l=0.5u $ matches XSHLG
 .ends comparator_shifter
 
 * Delay cells, both edges, inverting
-* An inverter drives a poly resistor into gate capacitors, and a second inverter reads the
-* slow node. No gate on the slow node switches, so the node follows its RC and stays within
+* An inverter drives a poly resistor into gate capacitors, a second inverter reads the slow
+* node and a third buffers it. No gate on the slow node switches, so the node follows its RC and stays within
 * the rails. The long-channel inverters that these replace kicked their own outputs about
 * 0.9 V past either rail.
 .subckt comparator_delay_trim IN OUT VDD VSS
-XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on-resistance about a tenth of the resistor
+XN1 FEED IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on-resistance a small part of the resistor's, so the MOS corner moves the delay little
 XP1 FEED IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ the NMOS's on-resistance, for equal edges
 XR FEED SLOW VSS rppd w=0.5u l=115u $ SWG closes about 2.1 ns after the plate edge at typical
 XCN VSS SLOW VSS VSS sg13_lv_nmos w=1u l=2u $ gate capacitor, inverted while SLOW is high
