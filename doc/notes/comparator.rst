@@ -285,9 +285,18 @@ Untrimmed offset at typical, sigma (mV)    1.63, 1.38
 The offset row of 2 mV and the ``isolation_shift`` row are met at every corner in both sets,
 and the trim step is unchanged. The 1 mV stretch is missed at fast_hot in 2 of 10 seeds
 before (seeds 6 and 10) and in 1 after (seed 10, 1.006 mV), and at slow_cold in 1 seed
-after (seed 3, 1.003 mV), where none of the 10 before missed it. Because the draws differ,
-these runs do not tell whether the change moved the slow_cold offset, and a comparison on the
-same draws was not made.
+after (seed 3, 1.003 mV), where none of the 10 before missed it.
+
+To compare the same draws, both netlists were run again with every device that differs moved
+to the end of the comparator's subcircuit (the long-channel inverters in the one, the delay
+cells, the latch capacitors and the late-release gates in the other), which changes no
+connection. The untrimmed offsets of the two then agree within 0.022 mV and every code is
+the same, so the devices ahead of them draw alike. Over seeds 1 to 10 at slow_cold and
+fast_hot (design runs of the ``offset`` bench, schematic, outside the project's benches), the
+change moved the trimmed offset by at most 0.011 mV at slow_cold and 0.045 mV at fast_hot, the
+shift by at most 0.012 mV, and the trim step by less than 0.1 uV. The largest trimmed offset
+read 0.824 mV at slow_cold in both, and 1.028 mV before and 0.994 mV after at fast_hot. The
+stretch miss at slow_cold above therefore comes from another draw and not from the change.
 
 Whole circuit
 -------------
