@@ -169,12 +169,25 @@ held difference and counts as trim. The trim step is the held difference at code
 15, read at the same time in two runs that stop at ``CLKC``.
 
 The bench first derives the typical header of the same sample (``dhasar.corners``) and
-prints the model sections it loaded. One ngspice process at typical searches the offset
-after a sample at 0 at code 0 and measures the step, and the code comes from
-``trim_code``. A second process at the bench's own corner searches, with that code, the
-offset after a sample at 0 and then the offset after a sample at 2 VDD, centred on the
-first flip point. At the typical corner the second process leaves the step out and the
-figure is the typical one.
+prints the model sections it loaded. At typical it searches the offset after a sample at 0
+at code 0 and measures the step, and the code comes from ``trim_code``. The three corners of
+a sample share that search: the first run that needs it stores it under ``build/cache/offset``
+with a key made of the typical header, the comparator's netlist and the bench's code, and the
+others wait for it and read it. At the bench's own corner it then searches, with that code,
+the offset after a sample at 0 and then the offset after a sample at 2 VDD, centred on the
+first flip point. At the typical corner the step is not measured twice and the figure is the
+typical one.
+
+Each search starts from a state. One ngspice process runs zero and sampling for each code and
+sample up to 4 ns before the series switch opens, and writes every node's level there, and
+it runs the two step runs. Each search then bisects in a process of its own, each run starting
+from that state with every node set by ``.ic`` and the phases' later edges moved by the same
+time. A start after the switch had opened, while the top plates float, read the held
+difference 3 uV low at fast_hot (seed 1); from the driven plates it read within 0.1 uV of a
+whole run. The search runs step at up to 0.4 ns after the hold step, and the start and step
+runs at up to 0.2 ns as before. Over four seeds at typical and two at slow_cold and fast_hot
+the offsets, codes and steps read as with whole runs at 0.2 ns, within 11 uV, one interval of
+the final grid.
 
 =========== ================================================== =====================
 Search      Spans in turn (half span, runs)                    Centre
@@ -186,9 +199,9 @@ after 2 VDD 0.234 mV in 5, 1.875 mV in 8, 7.5 mV in 10         flip after 0
 
 Every span ends on a final interval of 14.6 uV of plate difference, on the grid of the
 widest, so a flip inside a narrow span gives the figure of the wide one in fewer runs. A
-search whose flip lies outside its span runs again alone over its next span, in a deck of
-its own (``corner_span2.log`` and so on), together with any search centred on it; a search
-centred on one that held takes that flip as a number. The bench exits non-zero when a
+search whose flip lies outside its span runs again over its next span, in a process of its own
+(``corner_low_span2.log`` and so on), before any search centred on it, which takes the final
+flip as a number. The bench exits non-zero when a
 simulation, a measure or the search fails, when a gain lies outside 0.5 to 1, and when a
 flip lies outside a search's last span (``dhasar/offset.py``).
 
@@ -210,7 +223,7 @@ conversion bench's trim search and the model's offset runs need.
 You run it at one corner with
 ``signoff sim signoff/dhasar.toml offset --corner typical --samples 40 -j 3``.
 
-Every run keeps a step cap of 0.2 ns. In design runs at slow_cold (sample 3) a cap of
+Zero and sampling keep a step cap of 0.2 ns. In design runs at slow_cold (sample 3) a cap of
 1 ns in sampling moved the offsets by up to 0.056 mV, through the charge that integration
 errors leave on the floating top plates, and without a cap in evaluation a latch resolving
 slowly near the flip can drive a Newton step to NaN (see Failures met). The decision is
