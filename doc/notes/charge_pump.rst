@@ -4,6 +4,165 @@ Charge pump and level shifters
 The figures below come from the schematic, in runs of the ``pump`` testbench and of copies of it
 with extra probes, with VIN at 2 x VDD unless stated.
 
+Output well and phase timing at power-up
+----------------------------------------
+
+The two output PMOS share one n-well, which a cross-coupled pair of small hv PMOS (``Xwell_a``,
+``Xwell_b``) connects to whichever flying node is high. That node is at or above the rail while
+it transfers, so the well never sits below the drain of a conducting output device. While VDD
+ramps below the hv thresholds neither well switch conducts, and 27 fF of MIM from the well to VDD
+lifts the well with the supply. Each flying node is precharged a threshold below VDD by an
+hv NMOS diode from VDD (``Xchg_a``, ``Xchg_b``), because the recharge switches get no gate drive
+until the other flying node is boosted. The phase-B driver takes CLK through about 10 kOhm of
+rppd, so that both bottom plates switch together.
+
+With the well on the rail, the conversion bench of the CI run of commit 813e1af read the output
+drains forward-biased by 0.60 to 0.70 V at the clock edges until about 1.85 us, and 1.387 V on
+the phase-A driver at fast_hot. Two causes were found:
+
+- At power-up the output PMOS gate sits near VDD, so it conducts only once its flying node is a
+  threshold above VDD. Until the rail is up, each edge therefore lifts a flying node far above the
+  rail, and the drain junction into a well on the rail carried most of the start-up charge.
+- Phase B was driven from CLK directly and phase A through the clock inverter, so B switched
+  about 50 ps first. A flying node that floats at the start of its edge rises in about 0.1 ns, and
+  through the gate capacitance of the other side's recharge and output switches it kicked the
+  other bottom plate past VDD while that driver held it high (62 mV at fast_hot).
+
+To keep the typical power, the phase drivers were halved (2 um PMOS, 1 um NMOS), which also
+slows the edges so that the well can follow, and the recharge switches were narrowed from 5.3 to
+4.5 um. The start-up became slower, because the junctions no longer carry charge into the rail.
+
+The figures below come from a start-up deck made for this change: the pump under the load of
+the ``pump`` testbench (extracted DAC array), VDD, the core supply and VIN (2 x VDD) ramped from 0
+in 1 us, and CLK at full amplitude from 50 ns with 150 ps edges through 200 Ohm. Its device
+figures were read with the netlist walker of the device check over the pump's devices alone.
+No mismatch was applied.
+
+.. list-table:: Pump devices from power-up, start-up deck, schematic pump
+   :header-rows: 1
+
+   * - Figure
+     - typical before
+     - typical after
+     - slow_cold before
+     - slow_cold after
+     - fast_hot before
+     - fast_hot after
+   * - Output drain forward bias
+     - 0.607 V
+     - 0.186 V
+     - 0.585 V
+     - 0.200 V
+     - 0.675 V
+     - 0.287 V
+   * - Flying node below VSS (recharge switch junction)
+     - 0.305 V
+     - 0.050 V
+     - 0.301 V
+     - 0.057 V
+     - 0.293 V
+     - 0.051 V
+   * - Largest lv pair
+     - 1.284 V
+     - 1.226 V
+     - 1.173 V
+     - 1.134 V
+     - 1.382 V
+     - 1.337 V
+   * - Rail at 1.9 VDD
+     - 2.50 us
+     - 2.75 us
+     - 3.47 us
+     - 4.30 us
+     - 2.31 us
+     - 2.41 us
+
+The largest lv pair after the change is the clock inverter's own output (``clkb``), which the CLK
+edge lifts by 15 mV through the gate-drain capacitance before the inverter switches. It read
+1.335 V at fast_hot before the change as well, and it is over the 1.32 V row. The bottom plates
+now stay between -0.010 and 1.332 V at fast_hot after the ramp, against -0.057 and 1.382 V
+before. The forward bias left is at the clock edges while VDD ramps and in the first clocks
+after it, where the flying node rises faster than the well switch can lift the well. In steady
+state the well dips below the rail by at most 0.09 V at the crossing of the two flying nodes.
+The first clocks also take ``clkb`` 0.115 V (fast_hot) to 0.136 V (slow_cold) below VSS through
+the same gate-drain capacitance, while VDD is below 0.2 V, against 0.08 to 0.09 V before, because the
+inverter now drives half the gate load.
+
+Attempts that were not kept, each in the start-up deck at fast_hot unless stated:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result
+   * - A well for each output device, selected by a PMOS gated from the rail and one gated from
+       the flying node
+     - 0.71 V. At power-up neither selector conducts, and the well floats below the rail.
+   * - Shared well selected by PMOS gated from the rail only
+     - 0.35 V at fast_hot and 0.37 V at slow_cold. They conduct only a threshold above the rail,
+       and in both directions, so the well also follows the falling node.
+   * - Cross-coupled well pair with two PMOS tying the well to the rail
+     - 0.32 V. The ties fight the pair while the rail is low.
+   * - Cross-coupled well pair gated from the bottom plates
+     - The well dips 0.28 V below the rail in steady state.
+   * - 54 fF from the well to VDD
+     - 0.15 V at slow_cold, but 0.37 V at fast_hot, where the larger well follows the flying node
+       too slowly.
+   * - Phase A through a transmission gate and a buffer on CLK, for alignment
+     - Bottom plates within 24 mV of the supplies, but 0.26 uW more pump power at fast_hot.
+   * - 1 um phase drivers
+     - 0.20 V at fast_hot, but 0.33 V at slow_cold, where the rail reached 1.9 VDD only at 4.6 us.
+   * - 2 kOhm of rppd between each driver and its bottom plate
+     - 0.18 V at fast_hot, but the rail reached 1.9 VDD only at 4.7 us at slow_cold.
+
+The ``pump`` testbench (``signoff sim signoff/dhasar.toml pump --corner C``, extracted DAC array,
+no mismatch) read, before the change and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail before
+     - Rail after
+     - Start-up before
+     - Start-up after
+     - Deepest dip before
+     - Deepest dip after
+     - Pump power before
+     - Pump power after
+   * - typical
+     - 1.937 VDD
+     - 1.936 VDD
+     - 1.81 us
+     - 2.25 us
+     - 37.8 mV
+     - 37.9 mV
+     - 5.21 uW
+     - 5.17 uW
+   * - slow_cold
+     - 1.941 VDD
+     - 1.939 VDD
+     - 2.85 us
+     - 3.61 us
+     - 31.8 mV
+     - 31.9 mV
+     - 4.16 uW
+     - 4.10 uW
+   * - fast_hot
+     - 1.929 VDD
+     - 1.927 VDD
+     - 1.60 us
+     - 1.70 us
+     - 46.0 mV
+     - 46.2 mV
+     - 6.69 uW
+     - 6.68 uW
+
+Each figure is the worst of the three VIN levels (the power is the largest). A steady-state copy
+of the start-up deck at typical (VDD on from the start, the rail set to 1.95 VDD, power averaged
+from 3 to 5 us) read 4.370 uW before and 4.359 uW after.
+
 Dips from the hold edge
 -----------------------
 
