@@ -29,14 +29,16 @@ the phase-A driver at fast_hot. Two causes were found:
   other bottom plate past VDD while that driver held it high (62 mV at fast_hot).
 
 To keep the typical power, the phase drivers were halved (2 um PMOS, 1 um NMOS), which also
-slows the edges so that the well can follow, and the recharge switches were narrowed from 5.3 to
-4.5 um. The start-up became slower, because the junctions no longer carry charge into the rail.
+slows the edges so that the well can follow, the clock inverter was halved with them, and the
+recharge switches were narrowed from 5.3 to 4.5 um. The start-up became slower, because the
+junctions no longer carry charge into the rail.
 
 The figures below come from a start-up deck made for this change: the pump under the load of
 the ``pump`` testbench (extracted DAC array), VDD, the core supply and VIN (2 x VDD) ramped from 0
-in 1 us, and CLK at full amplitude from 50 ns with 150 ps edges through 200 Ohm. Its device
-figures were read with the netlist walker of the device check over the pump's devices alone.
-No mismatch was applied.
+in 1 us, and CLK at full amplitude from 50 ns, driven as the conversion testbench drives its pins
+(a 30 ps ramp through 2.9 kOhm, the fit of ``sg13g2_buf_1`` at fast_hot, used at every corner)
+with 5 fF for the phase driver's clock input. Its device figures were read with the netlist
+walker of the device check over the pump's devices alone. No mismatch was applied.
 
 .. list-table:: Pump devices from power-up, start-up deck, schematic pump
    :header-rows: 1
@@ -49,26 +51,26 @@ No mismatch was applied.
      - fast_hot before
      - fast_hot after
    * - Output drain forward bias
-     - 0.607 V
-     - 0.186 V
-     - 0.585 V
-     - 0.200 V
-     - 0.675 V
+     - 0.606 V
+     - 0.187 V
+     - 0.586 V
+     - 0.196 V
+     - 0.674 V
      - 0.287 V
    * - Flying node below VSS (recharge switch junction)
-     - 0.305 V
-     - 0.050 V
      - 0.301 V
-     - 0.057 V
-     - 0.293 V
-     - 0.051 V
+     - 0.048 V
+     - 0.300 V
+     - 0.059 V
+     - 0.288 V
+     - 0.050 V
    * - Largest lv pair
-     - 1.284 V
-     - 1.226 V
-     - 1.173 V
-     - 1.134 V
-     - 1.382 V
-     - 1.337 V
+     - 1.271 V
+     - 1.246 V
+     - 1.162 V
+     - 1.141 V
+     - 1.381 V
+     - 1.352 V
    * - Rail at 1.9 VDD
      - 2.50 us
      - 2.75 us
@@ -77,18 +79,19 @@ No mismatch was applied.
      - 2.31 us
      - 2.41 us
 
-The largest lv pair after the change is the clock inverter's own output (``clkb``), which the CLK
-edge lifts by 15 mV through the gate-drain capacitance before the inverter switches. It read
-1.335 V at fast_hot before the change as well, and it is over the 1.32 V row. The bottom plates
-now stay between -0.010 and 1.332 V at fast_hot after the ramp, against -0.057 and 1.382 V
-before. The forward bias left is at the clock edges while VDD ramps and in the first clocks
-after it, where the flying node rises faster than the well switch can lift the well. In steady
-state the well dips below the rail by at most 0.09 V at the crossing of the two flying nodes.
-The first clocks also take ``clkb`` 0.115 V (fast_hot) to 0.136 V (slow_cold) below VSS through
-the same gate-drain capacitance, while VDD is below 0.2 V, against 0.08 to 0.09 V before, because the
-inverter now drives half the gate load.
+Before the change the largest lv pair was a bottom plate, after it the clock inverter's own output
+(``clkb``), which the CLK edge lifts through the gate-drain capacitance before the inverter
+switches. At fast_hot ``clkb`` reached 1.347 V before and 1.352 V after, over the 1.32 V row both
+times, and the bottom plates now stay between -0.009 and 1.334 V after the ramp, against -0.054
+and 1.381 V before. The forward bias left is at the clock edges while VDD ramps and in the first
+clocks after it, where the flying node rises faster than the well can follow. In steady state the
+well dips below the rail by at most 0.08 V at the crossing of the two flying nodes. The first
+clocks, while VDD is below 0.2 V, take ``clkb`` 0.10 V below VSS through the same capacitance, as
+before.
 
-Attempts that were not kept, each in the start-up deck at fast_hot unless stated:
+Attempts that were not kept are listed below, each with its forward bias of the output drains in
+the start-up deck at fast_hot unless stated. These runs drove CLK with 150 ps edges from 200 Ohm,
+and each changed the design of its time, not the final one.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +140,9 @@ no mismatch) read, before the change and after it:
      - 1.81 us
      - 2.25 us
      - 37.8 mV
-     - 37.9 mV
+     - 38.0 mV
      - 5.21 uW
-     - 5.17 uW
+     - 5.15 uW
    * - slow_cold
      - 1.941 VDD
      - 1.939 VDD
@@ -148,7 +151,7 @@ no mismatch) read, before the change and after it:
      - 31.8 mV
      - 31.9 mV
      - 4.16 uW
-     - 4.10 uW
+     - 4.09 uW
    * - fast_hot
      - 1.929 VDD
      - 1.927 VDD
@@ -157,11 +160,12 @@ no mismatch) read, before the change and after it:
      - 46.0 mV
      - 46.2 mV
      - 6.69 uW
-     - 6.68 uW
+     - 6.65 uW
 
-Each figure is the worst of the three VIN levels (the power is the largest). A steady-state copy
-of the start-up deck at typical (VDD on from the start, the rail set to 1.95 VDD, power averaged
-from 3 to 5 us) read 4.370 uW before and 4.359 uW after.
+Each figure is the worst of the three VIN levels, the power the largest of them. The runs before
+the change were made on the same checkout. A steady-state copy of the start-up deck at typical
+(VDD on from the start, the rail set to 1.95 VDD, power averaged from 3 to 5 us, CLK edges of
+150 ps from 200 Ohm) read 4.370 uW before and 4.348 uW after.
 
 Dips from the hold edge
 -----------------------
@@ -199,6 +203,12 @@ The rail held 1.947 VDD. But the start-up at slow_cold grew from 2.80 to 4.30 us
 leaves 0.7 us to the 5 us row and to the controller's 50-clock wait. The change was not
 kept. A reservoir that meets 25 mV needs MIM beyond the pump's present plates, or less gate
 charge on the hold edge, and a faster start-up with it.
+
+With the shared output well the dips did not change (38.0 mV at typical, 31.9 mV at slow_cold and
+46.2 mV at fast_hot, in the ``pump`` testbench runs listed under the output well above). No
+further reservoir was tried with it. The start-up at slow_cold is now 3.61 us, and the 20.2 pF
+reservoir above added 1.5 us there, while larger flying capacitors would add bottom-plate
+capacitance that the drivers charge at every clock.
 
 Droop with 2 pF flying capacitors
 ---------------------------------
