@@ -6,11 +6,11 @@
 * Phase B is delayed by an RC on its driver input so that both phases switch together. A phase
 * that rises ahead of the other lifts its flying node while the other output switch still blocks,
 * and kicks the other bottom plate past its supply through the switch gates.
-Xpre_p  clkb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ scaled with the driver, so the CLK edge lifts clkb little
-Xpre_n  clkb CLK VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-Xdrva_p pha clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2     $ a few ns on 3 pF, slow enough for the well to follow
+Xpre_p  clkb CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ scaled with the driver, so the CLK edge lifts clkb little
+Xpre_n  clkb CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xdrva_p pha clkb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2     $ rises in a few ns on 3 pF, slow enough for the well to follow
 Xdrva_n pha clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
-Xdrvb_p phb clkd VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2     $ same strength as phase A
+Xdrvb_p phb clkd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2     $ same strength as phase A
 Xdrvb_n phb clkd VSS VSS sg13_lv_nmos w=1u l=0.13u
 Xdelay  CLK clkd VSS rppd w=0.5u l=20u                      $ about 10 kOhm, the phase-A inverter delay at fast_hot
 

@@ -22,16 +22,19 @@ the phase-A driver at fast_hot. Two causes were found:
 
 - At power-up the output PMOS gate sits near VDD, so it conducts only once its flying node is a
   threshold above VDD. Until the rail is up, each edge therefore lifts a flying node far above the
-  rail, and the drain junction into a well on the rail carried most of the start-up charge.
+  rail, and the drain junction into a well on the rail carried much of the start-up charge.
 - Phase B was driven from CLK directly and phase A through the clock inverter, so B switched
   about 50 ps first. A flying node that floats at the start of its edge rises in about 0.1 ns, and
   through the gate capacitance of the other side's recharge and output switches it kicked the
   other bottom plate past VDD while that driver held it high (62 mV at fast_hot).
 
-To keep the typical power, the phase drivers were halved (2 um PMOS, 1 um NMOS), which also
-slows the edges so that the well can follow, the clock inverter was halved with them, and the
-recharge switches were narrowed from 5.3 to 4.5 um. The start-up became slower, because the
-junctions no longer carry charge into the rail.
+The driver PMOS were cut from 4 to 1 um and the driver NMOS from 2 to 1 um, so that a bottom
+plate rises in a few ns and the well can follow its flying node. The clock inverter was scaled
+with them (0.3 and 0.15 um), and the recharge switches were narrowed from 5.3 to 4.5 um, which
+also keeps the typical power. The start-up became slower, because the junctions no longer carry
+charge into the rail and the drivers are weaker. With the supply ramp the rail reaches 1.9 VDD at
+4.41 us at slow_cold (table below), and the controller starts converting 50 clocks after reset,
+which the conversion testbench releases at 0.52 us.
 
 The figures below come from a start-up deck made for this change: the pump under the load of
 the ``pump`` testbench (extracted DAC array), VDD, the core supply and VIN (2 x VDD) ramped from 0
@@ -52,46 +55,52 @@ walker of the device check over the pump's devices alone. No mismatch was applie
      - fast_hot after
    * - Output drain forward bias
      - 0.606 V
-     - 0.187 V
+     - 0.158 V
      - 0.586 V
-     - 0.196 V
+     - 0.198 V
      - 0.674 V
-     - 0.287 V
+     - 0.199 V
    * - Flying node below VSS (recharge switch junction)
      - 0.301 V
-     - 0.048 V
+     - 0.067 V
      - 0.300 V
-     - 0.059 V
+     - 0.076 V
      - 0.288 V
-     - 0.050 V
+     - 0.056 V
    * - Largest lv pair
      - 1.271 V
-     - 1.246 V
+     - 1.236 V
      - 1.162 V
-     - 1.141 V
+     - 1.129 V
      - 1.381 V
-     - 1.352 V
+     - 1.343 V
    * - Rail at 1.9 VDD
      - 2.50 us
-     - 2.75 us
+     - 2.81 us
      - 3.47 us
-     - 4.30 us
+     - 4.41 us
      - 2.31 us
-     - 2.41 us
+     - 2.43 us
 
 Before the change the largest lv pair was a bottom plate, after it the clock inverter's own output
 (``clkb``), which the CLK edge lifts through the gate-drain capacitance before the inverter
-switches. At fast_hot ``clkb`` reached 1.347 V before and 1.352 V after, over the 1.32 V row both
-times, and the bottom plates now stay between -0.009 and 1.334 V after the ramp, against -0.054
+switches. At fast_hot ``clkb`` reached 1.347 V before and 1.343 V after, over the 1.32 V row both
+times, and the bottom plates now stay between -0.013 and 1.329 V after the ramp, against -0.054
 and 1.381 V before. The forward bias left is at the clock edges while VDD ramps and in the first
 clocks after it, where the flying node rises faster than the well can follow. In steady state the
-well dips below the rail by at most 0.08 V at the crossing of the two flying nodes. The first
-clocks, while VDD is below 0.2 V, take ``clkb`` 0.10 V below VSS through the same capacitance, as
-before.
+well dips below the rail by 0.13 V at fast_hot, 0.10 V at typical and 0.08 V at slow_cold at the
+crossing of the two flying nodes, because it follows the falling node until the rising one has
+turned its switch off. The first clocks, while VDD is below 0.2 V, take ``clkb`` 0.07 to 0.09 V
+below VSS through the same capacitance, against 0.09 to 0.10 V before.
+
+The same deck shows the well selector of the DAC array forward-biased by 0.46 V (fast_hot) to
+0.60 V (slow_cold) at 215 to 325 ns, before and after the change alike. VIN is then 0.56 to
+0.68 V, VDD only 0.28 to 0.35 V and the rail still at 0, so no pump can start in time to help.
+The selector's PMOS from VIN turns on only once VIN passes its own threshold.
 
 Attempts that were not kept are listed below, each with its forward bias of the output drains in
 the start-up deck at fast_hot unless stated. These runs drove CLK with 150 ps edges from 200 Ohm,
-and each changed the design of its time, not the final one.
+and each was a change to the design as it stood then.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +123,11 @@ and each changed the design of its time, not the final one.
        too slowly.
    * - Phase A through a transmission gate and a buffer on CLK, for alignment
      - Bottom plates within 24 mV of the supplies, but 0.26 uW more pump power at fast_hot.
-   * - 1 um phase drivers
-     - 0.20 V at fast_hot, but 0.33 V at slow_cold, where the rail reached 1.9 VDD only at 4.6 us.
+   * - Driver PMOS of 1 um and NMOS of 0.5 um, before the capacitor from the well to VDD
+     - 0.20 V at fast_hot, but 0.33 V at slow_cold while VDD ramps, and the rail reached 1.9 VDD
+       only at 4.6 us there.
+   * - Driver PMOS of 2 um with a clock inverter of 0.5 um, in the pin-driven deck
+     - 0.29 V. The faster rising plate outruns the well.
    * - 2 kOhm of rppd between each driver and its bottom plate
      - 0.18 V at fast_hot, but the rail reached 1.9 VDD only at 4.7 us at slow_cold.
 
@@ -136,36 +148,36 @@ no mismatch) read, before the change and after it:
      - Pump power after
    * - typical
      - 1.937 VDD
-     - 1.936 VDD
+     - 1.935 VDD
      - 1.81 us
-     - 2.25 us
+     - 2.30 us
      - 37.8 mV
-     - 38.0 mV
+     - 38.6 mV
      - 5.21 uW
-     - 5.15 uW
+     - 5.14 uW
    * - slow_cold
      - 1.941 VDD
-     - 1.939 VDD
+     - 1.937 VDD
      - 2.85 us
-     - 3.61 us
+     - 3.78 us
      - 31.8 mV
-     - 31.9 mV
+     - 32.3 mV
      - 4.16 uW
-     - 4.09 uW
+     - 4.07 uW
    * - fast_hot
      - 1.929 VDD
-     - 1.927 VDD
+     - 1.926 VDD
      - 1.60 us
-     - 1.70 us
+     - 1.72 us
      - 46.0 mV
-     - 46.2 mV
+     - 47.0 mV
      - 6.69 uW
-     - 6.65 uW
+     - 6.63 uW
 
 Each figure is the worst of the three VIN levels, the power the largest of them. The runs before
 the change were made on the same checkout. A steady-state copy of the start-up deck at typical
 (VDD on from the start, the rail set to 1.95 VDD, power averaged from 3 to 5 us, CLK edges of
-150 ps from 200 Ohm) read 4.370 uW before and 4.348 uW after.
+150 ps from 200 Ohm) read 4.370 uW before and 4.346 uW after.
 
 Dips from the hold edge
 -----------------------
@@ -204,9 +216,9 @@ leaves 0.7 us to the 5 us row and to the controller's 50-clock wait. The change 
 kept. A reservoir that meets 25 mV needs MIM beyond the pump's present plates, or less gate
 charge on the hold edge, and a faster start-up with it.
 
-With the shared output well the dips did not change (38.0 mV at typical, 31.9 mV at slow_cold and
-46.2 mV at fast_hot, in the ``pump`` testbench runs listed under the output well above). No
-further reservoir was tried with it. The start-up at slow_cold is now 3.61 us, and the 20.2 pF
+With the shared output well the dips moved by at most 1 mV (38.6 mV at typical, 32.3 mV at slow_cold and
+47.0 mV at fast_hot, in the ``pump`` testbench runs listed under the output well above). No
+further reservoir was tried with it. The start-up at slow_cold is now 3.78 us, and the 20.2 pF
 reservoir above added 1.5 us there, while larger flying capacitors would add bottom-plate
 capacitance that the drivers charge at every clock.
 
