@@ -9,12 +9,13 @@ Output well and phase timing at power-up
 
 The two output PMOS share one n-well, which a cross-coupled pair of small hv PMOS (``Xwell_a``,
 ``Xwell_b``) connects to whichever flying node is high. That node is at or above the rail while
-it transfers, so the well never sits below the drain of a conducting output device. While VDD
-ramps below the hv thresholds neither well switch conducts, and 27 fF of MIM from the well to VDD
-lifts the well with the supply. Each flying node is precharged a threshold below VDD by an
-hv NMOS diode from VDD (``Xchg_a``, ``Xchg_b``), because the recharge switches get no gate drive
-until the other flying node is boosted. The phase-B driver takes CLK through about 10 kOhm of
-rppd, so that both bottom plates switch together.
+it transfers, so the well stays at the drains of a conducting output device or above them, apart
+from a short dip at each crossing of the flying nodes (below). While VDD ramps below the hv
+thresholds neither well switch conducts, and 27 fF of MIM from the well to VDD lifts the well
+with the supply. Each flying node is precharged a threshold below VDD by an hv NMOS diode from
+VDD (``Xchg_a``, ``Xchg_b``), because the recharge switches get no gate drive until the other
+flying node is boosted. The phase-B driver takes CLK through about 10 kOhm of rppd, so that both
+bottom plates switch together.
 
 With the well on the rail, the conversion bench of the CI run of commit 813e1af read the output
 drains forward-biased by 0.60 to 0.70 V at the clock edges until about 1.85 us, and 1.387 V on
