@@ -4,6 +4,182 @@ Charge pump and level shifters
 The figures below come from the schematic, in runs of the ``pump`` testbench and of copies of it
 with extra probes, with VIN at 2 x VDD unless stated.
 
+Output well and phase timing at power-up
+----------------------------------------
+
+The two output PMOS share one n-well, which a cross-coupled pair of small hv PMOS (``Xwell_a``,
+``Xwell_b``) connects to whichever flying node is high. That node is at or above the rail while
+it transfers, so the well stays at the drains of a conducting output device or above them, apart
+from a short dip at each crossing of the flying nodes (below). While VDD ramps below the hv
+thresholds neither well switch conducts, and 27 fF of MIM from the well to VDD lifts the well
+with the supply. Each flying node is precharged a threshold below VDD by an hv NMOS diode from
+VDD (``Xchg_a``, ``Xchg_b``), because the recharge switches get no gate drive until the other
+flying node is boosted. The phase-B driver takes CLK through about 10 kOhm of rppd, so that both
+bottom plates switch together.
+
+With the well on the rail, the conversion bench of the CI run of commit 813e1af read the output
+drains forward-biased by 0.60 to 0.70 V at the clock edges until about 1.85 us, and 1.387 V on
+the phase-A driver at fast_hot. Two causes were found:
+
+- At power-up the output PMOS gate sits near VDD, so it conducts only once its flying node is a
+  threshold above VDD. Until the rail is up, each edge therefore lifts a flying node far above the
+  rail, and the drain junction into a well on the rail carried much of the start-up charge.
+- Phase B was driven from CLK directly and phase A through the clock inverter, so B switched
+  about 50 ps first. A flying node that floats at the start of its edge rises in about 0.1 ns, and
+  through the gate capacitance of the other side's recharge and output switches it kicked the
+  other bottom plate past VDD while that driver held it high (62 mV at fast_hot).
+
+The driver PMOS were cut from 4 to 1 um and the driver NMOS from 2 to 1 um, so that a bottom
+plate rises in a few ns and the well can follow its flying node. The clock inverter was scaled
+with them (0.3 and 0.15 um), and the recharge switches were narrowed from 5.3 to 4.5 um, which
+also keeps the typical power. The start-up became slower, because the junctions no longer carry
+charge into the rail and the drivers are weaker. With the supply ramp the rail reaches 1.9 VDD at
+4.41 us at slow_cold (table below), and the controller starts converting 50 clocks after reset,
+which the conversion testbench releases at 0.52 us.
+
+The figures below come from a start-up deck made for this change: the pump under the load of
+the ``pump`` testbench (extracted DAC array), VDD, the core supply and VIN (2 x VDD) ramped from 0
+in 1 us, and CLK at full amplitude from 50 ns, driven as the conversion testbench drives its pins
+(a 30 ps ramp through 2.9 kOhm, the fit of ``sg13g2_buf_1`` at fast_hot, used at every corner)
+with 5 fF for the phase driver's clock input. Its device figures were read with the netlist
+walker of the device check over the pump's devices alone. No mismatch was applied.
+
+.. list-table:: Pump devices from power-up, start-up deck, schematic pump
+   :header-rows: 1
+
+   * - Figure
+     - typical before
+     - typical after
+     - slow_cold before
+     - slow_cold after
+     - fast_hot before
+     - fast_hot after
+   * - Output drain forward bias
+     - 0.606 V
+     - 0.158 V
+     - 0.586 V
+     - 0.198 V
+     - 0.674 V
+     - 0.199 V
+   * - Flying node below VSS (recharge switch junction)
+     - 0.301 V
+     - 0.067 V
+     - 0.300 V
+     - 0.076 V
+     - 0.288 V
+     - 0.056 V
+   * - Largest lv pair
+     - 1.271 V
+     - 1.236 V
+     - 1.162 V
+     - 1.129 V
+     - 1.381 V
+     - 1.343 V
+   * - Rail at 1.9 VDD
+     - 2.50 us
+     - 2.81 us
+     - 3.47 us
+     - 4.41 us
+     - 2.31 us
+     - 2.43 us
+
+Before the change the largest lv pair was a bottom plate, after it the clock inverter's own output
+(``clkb``), which the CLK edge lifts through the gate-drain capacitance before the inverter
+switches. At fast_hot ``clkb`` reached 1.347 V before and 1.343 V after, over the 1.32 V row both
+times, and the bottom plates now stay between -0.013 and 1.329 V after the ramp, against -0.054
+and 1.381 V before. The forward bias left is at the clock edges while VDD ramps and in the first
+clocks after it, where the flying node rises faster than the well can follow. In steady state the
+well dips below the rail by 0.13 V at fast_hot, 0.10 V at typical and 0.08 V at slow_cold at the
+crossing of the two flying nodes, because it follows the falling node until the rising one has
+turned its switch off. The first clocks, while VDD is below 0.2 V, take ``clkb`` 0.07 to 0.09 V
+below VSS through the same capacitance, against 0.09 to 0.10 V before.
+
+The same deck shows the well selector of the DAC array forward-biased by 0.46 V (fast_hot) to
+0.60 V (slow_cold) at 215 to 325 ns, before and after the change alike. VIN is then 0.56 to
+0.68 V, VDD only 0.28 to 0.35 V and the rail still at 0, so no pump can start in time to help.
+The selector's PMOS from VIN turns on only once VIN passes its own threshold.
+
+Attempts that were not kept are listed below, each with its forward bias of the output drains in
+the start-up deck at fast_hot unless stated. These runs drove CLK with 150 ps edges from 200 Ohm,
+and each was a change to the design as it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result
+   * - A well for each output device, selected by a PMOS gated from the rail and one gated from
+       the flying node
+     - 0.71 V. At power-up neither selector conducts, and the well floats below the rail.
+   * - Shared well selected by PMOS gated from the rail only
+     - 0.35 V at fast_hot and 0.37 V at slow_cold. They conduct only a threshold above the rail,
+       and in both directions, so the well also follows the falling node.
+   * - Cross-coupled well pair with two PMOS tying the well to the rail
+     - 0.32 V. The ties fight the pair while the rail is low.
+   * - Cross-coupled well pair gated from the bottom plates
+     - The well dips 0.28 V below the rail in steady state.
+   * - 54 fF from the well to VDD
+     - 0.15 V at slow_cold, but 0.37 V at fast_hot, where the larger well follows the flying node
+       too slowly.
+   * - Phase A through a transmission gate and a buffer on CLK, for alignment
+     - Bottom plates within 24 mV of the supplies, but 0.26 uW more pump power at fast_hot.
+   * - Driver PMOS of 1 um and NMOS of 0.5 um, before the capacitor from the well to VDD
+     - 0.20 V at fast_hot, but 0.33 V at slow_cold while VDD ramps, and the rail reached 1.9 VDD
+       only at 4.6 us there.
+   * - Driver PMOS of 2 um with a clock inverter of 0.5 um, in the pin-driven deck
+     - 0.29 V. The faster rising plate outruns the well.
+   * - 2 kOhm of rppd between each driver and its bottom plate
+     - 0.18 V at fast_hot, but the rail reached 1.9 VDD only at 4.7 us at slow_cold.
+
+The ``pump`` testbench (``signoff sim signoff/dhasar.toml pump --corner C``, extracted DAC array,
+no mismatch) read, before the change and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail before
+     - Rail after
+     - Start-up before
+     - Start-up after
+     - Deepest dip before
+     - Deepest dip after
+     - Pump power before
+     - Pump power after
+   * - typical
+     - 1.937 VDD
+     - 1.935 VDD
+     - 1.81 us
+     - 2.30 us
+     - 37.8 mV
+     - 38.6 mV
+     - 5.21 uW
+     - 5.14 uW
+   * - slow_cold
+     - 1.941 VDD
+     - 1.937 VDD
+     - 2.85 us
+     - 3.78 us
+     - 31.8 mV
+     - 32.3 mV
+     - 4.16 uW
+     - 4.07 uW
+   * - fast_hot
+     - 1.929 VDD
+     - 1.926 VDD
+     - 1.60 us
+     - 1.72 us
+     - 46.0 mV
+     - 47.0 mV
+     - 6.69 uW
+     - 6.63 uW
+
+Each figure is the worst of the three VIN levels, the power the largest of them. The runs before
+the change were made on the same checkout. A steady-state copy of the start-up deck at typical
+(VDD on from the start, the rail set to 1.95 VDD, power averaged from 3 to 5 us, CLK edges of
+150 ps from 200 Ohm) read 4.370 uW before and 4.346 uW after.
+
 Dips from the hold edge
 -----------------------
 
@@ -40,6 +216,12 @@ The rail held 1.947 VDD. But the start-up at slow_cold grew from 2.80 to 4.30 us
 leaves 0.7 us to the 5 us row and to the controller's 50-clock wait. The change was not
 kept. A reservoir that meets 25 mV needs MIM beyond the pump's present plates, or less gate
 charge on the hold edge, and a faster start-up with it.
+
+With the shared output well the dips moved by at most 1 mV (38.6 mV at typical, 32.3 mV at slow_cold and
+47.0 mV at fast_hot, in the ``pump`` testbench runs listed under the output well above). No
+further reservoir was tried with it. The start-up at slow_cold is now 3.78 us, and the 20.2 pF
+reservoir above added 1.5 us there, while larger flying capacitors would add bottom-plate
+capacitance that the drivers charge at every clock.
 
 Droop with 2 pF flying capacitors
 ---------------------------------
