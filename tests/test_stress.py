@@ -203,8 +203,8 @@ def test_schematic_of_the_whole_circuit():
            + " ".join(f"c1_{bit}" for bit in range(11, -1, -1)) + " "
            + " ".join(f"c2_{bit}" for bit in range(11, -1, -1)) + " DEC VDD 0 dhasar_analog")
     devices = stress.walk(texts, top)
-    assert len(devices) == 831
-    assert sum(value[0] == "hv" for value in devices.values()) == 157
+    assert len(devices) == 835
+    assert sum(value[0] == "hv" for value in devices.values()) == 161
     assert devices["xtop.xdac.xp1_3.xni"] == ("lv", ("xtop.xdac.xp1_3.ref", "xtop.p1b_3", "0", "0"), "n")
     assert devices["xtop.xcmp.xswn"] == ("hv", ("xtop.t1", "xtop.xcmp.swg", "xtop.xcmp.gn", "0"), "n")
 

@@ -2,9 +2,9 @@
 
 | Block | Copies | MIM plate area (um2) | MOS gate area (um2) | Poly resistor area (um2) |
 |---|---|---|---|---|
-| comparator | 1 | 264 | 44.3 | 0 |
-| charge_pump | 1 | 9526 | 1813.1 | 0 |
-| level_shifter | 2 | 0 | 20.9 | 0 |
-| sample_shifter | 1 | 0 | 8.3 | 0 |
-| phase_driver | 1 | 0 | 284.1 | 2561 |
-| total | | 9790 | 2170.7 | 2561 |
+| comparator | 1 | 264 | 48.1 | 88 |
+| charge_pump | 1 | 9542 | 1814.2 | 10 |
+| level_shifter | 2 | 0 | 22.2 | 0 |
+| sample_shifter | 1 | 0 | 10.5 | 0 |
+| phase_driver | 1 | 0 | 287.1 | 2561 |
+| total | | 9806 | 2182.0 | 2658 |
