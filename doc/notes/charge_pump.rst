@@ -11,6 +11,12 @@ reads the rail over the three conversions after the controller's 50-clock wait, 
 also with VIN at 0, which in the CI run of commit 813e1af set none of its figures at any corner
 (the 8 us runs read the same rail, start-up and dip at typical as the 12 us ones).
 
+The CI run of commit 0dab63b failed on this testbench. With every core loaded, its run at
+typical took longer than the 10-minute time-out of the bench (562 s of 600 s in the earlier CI
+run of commit 813e1af), so the ``rail_typical`` row failed and the pump-well fault could not be
+judged. The runs were shortened to 8 us at two inputs, about 2.8 core-minutes a corner, and the
+time-out was raised to 20 minutes.
+
 Output well and phase timing at power-up
 ----------------------------------------
 
