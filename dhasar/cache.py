@@ -63,3 +63,12 @@ def shared(folder, name, compute):
         value = compute()
         store(folder, name, value)
         return value, False
+
+
+def shared_numbers(folder, name, compute, fields):
+    """Return (the named numbers of a shared result in order, whether it was stored already)."""
+    found, reused = shared(folder, name, compute)
+    try:
+        return tuple(float(found[field]) for field in fields), reused
+    except (KeyError, TypeError, ValueError):
+        raise CacheError(f"garbled result {name} in {folder}") from None

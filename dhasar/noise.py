@@ -121,11 +121,7 @@ def measure_nominal(header_text, netlist_path, workdir, folder, log=print):
         noise_v, integration_s = measure(nominal, netlist_path, workdir, "noise", log)
         return {"noise_v": noise_v, "integration_s": integration_s}
 
-    found, reused = cache.shared(folder, name, estimate)
-    try:
-        noise_v, integration_s = float(found["noise_v"]), float(found["integration_s"])
-    except (KeyError, TypeError, ValueError):
-        raise NoiseError(f"garbled noise estimate {name} in {folder}") from None
+    (noise_v, integration_s), reused = cache.shared_numbers(folder, name, estimate, ("noise_v", "integration_s"))
     if reused:
         log(f"noise of the corner without mismatch taken from {os.path.join(folder, name)}.json")
     return noise_v, integration_s

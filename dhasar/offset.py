@@ -582,11 +582,7 @@ def typical_search(typical_text, netlist_path, workdir, folder, spans=UNTRIMMED_
         offsets, step_mv = measure(typical_text, netlist_path, workdir, "typical", searches=(0,), log=log, spans=spans)
         return {"offset_mv": offsets[0], "step_mv": step_mv}
 
-    found, reused = cache.shared(folder, name, search)
-    try:
-        offset_mv, step_mv = float(found["offset_mv"]), float(found["step_mv"])
-    except (KeyError, TypeError, ValueError):
-        raise MeasurementError(f"garbled typical search {name} in {folder}") from None
+    (offset_mv, step_mv), reused = cache.shared_numbers(folder, name, search, ("offset_mv", "step_mv"))
     if reused:
         log(f"typical search taken from {os.path.join(folder, name)}.json: {offset_mv:.4f} mV, step {step_mv:.4f} mV")
     return offset_mv, step_mv
