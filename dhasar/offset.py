@@ -362,7 +362,7 @@ def _initial(state):
     return ".ic " + "\n+ ".join(rows)
 
 
-def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state):
+def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state, step=SEARCH_STEP):
     """Return a deck that bisects one search over one span, starting from its state."""
     times = timing(search.sample)
     start = times["restart"]
@@ -370,7 +370,7 @@ def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state):
     plate = f"[ 0 0 {_level(times['hold'] - start)}n 0 {_level(times['hold'] + 1 - start)}n $&{{}} ]"
     bisect = _SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd, start),
                             span=f"let lo = {centre_v - span_v:.9g}\nlet hi = {centre_v + span_v:.9g}", steps=steps,
-                            plate_p=plate.format("half_p"), plate_n=plate.format("half_n"), step=SEARCH_STEP,
+                            plate_p=plate.format("half_p"), plate_n=plate.format("half_n"), step=step,
                             stop=_level(times["stop"] - start), decide=_level(times["decide"] - start),
                             held=_level(times["held"] - start), threshold=0.5 * vdd)
     load = "\n".join(line for line in load_lines("{vdd}").splitlines() if not line.startswith(".ic"))
@@ -485,6 +485,36 @@ def summarize(records, vdd, searches, chosen=None, step=True):
     return offsets, trim_step(records) if step else None
 
 
+def stalled(path):
+    """Whether an ngspice log stopped on a time step that fell too small."""
+    try:
+        with open(path) as handle:
+            return "timestep too small" in handle.read().lower()
+    except OSError:
+        return False
+
+
+def _bisect_deck(workdir, label, header_text, note, log, build):
+    """Run a search deck, and once more at the start runs' step cap when ngspice stalled in it.
+
+    Near the flip the latch can resolve slowly enough that a Newton step at the search runs' cap
+    goes astray (seed 16 at fast_hot, 7.5 ns into evaluation); with the finer cap of the start
+    runs the same search goes through.
+    """
+    try:
+        return ngspice.run_deck(workdir, label, header_text, lambda header_path: build(header_path, SEARCH_STEP),
+                                note=note, log=log)
+    except ngspice.SimulationError as error:
+        if not stalled(os.path.join(workdir, f"{label}.log")):
+            raise MeasurementError(str(error)) from None
+        log(f"{label}: the time step fell too small at a {SEARCH_STEP} cap, so the search runs again at {TIME_STEP}")
+    try:
+        return ngspice.run_deck(workdir, f"{label}_fine", header_text,
+                                lambda header_path: build(header_path, TIME_STEP), note=note, log=log)
+    except ngspice.SimulationError as error:
+        raise MeasurementError(str(error)) from None
+
+
 def run(header_text, netlist_path, workdir, name, searches, step=True, log=print):
     """Run the searches and return (offsets in mV by label, step in mV or None).
 
@@ -519,13 +549,9 @@ def run(header_text, netlist_path, workdir, name, searches, step=True, log=print
             label = f"{name}_{search.label}" + (f"_span{index + 1}" if index else "")
             note = (f", {search.label} code {search.code} after {search.sample:g} VDD +-{span[0] * 1e3:g} mV "
                     f"in {span[1]} runs")
-            try:
-                output = ngspice.run_deck(workdir, label, header_text,
-                                          lambda header_path: search_deck(header_path, netlist, vdd, search, span,
-                                                                          centre_v, states[start_name(search)]),
-                                          note=note, log=log)
-            except ngspice.SimulationError as error:
-                raise MeasurementError(str(error)) from None
+            output = _bisect_deck(workdir, label, header_text, note, log,
+                                  lambda header_path, step: search_deck(header_path, netlist, vdd, search, span,
+                                                                        centre_v, states[start_name(search)], step))
             try:
                 offsets[search.label], flips[search.label] = search_flip(parse_results(output), vdd, search,
                                                                          {search.label: index})

@@ -465,3 +465,40 @@ def test_garbled_stored_search_fails(monkeypatch, tmp_path):
         stored.write_text(text)
         with pytest.raises((MeasurementError, offset.cache.CacheError)):
             offset.typical_search(".option seed=1\n", netlist, str(tmp_path), str(folder), log=lambda text: None)
+
+
+def _stalling_decks(monkeypatch, tmp_path, message):
+    """A comparator whose low search stops once at the search runs' step cap, with this log line."""
+    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0013})
+    inner = offset.ngspice.run_deck
+    failed, texts = [], {}
+
+    def run_deck(workdir, name, header_text, build, note="", log=print):
+        deck = build("/models/header.spice")
+        texts[name] = deck
+        if name == "corner_low" and not failed:
+            failed.append(deck)
+            (tmp_path / f"{name}.log").write_text(f"RESULT search low 0 1.32 0.0009\n{message}\n")
+            raise offset.ngspice.SimulationError("ngspice reported: meas tran decision find v(out) at=54n failed!")
+        return inner(workdir, name, header_text, build, note, log)
+
+    monkeypatch.setattr(offset.ngspice, "run_deck", run_deck)
+    return decks, failed, texts
+
+
+def test_stalled_search_runs_again_at_the_finer_cap(monkeypatch, tmp_path):
+    message = 'doAnalyses: TRAN:  Timestep too small; time = 3.1488e-08, timestep = 5e-22: trouble with node "phz"'
+    decks, failed, texts = _stalling_decks(monkeypatch, tmp_path, message)
+    offsets, _ = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=print)
+    print(f"decks {_names(decks)}")
+    assert f"tran {offset.SEARCH_STEP} " in failed[0]
+    assert f"tran {offset.TIME_STEP} " in texts["corner_low_fine"] and offset.TIME_STEP != offset.SEARCH_STEP
+    assert _names(decks) == ["corner", "corner_low_fine", "corner_high"]
+    assert offsets["low"] == pytest.approx(1.2, abs=0.02)
+
+
+def test_other_failures_of_a_search_are_not_run_again(monkeypatch, tmp_path):
+    decks, failed, _ = _stalling_decks(monkeypatch, tmp_path, "Error: no such vector v(out)")
+    with pytest.raises(MeasurementError, match="failed"):
+        offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=print)
+    assert _names(decks) == ["corner"]
