@@ -185,7 +185,10 @@ from that state with every node set by ``.ic`` and the phases' later edges moved
 time. A start after the switch had opened, while the top plates float, read the held
 difference 3 uV low at fast_hot (seed 1); from the driven plates it read within 0.1 uV of a
 whole run. The search runs step at up to 0.4 ns after the hold step, and the start and step
-runs at up to 0.2 ns as before. Over four seeds at typical and two at slow_cold and fast_hot
+runs at up to 0.2 ns as before. A search whose process stops because the time step fell too
+small runs once more at 0.2 ns and the log says so. In the CI run of commit d8e3284 the low
+search of fast_hot seed 16 stopped that way 7.5 ns into the evaluation of its eighth run, with
+the latch resolving near the flip, and the bench failed. At 0.2 ns the same deck went through. Over four seeds at typical and two at slow_cold and fast_hot
 the offsets, codes and steps read as with whole runs at 0.2 ns, within 11 uV, one interval of
 the final grid.
 
