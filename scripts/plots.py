@@ -139,36 +139,35 @@ def read_conversion(folder):
     conversion_bench = bench("conversion")
     period = conversion_bench.PERIOD
     title, vdd = header(folder)
-    run = {"folder": folder, "title": title, "netlist": simulated_as(folder), "lines": [],
-           "runs": len(conversion_bench.GROUPS)}
+    run = {"folder": folder, "title": title, "netlist": simulated_as(folder), "lines": []}
 
-    # Rebuild the plan of each run as the bench does
+    # Rebuild the plan of the run as the bench does
     first = codes.first_edge(conversion_bench.RESET_RELEASE, period) + (conversion_bench.WAIT_CLOCKS - 1) * period
-    for index, group in enumerate(conversion_bench.GROUPS):
-        raw = need(folder / f"run{index + 1}" / "conversion.raw")
-        log(f"reading {shown(raw)}")
-        try:
-            waves = rawfile.read(raw)
-        except rawfile.RawError:
-            raise
-        except ValueError as error:
-            raise PlotError(f"{shown(raw)} is not a whole raw file ({error})") from None
-        if missing := [name for name in ("time", "v(xtop.t1)", "v(xtop.t2)", "v(phi_s)") if name not in waves]:
-            raise PlotError(f"{shown(raw)} has no vector {', '.join(missing)}")
-        time = waves["time"]
-        difference = waves["v(xtop.t2)"] - waves["v(xtop.t1)"]
-        sampling = waves["v(phi_s)"] > vdd / 2
-        falls = time[1:][~sampling[1:] & sampling[:-1]]
+    plan, _ = conversion_bench.timeline(first)
+    raw = need(folder / "run1" / "conversion.raw")
+    log(f"reading {shown(raw)}")
+    try:
+        waves = rawfile.read(raw)
+    except rawfile.RawError:
+        raise
+    except ValueError as error:
+        raise PlotError(f"{shown(raw)} is not a whole raw file ({error})") from None
+    if missing := [name for name in ("time", "v(xtop.t1)", "v(xtop.t2)", "v(phi_s)") if name not in waves]:
+        raise PlotError(f"{shown(raw)} has no vector {', '.join(missing)}")
+    time = waves["time"]
+    difference = waves["v(xtop.t2)"] - waves["v(xtop.t1)"]
+    sampling = waves["v(phi_s)"] > vdd / 2
+    falls = time[1:][~sampling[1:] & sampling[:-1]]
 
-        # Check each conversion against its plan, then read its residues
-        for entry in conversion_bench.schedule(group, first):
-            clocks = 8 if entry["slow"] else 1
-            end = entry["start"] + (1 + clocks) * period
-            if not np.any(np.abs(falls - end) < period / 2):
-                raise PlotError(f"{shown(raw)}: code {entry['code']} did not end sampling near {end * 1e9:.0f} ns, "
-                                "so the run does not follow the plan of the conversion bench")
-            times = residue.read_times(entry["start"], clocks, period)
-            run["lines"].append((entry, np.array(residue.sample(time, difference, times))))
+    # Check each conversion against its plan, then read its residues
+    for entry in plan:
+        clocks = 8 if entry["slow"] else 1
+        end = entry["start"] + (1 + clocks) * period
+        if not np.any(np.abs(falls - end) < period / 2):
+            raise PlotError(f"{shown(raw)}: code {entry['code']} did not end sampling near {end * 1e9:.0f} ns, "
+                            "so the run does not follow the plan of the conversion bench")
+        times = residue.read_times(entry["start"], clocks, period)
+        run["lines"].append((entry, np.array(residue.sample(time, difference, times))))
 
     # Take the mean last step as one LSB at the comparator
     run["lsb"] = float(np.mean([abs(values[-1] - values[-2]) for _, values in run["lines"]]))
@@ -246,7 +245,7 @@ def plot_residue(run, png):
     caption(figure, f"Whole circuit on transistors, {run['netlist']}.",
             f"Run {shown(run['folder'])}, read 1 ns before each falling CLK edge.",
             f"1 LSB at the comparator is the mean last step, {run['lsb'] * 1e3:.2f} mV.")
-    save(figure, png, shown(run["folder"]) + f"/run1..run{run['runs']}/conversion.raw")
+    save(figure, png, shown(run["folder"] / "run1" / "conversion.raw"))
 
 
 def main():
