@@ -113,8 +113,10 @@ Input             Stimulus
 ================= ==================================================================
 VDD               ideal source, rising from 0 to the corner's supply over 1 us
 CLK               10 MHz, the buffer's ramp and resistance
-RST_N             low until 520 ns, then the buffer's ramp and resistance
-EN                high, through the buffer's resistance
+RST_N             low until 520 ns, then the buffer's ramp and resistance, and low again
+                  inside the last sample
+EN                high, through the buffer's resistance, and low for 3 clocks from
+                  inside the sample after the 1 MS/s inputs
 SLOW_SAMPLE       low for the 1 MS/s inputs and high for the others, changed in the
                   middle of the bit clocks before, the buffer's ramp and resistance
 TRIM[4:0]         the trim code, through the buffer's resistance
@@ -290,6 +292,28 @@ Power-up edge
    exceed the 0.3 V rule and are left as they are, listed in the pending rows. Neither is the
    largest forward bias of the run at fast_hot, which is 0.758 V on the comparator's clock
    delay (XDLYP, CLKB above VDD) during the conversions.
+
+Figures in the CI run of commit fc4dc6d
+   With the comparator's RC delay cells and staggered switch-gate shifter, the phase driver's
+   stack order, the shifters' slow pull-downs and the pump's shared output well, the run read
+   the device figures below (extracted array, schematic for the other blocks, no mismatch).
+
+   ========== ================================================ ==========================================
+   Corner     Largest lv pair                                  Largest forward bias
+   ========== ================================================ ==========================================
+   typical    1.472 V, comparator XOR1 (CLOSE to OR1), 8458 ns 0.623 V, array X108 (GC below VSS), 5555 ns
+   slow_cold  1.344 V, comparator XOR1, 17260 ns               0.630 V, sampling shifter XOUTB_P (PHSB_H
+                                                               above VDD2X at power-up), 571 ns
+   fast_hot   1.582 V, comparator XM3 (LN above VDD at the     0.633 V, array X108, 5555 ns
+              reset after a decision), 14850 ns
+   ========== ================================================ ==========================================
+
+   At typical and slow_cold no other block has an lv pair over 1.32 V. At fast_hot the phase
+   driver (1.399 V), the shifters' starved tails (1.365 to 1.382 V), DAC2's plate inverters
+   (1.377 V) and the pump's clock inverter (1.345 V) exceed it by the overshoot of their edges
+   above a VDD of 1.32 V. The largest hv pair is 3.214 V (array X34, GC to VMAX, fast_hot).
+   GC is coupled by the extracted layout to PHSB_H and PHC_H and is not driven while VIN is
+   near 0, so their falling edges at the start of sampling push it below VSS (control note).
 
 Findings at fast_hot
    The device figures of the first whole-circuit check, design run of commit b564d59 at
