@@ -77,7 +77,7 @@ def table(config, out, commit, limits_path):
         "",
         f"Runs of `make crossings` on commit {commit}, schematic netlists, one thread a run.",
         f"The offset bench ran {SAMPLES['offset']} mismatch samples at each crossing, trimmed at typical.",
-        "A figure printed more than once (the pump's three input levels, the offset's samples) is given",
+        "A figure printed more than once (the pump's two input levels, the offset's samples) is given",
         "as its range. The verdict applies the specification's limits where a row names the figure.",
         "",
         "| Crossing | Bench | Figure | Value | Verdict |",

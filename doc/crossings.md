@@ -2,154 +2,216 @@
 
 # Crossings
 
-Runs of `make crossings` on commit cba8180, schematic netlists, one thread a run.
+Runs of `make crossings` on commit fc4dc6d, schematic netlists, one thread a run.
 The offset bench ran 8 mismatch samples at each crossing, trimmed at typical.
 A figure printed more than once (the pump's three input levels, the offset's samples) is given
 as its range. The verdict applies the specification's limits where a row names the figure.
 
 | Crossing | Bench | Figure | Value | Verdict |
 |---|---|---|---|---|
-| ss_hot_low | conversion | analog_power_uw | 7.89 | met |
+| ss_hot_low | conversion | analog_power_uw | 12.41 | met |
 | ss_hot_low | conversion | code_error_lsb | 0 | met |
-| ss_hot_low | conversion | input_pair_vgd_v | 0.523 |  |
-| ss_hot_low | conversion | lowest_rail_v | 2.103 |  |
-| ss_hot_low | conversion | lowest_top_plate_v | -0.1318 |  |
-| ss_hot_low | offset | trim_code | 1 to 19 |  |
-| ss_hot_low | offset | trim_step_mv | 0.5292 to 0.5354 |  |
-| ss_hot_low | offset | trimmed_offset_mv | 0.0159 to 0.4999 | met |
-| ss_hot_low | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ss_hot_low | pump | dip_mv | 22.44 to 31.2 |  |
-| ss_hot_low | pump | pump_power_uw | 3.194 to 3.32 |  |
-| ss_hot_low | pump | rail_ratio | 1.947 to 1.951 | met |
-| ss_hot_low | pump | railend | 2.144 to 2.144 |  |
-| ss_hot_low | pump | startup_us | 2.325 to 2.339 | met |
-| ss_hot_low | pump | tup | 2.335e-06 to 2.349e-06 |  |
-| ss_hot_low | pump | vin_current_ua | -0.1497 to 1.013 |  |
-| ss_hot_low | pump | vin_startup_ua | -0.1361 to 1.543 |  |
-| ss_hot_low | pump | vpre | 2.128 to 2.144 |  |
-| ss_hot_high | conversion | analog_power_uw | 12.84 | met |
+| ss_hot_low | conversion | hv_pair_max_v | 2.633 |  |
+| ss_hot_low | conversion | input_pair_vgd_v | 0.5455 |  |
+| ss_hot_low | conversion | junction_forward_max_v | 0.5157 |  |
+| ss_hot_low | conversion | lowest_rail_v | 2.101 |  |
+| ss_hot_low | conversion | lowest_top_plate_v | -0.186 |  |
+| ss_hot_low | conversion | lv_pair_max_v | 1.326 |  |
+| ss_hot_low | conversion | model_disagreement_codes | 0 | met |
+| ss_hot_low | conversion | residue_error_lsb | 0.1083 |  |
+| ss_hot_low | conversion | vin_excursion_v | 0.3951 |  |
+| ss_hot_low | offset | offset_high_mv | -0.3463 to 0.3348 |  |
+| ss_hot_low | offset | offset_low_mv | -0.318 to 0.3292 |  |
+| ss_hot_low | offset | offset_shift_mv | 0.0277 to 0.1841 |  |
+| ss_hot_low | offset | trim_code | 0 to 21 |  |
+| ss_hot_low | offset | trim_step_mv | 0.5385 to 0.5433 |  |
+| ss_hot_low | offset | trimmed_offset_mv | 0.1283 to 0.3292 | met |
+| ss_hot_low | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ss_hot_low | pump | dip_mv | 24.4 to 29.03 |  |
+| ss_hot_low | pump | pump_power_uw | 3.627 to 3.725 |  |
+| ss_hot_low | pump | rail_ratio | 1.941 to 1.945 | met |
+| ss_hot_low | pump | railend | 2.135 to 2.135 |  |
+| ss_hot_low | pump | startup_us | 2.88 to 3.253 | met |
+| ss_hot_low | pump | tup | 2.89e-06 to 3.263e-06 |  |
+| ss_hot_low | pump | vin_current_ua | 0.4295 to 0.9075 |  |
+| ss_hot_low | pump | vin_startup_ua | 0.6502 to 2.055 |  |
+| ss_hot_low | pump | vpre | 2.125 to 2.135 |  |
+| ss_hot_high | conversion | analog_power_uw | 22.32 | missed |
 | ss_hot_high | conversion | code_error_lsb | 0 | met |
-| ss_hot_high | conversion | input_pair_vgd_v | 0.6122 |  |
-| ss_hot_high | conversion | lowest_rail_v | 2.568 |  |
-| ss_hot_high | conversion | lowest_top_plate_v | -0.1712 |  |
-| ss_hot_high | offset | trim_code | 1 to 19 |  |
-| ss_hot_high | offset | trim_step_mv | 0.6467 to 0.6542 |  |
-| ss_hot_high | offset | trimmed_offset_mv | 0.0154 to 0.3512 | met |
-| ss_hot_high | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ss_hot_high | pump | dip_mv | 27.6 to 39.02 |  |
-| ss_hot_high | pump | pump_power_uw | 4.94 to 5.143 |  |
-| ss_hot_high | pump | rail_ratio | 1.946 to 1.95 | met |
-| ss_hot_high | pump | railend | 2.62 to 2.621 |  |
-| ss_hot_high | pump | startup_us | 1.585 to 1.601 | met |
-| ss_hot_high | pump | tup | 1.595e-06 to 1.611e-06 |  |
-| ss_hot_high | pump | vin_current_ua | -0.2006 to 1.083 |  |
-| ss_hot_high | pump | vin_startup_ua | -0.2046 to 2.25 |  |
-| ss_hot_high | pump | vpre | 2.6 to 2.621 |  |
-| ss_cold_high | conversion | analog_power_uw | 11.76 | met |
+| ss_hot_high | conversion | hv_pair_max_v | 3.172 |  |
+| ss_hot_high | conversion | input_pair_vgd_v | 0.6315 |  |
+| ss_hot_high | conversion | junction_forward_max_v | 0.7541 |  |
+| ss_hot_high | conversion | lowest_rail_v | 2.569 |  |
+| ss_hot_high | conversion | lowest_top_plate_v | -0.2306 |  |
+| ss_hot_high | conversion | lv_pair_max_v | 1.595 |  |
+| ss_hot_high | conversion | model_disagreement_codes | 0 | met |
+| ss_hot_high | conversion | residue_error_lsb | 0.1333 |  |
+| ss_hot_high | conversion | vin_excursion_v | 0.4799 |  |
+| ss_hot_high | offset | offset_high_mv | -0.6813 to 0.1452 |  |
+| ss_hot_high | offset | offset_low_mv | -0.5193 to 0.1061 |  |
+| ss_hot_high | offset | offset_shift_mv | 0.0391 to 0.2402 |  |
+| ss_hot_high | offset | trim_code | 0 to 21 |  |
+| ss_hot_high | offset | trim_step_mv | 0.6587 to 0.6647 |  |
+| ss_hot_high | offset | trimmed_offset_mv | 0.0168 to 0.5193 | met |
+| ss_hot_high | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ss_hot_high | pump | dip_mv | 30.97 to 37.2 |  |
+| ss_hot_high | pump | pump_power_uw | 5.584 to 5.741 |  |
+| ss_hot_high | pump | rail_ratio | 1.942 to 1.946 | met |
+| ss_hot_high | pump | railend | 2.612 to 2.612 |  |
+| ss_hot_high | pump | startup_us | 1.865 to 2.015 | met |
+| ss_hot_high | pump | tup | 1.875e-06 to 2.025e-06 |  |
+| ss_hot_high | pump | vin_current_ua | 0.3878 to 0.9514 |  |
+| ss_hot_high | pump | vin_startup_ua | 0.6516 to 2.724 |  |
+| ss_hot_high | pump | vpre | 2.6 to 2.612 |  |
+| ss_cold_high | conversion | analog_power_uw | 19.18 | met |
 | ss_cold_high | conversion | code_error_lsb | 0 | met |
-| ss_cold_high | conversion | input_pair_vgd_v | 0.5977 |  |
-| ss_cold_high | conversion | lowest_rail_v | 2.57 |  |
-| ss_cold_high | conversion | lowest_top_plate_v | -0.162 |  |
-| ss_cold_high | offset | trim_code | 1 to 19 |  |
-| ss_cold_high | offset | trim_step_mv | 0.6468 to 0.6543 |  |
-| ss_cold_high | offset | trimmed_offset_mv | 0.0098 to 0.5836 | met |
-| ss_cold_high | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ss_cold_high | pump | dip_mv | 25.99 to 37.09 |  |
-| ss_cold_high | pump | pump_power_uw | 4.756 to 4.947 |  |
-| ss_cold_high | pump | rail_ratio | 1.948 to 1.953 | met |
-| ss_cold_high | pump | railend | 2.621 to 2.621 |  |
-| ss_cold_high | pump | startup_us | 1.611 to 1.615 | met |
-| ss_cold_high | pump | tup | 1.621e-06 to 1.626e-06 |  |
-| ss_cold_high | pump | vin_current_ua | -0.2614 to 0.9381 |  |
-| ss_cold_high | pump | vin_startup_ua | -0.2374 to 2.203 |  |
-| ss_cold_high | pump | vpre | 2.602 to 2.621 |  |
-| ff_cold_low | conversion | analog_power_uw | 8.634 | met |
+| ss_cold_high | conversion | hv_pair_max_v | 3.252 |  |
+| ss_cold_high | conversion | input_pair_vgd_v | 0.6603 |  |
+| ss_cold_high | conversion | junction_forward_max_v | 0.8983 |  |
+| ss_cold_high | conversion | lowest_rail_v | 2.573 |  |
+| ss_cold_high | conversion | lowest_top_plate_v | -0.2536 |  |
+| ss_cold_high | conversion | lv_pair_max_v | 1.611 |  |
+| ss_cold_high | conversion | model_disagreement_codes | 0 | met |
+| ss_cold_high | conversion | residue_error_lsb | 0.1288 |  |
+| ss_cold_high | conversion | vin_excursion_v | 0.5591 |  |
+| ss_cold_high | offset | offset_high_mv | -0.5252 to 0.9497 |  |
+| ss_cold_high | offset | offset_low_mv | -0.4747 to 0.743 |  |
+| ss_cold_high | offset | offset_shift_mv | 0.039 to 0.2402 |  |
+| ss_cold_high | offset | trim_code | 0 to 21 |  |
+| ss_cold_high | offset | trim_step_mv | 0.659 to 0.6649 |  |
+| ss_cold_high | offset | trimmed_offset_mv | 0.0279 to 0.743 | met |
+| ss_cold_high | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ss_cold_high | pump | dip_mv | 29.08 to 35.32 |  |
+| ss_cold_high | pump | pump_power_uw | 5.343 to 5.5 |  |
+| ss_cold_high | pump | rail_ratio | 1.945 to 1.95 | met |
+| ss_cold_high | pump | railend | 2.614 to 2.614 |  |
+| ss_cold_high | pump | startup_us | 1.954 to 2.207 | met |
+| ss_cold_high | pump | tup | 1.964e-06 to 2.217e-06 |  |
+| ss_cold_high | pump | vin_current_ua | 0.2728 to 0.8036 |  |
+| ss_cold_high | pump | vin_startup_ua | 0.5665 to 2.731 |  |
+| ss_cold_high | pump | vpre | 2.603 to 2.614 |  |
+| ff_cold_low | conversion | analog_power_uw | 14.31 | met |
 | ff_cold_low | conversion | code_error_lsb | 0 | met |
-| ff_cold_low | conversion | input_pair_vgd_v | 0.4972 |  |
-| ff_cold_low | conversion | lowest_rail_v | 2.102 |  |
-| ff_cold_low | conversion | lowest_top_plate_v | -0.1222 |  |
-| ff_cold_low | offset | trim_code | 1 to 19 |  |
-| ff_cold_low | offset | trim_step_mv | 0.5283 to 0.5344 |  |
-| ff_cold_low | offset | trimmed_offset_mv | 0.0085 to 0.5341 | met |
-| ff_cold_low | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ff_cold_low | pump | dip_mv | 21.68 to 31 |  |
-| ff_cold_low | pump | pump_power_uw | 3.301 to 3.436 |  |
-| ff_cold_low | pump | rail_ratio | 1.947 to 1.952 | met |
-| ff_cold_low | pump | railend | 2.144 to 2.144 |  |
-| ff_cold_low | pump | startup_us | 1.751 to 1.752 | met |
-| ff_cold_low | pump | tup | 1.761e-06 to 1.762e-06 |  |
-| ff_cold_low | pump | vin_current_ua | -0.1953 to 0.8033 |  |
-| ff_cold_low | pump | vin_startup_ua | -0.1728 to 1.752 |  |
-| ff_cold_low | pump | vpre | 2.128 to 2.144 |  |
-| ff_cold_high | conversion | analog_power_uw | 14.75 | met |
+| ff_cold_low | conversion | hv_pair_max_v | 2.697 |  |
+| ff_cold_low | conversion | input_pair_vgd_v | 0.5178 |  |
+| ff_cold_low | conversion | junction_forward_max_v | 0.7203 |  |
+| ff_cold_low | conversion | lowest_rail_v | 2.104 |  |
+| ff_cold_low | conversion | lowest_top_plate_v | -0.1903 |  |
+| ff_cold_low | conversion | lv_pair_max_v | 1.318 |  |
+| ff_cold_low | conversion | model_disagreement_codes | 0 | met |
+| ff_cold_low | conversion | residue_error_lsb | 0.141 |  |
+| ff_cold_low | conversion | vin_excursion_v | 0.4833 |  |
+| ff_cold_low | offset | offset_high_mv | -0.2789 to 0.4127 |  |
+| ff_cold_low | offset | offset_low_mv | -0.2509 to 0.3179 |  |
+| ff_cold_low | offset | offset_shift_mv | 0.0277 to 0.1952 |  |
+| ff_cold_low | offset | trim_code | 0 to 21 |  |
+| ff_cold_low | offset | trim_step_mv | 0.5383 to 0.5432 |  |
+| ff_cold_low | offset | trimmed_offset_mv | 0.0948 to 0.3179 | met |
+| ff_cold_low | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ff_cold_low | pump | dip_mv | 23.78 to 29.05 |  |
+| ff_cold_low | pump | pump_power_uw | 3.696 to 3.813 |  |
+| ff_cold_low | pump | rail_ratio | 1.944 to 1.949 | met |
+| ff_cold_low | pump | railend | 2.138 to 2.138 |  |
+| ff_cold_low | pump | startup_us | 2.236 to 2.309 | met |
+| ff_cold_low | pump | tup | 2.246e-06 to 2.319e-06 |  |
+| ff_cold_low | pump | vin_current_ua | 0.251 to 0.6891 |  |
+| ff_cold_low | pump | vin_startup_ua | 0.5069 to 2.216 |  |
+| ff_cold_low | pump | vpre | 2.128 to 2.138 |  |
+| ff_cold_high | conversion | analog_power_uw | 28.11 | missed |
 | ff_cold_high | conversion | code_error_lsb | 0 | met |
-| ff_cold_high | conversion | input_pair_vgd_v | 0.5716 |  |
-| ff_cold_high | conversion | lowest_rail_v | 2.563 |  |
-| ff_cold_high | conversion | lowest_top_plate_v | -0.1593 |  |
-| ff_cold_high | offset | trim_code | 1 to 19 |  |
-| ff_cold_high | offset | trim_step_mv | 0.6457 to 0.6532 |  |
-| ff_cold_high | offset | trimmed_offset_mv | 0.0171 to 0.4516 | met |
-| ff_cold_high | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ff_cold_high | pump | dip_mv | 27.32 to 39.29 |  |
-| ff_cold_high | pump | pump_power_uw | 5.204 to 5.415 |  |
-| ff_cold_high | pump | rail_ratio | 1.944 to 1.949 | met |
-| ff_cold_high | pump | railend | 2.618 to 2.619 |  |
-| ff_cold_high | pump | startup_us | 1.451 to 1.451 | met |
-| ff_cold_high | pump | tup | 1.461e-06 to 1.461e-06 |  |
-| ff_cold_high | pump | vin_current_ua | -0.2971 to 0.9071 |  |
-| ff_cold_high | pump | vin_startup_ua | -0.2809 to 2.839 |  |
-| ff_cold_high | pump | vpre | 2.598 to 2.619 |  |
-| ff_hot_low | conversion | analog_power_uw | 10.34 | met |
-| ff_hot_low | conversion | code_error_lsb | 0 | met |
-| ff_hot_low | conversion | input_pair_vgd_v | 0.4545 |  |
-| ff_hot_low | conversion | lowest_rail_v | 2.1 |  |
-| ff_hot_low | conversion | lowest_top_plate_v | -0.1333 |  |
-| ff_hot_low | offset | trim_code | 1 to 19 |  |
-| ff_hot_low | offset | trim_step_mv | 0.5282 to 0.5343 |  |
-| ff_hot_low | offset | trimmed_offset_mv | 0.0221 to 0.5841 | met |
-| ff_hot_low | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ff_hot_low | pump | dip_mv | 23.09 to 32.72 |  |
-| ff_hot_low | pump | pump_power_uw | 3.474 to 3.619 |  |
-| ff_hot_low | pump | rail_ratio | 1.944 to 1.949 | met |
-| ff_hot_low | pump | railend | 2.143 to 2.143 |  |
-| ff_hot_low | pump | startup_us | 1.664 to 1.668 | met |
-| ff_hot_low | pump | tup | 1.674e-06 to 1.678e-06 |  |
-| ff_hot_low | pump | vin_current_ua | -0.1509 to 0.9377 |  |
-| ff_hot_low | pump | vin_startup_ua | -0.158 to 1.879 |  |
-| ff_hot_low | pump | vpre | 2.126 to 2.143 |  |
-| ss_passives_bcs | conversion | analog_power_uw | 7.046 | met |
+| ff_cold_high | conversion | hv_pair_max_v | 3.251 |  |
+| ff_cold_high | conversion | input_pair_vgd_v | 0.5982 |  |
+| ff_cold_high | conversion | junction_forward_max_v | 0.9297 |  |
+| ff_cold_high | conversion | lowest_rail_v | 2.567 |  |
+| ff_cold_high | conversion | lowest_top_plate_v | -0.2204 |  |
+| ff_cold_high | conversion | lv_pair_max_v | 1.578 |  |
+| ff_cold_high | conversion | model_disagreement_codes | 0 | met |
+| ff_cold_high | conversion | residue_error_lsb | 0.1688 |  |
+| ff_cold_high | conversion | vin_excursion_v | 0.5462 |  |
+| ff_cold_high | offset | offset_high_mv | -0.7256 to 0.1898 |  |
+| ff_cold_high | offset | offset_low_mv | -0.586 to 0.1507 |  |
+| ff_cold_high | offset | offset_shift_mv | 0.0281 to 0.24 |  |
+| ff_cold_high | offset | trim_code | 0 to 21 |  |
+| ff_cold_high | offset | trim_step_mv | 0.6585 to 0.6644 |  |
+| ff_cold_high | offset | trimmed_offset_mv | 0.0167 to 0.586 | met |
+| ff_cold_high | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ff_cold_high | pump | dip_mv | 30.56 to 37.44 |  |
+| ff_cold_high | pump | pump_power_uw | 5.86 to 6.023 |  |
+| ff_cold_high | pump | rail_ratio | 1.941 to 1.945 | met |
+| ff_cold_high | pump | railend | 2.611 to 2.612 |  |
+| ff_cold_high | pump | startup_us | 1.605 to 1.701 | met |
+| ff_cold_high | pump | tup | 1.615e-06 to 1.711e-06 |  |
+| ff_cold_high | pump | vin_current_ua | 0.2429 to 0.7789 |  |
+| ff_cold_high | pump | vin_startup_ua | 0.7954 to 3.33 |  |
+| ff_cold_high | pump | vpre | 2.599 to 2.612 |  |
+| ff_hot_low | conversion | none | bench printed no figure | failed |
+| ff_hot_low | offset | offset_high_mv | -0.4348 to 0.1673 |  |
+| ff_hot_low | offset | offset_low_mv | -0.6076 to 0.1282 |  |
+| ff_hot_low | offset | offset_shift_mv | 0.0279 to 0.2063 |  |
+| ff_hot_low | offset | trim_code | 0 to 21 |  |
+| ff_hot_low | offset | trim_step_mv | 0.538 to 0.5429 |  |
+| ff_hot_low | offset | trimmed_offset_mv | 0.0279 to 0.6076 | met |
+| ff_hot_low | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ff_hot_low | pump | dip_mv | 25.28 to 30.56 |  |
+| ff_hot_low | pump | pump_power_uw | 3.881 to 3.996 |  |
+| ff_hot_low | pump | rail_ratio | 1.941 to 1.945 | met |
+| ff_hot_low | pump | railend | 2.136 to 2.136 |  |
+| ff_hot_low | pump | startup_us | 2.005 to 2.226 | met |
+| ff_hot_low | pump | tup | 2.015e-06 to 2.236e-06 |  |
+| ff_hot_low | pump | vin_current_ua | 0.3542 to 0.8277 |  |
+| ff_hot_low | pump | vin_startup_ua | 0.5825 to 2.267 |  |
+| ff_hot_low | pump | vpre | 2.126 to 2.136 |  |
+| ss_passives_bcs | conversion | analog_power_uw | 11.11 | met |
 | ss_passives_bcs | conversion | code_error_lsb | 0 | met |
-| ss_passives_bcs | conversion | input_pair_vgd_v | 0.4884 |  |
-| ss_passives_bcs | conversion | lowest_rail_v | 2.101 |  |
-| ss_passives_bcs | conversion | lowest_top_plate_v | -0.1135 |  |
-| ss_passives_bcs | offset | trim_code | 1 to 19 |  |
-| ss_passives_bcs | offset | trim_step_mv | 0.5276 to 0.5337 |  |
-| ss_passives_bcs | offset | trimmed_offset_mv | 0.0373 to 0.6513 | met |
-| ss_passives_bcs | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ss_passives_bcs | pump | dip_mv | 22.73 to 31.66 |  |
-| ss_passives_bcs | pump | pump_power_uw | 3.046 to 3.16 |  |
-| ss_passives_bcs | pump | rail_ratio | 1.946 to 1.95 | met |
-| ss_passives_bcs | pump | railend | 2.143 to 2.144 |  |
-| ss_passives_bcs | pump | startup_us | 2.573 to 2.601 | met |
-| ss_passives_bcs | pump | tup | 2.583e-06 to 2.611e-06 |  |
-| ss_passives_bcs | pump | vin_current_ua | -0.145 to 0.8528 |  |
-| ss_passives_bcs | pump | vin_startup_ua | -0.1228 to 1.368 |  |
-| ss_passives_bcs | pump | vpre | 2.127 to 2.144 |  |
-| ff_passives_wcs | conversion | analog_power_uw | 18.24 | met |
+| ss_passives_bcs | conversion | hv_pair_max_v | 2.708 |  |
+| ss_passives_bcs | conversion | input_pair_vgd_v | 0.5615 |  |
+| ss_passives_bcs | conversion | junction_forward_max_v | 0.6669 |  |
+| ss_passives_bcs | conversion | lowest_rail_v | 2.1 |  |
+| ss_passives_bcs | conversion | lowest_top_plate_v | -0.2002 |  |
+| ss_passives_bcs | conversion | lv_pair_max_v | 1.355 |  |
+| ss_passives_bcs | conversion | model_disagreement_codes | 0 | met |
+| ss_passives_bcs | conversion | residue_error_lsb | 0.1169 |  |
+| ss_passives_bcs | conversion | vin_excursion_v | 0.485 |  |
+| ss_passives_bcs | offset | offset_high_mv | -0.4451 to 1.234 |  |
+| ss_passives_bcs | offset | offset_low_mv | -0.4167 to 1.062 |  |
+| ss_passives_bcs | offset | offset_shift_mv | 0.0284 to 0.1945 |  |
+| ss_passives_bcs | offset | trim_code | 0 to 21 |  |
+| ss_passives_bcs | offset | trim_step_mv | 0.5378 to 0.5426 |  |
+| ss_passives_bcs | offset | trimmed_offset_mv | 0.2612 to 1.062 | met |
+| ss_passives_bcs | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ss_passives_bcs | pump | dip_mv | 24.83 to 29.7 |  |
+| ss_passives_bcs | pump | pump_power_uw | 3.484 to 3.571 |  |
+| ss_passives_bcs | pump | rail_ratio | 1.94 to 1.944 | met |
+| ss_passives_bcs | pump | railend | 2.135 to 2.135 |  |
+| ss_passives_bcs | pump | startup_us | 3.425 to 3.603 | met |
+| ss_passives_bcs | pump | tup | 3.435e-06 to 3.613e-06 |  |
+| ss_passives_bcs | pump | vin_current_ua | 0.3217 to 0.7555 |  |
+| ss_passives_bcs | pump | vin_startup_ua | 0.6137 to 2.04 |  |
+| ss_passives_bcs | pump | vpre | 2.124 to 2.136 |  |
+| ff_passives_wcs | conversion | analog_power_uw | 38.18 | missed |
 | ff_passives_wcs | conversion | code_error_lsb | 0 | met |
-| ff_passives_wcs | conversion | input_pair_vgd_v | 0.543 |  |
-| ff_passives_wcs | conversion | lowest_rail_v | 2.566 |  |
-| ff_passives_wcs | conversion | lowest_top_plate_v | -0.17 |  |
-| ff_passives_wcs | offset | trim_code | 1 to 19 |  |
-| ff_passives_wcs | offset | trim_step_mv | 0.6476 to 0.6552 |  |
-| ff_passives_wcs | offset | trimmed_offset_mv | 0.0121 to 0.6054 | met |
-| ff_passives_wcs | offset | untrimmed_offset_mv | -3.214 to 1.509 |  |
-| ff_passives_wcs | pump | dip_mv | 28 to 39.77 |  |
-| ff_passives_wcs | pump | pump_power_uw | 5.555 to 5.777 |  |
-| ff_passives_wcs | pump | rail_ratio | 1.945 to 1.949 | met |
-| ff_passives_wcs | pump | railend | 2.62 to 2.62 |  |
-| ff_passives_wcs | pump | startup_us | 1.401 to 1.402 | met |
-| ff_passives_wcs | pump | tup | 1.411e-06 to 1.412e-06 |  |
-| ff_passives_wcs | pump | vin_current_ua | -0.2446 to 1.073 |  |
-| ff_passives_wcs | pump | vin_startup_ua | -0.2342 to 2.765 |  |
-| ff_passives_wcs | pump | vpre | 2.6 to 2.62 |  |
+| ff_passives_wcs | conversion | hv_pair_max_v | 3.172 |  |
+| ff_passives_wcs | conversion | input_pair_vgd_v | 0.5896 |  |
+| ff_passives_wcs | conversion | junction_forward_max_v | 0.8365 |  |
+| ff_passives_wcs | conversion | lowest_rail_v | 2.568 |  |
+| ff_passives_wcs | conversion | lowest_top_plate_v | -0.2075 |  |
+| ff_passives_wcs | conversion | lv_pair_max_v | 1.575 |  |
+| ff_passives_wcs | conversion | model_disagreement_codes | 0 | met |
+| ff_passives_wcs | conversion | residue_error_lsb | 0.1804 |  |
+| ff_passives_wcs | conversion | vin_excursion_v | 0.4789 |  |
+| ff_passives_wcs | offset | offset_high_mv | -1.086 to 0.4256 |  |
+| ff_passives_wcs | offset | offset_low_mv | -0.9465 to 0.3864 |  |
+| ff_passives_wcs | offset | offset_shift_mv | 0.0391 to 0.2407 |  |
+| ff_passives_wcs | offset | trim_code | 0 to 21 |  |
+| ff_passives_wcs | offset | trim_step_mv | 0.6591 to 0.6651 |  |
+| ff_passives_wcs | offset | trimmed_offset_mv | 0.3303 to 0.9465 | met |
+| ff_passives_wcs | offset | untrimmed_offset_mv | -0.7198 to 2.896 |  |
+| ff_passives_wcs | pump | dip_mv | 31.51 to 37.95 |  |
+| ff_passives_wcs | pump | pump_power_uw | 6.252 to 6.414 |  |
+| ff_passives_wcs | pump | rail_ratio | 1.941 to 1.946 | met |
+| ff_passives_wcs | pump | railend | 2.612 to 2.613 |  |
+| ff_passives_wcs | pump | startup_us | 1.554 to 1.627 | met |
+| ff_passives_wcs | pump | tup | 1.564e-06 to 1.637e-06 |  |
+| ff_passives_wcs | pump | vin_current_ua | 0.3623 to 0.9435 |  |
+| ff_passives_wcs | pump | vin_startup_ua | 0.6937 to 3.276 |  |
+| ff_passives_wcs | pump | vpre | 2.6 to 2.613 |  |
