@@ -28,8 +28,10 @@ XZGN GN PHSER VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XZGP
 * The switches close only in the bit cycles, once TRIMEN has risen with the hold step and its
 * delay has passed, and once the tail is off. CLKC opens them at once.
 XTRD TRIMEN TRDB VDD VSS comparator_delay_trim $ closes about 2 ns after the hold step
-XOR1 CLOSE PHSER OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
-XOR2 OR1 TRDB OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
+* PHSER rises some 5 ns before TRDB at the end of a conversion, so it sits above TRDB in the
+* stack. With PHSER next to CLOSE, OR1 was left floating at VDD and TRDB's rise lifted it 0.2 V.
+XOR1 CLOSE TRDB OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
+XOR2 OR1 PHSER OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
 XOR3 OR2 CLKD OR3 VDD sg13_lv_pmos w=0.6u l=0.13u
 XOR4 OR3 CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNR1 CLOSE PHSER VSS VSS sg13_lv_nmos w=0.15u l=0.13u
