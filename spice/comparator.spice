@@ -65,10 +65,12 @@ XM5 LP LN VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ as XM3, smaller doubles the drif
 XM6 LN LP VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ matches XM5
 
 * precharge
-XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge within the 50 ns reset
-XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM7
-XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ keeps the pair's drains at VDD in reset
-XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM9
+* In reset the low latch node and its pair drain rise under the high node's latch NMOS, whose
+* channel charge then lifts the high node. The precharge is weak so that this rise is slow.
+XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.4u $ weak: with 0.5 x 0.13 um LN reached VDD + 0.26 V at fast_hot
+XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.4u $ matches XM7
+XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.25u $ weak, and short to keep the clock feedthrough small
+XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.25u $ matches XM9
 
 * set and reset inverters
 XM11 SP LP VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the latch node
