@@ -104,6 +104,24 @@ twice over from VDD: 0.56 uW at 1 MS/s. The ``pump`` bench drives its copy of th
 with complementary edges and not with the late release, so it still loads the rail with
 about the earlier charge.
 
+Latch reset
+-----------
+
+While ``CLKC`` is low, four PMOS devices (XM7 to XM10) precharge LP, LN, XP and XN. The latch
+node that fell in the evaluation rises together with its pair drain under the latch NMOS of
+the other side, which is still fully on, and that device's channel charge leaves through its
+gate, the latch node that stayed high. The high node is therefore lifted above VDD until the
+precharge PMOS on it and the cross-coupled PMOS pull it back. The precharge devices are weak
+(0.15 um wide), so that the low side rises over a few nanoseconds and the lift stays smaller,
+and the four nodes still settle within 10 mV of VDD about 7.5 ns after ``CLKC`` falls. XM9
+and XM10 are short, so that their channel charge adds little feedthrough when ``CLKC`` rises.
+The lift is not removed (see Latch reset and the NOR stack, under Device voltages).
+
+In the NOR gate that enables the isolation switches, TRDB's PMOS is next to CLOSE and
+``PHSER``'s above it. At the end of a conversion ``PHSER`` rises some 5 ns before TRDB, so the
+node between the two is pulled down through TRDB's device before TRDB turns off, and no stack
+node is left floating at VDD under a rising gate.
+
 Offset trim
 -----------
 
@@ -381,6 +399,98 @@ fault that puts XSWN back on an lv device, which such a row would catch (a desig
 the switch on ``sg13_lv_nmos`` read 2.703 V at fast_hot, from XSWN's gate to VSS). The bench
 stands in the configuration with no row, so ``signoff run`` does not run it.
 
+Latch reset and the NOR stack
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ``comparator_lv`` bench ends after one evaluation, so it sees neither a reset nor the end
+of a conversion. A deck of this comparator alone covers both (design runs on the schematic at
+the corners' headers without mismatch, outside the project's benches). It takes the
+``comparator_lv`` circuit after its sample at 2 VDD, then runs four bit cycles of 50 ns of
+evaluation and 50 ns of reset, with ``CLKC`` edges of 0.1 ns through 50 Ohm and a held
+difference of +10 mV and -10 mV in turn, so that the latch resolves both ways. At 520 ns
+``TRIMEN`` falls and ``PHSER`` rises 1 ns later. The charge is taken from VDD over the second
+and third bit cycles, one of each decision, and averaged.
+
+The figures below compare commit fc4dc6d (before) with this change (after). The
+``comparator_lv`` bench itself, which ends before the first reset, reads lv pairs of 1.273,
+1.177 and 1.386 V (1.267, 1.174 and 1.385 V before) and forward biases of 0.198, 0.273 and
+0.145 V at typical, slow_cold and fast_hot, on the same devices as before (XLATEP, XOPP and
+XLATEP, and the shifter).
+
+================================================ ============== ============== ==============
+Figure, before and after                         typical        slow_cold      fast_hot
+================================================ ============== ============== ==============
+Largest lv pair (V)                              1.413, 1.371   1.286, 1.238   1.584, 1.478
+High latch node above VDD in reset (mV)          213, 171       179, 158       264, 158
+OR1 above VDD (mV)                               200, 29        206, 42        171, 22
+XP above VDD when the tail turns on (mV)         55, 39         38, 20         76, 66
+Largest forward bias (V)                         0.213, 0.209   0.288, 0.288   0.264, 0.158
+LP, LN, XP and XN within 10 mV of VDD (ns)       1.3, 7.2       1.5, 7.6       1.2, 7.4
+Charge from VDD a bit cycle (fC)                 345.4, 334.4   223.5, 216.2   564.5, 561.6
+================================================ ============== ============== ==============
+
+The largest lv pair is on XM4 or XM3 from the lifted latch node to VSS, except at slow_cold
+before (XOR1, CLOSE to OR1) and at fast_hot before (XM11, SP to LP). The largest forward bias
+after the change is the shifter's (XSHG) at typical and slow_cold and XM6's at fast_hot. The
+settling time is counted from the fall of ``CLKC`` and stays far within the 50 ns reset. The
+weak precharge draws less crowbar current while the tail is still on after ``CLKC`` falls, so
+the charge a bit cycle falls by 11 fC at typical. At eight bit cycles a conversion and 1 MS/s
+that is about 0.1 uW less, an estimate from this deck, because the conversion bench was not run.
+
+With ``PHSER`` next to CLOSE, OR1 rose 0.17 to 0.21 V above VDD at the end of the conversion,
+when TRDB rose under the floating node. This is the pair that the whole circuit reported
+(XOR1 between CLOSE and OR1), but its times were not compared, because the raw file of that run
+is not kept. With the order swapped OR1 stays within 42 mV of VDD. The high latch node's
+lift in reset, which the whole circuit showed at fast_hot on XM3 and XM4, falls from 179 to
+264 mV to 158 to 171 mV but is not removed. Until it is, the comparator does not meet a margin of
+50 mV on every node, and nor does XP's lift when the tail turns on, which was there before.
+
+The ``offset`` bench ran on seeds 1 to 10 at each corner on commit fc4dc6d and on this change,
+with ``signoff sim signoff/dhasar.toml offset --corner CORNER --samples 10`` (schematic). The
+change adds no device, so every seed draws the same devices, though XM7 to XM10 draw for their
+new sizes. The untrimmed offsets at typical moved by -0.19 to +0.10 mV and every code stayed
+the same.
+
+========================================== ============== ============== ==============
+Figure, before and after                   typical        slow_cold      fast_hot
+========================================== ============== ============== ==============
+Offset after 0 with the code, largest (mV) 0.229, 0.195   1.003, 0.935   1.005, 1.105
+Offset shift, largest (mV)                 0.218, 0.206   0.196, 0.196   0.239, 0.239
+Trim step, before and after (mV)           0.599 to 0.604 0.539 to 0.544 0.657 to 0.663
+========================================== ============== ============== ==============
+
+The offset row of 2 mV and the ``isolation_shift`` row are met at every corner. The 1 mV
+stretch is missed at fast_hot by one seed in both sets (seed 10 before, seed 3 after), and
+seed 3 at slow_cold now meets it.
+
+These changes to the reset were tried in the same deck at fast_hot. The figure is the high
+latch node's lift above VDD in reset. Only the precharge sizes are kept. Weak XM9 and XM10
+alone (0.15 x 0.5 um) gave a smaller lift, but lifted XP 91 mV above VDD when the tail turned on.
+
+================================================================ =========
+Change                                                           Lift (mV)
+================================================================ =========
+none                                                             264
+XM9 and XM10 at 0.15 x 0.5 um                                    138
+XM9 and XM10 on CLKD, so that they wait for the tail to turn off 214
+a PMOS of 0.5 um between LP and LN on ``CLKC``                   149
+all four precharge devices at 0.3 x 0.5 um                       152
+precharge gate from two inverters with a slow fall (0.15 x 2 um) 238
+kept precharge sizes (Latch reset)                               158
+kept sizes and a reset hold (below)                              57
+================================================================ =========
+
+The lift is set by the ratio of the current that raises the low side to the conductance that
+holds the high side, and the precharge PMOS devices do both, so their size moves it little.
+The reset hold added to each side two PMOS devices in series from VDD, one on ``CLKC`` next to
+the latch node and one on Q (for LP) or QB (for LN), of 0.6 and 1 um, with a gate capacitor on
+the node between them. It holds only the side that was high and brought the lift to 50 mV at
+typical and 57 mV at fast_hot. But the ``offset`` bench at typical (10 seeds) moved every
+seed's untrimmed offset by -0.55 to -0.86 mV, where the precharge sizes alone do not
+(-0.19 to +0.10 mV, with the same codes). The bench starts with Q low, so the hold on LP is the one left connected to VDD,
+and the shift is most likely a dependence of the offset on the previous decision, which a
+conversion would see as hysteresis and the trim could not remove. It was not kept.
+
 Design runs on the drift at fast_hot
 ------------------------------------
 
@@ -517,6 +627,16 @@ Shifter nodes below VSS
    0.140 V at typical, slow_cold and fast_hot. The cost is OPEN dipping 94 mV below VSS at
    slow_cold through its weak NMOS (0.15 x 0.6 um), and the gain is less crowbar charge from
    the rail (Input isolation).
+
+Stack node and latch node above VDD in the whole circuit
+   The ``conversion`` bench of commit d8e3284 (CI run, extracted DAC array, schematic blocks,
+   no mismatch) read the comparator's largest lv pair as 1.472 V at typical and 1.344 V at
+   slow_cold on XOR1 between CLOSE and OR1, and 1.582 V at fast_hot on XM3 and XM4, with XM6's
+   junction forward-biased by 0.262 V. The first came from the NOR stack's order, in which
+   ``PHSER`` turned its device off below TRDB's and left OR1 floating at VDD for TRDB's rise. The
+   order is swapped. The second is the high latch node's lift in reset (Latch reset). Weaker
+   precharge devices reduce it, and the reset hold that removed it shifted the offset, so it
+   stays open. The whole circuit was not simulated again.
 
 Design notes
 ------------
