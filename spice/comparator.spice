@@ -28,8 +28,10 @@ XZGN GN PHSER VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches XZGP
 * The switches close only in the bit cycles, once TRIMEN has risen with the hold step and its
 * delay has passed, and once the tail is off. CLKC opens them at once.
 XTRD TRIMEN TRDB VDD VSS comparator_delay_trim $ closes about 2 ns after the hold step
-XOR1 CLOSE PHSER OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
-XOR2 OR1 TRDB OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
+* PHSER rises some 5 ns before TRDB at the end of a conversion, so it sits above TRDB in the
+* stack. With PHSER next to CLOSE, OR1 was left floating at VDD and TRDB's rise lifted it 0.2 V.
+XOR1 CLOSE TRDB OR1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, closing is not urgent
+XOR2 OR1 PHSER OR2 VDD sg13_lv_pmos w=0.6u l=0.13u
 XOR3 OR2 CLKD OR3 VDD sg13_lv_pmos w=0.6u l=0.13u
 XOR4 OR3 CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNR1 CLOSE PHSER VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -63,10 +65,12 @@ XM5 LP LN VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ as XM3, smaller doubles the drif
 XM6 LN LP VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ matches XM5
 
 * precharge
-XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge within the 50 ns reset
-XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM7
-XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ keeps the pair's drains at VDD in reset
-XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matches XM9
+* In reset the low latch node and its pair drain rise under the high node's latch NMOS, whose
+* channel charge then lifts the high node. The precharge is weak so that this rise is slow.
+XM7 LP CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.4u $ weak: with 0.5 x 0.13 um LN reached VDD + 0.26 V at fast_hot
+XM8 LN CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.4u $ matches XM7
+XM9 XP CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.25u $ weak, and short to keep the clock feedthrough small
+XM10 XN CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.25u $ matches XM9
 
 * set and reset inverters
 XM11 SP LP VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the latch node
