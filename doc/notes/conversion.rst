@@ -691,6 +691,14 @@ each keep one deck for every corner, so their typical and corner runs share thei
 Failures met
 ------------
 
+Stall at the ff_hot_low crossing
+   In ``make crossings`` on commit fc4dc6d the run at ff_hot_low (ff, 1.08 V, 85 C) stopped
+   at 10.30 us, on a falling CLK edge during the 1 MS/s conversions, with "timestep too small,
+   trouble with node clk", and the bench gave no figure. A copy of the deck with ``itl4=100``
+   stopped at the same time. The other seven crossings and the three corners of CI ran. The
+   cause is not found; the CLK pin now also drives the pump's halved clock inverter and the
+   rppd delay of its phase B. It stays an open item.
+
 Timestep too small on a CLK edge
    The first split runs, with the buffer's edges on every pin, stopped with "timestep too
    small" on a rising CLK edge: at 3.05 us on the schematic array, and at 2.45 us, 3.05 us
