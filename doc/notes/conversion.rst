@@ -293,23 +293,26 @@ Power-up edge
    largest forward bias of the run at fast_hot, which is 0.758 V on the comparator's clock
    delay (XDLYP, CLKB above VDD) during the conversions.
 
-Figures in the CI run of commit fc4dc6d
+Figures in the CI runs of commits fc4dc6d and d2b51f5
    With the comparator's RC delay cells and staggered switch-gate shifter, the phase driver's
-   stack order, the shifters' slow pull-downs and the pump's shared output well, the run read
-   the device figures below (extracted array, schematic for the other blocks, no mismatch).
+   stack order, the shifters' slow pull-downs and the pump's shared output well, the CI run of
+   commit fc4dc6d read the device figures below (extracted array, schematic for the other
+   blocks, no mismatch). Commit d2b51f5 then reordered the comparator's enable NOR and weakened
+   its latch precharge.
 
-   ========== ================================================ ==========================================
-   Corner     Largest lv pair                                  Largest forward bias
-   ========== ================================================ ==========================================
-   typical    1.472 V, comparator XOR1 (CLOSE to OR1), 8458 ns 0.623 V, array X108 (GC below VSS), 5555 ns
-   slow_cold  1.344 V, comparator XOR1, 17260 ns               0.630 V, sampling shifter XOUTB_P (PHSB_H
-                                                               above VDD2X at power-up), 571 ns
-   fast_hot   1.582 V, comparator XM3 (LN above VDD at the     0.633 V, array X108, 5555 ns
-              reset after a decision), 14850 ns
-   ========== ================================================ ==========================================
+   ========== ============================================ ============================================
+   Corner     Largest lv pair, fc4dc6d / d2b51f5           Largest forward bias (both runs)
+   ========== ============================================ ============================================
+   typical    1.472 V, comparator XOR1 (CLOSE to OR1) /    0.623 V, array X108 (GC below VSS), 5555 ns
+              1.370 V, comparator XM3 (LN, latch reset)
+   slow_cold  1.344 V, comparator XOR1 /                   0.630 V, sampling shifter XOUTB_P (PHSB_H
+              1.238 V, comparator XM4 (LP)                 above VDD2X at power-up), 571 ns
+   fast_hot   1.582 V, comparator XM3 (LN, latch reset) /  0.633 V, array X108, 5555 ns
+              1.478 V, comparator XM11 (SP to LP)
+   ========== ============================================ ============================================
 
    At typical and slow_cold no other block has an lv pair over 1.32 V. At fast_hot the phase
-   driver (1.399 V), the shifters' starved tails (1.365 to 1.382 V), DAC2's plate inverters
+   driver (1.399 V), the shifters' starved tails (1.364 to 1.382 V), DAC2's plate inverters
    (1.377 V) and the pump's clock inverter (1.345 V) exceed it by the overshoot of their edges
    above a VDD of 1.32 V. The largest hv pair is 3.214 V (array X34, GC to VMAX, fast_hot).
    GC is coupled by the extracted layout to PHSB_H and PHC_H and is not driven while VIN is

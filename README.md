@@ -43,7 +43,7 @@ charge pump, level shifters, sampling-phase shifter and phase driver are simulat
 schematics (the sign-off table calls a row "met on the schematic" while any of its blocks is
 a schematic). The model rows run the real-number model with its capacitors, comparator
 offset and noise taken from those blocks at the same corner and mismatch seed. Figures are
-from the whole `signoff run` of `.ci/run` on a clean clone of commit fc4dc6d (2026-12-25),
+from the whole `signoff run` of `.ci/run` on a clean clone of commit d2b51f5 (2026-12-25),
 which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
 rows (`lv_pair`, `junction_forward`) stand in `signoff/pending`. Later commits changed only
 documents, descriptions in `signoff/dhasar.toml` and the reasons in `signoff/pending`. Each
@@ -54,14 +54,14 @@ and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 |---|---|---|---|
 | Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
 | The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.306 mV; stretch missed in 5 of 120 runs, open item `offset_stretch` | fast_hot, seed 16 |
-| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.36 mV | typical |
+| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.383 mV; stretch missed in 4 of 120 runs, open item `offset_stretch` | fast_hot, seed 16 |
+| Untrimmed comparator offset, sigma of 40 seeds | reported | 2.37 mV | typical |
 | Doubled rail under full switch load, VIN at VDD and 2 VDD | at least 1.9 x VDD | 1.925 x VDD | fast_hot, VIN at 2 VDD |
 | Rail start-up to 1.9 x VDD | at most 5 us | 3.71 us | slow_cold |
 | Model, histogram DNL, 20 seeds | at most 0.5 LSB | 0.344 LSB | typical, seed 14 |
 | Model, histogram INL (end-point), 20 seeds | at most 0.75 LSB | 0.363 LSB | fast_hot, seed 13 |
-| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 48.10 dB | fast_hot, seed 13 |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.57 uW | typical |
+| Model, SNDR at 1 MS/s, 497.8 kHz at 90 % of range, 20 seeds | at least 45 dB (stretch 47 dB) | 48.09 dB | fast_hot, seed 13 |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.39 uW | typical |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all three corners |
 | Logic bench around the model, failed checks | 0 | 0 | |
 | Unknown outputs after reset, Icarus | 0 | 0 | |
@@ -69,7 +69,7 @@ and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 | Routed controller, routing, antenna and open-net violations | 0 | 0 | |
 | Logic power at 1 MS/s, OpenSTA | reported | 67.6 uW | typical Liberty |
 | Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.428 mV | fast_hot, seed 22 |
-| Largest lv terminal pair of any device, whole circuit (project row) | at most 1.32 V | 1.582 V, missed, open item | fast_hot |
+| Largest lv terminal pair of any device, whole circuit (project row) | at most 1.32 V | 1.478 V, missed at typical and fast_hot, open item | fast_hot |
 | Largest hv terminal pair of any device, whole circuit (project row) | at most 3.63 V | 3.214 V | fast_hot |
 | Largest forward bias of any junction, whole circuit (project row) | at most 0.3 V | 0.633 V, missed, open item | fast_hot |
 | Doubled rail at typical (project row, aims the pump fault) | at least 1.9 x VDD | 1.935 x VDD | typical |
@@ -77,21 +77,20 @@ and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 | Sub-DAC weight error on the drawn array (project row, `signoff/dac_array.toml`) | at most 0.1 LSB | 0.011 LSB | fast_hot |
 
 For review, the same run read the worst distance of an input from its code centre at
-0.326 LSB (`residue_error_lsb`, fast_hot), the VIN pin at most 0.276 V outside 0 to 2 VDD
+0.324 LSB (`residue_error_lsb`, fast_hot), the VIN pin at most 0.276 V outside 0 to 2 VDD
 (`vin_excursion_v`, fast_hot, EN drop and reset included), the lowest top plate at -0.096 V
-(fast_hot), and the analog power at 12.28 uW at slow_cold and 35.41 uW at fast_hot. The
-largest lv pair is in the comparator at every corner: a stack node of the NOR that enables
-its isolation switches at typical and slow_cold, and a latch node that its reset edge kicks
-above VDD at fast_hot. At fast_hot, where VDD is 1.32 V itself, the phase driver, the
-shifters, DAC2's plate inverters and the pump's clock inverter overshoot their supply by 25 to
-80 mV as well. The largest forward bias is on a node of the drawn array (GC) that the layout
+(fast_hot), and the analog power at 12.16 uW at slow_cold and 35.32 uW at fast_hot. The lv
+pairs are within 1.32 V at slow_cold (1.238 V). At typical (1.370 V) and fast_hot (1.478 V)
+the largest is in the comparator's latch, whose reset edge lifts the node that was high above
+VDD. At fast_hot, where VDD is 1.32 V itself, the phase driver, the shifters, DAC2's plate
+inverters and the pump's clock inverter overshoot their supply by 25 to 80 mV as well. The largest forward bias is on a node of the drawn array (GC) that the layout
 couples to two falling phases while nothing drives it. The deepest dip of the doubled rail was
 47.1 mV (fast_hot, VIN at 2 VDD), over the 25 mV budget of the design review (finding R5),
 while the rail itself held its row. The drawn array measures 103.2 x 93.8 um (9682 um2), and
 `signoff run signoff/dac_array.toml` gives SIGNOFF PASS with DRC clean, LVS matched and its
 planted layout fault caught. The four planted faults (pump well on VDD, a unit drawn off its
 grid, one s8 unit on s2's plate and a split step sent to the wrong array) were each caught.
-The whole `.ci/run` took 1143 s on 8 cores and 118.9 core-minutes of CPU time, within the
+The whole `.ci/run` took 1277 s on 8 cores and 129.6 core-minutes of CPU time, within the
 budget of 150 core-minutes.
 
 ## Ports
@@ -172,8 +171,8 @@ specification asks for a script of the project's own that measures LU.b and the 
 spacing rules; it is not written, because the sign-off DRC runs the kit's deck, which holds
 LU.b, M1.e, the Metal2 to Metal5 wide-line rules and TM2.bR, and the project writes no check
 that the sign-off command makes. Every MOS device is held to its class voltage, and the lv
-pair and forward-bias rows are not met yet: the comparator's enable NOR and its latch reset
-still overshoot VDD, several switching lv nodes overshoot a 1.32 V supply at fast_hot by tens of
+pair and forward-bias rows are not met yet: the comparator's latch reset still lifts a node
+above VDD, several switching lv nodes overshoot a 1.32 V supply at fast_hot by tens of
 millivolts, and a node of the drawn array is pushed below VSS at the start of sampling. The
-planted fault for an lv isolation switch, the rail's dip budget and a rerun of the crossings
-are also open. Each of these stands in `signoff/pending`.
+planted fault for an lv isolation switch, the rail's dip budget and the stalled run at one
+crossing are also open. Each of these stands in `signoff/pending`.

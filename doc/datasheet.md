@@ -80,7 +80,7 @@ last result. CLK must run during the wait, because it also runs the charge pump.
 Drive VIN from a source of at most 5 kOhm at 1 MS/s, or 40 kOhm with SLOW_SAMPLE high.
 The benches assume 10 fF of route capacitance on VIN. The end of sampling kicks the pin by
 up to 0.28 V outside 0 to 2 VDD for a few nanoseconds (`vin_excursion_v`, 0.276 V at
-fast_hot, transistors with the extracted array, CI run of commit fc4dc6d, including an EN
+fast_hot, transistors with the extracted array, CI run of commit d2b51f5, including an EN
 drop and a reset during sampling). The input gate opens before the sample gates, so only its
 own charge reaches the pin. The codes are not affected, and a source with more capacitance
 sees less. At power-up the benches raise VDD and VIN together from 0 over 1 us; a faster
@@ -99,7 +99,7 @@ within 10 ns of the rising edge at the macro's boundary.
 ## Results
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. The figures below come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit fc4dc6d (2026-12-25),
+from the whole `signoff run` of `.ci/run` on a clean clone of commit d2b51f5 (2026-12-25),
 which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
 project rows stand in the open items. The DAC array is simulated as its extracted layout; the
 comparator, charge pump, level shifters, sampling-phase shifter and phase driver as
@@ -114,15 +114,15 @@ corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (f
 |---|---|---|---|---|
 | Code error of nine code-centre inputs after trim, typical corner | at most 1 LSB | 0 LSB | typical | transistors, extracted array |
 | The same nine inputs at every corner (six through 5 kOhm at 1 MS/s, three through 40 kOhm at 588.2 kS/s) | at most 1 LSB | 0 LSB | all corners, including full scale at fast_hot | transistors, extracted array |
-| Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.306 mV | fast_hot, seed 16 | transistors, schematic |
-| Comparator offset after trim, stretch | at most 1 mV | 1.306 mV, missed in 5 of 120 runs (open item) | fast_hot, seed 16 | transistors, schematic |
+| Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.383 mV | fast_hot, seed 16 | transistors, schematic |
+| Comparator offset after trim, stretch | at most 1 mV | 1.383 mV, missed in 4 of 120 runs (open item) | fast_hot, seed 16 | transistors, schematic |
 | Doubled rail under full switch load | at least 1.9 VDD | 1.925 VDD | fast_hot, VIN at 2 VDD | transistors, extracted array |
 | Rail start-up to 1.9 VDD | at most 5 us | 3.71 us | slow_cold | transistors, extracted array |
 | Histogram DNL | at most 0.5 LSB | 0.344 LSB | typical, seed 14 | model, extracted array |
 | Histogram INL (end-point) | at most 0.75 LSB | 0.363 LSB | fast_hot, seed 13 | model, extracted array |
-| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 48.10 dB | fast_hot, seed 13 | model, extracted array |
-| SNDR, stretch | at least 47 dB | 48.10 dB, met | fast_hot, seed 13 | model, extracted array |
-| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.57 uW | typical | transistors, extracted array |
+| SNDR at 1 MS/s, 497.8 kHz at 90 % of range | at least 45 dB | 48.09 dB | fast_hot, seed 13 | model, extracted array |
+| SNDR, stretch | at least 47 dB | 48.09 dB, met | fast_hot, seed 13 | model, extracted array |
+| Analog supply power at 1 MS/s, logic excluded | at most 20 uW | 18.39 uW | typical | transistors, extracted array |
 | Model against transistors, nine inputs | at most 1 code | 0 codes | all corners | model and transistors |
 | Logic bench failures | 0 | 0 | | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
@@ -130,7 +130,7 @@ corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (f
 | Hold slack of the routed controller, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty corner | routed layout |
 | Routing, antenna and open-net violations | 0 | 0 | | routed layout |
 | Offset shift between samples at 0 and 2 VDD (project row) | at most 1 mV | 0.428 mV | fast_hot, seed 22 | transistors, schematic |
-| Largest lv terminal pair of any device (project row) | at most 1.32 V | 1.582 V, missed (open item) | fast_hot | transistors, extracted array |
+| Largest lv terminal pair of any device (project row) | at most 1.32 V | 1.478 V, missed at typical and fast_hot (open item) | fast_hot | transistors, extracted array |
 | Largest hv terminal pair of any device (project row) | at most 3.63 V | 3.214 V | fast_hot | transistors, extracted array |
 | Largest forward bias of any junction (project row) | at most 0.3 V | 0.633 V, missed (open item) | fast_hot | transistors, extracted array |
 | Sub-DAC weight error (project row) | at most 0.1 LSB | 0.011 LSB | fast_hot | transistors, extracted array |
@@ -142,12 +142,12 @@ blocks as schematics. Model figures are the worst of 20 mismatch seeds at each c
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| Untrimmed comparator offset, sigma of 40 seeds | 2.36 mV | typical | transistors, schematic |
+| Untrimmed comparator offset, sigma of 40 seeds | 2.37 mV | typical | transistors, schematic |
 | Trim step | 0.538 to 0.665 mV | slow_cold to fast_hot | transistors, schematic |
 | Comparator noise, input-referred, estimate from `.noise`, without mismatch | 0.14 to 0.23 mV rms | slow_cold to fast_hot | transistors, schematic |
-| Analog supply power at 1 MS/s | 12.28 / 18.57 / 35.41 uW | slow_cold / typical / fast_hot | transistors, extracted array |
+| Analog supply power at 1 MS/s | 12.16 / 18.39 / 35.32 uW | slow_cold / typical / fast_hot | transistors, extracted array |
 | Logic power at 1 MS/s, OpenSTA, typical Liberty | 67.6 uW | | routed layout, gate-level activity |
-| Largest distance of an input from its code centre (`residue_error_lsb`) | 0.326 LSB | fast_hot | transistors, extracted array |
+| Largest distance of an input from its code centre (`residue_error_lsb`) | 0.324 LSB | fast_hot | transistors, extracted array |
 | Deepest dip of the doubled rail | 47.1 mV | fast_hot, VIN at 2 VDD | transistors, extracted array |
 | VIN pin outside 0 to 2 VDD | 0.276 V | fast_hot | transistors, extracted array |
 | Lowest top plate | -0.096 V | fast_hot | transistors, extracted array |
@@ -155,7 +155,7 @@ blocks as schematics. Model figures are the worst of 20 mismatch seeds at each c
 The analog power rose from 11.26 uW at typical (CI run of commit c49d792) with the slow plate
 fall, whose plate inverters conduct while their inputs pass mid-supply, and with the RC delay
 cells of the phase driver, whose reading inverters do the same. It stays within the 20 uW
-row at typical with 1.4 uW to spare.
+row at typical with 1.6 uW to spare.
 
 The noise is an estimate, because ngspice has no periodic noise analysis. It is `.noise`
 of the comparator's input pair frozen at the start of evaluation, integrated up to 1/(2 T)
@@ -165,7 +165,7 @@ continuously, with the activity of 100 conversions at 1 MS/s on the synthesised 
 ## Area
 
 The DAC array is drawn: 103.2 x 93.8 um, 9682 um2 (`dac_array.area_um2` of
-`signoff run signoff/dac_array.toml`, CI run of commit fc4dc6d), with the 1.5 pF well
+`signoff run signoff/dac_array.toml`, CI run of commit d2b51f5), with the 1.5 pF well
 capacitor over its switch rows. The comparator, charge pump, level shifters and phase driver
 are not drawn yet, and only the area of their devices is known. The table below comes from
 their schematics (`scripts/area.py`, written to `doc/area.md`). It is an estimate of the least
@@ -196,9 +196,9 @@ most of the difference is the pump's storage.
 
 ![Layout of the DAC array](dac_array_layout.png)
 
-The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.219 LSB, INL 0.281
+The DNL, INL and spectrum come from the model bench's typical seed 1 (DNL 0.219 LSB, INL 0.270
 LSB, SNDR 48.50 dB), and the residue from the conversion bench at typical, both in the CI run
-of commit fc4dc6d. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
+of commit d2b51f5. `make plots` redraws them from a sign-off run with `scripts/plots.py`, and
 `make layout-png` redraws the layout with `layout/plot.py`.
 
 ## Open items
@@ -207,21 +207,24 @@ Every item that is not met or not built stands in `signoff/pending`, which CI pr
 end:
 
 - The four-input analog mux is later work.
-- The 1 mV stretch of the trimmed offset is missed in 5 of 120 runs, at slow_cold and
-  fast_hot (at worst 1.306 mV, fast_hot seed 16); the 2 mV row is met at every corner. Three
+- The 1 mV stretch of the trimmed offset is missed in 4 of 120 runs, at slow_cold and
+  fast_hot (at worst 1.383 mV, fast_hot seed 16); the 2 mV row is met at every corner. Three
   attempts on an earlier comparator are recorded, and the source of the drift between corners
   is not found.
 - Every MOS device is held to its class voltage over the whole conversion bench, from
-  power-up through an EN drop and a reset. Thin-oxide pairs still reach 1.47 V at typical and
-  1.58 V at fast_hot, in the comparator's enable NOR and its latch reset, and at fast_hot,
-  where VDD is 1.32 V itself, several switching lv nodes overshoot their supply by tens of
-  millivolts. Junctions are forward-biased by up to 0.63 V, on a node of the drawn array that
-  the layout couples to two falling phases and, at power-up, in the sampling-phase shifter.
+  power-up through an EN drop and a reset. Thin-oxide pairs stay within 1.32 V at slow_cold
+  but reach 1.37 V at typical and 1.48 V at fast_hot, in the comparator's latch, whose reset
+  edge lifts the node that was high above VDD. At fast_hot, where VDD is 1.32 V itself,
+  several other switching lv nodes overshoot their supply by tens of millivolts. Junctions
+  are forward-biased by up to 0.63 V, on a node of the drawn array that the layout couples to
+  two falling phases and, at power-up, in the sampling-phase shifter.
 - The planted fault for an lv isolation switch cannot be told apart yet, because the good
   comparator exceeds the lv class voltage at fast_hot.
 - The doubled rail dips 47.1 mV on the hold edge at fast_hot against the design review's
   25 mV budget. The rail row itself holds at 1.925 VDD.
-- The crossings table in `doc/` is from an earlier design and has not been rerun.
+- The crossings table in `doc/` was made on commit fc4dc6d, before the comparator's latch
+  precharge was weakened. The whole circuit stalled at one crossing (ff, 1.08 V, 85 C) and
+  gave no figure there.
 - The specification asks for the project's own script for the LU.b and wide-metal spacing
   rules. The sign-off DRC runs the kit's deck, which holds those rules, and the project
   writes no check that the sign-off command makes.
