@@ -7,9 +7,9 @@ with extra probes, with VIN at 2 x VDD unless stated.
 The ``pump`` testbench runs the pump under the switch load of the DAC array, the shifters and the
 comparator's switch gates from an empty rail for 8 us, once with VIN at VDD and once at 2 VDD. It
 reads the rail over the three conversions after the controller's 50-clock wait, the start-up to
-1.9 VDD and the deepest dip after each switching edge. Until commit 8847f8c it ran for 12 us and
-also with VIN at 0, which in the CI run of commit 813e1af set none of its figures at any corner
-(the 8 us runs read the same rail, start-up and dip at typical as the 12 us ones).
+1.9 VDD and the deepest dip after each switching edge. Until commit 8847f8c it ran for 12 us
+(the 8 us runs read the same rail, start-up and dip at typical), and until commit 8388d71 also
+with VIN at 0, which in the CI run of commit 813e1af set none of its figures at any corner.
 
 The CI run of commit 0dab63b failed on this testbench. With every core loaded, its run at
 typical took longer than the 10-minute time-out of the bench (562 s of 600 s in the earlier CI

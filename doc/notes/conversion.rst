@@ -45,7 +45,7 @@ EN cut                                sample at VIN = 0, EN falls at 11.88 us an
 reset cut                             sample at VIN = 2 VDD, RST_N falls at 17.68 us  17.98 us
 ===================================== =============================================== =========
 
-Until the CI run of commit 72906cc the inputs were split over two runs side by side, each
+Until commit d99ca6b the inputs were split over two runs side by side, each
 from its own power-up (VIN at 0 through the second one's). The power-up and the wait took
 about a third of each run, so one run costs about a quarter less processor time. A power-up
 with VIN at 0 is no longer simulated, because VIN at 2 VDD stresses the input path more.
