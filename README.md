@@ -157,7 +157,7 @@ another corner.
 | `model/` | the real-number model of the converter in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
 | `benches/` | the `conversion`, `offset`, `comparator_lv`, `model`, `logic`, `flow`, `pump` and `bridge` benches, their testbenches and the controller's d_cosim wrapper |
-| `dhasar/` | Python: trim procedure, corner headers, offset and offset shift, DAC weight and noise runs, model runs, histogram linearity, spectrum, pin drive, result, residue and device-voltage readers |
+| `dhasar/` | Python: trim procedure, corner headers, offset and offset shift, DAC weight and noise runs, model runs and its Verilator build, results shared between the runs of a bench, histogram linearity, spectrum, pin drive, result, residue and device-voltage readers |
 | `scripts/` | the crossing and mismatch sweeps, the plots and the area table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
