@@ -115,10 +115,13 @@ def ending(plan, event, level):
             "stop": resume, "next_start": codes.first_edge(resume, PERIOD) - PERIOD, "next_apply": when + PERIOD}
 
 
-def timeline(first):
-    """The conversions of the run in the order of INPUTS, and its two mode changes."""
+def timeline():
+    """The conversions of the run in the order of INPUTS, and its two mode changes.
+
+    The zero clock of the first conversion is the last of the wait after reset.
+    """
     plan, events = [], []
-    start, apply = first, None
+    start, apply = codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD, None
     for group, event in zip(GROUPS, EVENTS):
         part = schedule(group, start, apply)
         events.append(ending(part, event["event"], event["vin"]))
@@ -382,12 +385,10 @@ def main():
         + ", ".join(f"{count} {oxide}" for oxide, count in sorted(classes.items())) + f"), {len(saved)} vectors saved")
 
     # Write the run
-    # The zero clock of the first conversion is the last of the wait after reset
-    first = codes.first_edge(RESET_RELEASE, PERIOD) + (WAIT_CLOCKS - 1) * PERIOD
     compiled = folder / "control.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_control.sv"),
                     str(ROOT / "benches/cosim/sar_control_cosim.sv")], check=True)
-    plan, events = timeline(first)
+    plan, events = timeline()
     run = {"name": "1", "folder": folder / "run1", "plan": plan, "events": events, "stop": events[-1]["stop"]}
     run["folder"].mkdir(exist_ok=True)
     vvp = Path(shutil.copy(compiled, run["folder"] / compiled.name))

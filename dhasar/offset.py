@@ -530,16 +530,16 @@ def run(header_text, netlist_path, workdir, name, searches, step=True, log=print
     netlist = os.path.abspath(netlist_path)
 
     # run zero and sampling once for each code and sample
-    starts = ", ".join(dict.fromkeys(start_name(search) for search in searches))
+    starts = list(dict.fromkeys(start_name(search) for search in searches))
     try:
         output = ngspice.run_deck(workdir, name, header_text,
                                   lambda header_path: start_deck(header_path, netlist, vdd, searches, step),
-                                  note=f", zero and sampling for {starts}" + (", trim step" if step else ""), log=log)
+                                  note=f", zero and sampling for {', '.join(starts)}" + (", trim step" if step else ""),
+                                  log=log)
     except ngspice.SimulationError as error:
         raise MeasurementError(str(error)) from None
     step_mv = trim_step(parse_results(output)) if step else None
-    states = {start_name(search): read_state(os.path.join(workdir, f"{start_name(search)}.raw"))
-              for search in searches}
+    states = {start: read_state(os.path.join(workdir, f"{start}.raw")) for start in starts}
 
     # bisect each search from its state, widening its span on a miss
     offsets, flips = {}, {}

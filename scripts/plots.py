@@ -22,7 +22,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from dhasar import codes, linearity, rawfile, residue, spectrum  # noqa: E402
+from dhasar import linearity, rawfile, residue, spectrum  # noqa: E402
 
 SAMPLE_RATE = 1e6
 FULL_SCALE_CODES = 128
@@ -142,8 +142,7 @@ def read_conversion(folder):
     run = {"folder": folder, "title": title, "netlist": simulated_as(folder), "lines": []}
 
     # Rebuild the plan of the run as the bench does
-    first = codes.first_edge(conversion_bench.RESET_RELEASE, period) + (conversion_bench.WAIT_CLOCKS - 1) * period
-    plan, _ = conversion_bench.timeline(first)
+    plan, _ = conversion_bench.timeline()
     raw = need(folder / "run1" / "conversion.raw")
     log(f"reading {shown(raw)}")
     try:

@@ -36,9 +36,7 @@ def test_step_inside_the_rise_fails():
 
 
 def _timeline():
-    first = conversion.codes.first_edge(conversion.RESET_RELEASE, conversion.PERIOD) \
-        + (conversion.WAIT_CLOCKS - 1) * conversion.PERIOD
-    return conversion.timeline(first)
+    return conversion.timeline()
 
 
 def test_one_run_holds_every_input_in_order():
