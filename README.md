@@ -91,7 +91,8 @@ while the rail itself held its row. The drawn array measures 103.2 x 93.8 um (96
 planted layout fault caught. The four planted faults (pump well on VDD, a unit drawn off its
 grid, one s8 unit on s2's plate and a split step sent to the wrong array) were each caught.
 The whole `.ci/run` took 1277 s on 8 cores and 129.6 core-minutes of CPU time, within the
-budget of 150 core-minutes.
+budget of 150 core-minutes. The CI run of commit 0a0a91e, which moved code without changing
+what it does, read every figure the same and took 1330 s and 135.4 core-minutes.
 
 ## Ports
 
