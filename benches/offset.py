@@ -43,7 +43,7 @@ def main():
             corner_step = typical_step
         shift = offset.shift(offsets)
         print(f"offset: left {offsets['low']:.4f} mV after 0, {offsets['high']:.4f} mV after 2 VDD, "
-              f"step {corner_step:.4f} mV at {corner}")
+              f"{offsets['last']:.4f} mV at decision {offset.DECISIONS} after 0, step {corner_step:.4f} mV at {corner}")
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"offset: failed: {error}", file=sys.stderr)
         return 1
@@ -55,6 +55,8 @@ def main():
     print(f"offset_low_mv = {offsets['low']:.4f}")
     print(f"offset_high_mv = {offsets['high']:.4f}")
     print(f"offset_shift_mv = {abs(shift):.4f}")
+    print(f"trimmed_offset_last_mv = {trim.residual_figure(offsets['last']):.4f}")
+    print(f"offset_last_mv = {offsets['last']:.4f}")
     print(f"offset: {time.monotonic() - start:.1f} s")
     return 0
 

@@ -21,8 +21,18 @@ TRIMMED_SPANS = ((SEARCH_SPAN_V / 32, SEARCH_STEPS - 5), (SEARCH_SPAN_V, SEARCH_
 SHIFT_SPANS = ((SEARCH_SPAN_V / 256, SEARCH_STEPS - 8), (SEARCH_SPAN_V / 32, SEARCH_STEPS - 5),
                (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3))
 
+# The search at the last decision is centred on the flip of the first, on the same grid.
+# +-0.94 mV holds the move between the two decisions of every sample seen so far.
+LAST_SPANS = ((SEARCH_SPAN_V / 64, SEARCH_STEPS - 6), (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3),
+              (SEARCH_SPAN_V, SEARCH_STEPS))
+
 TIME_STEP = "0.2n"
 SEARCH_STEP = "0.4n"
+
+# A start run through the bit clocks before a later decision steps at up to 1 ns, which saves
+# a quarter of its time. Against a cap of 0.2 ns the held difference at the restart moved by
+# 0.07 uV at fast_hot and 0.7 uV at slow_cold (seed 1).
+LEAD_STEP = "1n"
 STEP_CODES = (31, 15)
 
 # Input of each sample, as a multiple of VDD
@@ -42,6 +52,17 @@ HOLD_AFTER = 4
 EVALUATE_AFTER = 16
 DECIDE_AFTER = 46
 
+# Bit clocks of a conversion at 10 MHz, CLKC high for the first half of each
+CLOCK_NS = 100
+CLKC_HIGH_NS = 50
+
+# Plate difference before each earlier decision, in LSB of 2 VDD/256. These are the residues of
+# a conversion whose bits alternate and whose last DAC step lands on the flip, so every earlier
+# decision is decided by an LSB or more and the last step sets the test difference. Each DAC
+# step comes 16 ns before its evaluation, as the hold step does.
+LEAD_RESIDUES_LSB = (43, -21, 11, -5, 3, -1, 1)
+DECISIONS = len(LEAD_RESIDUES_LSB) + 1
+
 # Search runs start 4 ns before the series switch opens, from the levels that one run of zero and
 # sampling leaves on every node. A start after the switch had opened, with the top plates
 # floating, read the held difference 3 uV low; from driven plates it read within 0.1 uV of a
@@ -56,12 +77,14 @@ SAMPLE_NS = {0: 30, 2: 100}
 
 class Search(NamedTuple):
     """One offset search: its label, trim code, sampled input as a multiple of VDD, its spans in
-    turn, and the label of an earlier search on whose flip it is centred (None: centred on 0)."""
+    turn, the label of an earlier search on whose flip it is centred (None: centred on 0), and
+    the decision of the conversion that it reads (1 is the first)."""
     label: str
     code: int
     sample: float
     spans: tuple
     centre: str = None
+    decision: int = 1
 
 
 class MeasurementError(RuntimeError):
@@ -234,12 +257,22 @@ def _level(value):
     return f"{value:.6g}"
 
 
-def timing(sample):
-    """Event times in ns of a run after a sample at this multiple of VDD."""
+def timing(sample, decision=1):
+    """Event times in ns of a run after a sample at this multiple of VDD that reads this decision.
+
+    "steps" holds the time of each DAC step, the hold step first, and "evaluations" the rise of
+    CLKC that follows each. A search after the first decision restarts 4 ns before its last step.
+    """
     series = SAMPLE_START + SAMPLE_NS[sample]
     hold = series + HOLD_AFTER
-    return {"restart": series - RESTART_BEFORE, "series": series, "hold": hold, "held": hold + EVALUATE_AFTER - 1,
-            "evaluate": hold + EVALUATE_AFTER, "decide": hold + DECIDE_AFTER, "stop": hold + DECIDE_AFTER + 1}
+    evaluations = [hold + EVALUATE_AFTER + CLOCK_NS * index for index in range(decision)]
+    steps = [evaluation - EVALUATE_AFTER for evaluation in evaluations]
+    evaluate = evaluations[-1]
+    decide = evaluate + DECIDE_AFTER - EVALUATE_AFTER
+    restart = series if decision == 1 else steps[-1]
+    return {"restart": restart - RESTART_BEFORE, "series": series, "hold": hold, "steps": steps,
+            "evaluations": evaluations, "held": evaluate - 1, "evaluate": evaluate, "decide": decide,
+            "stop": decide + 1}
 
 
 def _shifted(points, start):
@@ -260,22 +293,40 @@ def _pwl(points, start=0):
     return "[ " + " ".join(f"{_level(time)}n {_level(level)}" for time, level in _shifted(points, start)) + " ]"
 
 
-def _setup(code, sample, vdd, start=0):
+def lead_residues(decision):
+    """Plate difference in LSB before each decision up to this one, 0 before the one that is read."""
+    if not 1 <= decision <= DECISIONS:
+        raise MeasurementError(f"a conversion has no decision {decision}")
+    return list(LEAD_RESIDUES_LSB[len(LEAD_RESIDUES_LSB) - decision + 1:]) + [0]
+
+
+def _setup(code, sample, vdd, start=0, decision=1):
     """Control lines that set the trim pins, the phases and the bottom plates of one run from start in ns."""
-    times = timing(sample)
-    series, hold, evaluate = times["series"], times["hold"], times["evaluate"]
+    times = timing(sample, decision)
+    series, hold = times["series"], times["hold"]
     vin = sample * vdd
     lines = [f"alter @vt{4 - index}[dc] = {_level(bit * vdd)}" for index, bit in enumerate(trim.code_bits(code))]
     if start:
         lines.append(f"alter @vphz[pwl] = {_pwl([(0, vdd), (ZERO_END, vdd), (ZERO_END + 0.3, 0)], start)}")
+
+    # evaluate at each bit clock, reset between
+    clock = [(0, 0)]
+    for evaluation in times["evaluations"]:
+        clock += [(evaluation, 0), (evaluation + 0.3, vdd), (evaluation + CLKC_HIGH_NS, vdd),
+                  (evaluation + CLKC_HIGH_NS + 0.3, 0)]
     lines += [f"alter @vphser[pwl] = {_pwl([(0, vdd), (series, vdd), (series + 0.3, 0)], start)}",
               f"alter @vserh[pwl] = {_pwl([(0, 2 * vdd), (series + 1, 2 * vdd), (series + 1.3, 0)], start)}",
               f"alter @vserb[pwl] = {_pwl([(0, 0), (series + 1, 0), (series + 1.3, 2 * vdd)], start)}",
               f"alter @vtrimen[pwl] = {_pwl([(0, 0), (hold, 0), (hold + 0.3, vdd)], start)}",
-              f"alter @vclkc[pwl] = {_pwl([(0, 0), (evaluate, 0), (evaluate + 0.3, vdd)], start)}"]
-    plates = {"bp": (vdd, vdd - vin / 2), "bn": (vin, vin / 2)}
-    for source, (level, held) in plates.items():
-        points = [(0, 0), (SAMPLE_START, 0), (SAMPLE_START + 1, level), (hold, level), (hold + 1, held)]
+              f"alter @vclkc[pwl] = {_pwl(clock[:-2], start)}"]
+
+    # sample, hold, then step by the residues in turn
+    lsb = 2 * vdd / 256
+    plates = {"bp": (vdd, vdd - vin / 2, 1), "bn": (vin, vin / 2, -1)}
+    for source, (level, held, sign) in plates.items():
+        points = [(0, 0), (SAMPLE_START, 0), (SAMPLE_START + 1, level)]
+        for step, residue in zip(times["steps"], lead_residues(decision)):
+            points += [(step, points[-1][1]), (step + 1, held + sign * residue * lsb / 2)]
         lines.append(f"alter @v{source}[pwl] = {_pwl(points, start)}")
     return "\n".join(lines)
 
@@ -291,14 +342,17 @@ def _check_order(searches):
             raise MeasurementError(f"search {search.label} is centred on {search.centre}, which does not run before it")
         if search.sample not in SAMPLE_NS:
             raise MeasurementError(f"search {search.label} samples {search.sample} VDD, which has no sampling time")
+        if not 1 <= search.decision <= DECISIONS:
+            raise MeasurementError(f"search {search.label} reads decision {search.decision}, which no conversion has")
         if not search.spans:
             raise MeasurementError(f"search {search.label} has no span")
         seen.add(search.label)
 
 
 def start_name(search):
-    """Name of the state that a search's runs start from: one for each trim code and sample."""
-    return f"code{search.code}_vin{search.sample:g}"
+    """Name of the state that a search's runs start from: one for each trim code, sample and decision."""
+    name = f"code{search.code}_vin{search.sample:g}"
+    return name if search.decision == 1 else f"{name}_decision{search.decision}"
 
 
 def start_deck(header_path, netlist_path, vdd, searches, step=True):
@@ -309,8 +363,9 @@ def start_deck(header_path, netlist_path, vdd, searches, step=True):
         if name in done:
             continue
         done.add(name)
-        control.append(_START.format(label=name, setup=_setup(search.code, search.sample, vdd), step=TIME_STEP,
-                                     stop=timing(search.sample)["restart"], raw=f"{name}.raw"))
+        control.append(_START.format(label=name, setup=_setup(search.code, search.sample, vdd, decision=search.decision),
+                                     step=TIME_STEP if search.decision == 1 else LEAD_STEP,
+                                     stop=timing(search.sample, search.decision)["restart"], raw=f"{name}.raw"))
     if step:
         times = timing(SAMPLES["low"])
         for code in STEP_CODES:
@@ -364,11 +419,12 @@ def _initial(state):
 
 def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state, step=SEARCH_STEP):
     """Return a deck that bisects one search over one span, starting from its state."""
-    times = timing(search.sample)
+    times = timing(search.sample, search.decision)
     start = times["restart"]
     span_v, steps = span
-    plate = f"[ 0 0 {_level(times['hold'] - start)}n 0 {_level(times['hold'] + 1 - start)}n $&{{}} ]"
-    bisect = _SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd, start),
+    last = times["steps"][-1]
+    plate = f"[ 0 0 {_level(last - start)}n 0 {_level(last + 1 - start)}n $&{{}} ]"
+    bisect = _SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd, start, search.decision),
                             span=f"let lo = {centre_v - span_v:.9g}\nlet hi = {centre_v + span_v:.9g}", steps=steps,
                             plate_p=plate.format("half_p"), plate_n=plate.format("half_n"), step=step,
                             stop=_level(times["stop"] - start), decide=_level(times["decide"] - start),
@@ -571,9 +627,11 @@ def measure(header_text, netlist_path, workdir, name, searches=(0,), step=True, 
 
 
 def sampled_searches(code):
-    """The searches after a sample at 0 and at 2 VDD, both at one trim code."""
+    """The searches after a sample at 0 and at 2 VDD, both at one trim code, and the last decision
+    of a conversion after the sample at 0."""
     return [Search("low", code, SAMPLES["low"], TRIMMED_SPANS),
-            Search("high", code, SAMPLES["high"], SHIFT_SPANS, centre="low")]
+            Search("high", code, SAMPLES["high"], SHIFT_SPANS, centre="low"),
+            Search("last", code, SAMPLES["low"], LAST_SPANS, centre="low", decision=DECISIONS)]
 
 
 def shift(offsets):

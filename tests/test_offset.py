@@ -53,17 +53,18 @@ LAST = _last(SAMPLED)
 
 
 def test_offsets():
-    offsets, step = _summary(_log(SAMPLED, {"low": 0.002, "high": -0.001}, LAST), SAMPLED, LAST)
+    offsets, step = _summary(_log(SAMPLED, {"low": 0.002, "high": -0.001, "last": 0.0043}, LAST), SAMPLED, LAST)
     print(f"offsets {offsets}, step {step} mV")
     assert offsets["low"] == pytest.approx(2.0, abs=0.02)
     assert offsets["high"] == pytest.approx(-1.0, abs=0.02)
+    assert offsets["last"] == pytest.approx(4.3, abs=0.02)
     assert step == pytest.approx(0.7, abs=1e-6)
 
 
 def test_charge_on_the_plate_counts():
     # Charge that the high sample leaves on the plates must show as a shift, though the
     # comparator itself flips at the same held difference after both samples.
-    log = _log(SAMPLED, {"low": 0.001, "high": 0.001}, LAST, held_offsets={"high": -0.0006})
+    log = _log(SAMPLED, {"low": 0.001, "high": 0.001, "last": 0.001}, LAST, held_offsets={"high": -0.0006})
     offsets, _ = _summary(log, SAMPLED, LAST)
     print(f"offsets {offsets}")
     assert offsets["low"] == pytest.approx(1.0, abs=0.02)
@@ -72,8 +73,9 @@ def test_charge_on_the_plate_counts():
 
 @pytest.mark.parametrize("low_flip, high_flip", [(0.001, 0.00115), (0.00115, 0.001), (-0.002, -0.0019)])
 def test_shift_sign_and_magnitude(low_flip, high_flip):
-    chosen = {"low": LAST["low"], "high": 0}
-    offsets, _ = _summary(_log(SAMPLED, {"low": low_flip, "high": high_flip}, chosen), SAMPLED, chosen)
+    chosen = {"low": LAST["low"], "high": 0, "last": LAST["last"]}
+    flips = {"low": low_flip, "high": high_flip, "last": low_flip}
+    offsets, _ = _summary(_log(SAMPLED, flips, chosen), SAMPLED, chosen)
     expected = 1e3 * (high_flip - low_flip)
     print(f"flips {low_flip} and {high_flip} V, shift {offset.shift(offsets):.4f} mV")
     assert offset.shift(offsets) == pytest.approx(expected, abs=0.03)
@@ -82,14 +84,14 @@ def test_shift_sign_and_magnitude(low_flip, high_flip):
 
 def test_negative_shift_fails_the_row():
     # A shift of -2 mV must be judged as 2 mV against the 1 mV maximum, never as -2 mV
-    offsets, _ = _summary(_log(SAMPLED, {"low": 0.003, "high": 0.001}, LAST), SAMPLED, LAST)
+    offsets, _ = _summary(_log(SAMPLED, {"low": 0.003, "high": 0.001, "last": 0.003}, LAST), SAMPLED, LAST)
     print(f"shift {offset.shift(offsets):.4f} mV")
     assert offset.shift(offsets) < 0
     assert offset.shift_figure(offsets) > 1.0
 
 
 def test_order_of_results_does_not_matter():
-    lines = _log(SAMPLED, {"low": 0.0012, "high": 0.00108}).splitlines()
+    lines = _log(SAMPLED, {"low": 0.0012, "high": 0.00108, "last": 0.00121}).splitlines()
     forward = _summary("\n".join(lines), SAMPLED)
     backward = _summary("\n".join(reversed(lines)), SAMPLED)
     print(f"forward {forward}, backward {backward}")
@@ -101,13 +103,14 @@ def test_shift_beyond_the_span_fails():
     # a shift of about 7 mV lies outside the high search on its first and last span, which must
     # fail and not clamp
     for chosen in ({}, LAST):
-        log = _log(SAMPLED, {"low": 0.0, "high": 0.007}, chosen)
+        log = _log(SAMPLED, {"low": 0.0, "high": 0.007, "last": 0.0}, chosen)
         with pytest.raises(offset.SearchOutsideSpan, match="outside the search span") as caught:
             _summary(log, SAMPLED, chosen)
         assert caught.value.label == "high"
 
 
-@pytest.mark.parametrize("spans", [offset.UNTRIMMED_SPANS, offset.TRIMMED_SPANS, offset.SHIFT_SPANS, blocks.SPANS])
+@pytest.mark.parametrize("spans", [offset.UNTRIMMED_SPANS, offset.TRIMMED_SPANS, offset.SHIFT_SPANS, offset.LAST_SPANS,
+                                   blocks.SPANS])
 @pytest.mark.parametrize("flip", [0.000131, -0.000097, 0.00002, -0.00015])
 def test_narrow_span_gives_the_wide_figure(spans, flip):
     search = [Search("low", 0, 0, spans)]
@@ -124,7 +127,7 @@ def test_narrow_span_gives_the_wide_figure(spans, flip):
 def test_high_search_shares_the_grid():
     # a shift inside the first high span gives the figure of the last one
     for low_flip, high_flip in ((0.0011, 0.00125), (-0.0013, -0.00139), (0.0005, 0.00041)):
-        flips = {"low": low_flip, "high": high_flip}
+        flips = {"low": low_flip, "high": high_flip, "last": low_flip}
         first, _ = _summary(_log(SAMPLED, flips), SAMPLED)
         chosen = {"low": 0, "high": len(offset.SHIFT_SPANS) - 1}
         wide, _ = _summary(_log(SAMPLED, flips, chosen), SAMPLED, chosen)
@@ -176,12 +179,13 @@ def _names(decks):
 
 
 def test_run_in_span_runs_once(monkeypatch, tmp_path):
-    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.00131})
+    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.00131, "last": 0.00115})
     offsets, step = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert _names(decks) == ["corner", "corner_low", "corner_high"]
-    assert decks[0][2:] == (len(offset.STEP_CODES), 2)
-    assert decks[1][2:] == decks[2][2:] == (0, 0)
+    assert _names(decks) == ["corner", "corner_low", "corner_high", "corner_last"]
+    assert decks[0][2:] == (len(offset.STEP_CODES), 3)
+    assert decks[1][2:] == decks[2][2:] == decks[3][2:] == (0, 0)
+    assert offsets["last"] == pytest.approx(1.15, abs=0.03)
     assert offset.shift(offsets) == pytest.approx(0.11, abs=0.03)
     assert step == pytest.approx(0.7, abs=1e-6)
 
@@ -189,10 +193,10 @@ def test_run_in_span_runs_once(monkeypatch, tmp_path):
 def test_run_widens_only_the_high_search(monkeypatch, tmp_path):
     # a 0.6 mV shift lies outside the high search's first span: it runs again, centred on the
     # low search's flip, and neither the start nor the step runs are repeated
-    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0018})
+    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0018, "last": 0.0012})
     offsets, step = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert _names(decks) == ["corner", "corner_low", "corner_high", "corner_high_span2"]
+    assert _names(decks) == ["corner", "corner_low", "corner_high", "corner_high_span2", "corner_last"]
     label, span_v, steps, centre = decks[3][1]
     assert label == "high"
     assert (span_v, steps) == pytest.approx(offset.SHIFT_SPANS[1])
@@ -204,10 +208,10 @@ def test_run_widens_only_the_high_search(monkeypatch, tmp_path):
 def test_run_widens_the_low_search_before_the_high_one(monkeypatch, tmp_path):
     # a 4 mV residual lies outside the low search's first span; the high search runs once, on
     # its first span around the low search's final flip
-    decks = _fake_decks(monkeypatch, {"low": 0.004, "high": 0.0041})
+    decks = _fake_decks(monkeypatch, {"low": 0.004, "high": 0.0041, "last": 0.0041})
     offsets, _ = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     print(f"decks {decks}, offsets {offsets}")
-    assert _names(decks) == ["corner", "corner_low", "corner_low_span2", "corner_high"]
+    assert _names(decks) == ["corner", "corner_low", "corner_low_span2", "corner_high", "corner_last"]
     assert decks[2][1][1:3] == pytest.approx(offset.TRIMMED_SPANS[1])
     assert decks[3][1][1:3] == pytest.approx(offset.SHIFT_SPANS[0])
     assert decks[3][1][3] == pytest.approx(0.004 / GAIN, abs=2e-5)
@@ -217,7 +221,7 @@ def test_run_widens_the_low_search_before_the_high_one(monkeypatch, tmp_path):
 
 def test_run_fails_beyond_the_last_span(monkeypatch, tmp_path):
     # a 9 mV shift misses every span of the high search: one deck on each, then an error
-    decks = _fake_decks(monkeypatch, {"low": 0.0, "high": 0.009})
+    decks = _fake_decks(monkeypatch, {"low": 0.0, "high": 0.009, "last": 0.0})
     with pytest.raises(offset.SearchOutsideSpan):
         offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
     assert _flat(plan[1:3] for name, plan, _, _ in decks if name.startswith("corner_high")) == \
@@ -251,7 +255,7 @@ def test_measure_needs_a_span(monkeypatch, tmp_path):
 
 
 def test_missing_run_fails():
-    lines = _log(SAMPLED, {"low": 0.001, "high": 0.0011}).splitlines()
+    lines = _log(SAMPLED, {"low": 0.001, "high": 0.0011, "last": 0.001}).splitlines()
     low_steps = SAMPLED[0].spans[0][1]
     print(f"{len(lines) - 1} result lines")
     for kept in (lines[:1 + low_steps - 1] + lines[1 + low_steps:], lines[:1 + low_steps] + STEP_LINES,
@@ -269,7 +273,7 @@ def test_missing_offset_fails():
 
 def test_flat_plates_fail():
     # plates that do not follow the drive give no gain, so no offset can be referred to them
-    lines = _log(SAMPLED, {"low": 0.001, "high": 0.0011}, step=False).splitlines()[1:]
+    lines = _log(SAMPLED, {"low": 0.001, "high": 0.0011, "last": 0.001}, step=False).splitlines()[1:]
     log = "\n".join(line.rsplit(" ", 1)[0] + " 0.0001" for line in lines)
     with pytest.raises(MeasurementError, match="gain"):
         _summary(log, SAMPLED, step=False)
@@ -277,7 +281,8 @@ def test_flat_plates_fail():
 
 def test_step_sign():
     # steps measured with the arrays swapped must not pass as positive
-    log = _log(SAMPLED, {"low": 0.001, "high": 0.0011}, step=False) + "\nRESULT step 31 -0.0105\nRESULT step 15 0.0105"
+    log = _log(SAMPLED, {"low": 0.001, "high": 0.0011, "last": 0.001}, step=False) + \
+        "\nRESULT step 31 -0.0105\nRESULT step 15 0.0105"
     with pytest.raises(MeasurementError):
         _summary(log, SAMPLED)
 
@@ -331,7 +336,7 @@ def test_start_deck_stops_before_the_series_switch_opens():
     deck = offset.start_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(0))
     starts = deck.split("* step ")[0].split("* start ")[1:]
     steps = deck.split("* step ")[1:]
-    assert len(starts) == 2 and len(steps) == len(offset.STEP_CODES)
+    assert len(starts) == 3 and len(steps) == len(offset.STEP_CODES)
     for text, sample in zip(starts, (0, 2)):
         times = offset.timing(sample)
         assert times["restart"] < times["series"]
@@ -366,6 +371,101 @@ def test_search_deck_starts_from_the_state():
     assert ".ic v(xdut.q)=0 v(xdut.qb)={vdd}" not in deck
     low, high = float(deck.split("let lo = ")[1].split()[0]), float(deck.split("let hi = ")[1].split()[0])
     assert (low, high) == pytest.approx((0.0012 - offset.SHIFT_SPANS[0][0], 0.0012 + offset.SHIFT_SPANS[0][0]))
+
+
+def test_last_decision_timing():
+    # eight evaluations 100 ns apart, each DAC step 16 ns before its evaluation, and the runs of
+    # the search restart 4 ns before the last step
+    first, last = offset.timing(0), offset.timing(0, offset.DECISIONS)
+    print(f"evaluations {last['evaluations']} ns, restart {last['restart']} ns")
+    assert offset.DECISIONS == 8
+    assert last["evaluations"][0] == first["evaluate"] and last["hold"] == first["hold"]
+    assert [later - earlier for earlier, later in zip(last["evaluations"], last["evaluations"][1:])] == [100] * 7
+    assert last["evaluate"] - first["evaluate"] == 700
+    assert last["steps"][0] == last["hold"] and last["steps"][-1] == last["evaluate"] - 16
+    assert last["restart"] == last["steps"][-1] - 4
+    assert last["decide"] - last["evaluate"] == 30 and last["held"] == last["evaluate"] - 1
+
+
+def test_lead_residues_are_a_conversion():
+    # each residue is decided by its sign, the next one follows the binary step the other way,
+    # and the last step lands on the flip
+    residues = offset.lead_residues(offset.DECISIONS)
+    print(f"residues {residues} LSB")
+    assert len(residues) == 8 and residues[-1] == 0
+    for index, (residue, following) in enumerate(zip(residues, residues[1:])):
+        step = 2 ** (6 - index)
+        assert abs(residue) >= 1
+        assert following == residue - step if residue > 0 else following == residue + step
+    assert offset.lead_residues(1) == [0]
+    assert offset.lead_residues(3) == [-1, 1, 0]
+
+
+@pytest.mark.parametrize("decision", [0, 9])
+def test_decision_outside_a_conversion_fails(monkeypatch, tmp_path, decision):
+    _fake_decks(monkeypatch, {"low": 0.0, "last": 0.0})
+    searches = [Search("low", 0, 0, offset.TRIMMED_SPANS), Search("last", 0, 0, offset.LAST_SPANS, "low", decision)]
+    with pytest.raises(MeasurementError, match="decision"):
+        offset.run("header", "comparator.spice", str(tmp_path), "corner", searches, log=lambda text: None)
+    with pytest.raises(MeasurementError):
+        offset.lead_residues(decision)
+
+
+def test_start_deck_clocks_seven_decisions():
+    # the start of the last search clocks CLKC through seven decisions and steps the plates by
+    # the residues, equal and opposite, and stops before the last step
+    deck = offset.start_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(0))
+    text = deck.split("* start code0_vin0_decision8\n")[1].split("* step ")[0]
+    times = offset.timing(0, offset.DECISIONS)
+    clock = text.split("alter @vclkc[pwl] = [ ")[1].split(" ]")[0].split()
+    points = [(float(time[:-1]), level) for time, level in zip(clock[::2], clock[1::2])]
+    rises = [time for (time, level), (_, following) in zip(points, points[1:])
+             if level == "0" and following == "1.2" and time < times["restart"]]
+    print(f"CLKC rises at {rises} ns before the restart at {times['restart']} ns")
+    assert rises == pytest.approx(times["evaluations"][:-1])
+    assert f"tran {offset.LEAD_STEP} {times['restart']}n\n" in text
+    assert "write code0_vin0_decision8.raw all" in text
+    lsb = 2 * VDD / 256
+    plates = {side: text.split(f"alter @v{side}[pwl] = [ ")[1].split(" ]")[0].split() for side in ("bp", "bn")}
+    for residue, step in zip(offset.lead_residues(offset.DECISIONS), times["steps"]):
+        if step >= times["restart"]:
+            continue
+        where = plates["bp"].index(f"{step + 1}n")
+        high, low = float(plates["bp"][where + 1]), float(plates["bn"][where + 1])
+        print(f"{step + 1} ns: {residue} LSB, plates {high} and {low} V")
+        assert high - VDD == pytest.approx(residue * lsb / 2, abs=5e-6)
+        assert low == pytest.approx(-residue * lsb / 2, abs=5e-6)
+
+
+def test_search_deck_of_the_last_decision():
+    # the test difference rides on the last DAC step, and the plates return to their hold level
+    state = {"inp": 0.55, "inn": 0.54}
+    search = offset.sampled_searches(17)[2]
+    deck = offset.search_deck("/models/header.spice", "/cells/comparator.spice", VDD, search, offset.LAST_SPANS[0],
+                              0.0004, state)
+    times = offset.timing(0, offset.DECISIONS)
+    step = times["steps"][-1] - times["restart"]
+    lsb = 2 * VDD / 256
+    print(f"last step {step} ns after the restart")
+    assert f"alter @vdp[pwl] = [ 0 0 {step}n 0 {step + 1}n $&half_p ]" in deck
+    assert f"alter @vbp[pwl] = [ 0n {VDD + lsb / 2:.6g} {step}n {VDD + lsb / 2:.6g} {step + 1}n 1.2 ]" in deck
+    assert f"alter @vbn[pwl] = [ 0n {-lsb / 2:.6g} {step}n {-lsb / 2:.6g} {step + 1}n 0 ]" in deck
+    assert f"alter @vclkc[pwl] = [ 0n 0 {step + 16}n 0 {step + 16.3:g}n 1.2 ]" in deck
+    assert f"meas tran decision find v(out) at={times['decide'] - times['restart']}n" in deck
+    assert f"meas tran vheld_p find v(inp) at={times['held'] - times['restart']}n" in deck
+    assert "alter @vtrimen[pwl] = [ 0n 1.2 1n 1.2 ]" in deck
+
+
+def test_last_search_widens_on_a_leaking_trim(monkeypatch, tmp_path):
+    # a trim that leaks away moves the last decision's flip 4 mV from the first one's: the last
+    # search widens around the first flip, and the figures keep their signs
+    decks = _fake_decks(monkeypatch, {"low": -0.0007, "high": -0.0008, "last": -0.0047})
+    offsets, _ = offset.run("header", "comparator.spice", str(tmp_path), "corner", SAMPLED, log=lambda text: None)
+    print(f"decks {_names(decks)}, offsets {offsets}")
+    assert _names(decks) == ["corner", "corner_low", "corner_high", "corner_last", "corner_last_span2"]
+    assert decks[-1][1][3] == pytest.approx(-0.0007 / GAIN, abs=2e-5)
+    assert offsets["low"] == pytest.approx(-0.7, abs=0.02)
+    assert offsets["last"] == pytest.approx(-4.7, abs=0.02)
 
 
 @pytest.mark.parametrize("points, start, expected", [
@@ -469,7 +569,7 @@ def test_garbled_stored_search_fails(monkeypatch, tmp_path):
 
 def _stalling_decks(monkeypatch, tmp_path, message):
     """A comparator whose low search stops once at the search runs' step cap, with this log line."""
-    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0013})
+    decks = _fake_decks(monkeypatch, {"low": 0.0012, "high": 0.0013, "last": 0.0012})
     inner = offset.ngspice.run_deck
     failed, texts = [], {}
 
@@ -493,7 +593,7 @@ def test_stalled_search_runs_again_at_the_finer_cap(monkeypatch, tmp_path):
     print(f"decks {_names(decks)}")
     assert f"tran {offset.SEARCH_STEP} " in failed[0]
     assert f"tran {offset.TIME_STEP} " in texts["corner_low_fine"] and offset.TIME_STEP != offset.SEARCH_STEP
-    assert _names(decks) == ["corner", "corner_low_fine", "corner_high"]
+    assert _names(decks) == ["corner", "corner_low_fine", "corner_high", "corner_last"]
     assert offsets["low"] == pytest.approx(1.2, abs=0.02)
 
 

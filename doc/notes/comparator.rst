@@ -193,8 +193,9 @@ a sample share that search: the first run that needs it stores it under ``build/
 with a key made of the typical header, the comparator's netlist and the bench's code, and the
 others wait for it and read it. At the bench's own corner it then searches, with that code,
 the offset after a sample at 0 and then the offset after a sample at 2 VDD, centred on the
-first flip point. At the typical corner the step is not measured twice and the figure is the
-typical one.
+first flip point, and the offset at the eighth decision of a conversion after a sample at 0
+(Last decision, below). At the typical corner the step is not measured twice and the figure
+is the typical one.
 
 Each search starts from a state. One ngspice process runs zero and sampling for each code and
 sample up to 4 ns before the series switch opens, and writes every node's level there, and
@@ -216,6 +217,7 @@ Search      Spans in turn (half span, runs)                    Centre
 untrimmed   7.5 mV in 10, 60 mV in 13                          0
 after 0     1.875 mV in 8, 60 mV in 13                         0
 after 2 VDD 0.234 mV in 5, 1.875 mV in 8, 7.5 mV in 10         flip after 0
+last        0.938 mV in 7, 7.5 mV in 10, 60 mV in 13               flip after 0
 =========== ================================================== =====================
 
 Every span ends on a final interval of 14.6 uV of plate difference, on the grid of the
@@ -236,7 +238,26 @@ trim_step_mv        trim step at the bench's corner
 offset_low_mv       offset after the sample at 0 with the code, signed
 offset_high_mv      offset after the sample at 2 VDD with the code, signed
 offset_shift_mv     magnitude of the difference, judged by the ``isolation_shift`` row
+trimmed_offset_last magnitude of the offset at the eighth decision after a sample at 0, with
+_mv                 the code, judged by the ``offset_trimmed_last`` row
+offset_last_mv      the same, signed
 =================== =========================================================
+
+Last decision
+^^^^^^^^^^^^^
+
+The offset of the first decision says nothing of charge that the comparator gains or loses
+over a conversion, so the bench also reads the eighth decision. From the first evaluation on,
+``CLKC`` runs at 10 MHz, high for the first 50 ns of each period, so the isolation switches
+close and open in every bit clock, and each DAC step comes 16 ns before its evaluation, as the
+hold step does. Before the seven earlier decisions the plates carry the residues of a
+conversion whose bits alternate, 43, -21, 11, -5, 3, -1 and 1 LSB of plate difference (1 LSB
+is 2 VDD/256), so each earlier decision is taken on at least an LSB. The eighth step returns
+the plates to their hold level plus the test difference, which is the difference that the
+DAC must produce for the last decision to flip. One run of the start deck clocks through the
+seven decisions at a step cap of 1 ns and stops 4 ns before the last step, and the search
+bisects from there, centred on the first decision's flip. Against a cap of 0.2 ns the held
+difference at the restart moved by 0.07 uV at fast_hot and 0.7 uV at slow_cold (seed 1).
 
 ``dhasar.offset.measure`` runs the untrimmed search alone at any codes and spans, as the
 conversion bench's trim search and the model's offset runs need.
