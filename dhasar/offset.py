@@ -58,16 +58,16 @@ CLKC_HIGH_NS = 50
 
 # Plate difference before each earlier decision, in LSB of 2 VDD/256. These are the residues of
 # a conversion whose bits alternate and whose last DAC step lands on the flip, so every earlier
-# decision is decided by an LSB or more and the last step sets the test difference. Each DAC
-# step comes 16 ns before its evaluation, as the hold step does.
+# decision is decided by an LSB or more. Each DAC step comes 16 ns before its evaluation, as the
+# hold step does.
 LEAD_RESIDUES_LSB = (43, -21, 11, -5, 3, -1, 1)
 DECISIONS = len(LEAD_RESIDUES_LSB) + 1
 
-# Search runs start 4 ns before the series switch opens, from the levels that one run of zero and
-# sampling leaves on every node. A start after the switch had opened, with the top plates
-# floating, read the held difference 3 uV low; from driven plates it read within 0.1 uV of a
-# whole run at fast_hot.
-RESTART_BEFORE = 4
+# The test difference is added 8 ns before the evaluation that a search reads, once the DAC step
+# and the isolation switches have settled, and the search runs restart 1 ns before it from the
+# levels that one start run leaves on every node.
+TEST_BEFORE = 8
+RESTART_BEFORE = 1
 
 # Sampling time by sampled input. A sample at 2 VDD lasts one clock, as in a conversion at
 # 1 MS/s, because the series switch joins top plates near 1.2 V slowly at slow_cold: 30 ns left
@@ -260,8 +260,8 @@ def _level(value):
 def timing(sample, decision=1):
     """Event times in ns of a run after a sample at this multiple of VDD that reads this decision.
 
-    "steps" holds the time of each DAC step, the hold step first, and "evaluations" the rise of
-    CLKC that follows each. A search after the first decision restarts 4 ns before its last step.
+    "steps" holds the time of each DAC step, the hold step first, "evaluations" the rise of CLKC
+    that follows each, and "test" the step of the test difference before the last evaluation.
     """
     series = SAMPLE_START + SAMPLE_NS[sample]
     hold = series + HOLD_AFTER
@@ -269,8 +269,8 @@ def timing(sample, decision=1):
     steps = [evaluation - EVALUATE_AFTER for evaluation in evaluations]
     evaluate = evaluations[-1]
     decide = evaluate + DECIDE_AFTER - EVALUATE_AFTER
-    restart = series if decision == 1 else steps[-1]
-    return {"restart": restart - RESTART_BEFORE, "series": series, "hold": hold, "steps": steps,
+    test = evaluate - TEST_BEFORE
+    return {"restart": test - RESTART_BEFORE, "series": series, "hold": hold, "steps": steps, "test": test,
             "evaluations": evaluations, "held": evaluate - 1, "evaluate": evaluate, "decide": decide,
             "stop": decide + 1}
 
@@ -422,8 +422,8 @@ def search_deck(header_path, netlist_path, vdd, search, span, centre_v, state, s
     times = timing(search.sample, search.decision)
     start = times["restart"]
     span_v, steps = span
-    last = times["steps"][-1]
-    plate = f"[ 0 0 {_level(last - start)}n 0 {_level(last + 1 - start)}n $&{{}} ]"
+    test = times["test"]
+    plate = f"[ 0 0 {_level(test - start)}n 0 {_level(test + 1 - start)}n $&{{}} ]"
     bisect = _SEARCH.format(label=search.label, setup=_setup(search.code, search.sample, vdd, start, search.decision),
                             span=f"let lo = {centre_v - span_v:.9g}\nlet hi = {centre_v + span_v:.9g}", steps=steps,
                             plate_p=plate.format("half_p"), plate_n=plate.format("half_n"), step=step,

@@ -330,16 +330,18 @@ def test_start_deck_drives_the_samples():
     assert ".ic v(xdut.q)=0 v(xdut.qb)={vdd}\n" in deck
 
 
-def test_start_deck_stops_before_the_series_switch_opens():
-    # each sample's start run ends while the series switch still drives the top plates, and
-    # every start keeps its nodes in a raw file of its own
+def test_start_deck_stops_before_the_test_step():
+    # each sample's start run ends after the hold step and the closing of the isolation
+    # switches, 1 ns before the test difference arrives, and every start keeps its nodes in a
+    # raw file of its own
     deck = offset.start_deck("/models/header.spice", "/cells/comparator.spice", VDD, offset.sampled_searches(0))
     starts = deck.split("* step ")[0].split("* start ")[1:]
     steps = deck.split("* step ")[1:]
     assert len(starts) == 3 and len(steps) == len(offset.STEP_CODES)
     for text, sample in zip(starts, (0, 2)):
         times = offset.timing(sample)
-        assert times["restart"] < times["series"]
+        print(f"sample {sample}: hold {times['hold']} ns, restart {times['restart']} ns, test {times['test']} ns")
+        assert times["hold"] + 5 <= times["restart"] == times["test"] - 1 < times["evaluate"] - 5
         assert f"tran {offset.TIME_STEP} {times['restart']}n\n" in text
         assert f"write code0_vin{sample}.raw all" in text
     low = offset.timing(0)
@@ -350,8 +352,8 @@ def test_start_deck_stops_before_the_series_switch_opens():
 
 
 def test_search_deck_starts_from_the_state():
-    # the phases move earlier by the restart time, the decision is read 30 ns after CLKC, and
-    # every node of the state is set, the latch's too
+    # the phases move earlier by the restart time, the test difference arrives 1 ns after it,
+    # the decision is read 30 ns after CLKC, and every node of the state is set, the latch's too
     state = {"inp": 0.61, "inn": 0.59, "xdut.q": 0.0, "xdut.qb": 1.2}
     search = offset.sampled_searches(17)[1]
     deck = offset.search_deck("/models/header.spice", "/cells/comparator.spice", VDD, search, offset.SHIFT_SPANS[0],
@@ -363,10 +365,12 @@ def test_search_deck_starts_from_the_state():
     assert f"meas tran decision find v(out) at={times['decide'] - start}n" in deck
     assert times["decide"] - times["evaluate"] == 30
     assert f"alter @vclkc[pwl] = [ 0n 0 {times['evaluate'] - start}n 0 {times['evaluate'] - start + 0.3:g}n 1.2 ]" in deck
-    assert f"alter @vdp[pwl] = [ 0 0 {times['hold'] - start}n 0 {times['hold'] + 1 - start}n $&half_p ]" in deck
+    assert f"alter @vdp[pwl] = [ 0 0 1n 0 2n $&half_p ]" in deck
+    assert times["evaluate"] - times["test"] == 8
     assert "alter @vphz[pwl] = [ 0n 0 1n 0 ]" in deck
-    assert "alter @vbn[pwl] = [ 0n 2.4 8n 2.4 9n 1.2 ]" in deck
-    assert "alter @vphser[pwl] = [ 0n 1.2 4n 1.2 4.3n 0 ]" in deck
+    assert "alter @vbn[pwl] = [ 0n 1.2 1n 1.2 ]" in deck
+    assert "alter @vphser[pwl] = [ 0n 0 1n 0 ]" in deck
+    assert "alter @vtrimen[pwl] = [ 0n 1.2 1n 1.2 ]" in deck
     assert ".ic v(inn)=0.59 v(inp)=0.61 v(xdut.q)=0 v(xdut.qb)=1.2" in deck
     assert ".ic v(xdut.q)=0 v(xdut.qb)={vdd}" not in deck
     low, high = float(deck.split("let lo = ")[1].split()[0]), float(deck.split("let hi = ")[1].split()[0])
@@ -375,7 +379,7 @@ def test_search_deck_starts_from_the_state():
 
 def test_last_decision_timing():
     # eight evaluations 100 ns apart, each DAC step 16 ns before its evaluation, and the runs of
-    # the search restart 4 ns before the last step
+    # the search restart after the last step, 1 ns before the test step
     first, last = offset.timing(0), offset.timing(0, offset.DECISIONS)
     print(f"evaluations {last['evaluations']} ns, restart {last['restart']} ns")
     assert offset.DECISIONS == 8
@@ -383,7 +387,7 @@ def test_last_decision_timing():
     assert [later - earlier for earlier, later in zip(last["evaluations"], last["evaluations"][1:])] == [100] * 7
     assert last["evaluate"] - first["evaluate"] == 700
     assert last["steps"][0] == last["hold"] and last["steps"][-1] == last["evaluate"] - 16
-    assert last["restart"] == last["steps"][-1] - 4
+    assert last["steps"][-1] < last["restart"] == last["test"] - 1 == last["evaluate"] - 9
     assert last["decide"] - last["evaluate"] == 30 and last["held"] == last["evaluate"] - 1
 
 
@@ -438,19 +442,18 @@ def test_start_deck_clocks_seven_decisions():
 
 
 def test_search_deck_of_the_last_decision():
-    # the test difference rides on the last DAC step, and the plates return to their hold level
+    # the last DAC step has returned the plates to their hold level before the restart, and the
+    # test difference follows 8 ns before the eighth evaluation
     state = {"inp": 0.55, "inn": 0.54}
     search = offset.sampled_searches(17)[2]
     deck = offset.search_deck("/models/header.spice", "/cells/comparator.spice", VDD, search, offset.LAST_SPANS[0],
                               0.0004, state)
     times = offset.timing(0, offset.DECISIONS)
-    step = times["steps"][-1] - times["restart"]
-    lsb = 2 * VDD / 256
-    print(f"last step {step} ns after the restart")
-    assert f"alter @vdp[pwl] = [ 0 0 {step}n 0 {step + 1}n $&half_p ]" in deck
-    assert f"alter @vbp[pwl] = [ 0n {VDD + lsb / 2:.6g} {step}n {VDD + lsb / 2:.6g} {step + 1}n 1.2 ]" in deck
-    assert f"alter @vbn[pwl] = [ 0n {-lsb / 2:.6g} {step}n {-lsb / 2:.6g} {step + 1}n 0 ]" in deck
-    assert f"alter @vclkc[pwl] = [ 0n 0 {step + 16}n 0 {step + 16.3:g}n 1.2 ]" in deck
+    print(f"restart at {times['restart']} ns, last DAC step at {times['steps'][-1]} ns")
+    assert "alter @vdp[pwl] = [ 0 0 1n 0 2n $&half_p ]" in deck
+    assert "alter @vbp[pwl] = [ 0n 1.2 1n 1.2 ]" in deck
+    assert "alter @vbn[pwl] = [ 0n 0 1n 0 ]" in deck
+    assert "alter @vclkc[pwl] = [ 0n 0 9n 0 9.3n 1.2 ]" in deck
     assert f"meas tran decision find v(out) at={times['decide'] - times['restart']}n" in deck
     assert f"meas tran vheld_p find v(inp) at={times['held'] - times['restart']}n" in deck
     assert "alter @vtrimen[pwl] = [ 0n 1.2 1n 1.2 ]" in deck
