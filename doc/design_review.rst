@@ -348,3 +348,22 @@ four-input mux, which is not built yet.
        core-minutes in the configuration, and ``.ci/run`` prints its CPU time. The caps
        still add up to more than 150 core-minutes, which stands in the open items.
      - CPU time printed by ``.ci/run``, open item ``ci_budget``
+
+Offset over a conversion
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The offset bench read only the first decision, so trim charge lost during the bit
+       clocks would reach the LSB decisions unseen.
+     - minor
+     - The bench also reads the eighth decision after seven bit clocks at 10 MHz.
+     - row ``offset_trimmed_last``

@@ -168,8 +168,9 @@ Time (ns)          Event
 6 to 7             the bottom plates of INN rise to VIN and those of INP to VDD
 S + 6              ``PHSER`` falls, the gates stop being held at VSS
 S + 7              the series switch opens
-S + 10 to S + 11   both sides' bottom plates fall by VIN/2, plus or minus half the test
-                   difference, and ``TRIMEN`` rises, as from the phase driver
+S + 10 to S + 11   both sides' bottom plates fall by VIN/2 and ``TRIMEN`` rises, as from
+                   the phase driver
+S + 18 to S + 19   the test difference is added, half to each side with opposite signs
 S + 26             ``CLKC`` rises
 S + 56             the decision is read
 ================== ==============================================================
@@ -177,11 +178,13 @@ S + 56             the decision is read
 S is the sampling time, 100 ns (one clock) for VIN = 2 VDD and 30 ns for VIN = 0. Both
 sides fall by VIN/2 at hold because that is where the last bit cycles of a conversion of
 VIN leave the plates, so the inputs reach the bit-cycle common mode after either sample
-with only the test difference between them.
+with only the test difference between them. The test difference comes 8 ns after the hold
+step, once the isolation switches have closed (about 3 ns after it at slow_cold), and the
+switch settles GP and GN on it with a time constant of about 0.9 ns.
 
 Each offset is a flip point in the bottom-plate difference, scaled by the plate-to-input
-gain of its own search, a least-squares fit of the held input difference 15 ns after the
-hold step, once the isolation switches have closed. Charge that a sample leaves on the top
+gain of its own search, a least-squares fit of the held input difference 1 ns before
+``CLKC`` rises. Charge that a sample leaves on the top
 plates therefore counts as offset, while the trim code's own shift is a constant of the
 held difference and counts as trim. The trim step is the held difference at codes 31 and
 15, read at the same time in two runs that stop at ``CLKC``.
@@ -197,19 +200,21 @@ first flip point, and the offset at the eighth decision of a conversion after a 
 (Last decision, below). At the typical corner the step is not measured twice and the figure
 is the typical one.
 
-Each search starts from a state. One ngspice process runs zero and sampling for each code and
-sample up to 4 ns before the series switch opens, and writes every node's level there, and
-it runs the two step runs. Each search then bisects in a process of its own, each run starting
-from that state with every node set by ``.ic`` and the phases' later edges moved by the same
-time. A start after the switch had opened, while the top plates float, read the held
-difference 3 uV low at fast_hot (seed 1); from the driven plates it read within 0.1 uV of a
-whole run. The search runs step at up to 0.4 ns after the hold step, and the start and step
-runs at up to 0.2 ns as before. A search whose process stops because the time step fell too
-small runs once more at 0.2 ns and the log says so. In the CI run of commit d8e3284 the low
-search of fast_hot seed 16 stopped that way 7.5 ns into the evaluation of its eighth run, with
-the latch resolving near the flip, and the bench failed. At 0.2 ns the same deck went through. Over four seeds at typical and two at slow_cold and fast_hot
-the offsets, codes and steps read as with whole runs at 0.2 ns, within 11 uV, one interval of
-the final grid.
+Each search starts from a state. One ngspice process runs zero, sampling and the hold step
+for each code and sample up to 1 ns before the test difference arrives, and writes every
+node's level there, and it runs the two step runs. Each search then bisects in a process of
+its own, each run starting from that state with every node set by ``.ic`` and the phases'
+later edges moved by the same time, so that a run simulates only the test step, the
+evaluation and the decision, 40 ns in all. Runs that started 4 ns before the series switch
+opened, with the top plates still driven, read the same figures within 1 uV, except in 16
+of 120 samples where one figure moved by one grid interval (11.2 to 11.5 uV) because a run
+near the flip decided the other way. Those runs took 83.7 core-minutes for the three corners
+and 40 seeds against 61.6 now (design runs of commits 2e3719e and 36a4ed9, ``signoff sim``
+with seven jobs on eight cores). The search runs step at up to 0.4 ns, and the start and step runs at up to 0.2 ns. A
+search whose process stops because the time step fell too small runs once more at 0.2 ns
+and the log says so. In the CI run of commit d8e3284 the low search of fast_hot seed 16
+stopped that way 7.5 ns into the evaluation of its eighth run, with the latch resolving near
+the flip, and the bench failed. At 0.2 ns the same deck went through.
 
 =========== ================================================== =====================
 Search      Spans in turn (half span, runs)                    Centre
@@ -252,11 +257,12 @@ over a conversion, so the bench also reads the eighth decision. From the first e
 close and open in every bit clock, and each DAC step comes 16 ns before its evaluation, as the
 hold step does. Before the seven earlier decisions the plates carry the residues of a
 conversion whose bits alternate, 43, -21, 11, -5, 3, -1 and 1 LSB of plate difference (1 LSB
-is 2 VDD/256), so each earlier decision is taken on at least an LSB. The eighth step returns
-the plates to their hold level plus the test difference, which is the difference that the
-DAC must produce for the last decision to flip. One run of the start deck clocks through the
-seven decisions at a step cap of 1 ns and stops 4 ns before the last step, and the search
-bisects from there, centred on the first decision's flip. Against a cap of 0.2 ns the held
+is 2 VDD/256), so each earlier decision is taken on at least an LSB. The eighth DAC step
+returns the plates to their hold level, and the test difference follows 8 ns before the
+eighth evaluation, as it does before the first, so the figure is the difference that the DAC
+must leave for the last decision to flip. One run of the start deck clocks through the seven
+decisions at a step cap of 1 ns and stops 1 ns before the test step, and the search bisects
+from there, centred on the first decision's flip. Against a cap of 0.2 ns the held
 difference at the restart moved by 0.07 uV at fast_hot and 0.7 uV at slow_cold (seed 1).
 
 ``dhasar.offset.measure`` runs the untrimmed search alone at any codes and spans, as the
@@ -548,6 +554,51 @@ of commits cfa57c7 and c49d792, schematic). The two benches took about 75 s a sa
 together. With the switches open in sampling and both gates held at VSS, GP and GN carry no
 charge that depends on the input, so the join was removed, and the shift row is met
 without it (Results above).
+
+Trim charge through the bit cycles
+----------------------------------
+
+A report held that the selected trim node (TP or TN, about 150 fF) loses its charge through
+its lv zero switch (XM32 or XM33, gate on ``PHZ``) at ff and 85 C, about 0.3 V/us, so that a
+code set at typical holds only for the first decisions of a conversion at fast_hot, and up to
+5.2 mV of offset is left at the eighth. The ``offset`` bench now reads the eighth decision
+(Last decision, above), and none of the runs below shows that loss, so the comparator is
+unchanged.
+
+=================================================== ============= ============= =============
+Figure                                              typical       slow_cold     fast_hot
+=================================================== ============= ============= =============
+Offset after 0 with the code, first decision (mV)   0.307 (37)    1.058 (17)    1.383 (16)
+The same, eighth decision (mV)                      0.312 (37)    1.030 (17)    1.333 (16)
+Eighth decision over 1 mV, seeds                    none          17            10, 14, 16, 21
+Move from first to eighth, sigma (mV)               0.008         0.016         0.244
+Move from first to eighth, largest (mV)             0.028 (28)    -0.039 (3)    0.650 (31)
+Slope of the move against the code (mV a step)     0.0002        0.0013        0.0070
+=================================================== ============= ============= =============
+
+These come from ``signoff sim signoff/dhasar.toml offset --corner typical,slow_cold,fast_hot
+--samples 40 -j 7`` on commit 36a4ed9 (schematic, seeds 1 to 40, largest magnitudes with
+their seed). A trim that leaked would move each seed in proportion to its code, and the slope
+is at most 1 % of a step.
+
+The whole circuit was run once at fast_hot without mismatch with the code set to +8 (TRIM4
+and TRIM3 high), through the first conversion, from the ``conversion`` bench's deck of commit
+c18c0be (extracted DAC array, the other blocks as schematics). TP read 0.4328 V at the first decision and
+0.4505 V at the eighth. Less the share that Ck couples from T2 (T2/25), it fell from 0.4310
+to 0.4301 V over the 700 ns, 1.4 mV/us. In a deck of the device alone, XM32 with 0.43 V on
+its drain and its gate at VSS draws 0.28 nA at ff and 85 C, which is 1.9 mV/us on 150 fF, and
+an ``sg13_hv_nmos`` of 0.3 x 0.45 um would draw 4.8 pA. At ff, 1.08 V and 85 C (``--at
+vdd=1.08``, seeds 1 to 5, commit 2e3719e) the eighth decision read at most 0.677 mV.
+
+The move at fast_hot is a hot effect that follows the mismatch draw: at ff and 1.32 V with
+27 C (``--at temp=27``, commit 2e3719e) seeds 1 and 2 moved by -0.050 and +0.028 mV against -0.528 and
++0.272 mV at 85 C, and at 1.08 V and 85 C the same five seeds moved as at fast_hot. In a
+design run on commit 36a4ed9 with the drains of XZGP and XZGN moved from GP and GN to VSS
+(seeds 1 to 6 at fast_hot, outside the project's benches) the move fell below 0.08 mV, but GP and GN then
+float through sampling and the offsets reached 17 mV, so that run does not settle the cause.
+Leakage of those lv devices from GP and GN while the isolation switches are open, taken from
+the top plates at each closing, is the suspect. It is not mended, because the eighth decision
+meets its 2 mV row at every corner.
 
 Failures met
 ------------
