@@ -17,13 +17,14 @@ UNTRIMMED_SPANS = ((SEARCH_SPAN_V / 8, SEARCH_STEPS - 3), (SEARCH_SPAN_V, SEARCH
 TRIMMED_SPANS = ((SEARCH_SPAN_V / 32, SEARCH_STEPS - 5), (SEARCH_SPAN_V, SEARCH_STEPS))
 
 # The search after the high sample is centred on the flip after the low one, with the same
-# resolution: +-0.234 mV holds the shift of most samples, +-1.875 mV twice the row's limit.
-SHIFT_SPANS = ((SEARCH_SPAN_V / 256, SEARCH_STEPS - 8), (SEARCH_SPAN_V / 32, SEARCH_STEPS - 5),
+# resolution: +-0.469 mV holds the shift of nearly every sample (at most 0.43 mV in 120), and
+# +-1.875 mV twice the row's limit.
+SHIFT_SPANS = ((SEARCH_SPAN_V / 128, SEARCH_STEPS - 7), (SEARCH_SPAN_V / 32, SEARCH_STEPS - 5),
                (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3))
 
 # The search at the last decision is centred on the flip of the first, on the same grid.
-# +-0.94 mV holds the move between the two decisions of every sample seen so far.
-LAST_SPANS = ((SEARCH_SPAN_V / 64, SEARCH_STEPS - 6), (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3),
+# +-0.469 mV holds the move between the two decisions of most samples (at most 0.65 mV in 120).
+LAST_SPANS = ((SEARCH_SPAN_V / 128, SEARCH_STEPS - 7), (SEARCH_SPAN_V / 8, SEARCH_STEPS - 3),
               (SEARCH_SPAN_V, SEARCH_STEPS))
 
 TIME_STEP = "0.2n"
@@ -369,7 +370,7 @@ def start_deck(header_path, netlist_path, vdd, searches, step=True):
     if step:
         times = timing(SAMPLES["low"])
         for code in STEP_CODES:
-            control.append(_STEP.format(label=code, setup=_setup(code, SAMPLES["low"], vdd), step=TIME_STEP,
+            control.append(_STEP.format(label=code, setup=_setup(code, SAMPLES["low"], vdd), step=SEARCH_STEP,
                                         stop=times["evaluate"], held=times["held"]))
     return _BENCH.format(header=header_path, netlist=netlist_path, dac=_dac_lines(), load=load_lines("{vdd}"),
                          zero_end=ZERO_END, zero_edge=ZERO_END + 0.3, control="save all\n" + "".join(control))

@@ -346,7 +346,7 @@ def test_start_deck_stops_before_the_test_step():
         assert f"write code0_vin{sample}.raw all" in text
     low = offset.timing(0)
     for text in steps:
-        assert f"tran {offset.TIME_STEP} {low['evaluate']}n\n" in text and "decision" not in text
+        assert f"tran {offset.SEARCH_STEP} {low['evaluate']}n\n" in text and "decision" not in text
         assert f"at={low['held']}n" in text
     assert "save all" in deck
 
