@@ -209,10 +209,10 @@ evaluation and the decision, 40 ns in all. Runs that started 4 ns before the ser
 opened, with the top plates still driven, read the same figures within 1 uV, except in 16
 of 120 samples where one figure moved by one grid interval (11.2 to 11.5 uV) because a run
 near the flip decided the other way. Those runs took 83.7 core-minutes for the three corners
-and 40 seeds against 61.6 now (design runs of commits 2e3719e and 36a4ed9, ``signoff sim``
-with seven jobs on eight cores). The search runs step at up to 0.4 ns, and the start and step runs at up to 0.2 ns. A
-search whose process stops because the time step fell too small runs once more at 0.2 ns
-and the log says so. In the CI run of commit d8e3284 the low search of fast_hot seed 16
+and 40 seeds against 61.6 with the later restart (design runs of commits 2e3719e and
+36a4ed9, ``signoff sim`` with seven jobs on eight cores). The search and step runs step at
+up to 0.4 ns, and the start runs at up to 0.2 ns. A search whose process stops because the
+time step fell too small runs once more at 0.2 ns and the log says so. In the CI run of commit d8e3284 the low search of fast_hot seed 16
 stopped that way 7.5 ns into the evaluation of its eighth run, with the latch resolving near
 the flip, and the bench failed. At 0.2 ns the same deck went through.
 
@@ -221,8 +221,8 @@ Search      Spans in turn (half span, runs)                    Centre
 =========== ================================================== =====================
 untrimmed   7.5 mV in 10, 60 mV in 13                          0
 after 0     1.875 mV in 8, 60 mV in 13                         0
-after 2 VDD 0.234 mV in 5, 1.875 mV in 8, 7.5 mV in 10         flip after 0
-last        0.938 mV in 7, 7.5 mV in 10, 60 mV in 13               flip after 0
+after 2 VDD 0.469 mV in 6, 1.875 mV in 8, 7.5 mV in 10         flip after 0
+last        0.469 mV in 6, 7.5 mV in 10, 60 mV in 13               flip after 0
 =========== ================================================== =====================
 
 Every span ends on a final interval of 14.6 uV of plate difference, on the grid of the
@@ -263,7 +263,14 @@ eighth evaluation, as it does before the first, so the figure is the difference 
 must leave for the last decision to flip. One run of the start deck clocks through the seven
 decisions at a step cap of 1 ns and stops 1 ns before the test step, and the search bisects
 from there, centred on the first decision's flip. Against a cap of 0.2 ns the held
-difference at the restart moved by 0.07 uV at fast_hot and 0.7 uV at slow_cold (seed 1).
+difference at the restart moved by 0.07 uV at fast_hot and 0.7 uV at slow_cold (seed 1), and
+the eighth-decision offsets of seeds 1 to 6 at both corners by at most 0.4 uV, or one grid
+interval for fast_hot seed 5.
+
+The step runs stepped at up to 0.2 ns until commit 0cf7403. At 0.4 ns, and with the first
+spans of the high and last searches at 0.469 mV, every figure of seeds 1 to 6 at the three
+corners read within 0.3 uV of the earlier bench, and a sample took 7 % less processor time
+(commit ab1614f).
 
 ``dhasar.offset.measure`` runs the untrimmed search alone at any codes and spans, as the
 conversion bench's trim search and the model's offset runs need.
