@@ -179,10 +179,10 @@ quit
 """
 
 # Both sides fall by VIN/2 at hold, where the last bit cycles of a conversion of VIN leave them,
-# so the top plates reach the bit-cycle common mode after either sample. Every run keeps a step
-# cap of 0.2 ns. Larger steps in sampling moved the offset by 0.05 mV through the charge that
-# integration leaves on the floating top plates, and steps of up to 2 ns in evaluation let a
-# latch resolving slowly near the flip drive a Newton step to NaN.
+# so the top plates reach the bit-cycle common mode after either sample. Sampling keeps a step
+# cap of 0.2 ns, because larger steps there moved the offset by 0.05 mV through the charge that
+# integration leaves on the floating top plates. Search runs keep 0.4 ns, because steps of up to
+# 2 ns in evaluation let a latch resolving slowly near the flip drive a Newton step to NaN.
 _SEARCH = """\
 * search {label}
 {setup}
@@ -223,7 +223,7 @@ let vheld = vheld_p - vheld_n
 echo RESULT step {label} $&vheld
 """
 
-# The zero and sampling phases of a search run to its restart time once, and every node is kept
+# A start run goes once up to the restart time of its searches, and every node is kept
 _START = """\
 * start {label}
 {setup}

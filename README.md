@@ -43,10 +43,10 @@ charge pump, level shifters, sampling-phase shifter and phase driver are simulat
 schematics (the sign-off table calls a row "met on the schematic" while any of its blocks is
 a schematic). The model rows run the real-number model with its capacitors, comparator
 offset and noise taken from those blocks at the same corner and mismatch seed. Figures are
-from the whole `signoff run` of `.ci/run` on a clean clone of commit d2b51f5 (2026-12-25),
+from the whole `signoff run` of `.ci/run` on a clean clone of commit 6224c5c (2026-12-26),
 which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
 rows (`lv_pair`, `junction_forward`) stand in `signoff/pending`. Later commits changed only
-documents, descriptions in `signoff/dhasar.toml` and the reasons in `signoff/pending`. Each
+documents, comments in `signoff/dhasar.toml` and the reasons in `signoff/pending`. Each
 figure is the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C)
 and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 
@@ -54,7 +54,7 @@ and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 |---|---|---|---|
 | Nine code-centre inputs, worst code error after trim, typical corner | at most 1 LSB | 0 LSB, all nine codes exact | typical |
 | The same nine inputs at every corner | at most 1 LSB | 0 LSB | all three corners |
-| Comparator offset after trim, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.383 mV; stretch missed in 4 of 120 runs, open item `offset_stretch` | fast_hot, seed 16 |
+| Comparator offset after trim at the first decision, 40 mismatch seeds, code set at typical | at most 2 mV (stretch 1 mV) | 1.383 mV; stretch missed in 4 of 120 runs, open item `offset_stretch` | fast_hot, seed 16 |
 | Untrimmed comparator offset, sigma of 40 seeds | reported | 2.37 mV | typical |
 | Doubled rail under full switch load, VIN at VDD and 2 VDD | at least 1.9 x VDD | 1.925 x VDD | fast_hot, VIN at 2 VDD |
 | Rail start-up to 1.9 x VDD | at most 5 us | 3.71 us | slow_cold |
@@ -69,6 +69,7 @@ and fast_hot (ff, 1.32 V, 85 C) unless the row names one.
 | Routed controller, routing, antenna and open-net violations | 0 | 0 | |
 | Logic power at 1 MS/s, OpenSTA | reported | 67.6 uW | typical Liberty |
 | Offset shift between samples at 0 and 2 VDD, 40 seeds (project row) | at most 1 mV | 0.428 mV | fast_hot, seed 22 |
+| Offset after trim at the eighth decision, after seven bit clocks at 10 MHz, 40 seeds (project row) | at most 2 mV | 1.333 mV | fast_hot, seed 16 |
 | Largest lv terminal pair of any device, whole circuit (project row) | at most 1.32 V | 1.478 V, missed at typical and fast_hot, open item | fast_hot |
 | Largest hv terminal pair of any device, whole circuit (project row) | at most 3.63 V | 3.214 V | fast_hot |
 | Largest forward bias of any junction, whole circuit (project row) | at most 0.3 V | 0.633 V, missed, open item | fast_hot |
@@ -90,9 +91,9 @@ while the rail itself held its row. The drawn array measures 103.2 x 93.8 um (96
 `signoff run signoff/dac_array.toml` gives SIGNOFF PASS with DRC clean, LVS matched and its
 planted layout fault caught. The four planted faults (pump well on VDD, a unit drawn off its
 grid, one s8 unit on s2's plate and a split step sent to the wrong array) were each caught.
-The whole `.ci/run` took 1277 s on 8 cores and 129.6 core-minutes of CPU time, within the
-budget of 150 core-minutes. The CI run of commit 0a0a91e, which moved code without changing
-what it does, read every figure the same and took 1330 s and 135.4 core-minutes.
+The whole `.ci/run` took 1460 s on 8 cores and 154.6 core-minutes of CPU time, and 4969 s
+and 160.3 core-minutes pinned to two cores with the same figures, over the budget of 150
+core-minutes (open item `ci_budget`).
 
 ## Ports
 
@@ -175,5 +176,6 @@ that the sign-off command makes. Every MOS device is held to its class voltage, 
 pair and forward-bias rows are not met yet: the comparator's latch reset still lifts a node
 above VDD, several switching lv nodes overshoot a 1.32 V supply at fast_hot by tens of
 millivolts, and a node of the drawn array is pushed below VSS at the start of sampling. The
-planted fault for an lv isolation switch, the rail's dip budget and the stalled run at one
-crossing are also open. Each of these stands in `signoff/pending`.
+planted fault for an lv isolation switch, the rail's dip budget, the stalled run at one
+crossing and the CI's processor time, which is over its budget of 150 core-minutes, are also
+open. Each of these stands in `signoff/pending`.

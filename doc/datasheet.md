@@ -89,8 +89,11 @@ supply or sensor has not been simulated.
 The comparator offset is trimmed once, at the typical corner. Measure the offset (the
 difference V(INP) - V(INN) at which the decision flips) and the trim step, and set TRIM
 from `dhasar.trim.trim_code(offset_mv, step_mv)`. The code rounds the offset to whole steps
-of about 0.6 mV and clamps at 15 steps. The same code then holds at every corner, as the
-offset rows below show.
+of about 0.6 mV and clamps at 15 steps. The same code then holds at every corner and
+through the eight decisions of a conversion, as the offset rows below show: they are read at
+the first decision after hold and at the eighth, after seven bit clocks at 10 MHz. In the CI
+run named under Results the offset of a part moved between the two by up to 0.65 mV at
+fast_hot, either way and whatever its code, and by at most 0.04 mV at the other corners.
 
 Every digital input is driven in the benches through an sg13g2 `buf_1` standard cell. The
 controller's own timing constraints, used in its OpenROAD flow, ask for the phase outputs
@@ -99,7 +102,7 @@ within 10 ns of the rising edge at the macro's boundary.
 ## Results
 
 Only a line that reads SIGNOFF PASS from `signoff run` is signed off. The figures below come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit d2b51f5 (2026-12-25),
+from the whole `signoff run` of `.ci/run` on a clean clone of commit 6224c5c (2026-12-26),
 which gave SIGNOFF PASS for `dac_array` and SIGNOFF OPEN for `dhasar`, whose two failing
 project rows stand in the open items. The DAC array is simulated as its extracted layout; the
 comparator, charge pump, level shifters, sampling-phase shifter and phase driver as
@@ -114,8 +117,8 @@ corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (f
 |---|---|---|---|---|
 | Code error of nine code-centre inputs after trim, typical corner | at most 1 LSB | 0 LSB | typical | transistors, extracted array |
 | The same nine inputs at every corner (six through 5 kOhm at 1 MS/s, three through 40 kOhm at 588.2 kS/s) | at most 1 LSB | 0 LSB | all corners, including full scale at fast_hot | transistors, extracted array |
-| Comparator offset after trim, code set at typical, 40 mismatch seeds | at most 2 mV | 1.383 mV | fast_hot, seed 16 | transistors, schematic |
-| Comparator offset after trim, stretch | at most 1 mV | 1.383 mV, missed in 4 of 120 runs (open item) | fast_hot, seed 16 | transistors, schematic |
+| Comparator offset after trim, first decision, code set at typical, 40 mismatch seeds | at most 2 mV | 1.383 mV | fast_hot, seed 16 | transistors, schematic |
+| Comparator offset after trim, first decision, stretch | at most 1 mV | 1.383 mV, missed in 4 of 120 runs (open item) | fast_hot, seed 16 | transistors, schematic |
 | Doubled rail under full switch load | at least 1.9 VDD | 1.925 VDD | fast_hot, VIN at 2 VDD | transistors, extracted array |
 | Rail start-up to 1.9 VDD | at most 5 us | 3.71 us | slow_cold | transistors, extracted array |
 | Histogram DNL | at most 0.5 LSB | 0.344 LSB | typical, seed 14 | model, extracted array |
@@ -130,6 +133,7 @@ corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (f
 | Hold slack of the routed controller, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty corner | routed layout |
 | Routing, antenna and open-net violations | 0 | 0 | | routed layout |
 | Offset shift between samples at 0 and 2 VDD (project row) | at most 1 mV | 0.428 mV | fast_hot, seed 22 | transistors, schematic |
+| Comparator offset after trim at the eighth decision, code set at typical, 40 mismatch seeds (project row) | at most 2 mV | 1.333 mV | fast_hot, seed 16 | transistors, schematic |
 | Largest lv terminal pair of any device (project row) | at most 1.32 V | 1.478 V, missed at typical and fast_hot (open item) | fast_hot | transistors, extracted array |
 | Largest hv terminal pair of any device (project row) | at most 3.63 V | 3.214 V | fast_hot | transistors, extracted array |
 | Largest forward bias of any junction (project row) | at most 0.3 V | 0.633 V, missed (open item) | fast_hot | transistors, extracted array |
@@ -208,7 +212,8 @@ end:
 
 - The four-input analog mux is later work.
 - The 1 mV stretch of the trimmed offset is missed in 4 of 120 runs, at slow_cold and
-  fast_hot (at worst 1.383 mV, fast_hot seed 16); the 2 mV row is met at every corner. Three
+  fast_hot (at worst 1.383 mV, fast_hot seed 16); the 2 mV row is met at every corner. At the
+  eighth decision 5 of 120 runs read over 1 mV (at worst 1.333 mV, the same seed). Three
   attempts on an earlier comparator are recorded, and the source of the drift between corners
   is not found.
 - Every MOS device is held to its class voltage over the whole conversion bench, from
@@ -228,3 +233,5 @@ end:
 - The specification asks for the project's own script for the LU.b and wide-metal spacing
   rules. The sign-off DRC runs the kit's deck, which holds those rules, and the project
   writes no check that the sign-off command makes.
+- The project's CI takes 154.6 core-minutes on 8 cores and 160.3 on two, over its budget of
+  150. This bears on the project's verification, not on the macro.
